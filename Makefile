@@ -12,31 +12,46 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 WL := $(PYTHON) -m weave_ladder.cli
 
 .PHONY: all schematics netlists layout test pytest signoff check-pending check-placement \
-	check-layout-rules clean xschem-home update-views char char-plots char-benchmark
+	check-layout-rules clean xschem-home update-views char char-plots char-benchmark kit
 .DELETE_ON_ERROR:
 
 all: netlists layout
+
+# Every rule that reads the kit waits for this one, which stops with one line naming the cause
+# where PDK_ROOT is unset or holds no ihp-sg13g2 kit, or where PDK names another kit (the
+# project is for ihp-sg13g2 only; the shell's PDK is overridden above, a command-line one is not).
+kit:
+	$(if $(strip $(PDK_ROOT)),,$(error PDK_ROOT is not set: it must name the folder that holds the ihp-sg13g2 kit))
+	$(if $(wildcard $(PDK_ROOT)/ihp-sg13g2/libs.tech),,$(error PDK_ROOT=$(PDK_ROOT) holds no ihp-sg13g2 kit))
+	$(if $(filter ihp-sg13g2,$(PDK)),,$(error PDK=$(PDK): weave-ladder builds for the ihp-sg13g2 kit only))
 
 # xschem wants a .xschem folder in HOME; make one where HOME has none
 xschem-home:
 	@mkdir -p "$${HOME:-/tmp}/.xschem"
 
-build/xschem/%.stamp: designs/%/sizes.toml $(wildcard weave_ladder/*.py weave_ladder/schematic/*.py weave_ladder/schematic/templates/*)
+build/xschem/%.stamp: designs/%/sizes.toml $(wildcard weave_ladder/*.py weave_ladder/schematic/*.py weave_ladder/schematic/templates/*) | kit
 	$(WL) schematic $*
 	@touch $@
 
 schematics: $(foreach d,$(DESIGNS),build/xschem/$(d).stamp)
 
-# cells with the top level as a subcircuit (the LVS schematic); benches as plain decks
-build/netlist/%.spice: build/xschem/dac6.stamp | xschem-home
-	@mkdir -p build/netlist
+# cells with the top level as a subcircuit (the LVS schematic); benches as plain decks. xschem
+# writes into a folder of its own; the netlist replaces the old one only after the check that
+# it holds no missing symbol or subcircuit (weave_ladder/checks/netlist.py), so a failed run
+# leaves the previous good netlist where it was.
+build/netlist/%.spice: build/xschem/dac6.stamp | xschem-home kit
+	@rm -rf build/netlist.new/$* && mkdir -p build/netlist build/netlist.new/$*
 	if [ "$*" = "$(CELL_dac6)" ]; then top=1; else top=0; fi; \
-	$(XSCHEM) --tcl "set top_is_subckt $$top" -o build/netlist build/xschem/$*.sch
-	@test -s $@ || { echo "xschem wrote no $@"; exit 1; }
+	$(XSCHEM) --tcl "set top_is_subckt $$top" -o build/netlist.new/$* build/xschem/$*.sch \
+	|| { echo "xschem failed on build/xschem/$*.sch"; exit 1; }
+	@test -s build/netlist.new/$*/$*.spice || { echo "xschem wrote no netlist of $*"; exit 1; }
+	$(PYTHON) -m weave_ladder.checks.netlist build/netlist.new/$*/$*.spice \
+	  $(if $(filter $*,$(CELL_dac6)),--cell $*)
+	mv build/netlist.new/$*/$*.spice $@
 
 netlists: build/netlist/wl_dac6.spice build/netlist/dac6_dc.spice
 
-build/gds/wl_dac6.gds: designs/dac6/sizes.toml $(wildcard weave_ladder/*.py weave_ladder/layout/*.py)
+build/gds/wl_dac6.gds: designs/dac6/sizes.toml $(wildcard weave_ladder/*.py weave_ladder/layout/*.py) | kit
 	$(WL) layout dac6
 
 layout: build/gds/wl_dac6.gds
@@ -54,8 +69,23 @@ check-placement: netlists layout
 check-layout-rules: layout
 	$(PYTHON) -m weave_ladder.checks.rules --design dac6
 
+# Signoff prints a stage only when it ends; its spec and faults stages take minutes. While it
+# runs, a watcher prints once a minute how many of its bench runs have finished (a run folder
+# with its run.log) and how many fault copies have started; it stops with signoff.
+define watch_signoff
+sh -c 'trap "kill \$$s 2>/dev/null; exit 0" TERM; d=build/signoff/$(1); \
+  while :; do sleep 60 & s=$$!; wait $$s; \
+    n=$$(ls -d $$d/spec/*/*/ 2>/dev/null | wc -l); \
+    f=$$(ls $$d/spec/*/*/run.log 2>/dev/null | wc -l); \
+    k=$$(ls -d $$d/faults/*/ 2>/dev/null | wc -l); \
+    echo "  (signoff $(1) still running: $$f of $$n bench runs finished, $$k fault copies started)"; \
+  done'
+endef
+
 signoff: all
-	$(SIGNOFF) run signoff/dac6.toml
+	@echo "signoff run signoff/dac6.toml: drc, lvs, pex, then the spec stage (every bench at 5 corners and 40 samples) and the faults stage; each stage is printed when it ends"
+	@$(call watch_signoff,dac6) & w=$$!; $(SIGNOFF) run signoff/dac6.toml; s=$$?; \
+	kill $$w 2>/dev/null; wait $$w 2>/dev/null; exit $$s
 
 test: all pytest check-pending check-placement check-layout-rules signoff
 

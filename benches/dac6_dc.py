@@ -51,6 +51,8 @@ def parse_line(line, where):
 
 
 def _code_of(value, where):
+    if not math.isfinite(value):
+        raise DataError(f"{where}: code {value!r} is not a finite number")
     code = round(value)
     if abs(value - code) > 1e-9 or not 0 <= code < N_CODES:
         raise DataError(f"{where}: code {value!r} is not a whole number in 0..{N_CODES - 1}")

@@ -1,11 +1,11 @@
 """Test helper: copies of the committed characterisation tables with one value changed."""
 import csv
 import shutil
+from pathlib import Path
 
-from weave_ladder import lookup
-
-NMOS = lookup.DATA_DIR / "nmos_tt_27.csv"
-NMOS_VT = lookup.DATA_DIR / "nmos_tt_27_vt.csv"
+DATA_DIR = Path(__file__).resolve().parents[1] / "data" / "char"
+NMOS = DATA_DIR / "nmos_tt_27.csv"
+NMOS_VT = DATA_DIR / "nmos_tt_27_vt.csv"
 
 
 def edited_copy(folder, src, at, column, fn):

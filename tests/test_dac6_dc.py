@@ -212,6 +212,68 @@ def test_equal_input_currents_fail(tmp_path, capsys):
     _fails(tmp_path, capsys, lines, "equal")
 
 
+@pytest.mark.parametrize("value", [0.0, 63.0, 13.0, 13 + 5e-10])
+def test_code_in_range_passes(value):
+    assert dac6_dc._code_of(value, "x") == round(value)
+
+
+@pytest.mark.parametrize("value", [64.0, -1.0, 13.5, 13 + 2e-9])
+def test_code_out_of_range_or_not_whole_fails(value):
+    with pytest.raises(dac6_dc.DataError, match="not a whole number in 0..63"):
+        dac6_dc._code_of(value, "x")
+
+
+@pytest.mark.parametrize("value", [float("nan"), float("inf"), float("-inf")])
+def test_code_not_finite_fails(value):
+    with pytest.raises(dac6_dc.DataError, match="not a finite number"):
+        dac6_dc._code_of(value, "x")
+
+
+def _read_fails(lines, words):
+    with pytest.raises(dac6_dc.DataError, match=words):
+        dac6_dc.read_data(lines)
+
+
+@pytest.mark.parametrize("name", ["iin_i0", "iin_i1"])
+def test_repeated_header_fails(name):
+    lines = data_lines(ideal_f())
+    lines.insert(3, f"{name} = {I1_A:.12e}")
+    _read_fails(lines, f"data:4: {name} repeated or after the first code")
+
+
+@pytest.mark.parametrize("at", [8, len(data_lines(ideal_f()))])   # in code 0, after code 63
+def test_header_after_the_first_code_fails(at):
+    lines = data_lines(ideal_f())
+    del lines[1]                                          # iin_i0 only after the codes
+    lines.insert(at - 1, f"iin_i0 = {0.0:.12e}")
+    _read_fails(lines, "iin_i0 repeated or after the first code")
+
+
+def test_record_before_the_first_code_fails():
+    lines = data_lines(ideal_f())
+    lines.insert(3, f"iout_i0 = {OFFSET_A:.12e}")
+    _read_fails(lines, "data:4: iout_i0 before the first code")
+
+
+@pytest.mark.parametrize("name", ["iin_i0", "iin_i1"])
+def test_missing_input_current_fails(name):
+    _read_fails([l for l in data_lines(ideal_f()) if not l.startswith(name)], f"no {name}")
+
+
+def test_empty_file_fails(tmp_path, capsys):
+    _read_fails([], "no iin_i0")
+    _read_fails(["* only a comment", ""], "no iin_i0")
+    _fails(tmp_path, capsys, [], "no iin_i0")
+
+
+@pytest.mark.parametrize("at,value", [(1, "-inf"), (3, "inf"), (4, "inf"), (8, "-inf")])
+def test_infinite_value_fails(at, value):
+    """iin_i0, code 0's code line, its iout_i0 and its idump_i1, each infinite."""
+    lines = data_lines(ideal_f())
+    lines[at] = lines[at].split(" = ")[0] + f" = {value}"
+    _read_fails(lines, f"data:{at + 1}: value is not finite")
+
+
 def test_ratio_not_positive_fails(tmp_path, capsys):
     f = ideal_f()
     f[20] = -0.01

@@ -242,6 +242,11 @@ def test_missing_file_fails(repo, env):
     ("gaincell:spec:bw    ", "has no reason"),
     ("gaincell/spec:bw  reason", "outside [A-Za-z0-9_:*.-]"),
     ("gaincell:spec:bw?  reason", "outside [A-Za-z0-9_:*.-]"),
+    ("gaincell drc  the gain cell is not laid out", "not of the shape NAME:CHECK"),
+    ("dac6  everything slips", "not of the shape NAME:CHECK"),
+    ("dac6:  an empty check", "not of the shape NAME:CHECK"),
+    (":spec:bw  no name", "not of the shape NAME:CHECK"),
+    ("dac6:spec:dnl:sample:3  one part too many", "not of the shape NAME:CHECK"),
 ])
 def test_garbled_row_fails(repo, env, line, why):
     commit(repo, env, ROWS_V1, "v1")

@@ -8,11 +8,13 @@ import klayout.db as db
 import pytest
 
 from weave_ladder.checks import placement
-from weave_ladder.checks.extract import CheckError
+from weave_ladder.checks.extract import CheckError, extract
 from weave_ladder.layout import ladder as layout_ladder
 from weave_ladder.layout import top
 from weave_ladder.schematic import xschem
 from weave_ladder.sizes import load_sizes
+
+from tiny_gds import mos, new_layout
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZES = load_sizes(ROOT / "designs" / "dac6" / "sizes.toml")
@@ -109,6 +111,85 @@ def test_no_pitch_without_two_units_in_a_row():
         placement.judge([], WANT)
 
 
+@pytest.mark.parametrize("reverse", [False, True])
+def test_pitch_skips_a_zero_step(reverse):
+    """Two units at one x in a row (one drawn over the other) give a step of 0, which is no
+    pitch: the pitch is the most frequent step that is not zero, though 0 is as frequent."""
+    row = [unit("A", x, 0) for x in (0, 0, 5000, 5000, 10000)]    # 0 x2, 5000 x2
+    assert placement.unit_pitch(row[::-1] if reverse else row) == 5000
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_pitch_of_only_zero_steps_fails(reverse):
+    """Rows whose units all stand at one x each have no pitch."""
+    units = [unit("A", 0, 0), unit("B", 0, 0), unit("C", 5000, 10000), unit("D", 5000, 10000)]
+    with pytest.raises(CheckError, match="no row holds two ladder units"):
+        placement.unit_pitch(units[::-1] if reverse else units)
+
+
+def sch(name, gate, source, drain, kind="NMOS"):
+    return placement.SchDevice(name, kind, drain, gate, source, 1)
+
+
+def candidate(gate, source, drain):
+    return placement.Candidate("$1", (0, 0, 4000, 3126), {"G": gate, "S": source, "D": drain})
+
+
+LAYOUT_TO_SCH = {"g": "G", "a": "A", "b": "B"}
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_unit_of_several_schematic_devices_is_a_fault_naming_them(reverse):
+    """MA and MB share the gate and, the other way round, the source and drain nets: a unit on
+    those nets belongs to neither, and the fault names both, whichever the schematic lists
+    first. A PMOS on the same nets is not counted."""
+    devices = [sch("MB", "G", "B", "A"), sch("MA", "G", "A", "B"), sch("MP", "G", "A", "B", "PMOS")]
+    devices = {d.name: d for d in (devices[::-1] if reverse else devices)}
+    units, faults = placement.trace([candidate("g", "a", "b")], LAYOUT_TO_SCH, devices,
+                                    {"MA": "MA", "MB": "MB"})
+    assert units == []
+    assert faults == ["the NMOS at (2.000, 1.563) um ($1): gate g, source and drain a and b "
+                      "match 2 schematic devices (MA, MB), not one"]
+
+
+def test_unit_of_one_schematic_device_is_traced():
+    """The counterpart: with MB gone, the same unit is one of MA's; a driver's is no unit."""
+    devices = {"MA": sch("MA", "G", "B", "A"), "MD": sch("MD", "B", "A", "G")}
+    units, faults = placement.trace([candidate("g", "a", "b"), candidate("b", "g", "a")],
+                                    LAYOUT_TO_SCH, devices, {"MA": "MA"})
+    assert faults == [] and units == [placement.Unit("MA", (0, 0, 4000, 3126))]
+
+
+def two_nmos_gds(tmp_path, gate_a, gate_b):
+    """Two NMOS side by side, nets a, b and a2, c, gates on separate poly labelled as given."""
+    layout, cell = new_layout("t")
+    mos(layout, cell, 0, 0.5, "a", gate_a, "b")
+    mos(layout, cell, 5, 0.5, "a2", gate_b, "c")
+    path = tmp_path / "t.gds"
+    layout.write(str(path))
+    return path
+
+
+def test_net_names_of_a_tiny_layout(tmp_path):
+    spice = tmp_path / "t.spice"
+    spice.write_text(".subckt t a g b a2 g2 c vss\n"
+                     "XM1 b g a vss sg13_lv_nmos w=1u l=0.5u\n"
+                     "XM2 c g2 a2 vss sg13_lv_nmos w=1u l=0.5u\n.ends\n")
+    netlist, _ = placement.read_schematic(spice, "t")
+    matched, names = placement.net_names(extract(two_nmos_gds(tmp_path, "g", "g2"), "t"),
+                                         netlist)
+    assert matched
+    assert names == {"a": "A", "b": "B", "g": "G", "a2": "A2", "c": "C", "g2": "G2"}
+
+
+def test_two_nets_named_alike_fail(tmp_path):
+    """Both gates labelled g but not joined: two nets of one name, which can't be traced."""
+    extracted = extract(two_nmos_gds(tmp_path, "g", "g"), "t")
+    assert [n.expanded_name() for n in extracted.circuit.each_net()].count("g") == 2
+    with pytest.raises(CheckError, match="names two nets alike"):
+        placement.net_names(extracted, db.Netlist())
+
+
 def test_unit_counts_against_the_schematic():
     units = [u for u in grid() if u.element != "E"]
     faults = placement.count_faults(units, {"A": 2, "B": 4, "C": 2, "D": 2, "E": 2})
@@ -187,18 +268,18 @@ def test_garbled_gds_fails(capsys, tmp_path, netlist):
     gds = tmp_path / "wl_dac6.gds"
     gds.write_bytes(random.Random(1).randbytes(4096))
     code, lines = run_main(capsys, gds, netlist)
-    assert code == 1 and lines[-1] == "FAIL" and "can't read" in lines[-2]
+    assert code == 1 and lines[-1].startswith("FAIL placement: ") and "can't read" in lines[-1]
 
 
 def test_empty_gds_fails(capsys, tmp_path, netlist):
     gds = tmp_path / "wl_dac6.gds"
     gds.write_bytes(b"")
     code, lines = run_main(capsys, gds, netlist)
-    assert code == 1 and lines[-1] == "FAIL"
+    assert code == 1 and lines[-1].startswith("FAIL placement: ")
     layout = db.Layout()                     # a readable GDS without a cell
     layout.write(str(gds))
     code, lines = run_main(capsys, gds, netlist)
-    assert code == 1 and lines[-1] == "FAIL" and "holds no cell" in lines[-2]
+    assert code == 1 and lines[-1].startswith("FAIL placement: ") and "holds no cell" in lines[-1]
 
 
 def test_cell_without_units_fails(capsys, tmp_path, netlist):
@@ -207,26 +288,26 @@ def test_cell_without_units_fails(capsys, tmp_path, netlist):
     gds = tmp_path / "wl_dac6.gds"
     layout.write(str(gds))
     code, lines = run_main(capsys, gds, netlist)
-    assert code == 1 and lines[-1] == "FAIL"
+    assert code == 1 and lines[-1].startswith("FAIL placement: ")
 
 
 def test_missing_cell_and_file_fail(capsys, tmp_path, clean_gds, netlist):
     code, lines = run_main(capsys, clean_gds, netlist, "--cell", "wl_missing")
-    assert code == 1 and lines[-1] == "FAIL" and "has no cell wl_missing" in lines[-2]
+    assert code == 1 and lines[-1].startswith("FAIL placement: ") and "has no cell wl_missing" in lines[-1]
     code, lines = run_main(capsys, tmp_path / "none.gds", netlist)
-    assert code == 1 and lines[-1] == "FAIL" and "no GDS file" in lines[-2]
+    assert code == 1 and lines[-1].startswith("FAIL placement: ") and "no GDS file" in lines[-1]
     code, lines = run_main(capsys, clean_gds, tmp_path / "none.spice")
-    assert code == 1 and lines[-1] == "FAIL" and "no schematic netlist" in lines[-2]
+    assert code == 1 and lines[-1].startswith("FAIL placement: ") and "no schematic netlist" in lines[-1]
 
 
 def test_garbled_netlist_fails(capsys, tmp_path, clean_gds):
     bad = tmp_path / "wl_dac6.spice"
     bad.write_text(".subckt wl_dac6 vdd vss\nXM1 a b sg13_lv_nmos w=1u\n.ends\n")
     code, lines = run_main(capsys, clean_gds, bad)
-    assert code == 1 and lines[-1] == "FAIL" and "a MOS needs four nets" in lines[-2]
+    assert code == 1 and lines[-1].startswith("FAIL placement: ") and "a MOS needs four nets" in lines[-1]
     bad.write_text("")
     code, lines = run_main(capsys, clean_gds, bad)
-    assert code == 1 and lines[-1] == "FAIL" and "no subcircuit wl_dac6" in lines[-2]
+    assert code == 1 and lines[-1].startswith("FAIL placement: ") and "no subcircuit wl_dac6" in lines[-1]
 
 
 def test_schematic_m_differs_fails(capsys, tmp_path, clean_gds, netlist):

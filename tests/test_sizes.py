@@ -1,5 +1,6 @@
-"""sizes.toml: a missing key, a wrong type or a non-positive size stops the generators with a
-message naming the key, and nothing is written to build/."""
+"""sizes.toml: a missing key, a wrong type, a non-finite or non-positive size, a size outside
+the kit's device limits, a count past the project's bounds or a cell name with path characters
+stops the generators with a message naming the file and the key, and nothing is written."""
 import copy
 import subprocess
 import sys
@@ -55,8 +56,70 @@ def test_non_positive_size_is_named(key, value):
         check_sizes(with_value(good(), key, value))
 
 
-def test_smallest_positive_size_on_grid_passes():
-    check_sizes(with_value(good(), "unit.w_um", 0.005))
+@pytest.mark.parametrize("key,lo,hi", [("unit.w_um", 0.15, 10.0), ("unit.l_um", 0.13, 10.0),
+                                        ("driver.pmos_w_um", 0.15, 10.0)])
+def test_kit_device_limits(key, lo, hi):
+    """The kit's own nmos/pmos limits (its PCells' minW .. maxL): each bound passes, a grid
+    step past it fails naming the key (0.005 um was accepted before, under the kit's 0.15)."""
+    check_sizes(with_value(good(), key, lo))
+    check_sizes(with_value(good(), key, hi))
+    for bad in (round(lo - 0.005, 3), round(hi + 0.005, 3), 0.005):
+        with pytest.raises(SizesError, match=key.replace(".", r"\.") + ".*outside the kit"):
+            check_sizes(with_value(good(), key, bad))
+
+
+def test_kit_limits_read_from_the_kit():
+    from weave_ladder.sizes import device_limits_um
+    assert device_limits_um("nmos") == (0.15, 10.0, 0.13, 10.0)
+    assert device_limits_um("pmos") == (0.15, 10.0, 0.13, 10.0)
+
+
+def test_kit_file_without_a_limit_fails():
+    """A kit technology table that lacks nmos_maxW can't judge W: KitError, never a pass."""
+    from weave_ladder.kit import KitError
+    from weave_ladder.layout import rules
+    params = dict(rules.tech_params())
+    del params["nmos_maxW"]
+    with pytest.raises(KitError, match="nmos_maxW"):
+        check_sizes(good(), kit_params=params)
+    params["nmos_maxW"] = "ten"
+    with pytest.raises(KitError, match="nmos_maxW"):
+        check_sizes(good(), kit_params=params)
+
+
+@pytest.mark.parametrize("value", [float("inf"), float("-inf"), float("nan"), 1e300])
+def test_non_finite_or_absurd_width_fails(value):
+    with pytest.raises(SizesError, match=r"unit\.w_um"):
+        check_sizes(with_value(good(), "unit.w_um", value))
+
+
+@pytest.mark.parametrize("text", ["w_um = inf", "w_um = nan", "w_um = 1e300"])
+def test_non_finite_in_file_names_file_and_key(tmp_path, text):
+    path = tmp_path / "sizes.toml"
+    path.write_text(SIZES.read_text().replace("w_um = 3.125", text))
+    with pytest.raises(SizesError) as err:
+        load_sizes(path)
+    assert str(path) in str(err.value) and "unit.w_um" in str(err.value)
+
+
+@pytest.mark.parametrize("name", ["../wl_dac6", "a/b", "wl dac6", "1cell", "x" * 65, ""])
+def test_cell_name_with_path_characters_fails(name):
+    with pytest.raises(SizesError, match=r"cell\.name"):
+        check_sizes(with_value(good(), "cell.name", name))
+
+
+@pytest.mark.parametrize("key,good_values,bad_values", [
+    ("cell.bits", [2, 10], [1, 11, 6.0, True]),
+    ("ladder.switch_units", [2, 64], [0, 66, 1e6]),
+    ("layout.rows", [2, 64], [0, 66, 3]),
+    ("vref.v", [0.05, 1.15], [0, 1.2, -0.1, float("inf")]),
+])
+def test_counts_and_vref_bounded(key, good_values, bad_values):
+    for v in good_values:
+        check_sizes(with_value(good(), key, v))
+    for v in bad_values:
+        with pytest.raises(SizesError, match=key.replace(".", r"\.")):
+            check_sizes(with_value(good(), key, v))
 
 
 def test_off_grid_size_fails():
@@ -64,7 +127,8 @@ def test_off_grid_size_fails():
         check_sizes(with_value(good(), "unit.w_um", 3.1251))
 
 
-@pytest.mark.parametrize("value,ok", [(2, True), (1, False), (3, False), (0, False)])
+@pytest.mark.parametrize("value,ok", [(2, True), (1, False), (3, False), (0, False),
+                                      (64, True), (65, False)])
 def test_units_per_element_even_and_at_least_two(value, ok):
     data = with_value(good(), "ladder.series_units", value)
     if ok:
@@ -82,8 +146,9 @@ def test_string_for_number_fails():
 def test_garbled_file_fails(tmp_path):
     bad = tmp_path / "sizes.toml"
     bad.write_text("[unit\nw_um = 3")
-    with pytest.raises(SizesError, match="not valid TOML"):
+    with pytest.raises(SizesError, match="not valid TOML") as err:
         load_sizes(bad)
+    assert str(bad) in str(err.value)
 
 
 def test_missing_file_fails(tmp_path):

@@ -301,14 +301,20 @@ def read_table(path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="weave-ladder char", description=__doc__,
-                                     formatter_class=argparse.RawDescriptionHelpFormatter)
+    from weave_ladder.args import Parser, UsageError, positive_int
+    parser = Parser(prog="weave-ladder char", description=__doc__,
+                    formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("--device", action="append", choices=sorted(DEVICES))
     parser.add_argument("--corner", action="append", help="e.g. tt_27, ss_m40 (default: all)")
-    parser.add_argument("--workers", type=int, default=None, help="default: all cores")
+    parser.add_argument("--workers", type=positive_int, default=None,
+                        help="parallel ngspice runs, at least 1 (default: all cores)")
     parser.add_argument("--out", default="data/char")
     parser.add_argument("--work", default="build/char/run")
-    args = parser.parse_args(argv)
+    try:
+        args = parser.parse_args(argv)
+    except UsageError as err:
+        print(str(err), file=sys.stderr)
+        return 2
     devices = args.device or sorted(DEVICES)
     corners = args.corner or all_corners()
     try:

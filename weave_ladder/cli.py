@@ -1,17 +1,23 @@
 """weave-ladder: the tool's commands.
 
-    weave-ladder schematic DESIGN [--out build/xschem]   xschem cell, symbol and benches
-    weave-ladder layout DESIGN [--out build/gds]         the cell's GDS on the kit's PCells
-    weave-ladder char [--device D] [--corner C] [--workers N]   gm/ID tables (data/char)
+    weave-ladder [--root DIR] schematic DESIGN [--out DIR]   xschem cell, symbol and benches
+    weave-ladder [--root DIR] layout DESIGN [--out DIR]      the cell's GDS on the kit's PCells
+    weave-ladder [--root DIR] char [--device D] [--corner C] [--workers N]
+                                                             gm/ID tables (ROOT/data/char)
 
-DESIGN names designs/DESIGN/sizes.toml. A sizes file with a missing key or a non-positive size
-stops the command with a message naming the key, and nothing is written.
+DESIGN names the folder designs/DESIGN of the project root (--root, default: here), whose
+sizes.toml is the one source of sizes; --out is the folder the files are written to, relative
+to the current folder. A sizes file with a missing key or a size the kit can't draw stops the
+command with a message naming the file and the key, and nothing is written. Every error ends
+the command with one line on stderr and a non-zero exit.
 """
 import argparse
 import sys
 from pathlib import Path
 
+from weave_ladder.args import Parser, UsageError, positive_int
 from weave_ladder.files import write_all
+from weave_ladder.kit import KitError
 from weave_ladder.sizes import SizesError, load_sizes
 
 
@@ -32,6 +38,7 @@ def cmd_schematic(args):
     write_all(files)
     for path in files:
         print(f"wrote {path}")
+    return 0
 
 
 def cmd_layout(args):
@@ -42,33 +49,68 @@ def cmd_layout(args):
     data = top.gds_bytes(sizes)
     write_all({path: data})
     print(f"wrote {path}")
+    return 0
+
+
+def cmd_char(args):
+    from weave_ladder import characterise
+    argv = ["--out", str(Path(args.root) / "data" / "char")] if args.out is None else \
+        ["--out", args.out]
+    for d in args.device or []:
+        argv += ["--device", d]
+    for c in args.corner or []:
+        argv += ["--corner", c]
+    if args.workers is not None:
+        argv += ["--workers", str(args.workers)]
+    argv += ["--work", args.work]
+    return characterise.main(argv)
+
+
+def parser():
+    p = Parser(prog="weave-ladder", description=__doc__,
+               formatter_class=argparse.RawDescriptionHelpFormatter)
+    p.add_argument("--root", default=".", help="the project root: the folder holding designs/ "
+                   "and data/ (default: the current folder)")
+    sub = p.add_subparsers(dest="cmd", required=True, parser_class=Parser)
+    s = sub.add_parser("schematic", help="xschem cell, symbol and benches from sizes.toml",
+                       description="Write the xschem cell, its symbol and its benches from "
+                       "designs/DESIGN/sizes.toml of the project root.")
+    s.add_argument("design", help="the design's folder name under designs/ (e.g. dac6)")
+    s.add_argument("--out", default="build/xschem",
+                   help="the folder the .sch and .sym files go to (default: build/xschem)")
+    s.set_defaults(func=cmd_schematic)
+    s = sub.add_parser("layout", help="the cell's GDS from sizes.toml",
+                       description="Draw the cell's GDS on the kit's PCells from "
+                       "designs/DESIGN/sizes.toml of the project root.")
+    s.add_argument("design", help="the design's folder name under designs/ (e.g. dac6)")
+    s.add_argument("--out", default="build/gds",
+                   help="the folder CELL.gds goes to (default: build/gds)")
+    s.set_defaults(func=cmd_layout)
+    from weave_ladder.characterise import DEVICES
+    s = sub.add_parser("char", help="gm/ID and current-factor tables per corner (data/char)",
+                       description="Characterise the kit's lv MOS devices with ngspice and "
+                       "write the tables to ROOT/data/char (or --out).")
+    s.add_argument("--device", action="append", choices=sorted(DEVICES))
+    s.add_argument("--corner", action="append", help="e.g. tt_27, ss_m40 (default: all)")
+    s.add_argument("--workers", type=positive_int, default=None,
+                   help="parallel ngspice runs, at least 1 (default: all cores)")
+    s.add_argument("--out", default=None, help="default: ROOT/data/char")
+    s.add_argument("--work", default="build/char/run", help="the runs' folders")
+    s.set_defaults(func=cmd_char)
+    return p
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if argv and argv[0] == "char":
-        from weave_ladder import characterise
-        return characterise.main(argv[1:])
-    parser = argparse.ArgumentParser(prog="weave-ladder", description=__doc__,
-                                     formatter_class=argparse.RawDescriptionHelpFormatter)
-    parser.add_argument("--root", default=".", help="the project's root (default: here)")
-    sub = parser.add_subparsers(dest="cmd", required=True)
-    p = sub.add_parser("schematic", help="xschem cell, symbol and benches from sizes.toml")
-    p.add_argument("design")
-    p.add_argument("--out", default="build/xschem")
-    p.set_defaults(func=cmd_schematic)
-    sub.add_parser("char", help="gm/ID and current-factor tables per corner (data/char)")
-    p = sub.add_parser("layout", help="the cell's GDS from sizes.toml")
-    p.add_argument("design")
-    p.add_argument("--out", default="build/gds")
-    p.set_defaults(func=cmd_layout)
-    args = parser.parse_args(argv)
     try:
-        args.func(args)
-    except SizesError as err:
+        args = parser().parse_args(argv)
+        return args.func(args)
+    except UsageError as err:
+        print(str(err), file=sys.stderr)
+        return 2
+    except (SizesError, KitError) as err:
         print(f"weave-ladder: {err}", file=sys.stderr)
         return 2
-    return 0
 
 
 if __name__ == "__main__":

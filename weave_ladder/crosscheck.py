@@ -89,7 +89,7 @@ def fail_if(bad, name, figures):
 
 
 def weak_inversion(device="nmos", corner="tt_27", l_um=1.0, vds_v=0.6, vsb_v=0.0, vgs_v=0.05,
-                   char_dir=lookup.DATA_DIR):
+                   char_dir=None):
     """gm/ID of the table at vgs_v against 1/(n U_T), S from I_D at vgs_v -/+ one step."""
     path = lookup.table_path(device, corner, char_dir=char_dir)
     rows = characterise.read_table(path)
@@ -142,7 +142,7 @@ def single_deck(device, corner, l_um, vgs_v, vds_v, vsb_v, control, kit_name=kit
 
 
 def beta_fd(folder, device="nmos", corner="tt_27", l_um=1.0, vsb_v=0.0,
-            char_dir=lookup.DATA_DIR, kit_name=kit.KIT):
+            char_dir=None, kit_name=kit.KIT):
     """The table's kp against (I_D(15 mV) - I_D(5 mV)) / 10 mV / 0.3 V * L / W, fresh."""
     vt_v, kp_table = lookup.vt_kp(device, corner, l_um, vsb_v, kit_name, char_dir)
     vgs_v = vt_v + characterise.VOV_BETA_V
@@ -170,7 +170,7 @@ def beta_figures(kp_table, vgs_v, id_a, vds_v, l_um):
 
 
 def op_point(folder, device="nmos", corner="tt_27", l_um=1.0, vsb_v=0.0, vds_v=0.6, vgs_v=0.7,
-             char_dir=lookup.DATA_DIR, kit_name=kit.KIT):
+             char_dir=None, kit_name=kit.KIT):
     """One table row against a fresh op: I_D/W, gm/ID, gm/gds."""
     path = lookup.table_path(device, corner, kit_name, char_dir)
     row = table_row(characterise.read_table(path), path, l_um=l_um, vsb_v=vsb_v, vds_v=vds_v,

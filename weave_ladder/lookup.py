@@ -25,6 +25,10 @@ and V_DS, the grid values on either side (the one grid value where the lookup si
 and along V_GS the PCHIP stencil: the two grid values on either side and their outer
 neighbours (the one grid value where V_GS sits on it).
 
+The tables are read from data/char of the project root the tool is run in (the current
+folder, or WEAVE_LADDER_ROOT; weave_ladder.project), or from the char_dir given; the folder is
+named once on stderr when it is first read. It never follows the installed package.
+
 A point outside the table (L, V_DS, V_SB or V_GS outside the grid's range, or a gm/ID the
 monotone part of the curve does not reach) raises OutsideTable, a LookupError whose message
 names the axis (l_um, vds_v, vsb_v, vgs_v, gm_id_per_v) and the range. An unknown device or
@@ -41,9 +45,7 @@ import numpy as np
 from scipy.interpolate import PchipInterpolator
 from scipy.optimize import brentq
 
-from weave_ladder import characterise, kit
-
-DATA_DIR = Path(__file__).resolve().parents[1] / "data" / "char"
+from weave_ladder import characterise, kit, project
 AXES = ("l_um", "vsb_v", "vds_v", "vgs_v")
 QUANTITIES = ("id_a_per_um", "gm_id_per_v", "gm_gds", "cgg_f_per_um", "ig_a_per_um2")
 LOG_QUANTITIES = ("id_a_per_um", "cgg_f_per_um")
@@ -74,13 +76,27 @@ def check_kit(kit_name):
                            f"of {kit.KIT}")
 
 
-def table_path(device, corner, kit_name=kit.KIT, char_dir=DATA_DIR, suffix=""):
-    """data/char/DEVICE_CORNER{suffix}.csv, after checking kit, device and corner."""
+def data_dir(char_dir=None):
+    """The tables' folder: char_dir where given, else data/char of the project root; a folder
+    that is not there raises CharError naming it."""
+    if char_dir is None:
+        try:
+            return project.char_dir()
+        except project.ProjectError as err:
+            raise characterise.CharError(str(err)) from None
+    folder = Path(char_dir).resolve()
+    if not folder.is_dir():
+        raise characterise.CharError(f"no characterisation tables in {folder}: not a folder")
+    return folder
+
+
+def table_path(device, corner, kit_name=kit.KIT, char_dir=None, suffix=""):
+    """DEVICE_CORNER{suffix}.csv in the tables' folder, after checking kit, device and corner."""
     check_kit(kit_name)
     if device not in characterise.DEVICES:
         raise characterise.CharError(f"no device '{device}': {sorted(characterise.DEVICES)}")
     characterise.parse_corner(corner)
-    return Path(char_dir) / f"{device}_{corner}{suffix}.csv"
+    return data_dir(char_dir) / f"{device}_{corner}{suffix}.csv"
 
 
 def grid(rows, axes, columns, path):
@@ -112,11 +128,16 @@ def grid(rows, axes, columns, path):
     return values, data
 
 
-@lru_cache(maxsize=None)
-def load_table(device, corner, kit_name=kit.KIT, char_dir=DATA_DIR):
+def load_table(device, corner, kit_name=kit.KIT, char_dir=None):
     """{'axes': [l_um, vsb_v, vds_v, vgs_v values], 'data': {column: array}} of one table
-    (cached)."""
-    path = table_path(device, corner, kit_name, char_dir)
+    (cached by its folder)."""
+    return _load_table(device, corner, kit_name, data_dir(char_dir))
+
+
+@lru_cache(maxsize=None)
+def _load_table(device, corner, kit_name, folder):
+    path = table_path(device, corner, kit_name, folder)
+    project.say_read(folder)
     rows = characterise.read_table(path)
     axes, data = grid(rows, AXES, QUANTITIES + ("suspect",), path)
     if (axes[0] <= 0).any():
@@ -129,9 +150,14 @@ def load_table(device, corner, kit_name=kit.KIT, char_dir=DATA_DIR):
     return {"path": path, "axes": axes, "data": data}
 
 
+def load_vt_table(device, corner, kit_name=kit.KIT, char_dir=None):
+    return _load_vt_table(device, corner, kit_name, data_dir(char_dir))
+
+
 @lru_cache(maxsize=None)
-def load_vt_table(device, corner, kit_name=kit.KIT, char_dir=DATA_DIR):
-    path = table_path(device, corner, kit_name, char_dir, "_vt")
+def _load_vt_table(device, corner, kit_name, folder):
+    path = table_path(device, corner, kit_name, folder, "_vt")
+    project.say_read(folder)
     rows = characterise.read_table(path)
     axes, data = grid(rows, ("l_um", "vsb_v"), ("vt_v", "kp_a_per_v2"), path)
     if (axes[0] <= 0).any():
@@ -240,7 +266,7 @@ def vgs_at(table, ijk, gm_id_per_v):
     return brentq(lambda x: float(g(x)) - gm_id_per_v, v[s], v[-1], xtol=1e-12)
 
 
-def at_vgs(device, corner, l_um, vds_v, vsb_v, vgs_v, kit_name=kit.KIT, char_dir=DATA_DIR):
+def at_vgs(device, corner, l_um, vds_v, vsb_v, vgs_v, kit_name=kit.KIT, char_dir=None):
     """I_D/W, gm/ID, gm/gds, C_gg/W, I_G/(W L) and the suspect mark at a given V_GS: the grid
     curves around (L, V_DS, V_SB) at that V_GS, interpolated."""
     table = load_table(device, corner, kit_name, char_dir)
@@ -249,7 +275,7 @@ def at_vgs(device, corner, l_um, vds_v, vsb_v, vgs_v, kit_name=kit.KIT, char_dir
     return blend([(on_curve(table, ijk, vgs_v), w) for ijk, w in parts])
 
 
-def gm_id_range(device, corner, l_um, vds_v, vsb_v, kit_name=kit.KIT, char_dir=DATA_DIR):
+def gm_id_range(device, corner, l_um, vds_v, vsb_v, kit_name=kit.KIT, char_dir=None):
     """(lowest, highest) gm/ID that at_gm_id reaches at (l_um, vds_v, vsb_v): the range the
     monotone parts of all grid curves around it share."""
     table = load_table(device, corner, kit_name, char_dir)
@@ -258,7 +284,7 @@ def gm_id_range(device, corner, l_um, vds_v, vsb_v, kit_name=kit.KIT, char_dir=D
 
 
 def at_gm_id(device, corner, l_um, vds_v, vsb_v, gm_id_per_v, kit_name=kit.KIT,
-             char_dir=DATA_DIR):
+             char_dir=None):
     """The Point whose gm/ID is gm_id_per_v: on each grid curve around (L, V_DS, V_SB), the
     V_GS of that gm/ID on the curve's monotone part and the values there, interpolated (at
     equal gm/ID, so the V_T shift between lengths does not enter)."""
@@ -277,7 +303,7 @@ def at_gm_id(device, corner, l_um, vds_v, vsb_v, gm_id_per_v, kit_name=kit.KIT,
                   for ijk, w in parts])
 
 
-def vt_kp(device, corner, l_um, vsb_v, kit_name=kit.KIT, char_dir=DATA_DIR):
+def vt_kp(device, corner, l_um, vsb_v, kit_name=kit.KIT, char_dir=None):
     """(V_T in V, kp = beta L / W in A/V^2) at (l_um, vsb_v), from the _vt table: linear in
     log(L) and in V_SB."""
     t = load_vt_table(device, corner, kit_name, char_dir)

@@ -8,6 +8,8 @@ recognition, as the kit draws its thin-oxide devices:
     n+ well tie: Activ in NWell outside pSD; p+ substrate tie: Activ in pSD outside NWell
 Conduction: diffusion and poly through Cont to Metal1, Via1 .. Via3 up to Metal4; a well tie
 joins its NWell. Net names come from the labels on Metal1 .. Metal4 in the top cell.
+The checks count positions in database units as nm, so a GDS whose database unit is not the
+kit's 1 nm is refused, as are a missing, cut or garbled file and a missing cell.
 """
 from dataclasses import dataclass
 from pathlib import Path
@@ -31,6 +33,7 @@ class Extracted:
     layers: dict = None        # name -> the extraction's layer (for probe_net): ptap, ntap
 
 
+DBU_UM = 0.001      # the kit's database unit: the checks count positions in it as nm
 DRAWN = ["Activ", "GatPoly", "pSD", "NWell", "Cont", "Metal1", "Via1", "Metal2", "Via2",
          "Metal3", "Via3", "Metal4"]
 TEXTS = ["Metal1", "Metal2", "Metal3", "Metal4"]
@@ -47,6 +50,9 @@ def read_gds(gds_path, cell_name):
         raise CheckError(f"can't read {path} as GDS: {err}") from None
     if layout.cells() == 0:
         raise CheckError(f"{path} holds no cell")
+    if abs(layout.dbu - DBU_UM) > 1e-9:
+        raise CheckError(f"{path} has a database unit of {layout.dbu:g} um, not the kit's "
+                         f"{DBU_UM:g} um (1 nm), in which the checks count")
     top = layout.cell(cell_name)
     if top is None:
         raise CheckError(f"{path} has no cell {cell_name}")

@@ -15,7 +15,8 @@ compared with its own parents, so rows added on a merged branch are not taken as
 
 It also fails when the history can't be read: no git, not inside a git work tree, a shallow
 clone, or a git command that errors; and when the file is missing, is not UTF-8, or holds a
-garbled row (a key without a reason, or a key with characters outside [A-Za-z0-9_:*.-]).
+garbled row (a key without a reason, a key with characters outside [A-Za-z0-9_:*.-], or a key
+not of the shape NAME:CHECK or NAME:CHECK:ITEM, such as 'gaincell drc ...').
 A file that has no committed version at all (a brand-new file) passes, and says so.
 Committed versions are read leniently: the first word of each row is taken as its key.
 """
@@ -27,6 +28,7 @@ import subprocess
 import sys
 
 KEY_RE = re.compile(r"[A-Za-z0-9_:*.-]+")
+SHAPE_RE = re.compile(r"[A-Za-z0-9_*.-]+(:[A-Za-z0-9_*.-]+){1,2}")   # NAME:CHECK[:ITEM]
 TOOL_PREFIX = "tool:"
 
 
@@ -80,6 +82,9 @@ def parse_rows(text, where):
         if not KEY_RE.fullmatch(key):
             raise CheckError(f"{where}:{number}: garbled row, key {key!r} has characters "
                              f"outside [A-Za-z0-9_:*.-]")
+        if not SHAPE_RE.fullmatch(key):
+            raise CheckError(f"{where}:{number}: garbled row, key {key!r} is not of the shape "
+                             f"NAME:CHECK or NAME:CHECK:ITEM")
         if len(parts) < 2:
             raise CheckError(f"{where}:{number}: garbled row, key {key!r} has no reason")
         rows.append((number, key, parts[1].strip()))

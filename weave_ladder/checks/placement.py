@@ -35,6 +35,8 @@ import klayout.db as db
 
 from weave_ladder import ladder
 from weave_ladder.checks.extract import CheckError, extract, gate_box, terminal_nets
+from weave_ladder.args import Parser, UsageError
+from weave_ladder.kit import KitError
 from weave_ladder.sizes import SizesError, load_sizes
 
 LIMIT_PITCH = 0.1                     # an element's centroid within a tenth of the pitch
@@ -345,14 +347,18 @@ def report(result, order):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="weave_ladder.checks.placement", description=__doc__,
+    parser = Parser(prog="weave_ladder.checks.placement", description=__doc__,
                                      formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("--design", default="dac6")
     parser.add_argument("--root", default=".", help="the project's root (default: here)")
     parser.add_argument("--gds", help="default: build/gds/CELL.gds")
     parser.add_argument("--schematic", help="default: build/netlist/CELL.spice")
     parser.add_argument("--cell", help="default: the cell named in the sizes file")
-    args = parser.parse_args(argv)
+    try:
+        args = parser.parse_args(argv)
+    except UsageError as err:
+        print(str(err), file=sys.stderr)
+        return 2
     root = Path(args.root)
     try:
         sizes = load_sizes(root / "designs" / args.design / "sizes.toml")
@@ -361,9 +367,8 @@ def main(argv=None):
         schematic = args.schematic or str(root / "build" / "netlist" / f"{cell}.spice")
         print(f"placement: cell {cell} of {gds}, schematic {schematic}")
         result, faults = check(gds, schematic, cell, sizes)
-    except (CheckError, SizesError) as err:
+    except (CheckError, SizesError, KitError) as err:
         print(f"FAIL placement: {err}")
-        print("FAIL")
         return 1
     for line in report(result, [e.name for e in ladder.ladder_elements(sizes)]):
         print(line)

@@ -4,7 +4,8 @@
                 gate, source and drain are on vss)
     guard_ring  a closed p+ ring (p+ Activ outside NWell, one polygon with a hole) tied to vss
                 encloses all ladder Activ
-    nwell_ring  a closed n+ ring in NWell, tied to vdd, encloses the Activ of every PMOS
+    nwell_ring  a closed n+ ring in NWell, tied to vdd, encloses the Activ of every PMOS; where
+                the design's device list has PMOS and the layout shows none, that is a fault
 
 A ladder unit is an NMOS of the unit's gate length (designs/NAME/sizes.toml); rows are units
 whose gate centres share one y. Run: python3 -m weave_ladder.checks.rules [--design dac6]
@@ -19,6 +20,9 @@ from pathlib import Path
 import klayout.db as db
 
 from weave_ladder.checks.extract import CheckError, extract, gate_box, terminal_nets
+from weave_ladder import ladder
+from weave_ladder.args import Parser, UsageError
+from weave_ladder.kit import KitError
 from weave_ladder.sizes import SizesError, load_sizes
 
 ROW_TOLERANCE_NM = 100   # gate centres of one row lie within this of each other in y
@@ -132,8 +136,10 @@ def _net_of(extracted, layer_name):
     return net_of
 
 
-def check(gds, cell, unit_l_um):
-    """All faults of the three rules; raises CheckError where the GDS can't be read."""
+def check(gds, cell, unit_l_um, pmos_in_design=0):
+    """All faults of the three rules; raises CheckError where the GDS can't be read.
+    pmos_in_design: the PMOS count of the design's device list; where it is not zero and the
+    layout shows no PMOS, the nwell_ring rule has nothing to judge, and that is a fault."""
     ext = extract(gds, cell)
     units = ladder_units(ext, unit_l_um)
     faults = end_dummy_faults(rows_of(units))
@@ -144,22 +150,31 @@ def check(gds, cell, unit_l_um):
     if not pmos_activ.is_empty():
         faults += ring_faults("nwell_ring", ext.regions["ntap"], pmos_activ,
                               _net_of(ext, "ntap"), "vdd")
+    elif pmos_in_design:
+        faults.append(f"nwell_ring: the design has {pmos_in_design} PMOS, but the layout shows "
+                      f"none (no gate on Activ inside pSD and NWell), so there is nothing to "
+                      f"judge")
     return units, faults
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="weave_ladder.checks.rules", description=__doc__,
+    parser = Parser(prog="weave_ladder.checks.rules", description=__doc__,
                                      formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("--design", default="dac6")
     parser.add_argument("--root", default=".")
     parser.add_argument("--gds", help="default: build/gds/CELL.gds")
-    args = parser.parse_args(argv)
+    try:
+        args = parser.parse_args(argv)
+    except UsageError as err:
+        print(str(err), file=sys.stderr)
+        return 2
     try:
         sizes = load_sizes(Path(args.root) / "designs" / args.design / "sizes.toml")
         cell = sizes["cell"]["name"]
         gds = args.gds or str(Path(args.root) / "build" / "gds" / f"{cell}.gds")
-        units, faults = check(gds, cell, sizes["unit"]["l_um"])
-    except (CheckError, SizesError) as err:
+        pmos = sum(d.model == "sg13_lv_pmos" for d in ladder.driver_devices(sizes))
+        units, faults = check(gds, cell, sizes["unit"]["l_um"], pmos)
+    except (CheckError, SizesError, KitError) as err:
         print(f"FAIL layout rules: {err}")
         return 1
     rows = rows_of(units)

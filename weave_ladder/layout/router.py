@@ -21,7 +21,6 @@ from weave_ladder.layout import rules
 from weave_ladder.layout.shapes import RouteError
 
 HALF_PAD = rules.PAD_M2_NM // 2
-VIA = rules.rule("via")
 VIA_ENC = 55   # Metal enclosure of each via on all sides: >= the 0.05 um endcap rules
 
 
@@ -56,24 +55,25 @@ def channel_height(nets, widths):
 
 def via_array(canvas, layer, box, net):
     """As many vias as fit in `box` with VIA_ENC around them; at least one, or an error."""
+    via = rules.rule("via")
     space = rules.rule("via_space")
-    nx = max(0, (box.width() - 2 * VIA_ENC + space) // (VIA + space))
-    ny = max(0, (box.height() - 2 * VIA_ENC + space) // (VIA + space))
+    nx = max(0, (box.width() - 2 * VIA_ENC + space) // (via + space))
+    ny = max(0, (box.height() - 2 * VIA_ENC + space) // (via + space))
     if nx > 3 and ny > 3:
         space = rules.rule("via_array_space")
-        nx = (box.width() - 2 * VIA_ENC + space) // (VIA + space)
-        ny = (box.height() - 2 * VIA_ENC + space) // (VIA + space)
+        nx = (box.width() - 2 * VIA_ENC + space) // (via + space)
+        ny = (box.height() - 2 * VIA_ENC + space) // (via + space)
     if nx < 1 or ny < 1:
         raise RouteError(f"no room for a {layer} on net {net} in {box}")
-    span_x = nx * VIA + (nx - 1) * space
-    span_y = ny * VIA + (ny - 1) * space
+    span_x = nx * via + (nx - 1) * space
+    span_y = ny * via + (ny - 1) * space
     x0 = rules.snap(box.left + (box.width() - span_x) // 2)
     y0 = rules.snap(box.bottom + (box.height() - span_y) // 2)
     for i in range(nx):
         for j in range(ny):
-            x = x0 + i * (VIA + space)
-            y = y0 + j * (VIA + space)
-            canvas.rect(layer, x, y, x + VIA, y + VIA, net)
+            x = x0 + i * (via + space)
+            y = y0 + j * (via + space)
+            canvas.rect(layer, x, y, x + via, y + via, net)
 
 
 def _ordered(nets, net_order):
@@ -148,7 +148,8 @@ def route(canvas, pins, channels, spine_x0, widths, pin_nets, bottom_y, net_orde
         lo, hi = min(p.y, ty), max(p.y, ty)
         canvas.rect("Metal2", p.x - HALF_PAD, lo - HALF_PAD, p.x + HALF_PAD, hi + HALF_PAD,
                     p.net, rules.WIRE_NM)
-        canvas.rect("Via2", p.x - VIA // 2, ty - VIA // 2, p.x + VIA // 2, ty + VIA // 2, p.net)
+        h = rules.rule("via") // 2
+        canvas.rect("Via2", p.x - h, ty - h, p.x + h, ty + h, p.net)
     # tracks, reaching their spine
     xs_by_track = {}
     for p in pins:

@@ -1,59 +1,146 @@
 """The one table of widths and spacings that the layout generators and the router use.
 
-Each value names the rule of the kit's design rule set (SG13G2 layout rules, as listed in the
-kit's KLayout DRC documentation, main and extra rules) that it keeps, and the value chosen,
-which is the rule's bound or more. Lengths in nm (the layout's database unit is 1 nm).
+Drawn rule values are read from the kit, by rule name, out of the technology file that the
+kit's own KLayout PCell code reads (libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json,
+its 'techParams'; a rule such as Cnt.a is stored there as Cnt_a, in um). This module keeps only
+the project's own choices: which rule each name stands for, and the values the project draws
+with, each held to the kit's rules that it must meet. Lengths in nm (the layout's database unit
+is 1 nm). A rule missing from the kit's file, a value that is not a positive number, or a
+choice below a kit rule it must meet stops with KitError naming the rule.
 """
+import json
+import math
+from functools import lru_cache
 
-# name: (value_nm, the kit's rule it keeps)
-RULES = {
+from weave_ladder import kit
+
+# name: (the kit's rule in its technology file, what it is)
+KIT_RULES = {
     # contacts and first metal
-    "cont": (160, "Cnt.a: Cont width 0.16"),
-    "cont_space": (180, "Cnt.b: Cont space 0.18"),
-    "act_enc_cont": (70, "Cnt.c: Activ enclosure of Cont 0.07"),
-    "poly_enc_cont": (70, "Cnt.d: GatPoly enclosure of Cont 0.07"),
-    "polycont_to_act": (140, "Cnt.e: Cont on GatPoly space to Activ 0.14"),
-    "poly_to_act": (70, "Gat.d: GatPoly space to Activ 0.07"),
-    "act_space": (210, "Act.b: Activ space 0.21"),
-    "m1_width": (160, "M1.a: Metal1 width 0.16"),
-    "m1_space": (180, "M1.b: Metal1 space 0.18"),
-    "m1_space_wide": (220, "M1.e: Metal1 space beside a line wider than 0.3 um, 0.22"),
-    "m1_endcap_cont": (50, "M1.c1: Metal1 endcap enclosure of Cont 0.05"),
+    "cont": ("Cnt_a", "Cnt.a: Cont width"),
+    "cont_space": ("Cnt_b", "Cnt.b: Cont space"),
+    "act_enc_cont": ("Cnt_c", "Cnt.c: Activ enclosure of Cont"),
+    "poly_enc_cont": ("Cnt_d", "Cnt.d: GatPoly enclosure of Cont"),
+    "polycont_to_act": ("Cnt_e", "Cnt.e: Cont on GatPoly space to Activ"),
+    "poly_to_act": ("Gat_d", "Gat.d: GatPoly space to Activ"),
+    "act_space": ("Act_b", "Act.b: Activ space"),
+    "m1_width": ("M1_a", "M1.a: Metal1 width"),
+    "m1_space": ("M1_b", "M1.b: Metal1 space"),
+    "m1_space_wide": ("M1_e", "M1.e: Metal1 space beside a wide line"),
+    "m1_endcap_cont": ("M1_c1", "M1.c1: Metal1 endcap enclosure of Cont"),
     # vias and upper metals
-    "via": (190, "V1.a, V2.a, V3.a: Via1, Via2 and Via3 width 0.19"),
-    "via_space": (220, "V1.b, V2.b, V3.b: Via1, Via2 and Via3 space 0.22"),
-    "via_array_space": (290, "V1.b1, V2.b1, V3.b1: via space in arrays over 3 x 3, 0.29"),
-    "m1_endcap_via": (50, "V1.c1: Metal1 endcap enclosure of Via1 0.05"),
-    "mx_endcap_via": (50, "M2.c1, M3.c1, M4.c1, V2.c1, V3.c1: endcap enclosure of a via 0.05"),
-    "m2_width": (200, "M2.a: Metal2 width 0.2"),
-    "m2_space": (210, "M2.b: Metal2 space 0.21"),
-    "mx_space_wide": (240, "M2.e, M3.e, M4.e: space beside a line wider than 0.39 um, 0.24"),
-    "m3_width": (200, "M3.a: Metal3 width 0.2"),
-    "m3_space": (210, "M3.b: Metal3 space 0.21"),
-    "m4_width": (200, "M4.a: Metal4 width 0.2"),
-    "m4_space": (210, "M4.b: Metal4 space 0.21"),
-    "mx_min_area": (144000, "M2.d, M3.d, M4.d: Metal2/3/4 area 0.144 um2 (nm2)"),
+    "via1": ("V1_a", "V1.a: Via1 width"),
+    "via": ("Vn_a", "V2.a, V3.a: Via2 and Via3 width"),
+    "via1_space": ("V1_b", "V1.b: Via1 space"),
+    "via_space": ("Vn_b", "V2.b, V3.b: Via2 and Via3 space"),
+    "via1_array_space": ("V1_b1", "V1.b1: Via1 space in large arrays"),
+    "via_array_space": ("Vn_b1", "V2.b1, V3.b1: via space in large arrays"),
+    "m1_endcap_via": ("V1_c1", "V1.c1: Metal1 endcap enclosure of Via1"),
+    "mx_endcap_via": ("Vn_c1", "Mn.c1, Vn.c1: Metal2..4 endcap enclosure of a via"),
+    "mx_width": ("Mn_a", "M2.a, M3.a, M4.a: Metal2/3/4 width"),
+    "mx_space": ("Mn_b", "M2.b, M3.b, M4.b: Metal2/3/4 space"),
+    "mx_space_wide": ("Mn_e", "M2.e, M3.e, M4.e: Metal2/3/4 space beside a wide line"),
+    "mx_wide_above": ("Mn_e_w", "M2.e, M3.e, M4.e: width above which a line is wide"),
+    "mx_min_area": ("Mn_d", "M2.d, M3.d, M4.d: Metal2/3/4 area (um2; nm2 here)"),
     # implants and wells
-    "psd_enc_ptap": (100, "pSD.c1 (0.03) and Cnt.g2 (0.09): pSD over a substrate tie"),
-    "psd_to_ngate": (300, "pSD.j: pSD space to NFET gate 0.30"),
-    "psd_to_nact": (180, "pSD.d: pSD space to unrelated N+Activ 0.18"),
-    "psd_to_nact_nwell": (30, "pSD.d1: pSD space to N+Activ in NWell 0.03"),
-    "nwell_enc_pact": (310, "NW.c: NWell enclosure of P+Activ 0.31"),
-    "nwell_enc_ntie": (240, "NW.e: NWell enclosure of an NWell tie 0.24"),
-    "nwell_to_nact": (310, "NW.d: NWell space to external N+Activ 0.31"),
-    "nwell_to_ptie": (240, "NW.f: NWell space to a substrate tie 0.24"),
-    "latchup_tie_um": (20000, "LU.a, LU.b: any Activ within 20 um of its well or substrate tie"),
+    "psd_enc_act": ("pSD_c1", "pSD.c1: pSD enclosure of P+Activ"),
+    "ptap_cont_psd": ("Cnt_g2", "Cnt.g2: Cont on a substrate tie, pSD enclosure"),
+    "psd_to_ngate": ("pSD_j", "pSD.j: pSD space to an NFET gate"),
+    "psd_to_nact": ("pSD_d", "pSD.d: pSD space to unrelated N+Activ"),
+    "psd_to_nact_nwell": ("pSD_d1", "pSD.d1: pSD space to N+Activ in NWell"),
+    "nwell_enc_pact": ("NW_c", "NW.c: NWell enclosure of P+Activ"),
+    "nwell_enc_ntie": ("NW_e", "NW.e: NWell enclosure of an NWell tie"),
+    "nwell_to_nact": ("NW_d", "NW.d: NWell space to external N+Activ"),
+    "nwell_to_ptie": ("NW_f", "NW.f: NWell space to a substrate tie"),
+    "latchup_tie": ("LU_a", "LU.a, LU.b: any Activ within this of its well or substrate tie"),
 }
 
-# what the project draws with these (each at or above its rule)
-WIRE_NM = 300        # Metal2 stubs and spines, Metal3 tracks of nets that carry no DC current
-WIDE_WIRE_NM = 1000  # tracks and spines of the ladder's inner nodes and input
-OUT_WIRE_NM = 3000   # tracks and spines of out and dump (their IR drop is a ratio error)
-PAD_M1_NM = 310      # Metal1 square under a Via1: 0.19 + 2 x 0.06 (>= V1.c1 0.05)
-PAD_M2_NM = 300      # Metal2 square over a Via1 or under a Via2: 0.19 + 2 x 0.055 (>= 0.05)
+# rules whose value the kit's file gives in um2 (the others in um)
+AREA_RULES = ("mx_min_area",)
 
+# the project's own choices: name: (value in nm, the names of KIT_RULES it must meet or exceed)
+CHOICES = {
+    "psd_enc_ptap": (100, ("psd_enc_act", "ptap_cont_psd")),   # pSD over a substrate tie
+    "wire": (300, ("mx_width",)),        # Metal2 stubs and spines, Metal3 tracks of no DC current
+    "wide_wire": (1000, ("mx_width",)),  # tracks and spines of the ladder's inner nodes and input
+    "out_wire": (3000, ("mx_width",)),   # out and dump (their IR drop is a ratio error)
+    "pad_m1": (310, ("m1_width",)),      # Metal1 square under a Via1: 0.19 + 2 x 0.06
+    "pad_m2": (300, ("mx_width",)),      # Metal2 square over a Via1 or under a Via2
+}
 
 GRID_NM = 5          # every drawn coordinate is on the kit's 5 nm grid (rule 3.1, Offgrid)
+
+
+def tech_file():
+    """The kit's technology file that its KLayout PCell code reads."""
+    return kit.klayout_tech() / "python" / "sg13g2_pycell_lib" / "sg13g2_tech.json"
+
+
+@lru_cache(maxsize=None)
+def tech_params():
+    """{rule name: value} of the kit's technology file; a missing or garbled file: KitError."""
+    path = tech_file()
+    if not path.is_file():
+        raise kit.KitError(f"no technology file in the kit: {path}")
+    try:
+        params = json.loads(path.read_text())["techParams"]
+    except (ValueError, KeyError, TypeError) as err:
+        raise kit.KitError(f"the kit's technology file {path} can't be read: {err}") from None
+    if not isinstance(params, dict):
+        raise kit.KitError(f"the kit's technology file {path} holds no techParams table")
+    return params
+
+
+def kit_value(key, params=None):
+    """The kit's value of rule `key` (a float, in the file's unit); KitError if it is missing
+    or not a positive finite number. Values like '0.15u' are read as um."""
+    params = tech_params() if params is None else params
+    if key not in params:
+        raise kit.KitError(f"rule {key} is not in the kit's technology file")
+    value = params[key]
+    if isinstance(value, str) and value.endswith("u"):
+        value = value[:-1]
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise kit.KitError(f"rule {key} of the kit's technology file is not a number: "
+                           f"{params[key]!r}") from None
+    if not math.isfinite(value) or value <= 0:
+        raise kit.KitError(f"rule {key} of the kit's technology file is not a positive "
+                           f"number: {params[key]!r}")
+    return value
+
+
+@lru_cache(maxsize=None)
+def _kit_rules_nm():
+    out = {}
+    for name, (key, _what) in KIT_RULES.items():
+        scale = 1e6 if name in AREA_RULES else 1e3
+        out[name] = int(round(kit_value(key) * scale))
+    for name, (value, needs) in CHOICES.items():
+        for need in needs:
+            if value < out[need]:
+                raise kit.KitError(f"the project's {name} = {value} nm is below the kit's "
+                                   f"{KIT_RULES[need][1]} ({out[need]} nm)")
+    return out
+
+
+def rule(name):
+    """The value of one rule or choice in nm; an unknown name is an error."""
+    if name in CHOICES:
+        _kit_rules_nm()          # holds every choice to the kit's rules
+        return CHOICES[name][0]
+    if name not in KIT_RULES:
+        raise KeyError(f"no rule '{name}' in the layout rules table")
+    return _kit_rules_nm()[name]
+
+
+# what the project draws with (each held to the kit's rules by rule())
+WIRE_NM = CHOICES["wire"][0]
+WIDE_WIRE_NM = CHOICES["wide_wire"][0]
+OUT_WIRE_NM = CHOICES["out_wire"][0]
+PAD_M1_NM = CHOICES["pad_m1"][0]
+PAD_M2_NM = CHOICES["pad_m2"][0]
 
 
 def snap(value_nm):
@@ -61,18 +148,10 @@ def snap(value_nm):
     return int(GRID_NM * round(value_nm / GRID_NM))
 
 
-def rule(name):
-    """The value of one rule in nm; an unknown name is an error."""
-    if name not in RULES:
-        raise KeyError(f"no rule '{name}' in the layout rules table")
-    return RULES[name][0]
-
-
 def space_for(width_a_nm, width_b_nm, layer):
     """Spacing between two lines on Metal2, 3 or 4, by the wider one (M2.e, M3.e, M4.e)."""
-    names = {"Metal2": "m2_space", "Metal3": "m3_space", "Metal4": "m4_space"}
-    if layer not in names:
+    if layer not in ("Metal2", "Metal3", "Metal4"):
         raise KeyError(f"no spacing rule for layer {layer} in the router")
-    if max(width_a_nm, width_b_nm) > 390:
+    if max(width_a_nm, width_b_nm) > rule("mx_wide_above"):
         return rule("mx_space_wide")
-    return rule(names[layer])
+    return rule("mx_space")

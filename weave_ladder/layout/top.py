@@ -87,7 +87,7 @@ class Builder:
         self.m1(db.Box(x - rules.PAD_M1_NM // 2, y - rules.PAD_M1_NM // 2,
                        x + rules.PAD_M1_NM - rules.PAD_M1_NM // 2,
                        y + rules.PAD_M1_NM - rules.PAD_M1_NM // 2))
-        v = rules.rule("via")
+        v = rules.rule("via1")
         self.top.shapes(_layer(self.layout, "Via1.drawing")).insert(
             db.Box(x - v // 2, y - v // 2, x + v - v // 2, y + v - v // 2))
         self.pin(net, x, y, channel)

@@ -94,7 +94,7 @@ def device_cell(layout, name, model, w_nm, l_nm, sd_pads="top", drain_only=False
     cell.shapes(met1).insert(_square(cx, cy, rules.PAD_M1_NM))
     pins = {}
     if gate_via:
-        cell.shapes(via1).insert(_square(cx, cy, rules.rule("via")))
+        cell.shapes(via1).insert(_square(cx, cy, rules.rule("via1")))
         pins["G"] = (cx, cy)
 
     # Via1 pads at one end of the source and drain strips
@@ -107,6 +107,6 @@ def device_cell(layout, name, model, w_nm, l_nm, sd_pads="top", drain_only=False
             else:
                 py = strip.bottom + rules.PAD_M1_NM // 2
             cell.shapes(met1).insert(_square(px, py, rules.PAD_M1_NM))
-            cell.shapes(via1).insert(_square(px, py, rules.rule("via")))
+            cell.shapes(via1).insert(_square(px, py, rules.rule("via1")))
             pins[term] = (px, py)
     return DeviceCell(cell, activ, gate, (src, drn), pins, (cx, cy))

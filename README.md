@@ -7,24 +7,78 @@ current-mode gain cell whose gain is d1/d2, d2 the bitwise complement of the 6-b
 section 3). The release is the Python tool plus two signed-off blocks: the 6-bit DAC `dac6`
 (top cell `wl_dac6`) and the gain cell `gaincell` (not built yet).
 
+## Install
+
+In a clone, with Python 3.11 or newer:
+
+    python3 -m pip install -e .        # the weave_ladder package and what it imports
+    export PDK_ROOT=/opt/pdk           # the folder that holds the ihp-sg13g2 kit
+
+The tools of the table below must be on PATH. The project is for the ihp-sg13g2 kit only: the
+Makefile and the project's xschemrc set `PDK=ihp-sg13g2` themselves, whatever the shell says
+(this machine's shell names another kit); a `PDK=...` of another kit on make's command line,
+an unset `PDK_ROOT`, or a `PDK_ROOT` without the kit stops make with one line naming the cause.
+
 ## The two commands
 
     make          # builds every netlist, layout and view from source (build/)
     make test     # tests, the project's own checks and signoff: what .ci/run calls
 
 `make` generates the xschem cell, symbol and bench from `designs/dac6/sizes.toml`, netlists
-them with xschem into `build/netlist/`, and draws `build/gds/wl_dac6.gds` on the kit's PCells.
-`make test` then runs pytest, the pending-list history check (`make check-pending`), the
-layout checks that read the GDS (`make check-placement`, `make check-layout-rules`) and
+them with xschem into `build/netlist/` (each netlist is checked for missing symbols and
+subcircuits before it replaces the old one), and draws `build/gds/wl_dac6.gds` on the kit's
+PCells. `make test` then runs pytest, the pending-list history check (`make check-pending`),
+the layout checks that read the GDS (`make check-placement`, `make check-layout-rules`) and
 `signoff run signoff/dac6.toml`. `make update-views` copies the generated xschem views into
 `xschem/`, where they are committed.
 
-## Sign-off
+How long: the whole `.ci/run` took 6.1 minutes on two cores (the CI budget, docs/ci-budget.md,
+run W) and
+6 min 42 s on this machine's 8 cores while other work loaded it (a clean clone, 2026-12-23).
+Nearly all of it is signoff: its spec stage runs the dc bench at 5 corners and 40 mismatch
+samples on the extracted netlist, then its faults stage builds and judges five fault copies.
+Signoff prints a stage only when the stage ends, so for several minutes it prints nothing of its
+own; the Makefile prints, once a minute, how many of signoff's bench runs have finished and how
+many fault copies have started.
 
-The project is signed off by `signoff`, a command of this machine (`signoff help`). Only a last
-line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that all that failed is on the
-pending list, `signoff/pending`, which CI prints. The specification is the locked limits files
-`signoff/dac6.limits.toml` and `signoff/gaincell.limits.toml`.
+## Where the results are
+
+- `build/signoff/dac6/report.json`: the verdict, every check with its items and figures.
+- `build/signoff/dac6/spec/table.md` and `values.csv`: the specification table (each row's
+  limit, worst figure and where) and every figure of every run.
+- `build/signoff/dac6/spec/dc/CORNER/`: each run's deck, log and data.
+
+The `lock` check compares the project's locked files with the shared lock folder beside the
+project (`../shared/lock`); in a clone without that folder beside it, signoff reports `lock` as
+N/A, and the rest of the run is the same.
+
+## A bench of your own
+
+The committed cell views in `xschem/` (`wl_dac6.sch`, `wl_dac6.sym`) can be placed in a bench
+drawn in any folder. Netlist it with the project's xschemrc, which loads the kit's and adds the
+project's `xschem/` folder to the symbol path:
+
+    xschem -n -s -q -x --rcfile /path/to/weave-ladder/xschem/xschemrc -o . my_bench.sch
+
+The netlist holds `.subckt wl_dac6` (check it with `python3 -m weave_ladder.checks.netlist
+my_bench.spice`, which fails on a missing symbol or subcircuit; xschem itself exits 0 then).
+For ngspice, load the models as the kit's own benches do: a `.lib cornerMOSlv.lib mos_tt` line
+in the bench, the kit's `.spiceinit` copied beside the deck, and `PDK=ihp-sg13g2` in the
+environment (the kit's `.spiceinit` reads `$PDK_ROOT/$PDK`):
+
+    cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit .
+    PDK=ihp-sg13g2 ngspice -b my_bench.spice
+
+`tests/cases/user_bench/dac6_user.sch` is such a bench; `tests/test_netlist_check.py` netlists
+and simulates it from a temporary folder (code 41, 8 uA in: 5.136 uA out against 5.125 uA, the
+rest being the gate-leakage offset; ngspice run of that test at tt, 2026-12-23).
+
+## The tool's data
+
+`weave-ladder` reads its characterisation tables from `data/char` of the project root it is run
+in: the current folder, or the one named by `--root` or `WEAVE_LADDER_ROOT`; it never follows the
+installed package, and it names the folder it read on stderr. A root without `data/char` stops
+with one line naming the folder.
 
 ## Results
 
@@ -61,6 +115,8 @@ state of each design-review finding; docs/ci-budget.md the time of each CI stage
 
 `.ci/run` installs the Python packages (`pip install -e .`) and needs `PDK_ROOT` set; it runs
 with an empty HOME (the Makefile makes the `.xschem` folder that xschem wants).
+`weave-ladder schematic --help` and `layout --help` explain DESIGN (a folder under `designs/`)
+and `--out`.
 
 ## Layout of the repository
 

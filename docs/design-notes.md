@@ -73,7 +73,9 @@ PCells (nmos, pmos); guard rings, contacts and vias are drawn on the kit's layer
   a closed n+ ring tied to vdd; a p+ tie strip above the drivers' NMOS.
 - Router (weave_ladder/layout/router.py): a Metal2 stub from each pin pad into its channel, a
   Metal3 track a net in each channel, spines joining a net's tracks; widths and spacings from
-  one table (weave_ladder/layout/rules.py) that names the kit's rule for each value. It
+  one table (weave_ladder/layout/rules.py) that reads each drawn rule from the kit's
+  technology file by its rule name (as the kit's own PCell code does) and holds the project's
+  own widths to those rules. It
   refuses a channel too low for its tracks, an unknown channel, and any two nets closer than
   the rules allow, with the nets and the place.
 - out and dump: 3 um tracks, joined by 3 um Metal4 spines over the array's middle, where

@@ -26,6 +26,23 @@ project's own findings, and the cases of the second review of the plan.
 |---|---|---|---|---|
 | WL-01 | the IR drop of out and dump is a ratio error that a capacitance-only extraction hides | first dac6 layout, 1 um out/dump tracks fed from spines right of the array: 0.141 dB ratio error at ff -40 C and INL 0.19 LSB with wire resistance extracted, 0.008 dB without | 3 um out/dump tracks, Metal4 spines over the array's middle; dac6 signed off with `parasitics = "rc"` | `signoff run signoff/dac6.toml` (0.010 dB, 0.073 LSB) |
 
+## Review of dac6: bad inputs and silent passes (repairs)
+
+The project was tried as a new user would, on a fresh clone, with bad inputs in copies. Each
+case below was repaired at its cause; the test named fails on the code before the repair.
+
+| case | seen | repair | covered by |
+|---|---|---|---|
+| no PDK_ROOT | `make -B` stopped in xschem (exit 10) and .DELETE_ON_ERROR deleted the good netlist; the checks and `weave-ladder layout` printed a traceback | the Makefile's `kit` rule stops with one line; netlists are written to a folder of their own and moved into place only after the netlist check; cli and checks print KitError in one line | tests/test_cli.py (test_make_stops_with_one_line, test_make_without_kit_keeps_the_good_netlist, test_missing_kit_is_one_line_and_writes_nothing, test_checks_without_kit_are_one_line) |
+| `make -B PDK=nokit` | exit 0 with `xdut - wl_dac6 IS MISSING` in the bench netlist | the `kit` rule refuses another kit's name; every netlist passes weave_ladder/checks/netlist.py (no 'IS MISSING', every subcircuit defined in the netlist or the kit's models) before the build takes it | tests/test_cli.py::test_failed_netlist_keeps_the_good_one, tests/test_netlist_check.py |
+| NWell cleared | `PASS nwell_ring` with no PMOS recognised | a design with PMOS whose layout shows none fails nwell_ring | tests/test_layout_rules.py::test_nwell_cleared_is_no_pass |
+| pending key without NAME:CHECK | `gaincell drc ...` was read as a row | such a row is garbled and fails the check | tests/test_pending_history.py::test_garbled_row_fails |
+| sizes out of the kit's range | inf gave a traceback, 1e300 ran the layout generator out of memory, 0.005 um passed, a cell name with `../` wrote outside `--out` | W and L held to the kit's nmos/pmos limits read from its technology file; non-finite values, counts past the project's bounds and path characters refused; messages name the file and key; drawn rule values read from the kit by rule name | tests/test_sizes.py, tests/test_rules_table.py, tests/test_cli.py::test_cell_name_with_path_writes_nothing_outside_out |
+| command-line errors | `--root . char` gave an AttributeError traceback, `--workers -1` a ValueError traceback | one-line errors (weave_ladder/args.py), char a proper subcommand, workers at least 1 | tests/test_cli.py::test_command_line_errors_are_one_line |
+| data folder | a script outside the clone read another clone's data/char | data/char of the project root it is run in (or WEAVE_LADDER_ROOT), named on stderr | tests/test_cli.py::test_lookup_outside_a_project_fails_naming_the_folder, test_lookup_says_which_folder_it_read |
+| a user's own bench | with the shell's PDK of another kit, the kit's xschemrc stopped part-way and the cell was `IS MISSING` (exit 0) | the project's xschemrc sets PDK=ihp-sg13g2 itself and stops where PDK_ROOT holds no kit; the README says how a bench finds the cell and models | tests/test_netlist_check.py (test_user_bench_finds_the_cell_under_another_pdk, test_user_bench_simulates_as_the_readme_says) |
+| a GDS of another database unit | read without a word, every position 10 times off | read_gds refuses a unit other than 1 nm | tests/test_extract.py::test_database_unit_other_than_1_nm_fails |
+
 ## Second review of the plan: cases
 
 Each case was read against the plan and checked with the shortest simulation or model that

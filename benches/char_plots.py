@@ -11,6 +11,9 @@ figures that the characterisation notes (docs/char.md) quote, as 'name = value':
                                 V_SB = 0, at V_DS = 0.6 V (and the range over the V_DS grid), pA/um^2
     gmid_max_per_v.DEVICE.CORNER.L   largest gm/ID at V_DS = 0.6 V, V_SB = 0, 1/V
     gm_gds_max.DEVICE.CORNER    largest gm/gds of the table and where it is
+    gm_gds_max.DEVICE.CORNER.L  largest gm/gds at each L (I_D at least the current floor)
+    gm_gds.DEVICE.tt_27.L.vdsV  gm/gds at gm/ID = 10 and 20 /V ('G: value'), V_DS = V (0.3,
+                                0.6, 1.2 V), V_SB = 0, from the lookup (weave_ladder/lookup.py)
     suspect_points.DEVICE.CORNER  points with suspect = 1 (the mark of characterise.suspect), of
                                 the table's rows, with their L, V_DS and V_GS spans
 
@@ -19,14 +22,16 @@ the table lacks stops the script with a message on stderr and exit status 1; it 
 no PNG. Run from the project root:  python3 benches/char_plots.py [--data DIR] [--out DIR]
 """
 import argparse
-import math
 import sys
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from weave_ladder import characterise as ch  # noqa: E402
+from weave_ladder import lookup  # noqa: E402
 
 COMMAND = "python3 benches/char_plots.py"
 PLOT_CORNERS = ("tt_27", "ss_m40", "ss_125", "ff_m40", "ff_125")   # the specification's five
@@ -36,6 +41,8 @@ PLOT_VDS_V = 0.6
 PLOT_VSB_V = 0.0
 FIG_L_UM = 4.0
 IG_VGS_V = 1.2
+GAIN_VDS_V = (0.3, 0.6, 1.2)
+GAIN_GM_ID_PER_V = (10, 20)
 STYLE = {"tt_27": ("black", "-"), "ss_m40": ("tab:blue", "--"), "ss_125": ("tab:blue", "-"),
          "ff_m40": ("tab:red", "--"), "ff_125": ("tab:red", "-")}
 LABEL = {"tt_27": "tt 27 C", "ss_m40": "ss -40 C", "ss_125": "ss 125 C",
@@ -54,19 +61,21 @@ def load(data_dir, device, corner, vt=False):
         raise PlotError(str(err)) from None
 
 
-def close(a, b):
-    return abs(a - b) < 1e-9
+def at(table, **values):
+    """Rows of a table at the given column values (to 1e-9)."""
+    hit = np.ones(len(table), dtype=bool)
+    for k, v in values.items():
+        hit &= np.isclose(table[k], v, rtol=0, atol=1e-9)
+    return table[hit]
 
 
-def curve(rows, l_um, vds_v, vsb_v, where):
+def curve(table, l_um, vds_v, vsb_v, where):
     """(I_D/W list, gm/ID list) at one (L, V_DS, V_SB), in V_GS order, points with I_D > 0."""
-    pts = sorted((r["vgs_v"], r["id_a_per_um"], r["gm_id_per_v"]) for r in rows
-                 if close(r["l_um"], l_um) and close(r["vds_v"], vds_v)
-                 and close(r["vsb_v"], vsb_v))
-    if not pts:
+    c = at(table, l_um=l_um, vds_v=vds_v, vsb_v=vsb_v).sort_values("vgs_v")
+    if c.empty:
         raise PlotError(f"{where}: no rows at L = {l_um} um, V_DS = {vds_v} V, V_SB = {vsb_v} V")
-    pts = [p for p in pts if p[1] > 0 and not math.isnan(p[2])]
-    return [p[1] for p in pts], [p[2] for p in pts]
+    c = c[(c.id_a_per_um > 0) & c.gm_id_per_v.notna()]
+    return list(c.id_a_per_um), list(c.gm_id_per_v)
 
 
 def plot_device(device, tables, out_png, data_dir):
@@ -98,11 +107,16 @@ def plot_device(device, tables, out_png, data_dir):
     plt.close(fig)
 
 
-def vt_row(rows, l_um, vsb_v, where):
-    for r in rows:
-        if close(r["l_um"], l_um) and close(r["vsb_v"], vsb_v):
-            return r
-    raise PlotError(f"{where}: no row at L = {l_um} um, V_SB = {vsb_v} V")
+def vt_row(table, l_um, vsb_v, where):
+    rows = at(table, l_um=l_um, vsb_v=vsb_v)
+    if rows.empty:
+        raise PlotError(f"{where}: no row at L = {l_um} um, V_SB = {vsb_v} V")
+    return rows.iloc[0]
+
+
+def span(values):
+    vals = sorted(set(values))
+    return f"{vals[0]:g}" + (f"..{vals[-1]:g}" if len(vals) > 1 else "")
 
 
 def figures(data_dir):
@@ -115,37 +129,51 @@ def figures(data_dir):
             lines.append(f"vt_v.{device}.{corner} = {r['vt_v']:.3f}")
             lines.append(f"kp_ua_per_v2.{device}.{corner} = {r['kp_a_per_v2'] * 1e6:.0f}")
     for corner in TABLE_CORNERS:
-        rows = load(data_dir, "nmos", corner)
-        at = {r["vds_v"]: r["ig_a_per_um2"] for r in rows
-              if close(r["l_um"], FIG_L_UM) and close(r["vsb_v"], 0.0)
-              and close(r["vgs_v"], IG_VGS_V)}
-        if PLOT_VDS_V not in at:
+        rows = at(load(data_dir, "nmos", corner), l_um=FIG_L_UM, vsb_v=0.0, vgs_v=IG_VGS_V)
+        ig = dict(zip(rows.vds_v, rows.ig_a_per_um2 * 1e12))
+        if PLOT_VDS_V not in ig:
             raise PlotError(f"nmos_{corner}.csv: no row at V_GS = {IG_VGS_V} V, "
                             f"V_DS = {PLOT_VDS_V} V, L = {FIG_L_UM} um")
-        lines.append(f"ig_pa_per_um2.nmos.{corner} = {at[PLOT_VDS_V] * 1e12:.1f} "
-                     f"(V_DS = {min(at):g}..{max(at):g} V: {min(at.values()) * 1e12:.1f}.."
-                     f"{max(at.values()) * 1e12:.1f})")
+        lines.append(f"ig_pa_per_um2.nmos.{corner} = {ig[PLOT_VDS_V]:.1f} "
+                     f"(V_DS = {min(ig):g}..{max(ig):g} V: {min(ig.values()):.1f}.."
+                     f"{max(ig.values()):.1f})")
     for device in sorted(ch.DEVICES):
         for corner in ch.all_corners():
             rows = load(data_dir, device, corner)
             for l_um in PLOT_L_UM:
                 _, y = curve(rows, l_um, PLOT_VDS_V, PLOT_VSB_V, f"{device}_{corner}.csv")
                 lines.append(f"gmid_max_per_v.{device}.{corner}.L{l_um:g} = {max(y):.1f}")
-            good = [r for r in rows if not math.isnan(r["gm_gds"])]
-            top = max(good, key=lambda r: r["gm_gds"])
+            top = rows.loc[rows.gm_gds.idxmax()]
             lines.append(f"gm_gds_max.{device}.{corner} = {top['gm_gds']:.0f} (L = "
                          f"{top['l_um']:g} um, V_DS = {top['vds_v']:g} V, V_SB = "
                          f"{top['vsb_v']:g} V, V_GS = {top['vgs_v']:g} V)")
-            bad = [r for r in rows if r["suspect"] == 1]
-            span = ""
-            if bad:
-                def rng(key):
-                    vals = sorted({r[key] for r in bad})
-                    return f"{vals[0]:g}" + (f"..{vals[-1]:g}" if len(vals) > 1 else "")
-                span = (f" (L = {rng('l_um')} um, V_DS = {rng('vds_v')} V, "
-                        f"V_GS = {rng('vgs_v')} V)")
-            lines.append(f"suspect_points.{device}.{corner} = {len(bad)} of {len(rows)}{span}")
+            resolved = rows[rows.id_a_per_um * ch.W_UM >= ch.ID_FLOOR_A]
+            per_l = resolved.groupby("l_um").gm_gds.max()
+            lines.append(f"gm_gds_max.{device}.{corner}.L = "
+                         + ", ".join(f"{l:g}: {v:.0f}" for l, v in per_l.items()))
+            bad = rows[rows.suspect == 1]
+            where = (f" (L = {span(bad.l_um)} um, V_DS = {span(bad.vds_v)} V, "
+                     f"V_GS = {span(bad.vgs_v)} V)") if len(bad) else ""
+            lines.append(f"suspect_points.{device}.{corner} = {len(bad)} of {len(rows)}{where}")
+    for device in sorted(ch.DEVICES):
+        for vds_v in GAIN_VDS_V:
+            for l_um in ch.L_UM:
+                gains = ", ".join(f"{g}: {gain_at(data_dir, device, l_um, vds_v, g)}"
+                                  for g in GAIN_GM_ID_PER_V)
+                lines.append(f"gm_gds.{device}.tt_27.L{l_um:g}.vds{vds_v:g} = {gains}")
     return lines
+
+
+def gain_at(data_dir, device, l_um, vds_v, gm_id_per_v):
+    """gm/gds of the lookup at tt_27, V_SB = 0 and a gm/ID ('-' where the curve does not
+    reach it)."""
+    try:
+        p = lookup.at_gm_id(device, "tt_27", l_um, vds_v, 0.0, gm_id_per_v, char_dir=data_dir)
+    except lookup.OutsideTable:
+        return "-"
+    except ch.CharError as err:
+        raise PlotError(str(err)) from None
+    return f"{p.gm_gds:.0f}"
 
 
 def main(argv=None):

@@ -59,6 +59,14 @@ def test_missing_raw_file_fails_the_run_reader(tmp_path, raw_file):
                               vsb_list=crosscheck.SHORT_VSB_V, temp_c=27)
 
 
+def test_sweep_not_on_the_grid_fails(raw_file, monkeypatch):
+    shifted = [v + 0.01 for v in characterise.vgs_points()]
+    monkeypatch.setattr(characterise, "vgs_points", lambda: shifted)
+    with pytest.raises(characterise.CharError,
+                       match=r"r_0_0.raw: V_GS swept 0\.000\.\.1\.200 V, not"):
+        characterise.read_sweep(raw_file, "nmos")
+
+
 def test_raw_file_with_too_few_points_fails(raw_file):
     with pytest.raises(spice.SpiceError, match="25 points expected|26 points expected"):
         spice.read_raw(raw_file, ["i(vd)"], 26)
@@ -220,19 +228,38 @@ def test_tail_start_takes_the_last_peak(curve, start):
 
 
 def test_lookup_marks_suspect_points():
-    # pmos tt_27, L = 1 um, V_SB = 0, V_DS = 0.6 V: V_GS = 0.1..0.25 V are marked suspect
+    # pmos tt_27, L = 1 um, V_SB = 0, V_DS = 0.6 V: V_GS = 0.05..0.45 V are marked suspect
+    # (gm/gds above the PMOS limit, 170)
     at = dict(AT)
-    assert lookup.at_vgs("pmos", "tt_27", **at, vgs_v=0.15).suspect is True
+    assert lookup.at_vgs("pmos", "tt_27", **at, vgs_v=0.25).suspect is True
     assert lookup.at_vgs("pmos", "tt_27", **at, vgs_v=0.7).suspect is False
-    p = lookup.at_vgs("pmos", "tt_27", **at, vgs_v=0.15)
-    assert p.gm_gds > characterise.GM_GDS_SUSPECT  # marked, not hidden
-    # V_GS = 0.1 V is marked at V_SB = 0, not at 0.3 V: a V_SB between uses both curves
-    assert lookup.at_vgs("pmos", "tt_27", **dict(at, vsb_v=0.3), vgs_v=0.1).suspect is False
-    assert lookup.at_vgs("pmos", "tt_27", **dict(at, vsb_v=0.1), vgs_v=0.1).suspect is True
-    # up to V_GS = 0.25 V is marked: the PCHIP stencil of 0.32 V (0.25..0.4 V) reaches it,
-    # that of 0.37 V (0.3..0.45 V) does not
-    assert lookup.at_vgs("pmos", "tt_27", **at, vgs_v=0.32).suspect is True
-    assert lookup.at_vgs("pmos", "tt_27", **at, vgs_v=0.37).suspect is False
+    p = lookup.at_vgs("pmos", "tt_27", **at, vgs_v=0.25)
+    assert p.gm_gds > characterise.GM_GDS_SUSPECT["pmos"]  # marked, not hidden
+    # V_GS = 0.05 V is marked at V_SB = 0, not at 0.3 V: a V_SB between uses both curves
+    assert lookup.at_vgs("pmos", "tt_27", **dict(at, vsb_v=0.3), vgs_v=0.05).suspect is False
+    assert lookup.at_vgs("pmos", "tt_27", **dict(at, vsb_v=0.1), vgs_v=0.05).suspect is True
+    # up to V_GS = 0.45 V is marked: the PCHIP stencil of 0.52 V (0.45..0.6 V) reaches it,
+    # that of 0.57 V (0.5..0.65 V) does not
+    assert lookup.at_vgs("pmos", "tt_27", **at, vgs_v=0.52).suspect is True
+    assert lookup.at_vgs("pmos", "tt_27", **at, vgs_v=0.57).suspect is False
+    # along V_DS the PCHIP stencil too: at V_SB = 0.3 V, V_GS = 0.5 V is marked from V_DS =
+    # 0.6 V up; 0.52 V (stencil 0.45..0.6 V) rests on it, 0.47 V (0.4..0.55 V) does not
+    at3 = dict(at, vsb_v=0.3)
+    marks = {v: lookup.at_vgs("pmos", "tt_27", **dict(at3, vds_v=v), vgs_v=0.5).suspect
+             for v in (0.55, 0.6, 0.7)}
+    assert marks == {0.55: False, 0.6: True, 0.7: True}
+    assert lookup.at_vgs("pmos", "tt_27", **dict(at3, vds_v=0.52), vgs_v=0.5).suspect is True
+    assert lookup.at_vgs("pmos", "tt_27", **dict(at3, vds_v=0.47), vgs_v=0.5).suspect is False
+
+
+@pytest.mark.parametrize("device, gm_gds, marked", [("pmos", 169.0, 0), ("pmos", 171.0, 1),
+                                                    ("nmos", 171.0, 0), ("nmos", 999.0, 0),
+                                                    ("nmos", 1001.0, 1)])
+def test_suspect_limit_per_device(device, gm_gds, marked):
+    # I_D = 1 uA, gm/ID = 10 /V: only gm/gds decides
+    gm = 1e-5
+    assert characterise.suspect(gm, gm / gm_gds, 1e-6, 27,
+                                characterise.GM_GDS_SUSPECT[device]) == marked
 
 
 def test_lookup_vt_kp():
@@ -259,7 +286,7 @@ def test_lookup_refuses_a_table_with_a_missing_row(tmp_path):
     p = edited_copy(tmp_path, NMOS, None, "", None)
     lines = p.read_text().splitlines()
     p.write_text("\n".join(l for l in lines if not l.startswith("1,0,0.6,0.7,")) + "\n")
-    with pytest.raises(characterise.CharError, match="1 of the 2400 points"):
+    with pytest.raises(characterise.CharError, match="1 of the 15600 points"):
         lookup.at_vgs("nmos", "tt_27", **AT, vgs_v=0.5, char_dir=tmp_path)
 
 
@@ -280,6 +307,19 @@ def test_lookup_refuses_values_it_cannot_use(tmp_path, column, value, message):
         lookup.at_vgs("nmos", "tt_27", **AT, vgs_v=0.5, char_dir=tmp_path)
 
 
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text[:len(text) // 2], "not all numbers"),            # cut inside a row
+    (lambda text: text.replace("1,0,0.6,0.7,", "1,0,0.6,0.7,3,", 1), "not a table"),
+    (lambda text: text.replace("1,0,0.6,0.7,", "1,0,0.6,0.7\n", 1), "not all numbers"),
+    (lambda text: "\n".join(text.splitlines()[:3]) + "\n", "holds no row"),
+    (lambda text: "", "holds no row")])
+def test_lookup_refuses_a_truncated_or_misshapen_table(tmp_path, edit, message):
+    p = edited_copy(tmp_path, NMOS, None, "", None)
+    p.write_text(edit(p.read_text()))
+    with pytest.raises(characterise.CharError, match=f"nmos_tt_27.csv.*{message}"):
+        lookup.at_vgs("nmos", "tt_27", **AT, vgs_v=0.5, char_dir=tmp_path)
+
+
 def test_lookup_refuses_a_missing_table(tmp_path):
     with pytest.raises(characterise.CharError, match="no table"):
         lookup.at_vgs("nmos", "tt_27", **AT, vgs_v=0.5, char_dir=tmp_path)
@@ -289,7 +329,7 @@ def test_lookup_refuses_a_missing_table(tmp_path):
 
 def test_short_form_committed_tables_match_a_fresh_run(short):
     fresh = characterise.read_table(short / "nmos_tt_27.csv")
-    assert len(fresh) == 3 * 2 * 2 * 25
+    assert len(fresh) == 3 * 2 * 3 * 25
     assert crosscheck.table_differences(NMOS, short / "nmos_tt_27.csv") == []
     assert crosscheck.table_differences(NMOS_VT, short / "nmos_tt_27_vt.csv",
                                         crosscheck.VT_KEY_COLUMNS) == []

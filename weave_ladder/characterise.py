@@ -2,18 +2,21 @@
 
 Each device (sg13_lv_nmos, sg13_lv_pmos) at each corner (tt, ss, ff at -40, 27 and 125 C)
 and each gate length L is one ngspice run of a single transistor of width W_UM, with the
-kit's .spiceinit and cornerMOSlv.lib: DC sweeps of V_GS from 0 to 1.2 V at every V_DS and V_SB
-of the grid, each written to its own raw file, plus a sweep at V_DS = 10 mV for the triode
-current factor. The PSP model's operating-point values gm, gds and cgg are saved along the
-sweep; the gate current is the gate source's current. A PMOS is swept with negative voltages
+kit's .spiceinit and cornerMOSlv.lib: DC sweeps of V_GS from 1.2 V down to 0 at every V_DS
+and V_SB of the grid, each written to its own raw file, plus a sweep at V_DS = 10 mV for the
+triode current factor. The PSP model's operating-point values are saved along the sweep:
+gm, gds, cgg and its drain and gate terminal currents (ide, ige), which give I_D and I_G.
+The drain source's current is saved too and compared (record.json, source_current_off): at
+the few points of the long PMOS where ngspice reaches the operating point through its
+fallbacks, the sources' currents can come out wrong (I_D a third low, I_G 1e4 times high)
+while the model's values there agree with a fresh op. A PMOS is swept with negative voltages
 and stored in magnitudes (V_SG, V_SD, V_BS, |I_D|).
 
 Tables (data/char/DEVICE_CORNER.csv, one row a bias point):
     l_um, vsb_v, vds_v, vgs_v, id_a_per_um (I_D / W), gm_id_per_v, gm_gds, cgg_f_per_um
     (C_gg / W), ig_a_per_um2 (gate current per gate area W L), suspect (1 where gds <= 0;
-    where gm/gds > GM_GDS_SUSPECT, an intrinsic gain the NMOS of this kit never shows, in no
-    corner and at no length (at most 165 in these tables; the PMOS model gives such values);
-    where I_D < ID_FLOOR_A, ten times the solver's abstol; or where gm/ID > 1/U_T)
+    where gm/gds > GM_GDS_SUSPECT of the device; where I_D < ID_FLOOR_A, ten times the
+    solver's abstol; or where gm/ID > 1/U_T)
 and data/char/DEVICE_CORNER_vt.csv, one row a (L, V_SB):
     l_um, vsb_v, vt_v, kp_a_per_v2
 V_T is found by linear extrapolation at the point of largest gm at V_DS = 10 mV:
@@ -21,14 +24,24 @@ V_T = V_GS(gm max) - I_D / gm - V_DS / 2. The triode current factor is
 beta = (dI_D / dV_DS at V_DS = 10 mV) / (V_GS - V_T), taken at V_GS = V_T + 0.3 V and stored
 per square: kp = beta L / W.
 
+The gm/gds limits. NMOS, 1000: its tables reach at most 165 (ff -40 C, L = 10 um, V_DS =
+1.2 V); at equal gm/ID and V_DS its gm/gds rises 1.2 to 1.3 times for each doubling of L and
+1.4 to 1.8 times for each doubling of V_DS. PMOS, 170: at L = 0.13 um the PMOS is of the
+NMOS's order (at most 27, the NMOS 37 to 53), but its gm/gds rises 2.2 to 3.5 times for each
+doubling of L up to 0.5 um and 1.6 to 1.7 times above, and twice for each doubling of V_SD
+(tt 27 C, gm/ID = 20 /V): 3.5 times the NMOS's at L = 0.25 um and 19 times at 10 um
+(V_SD = 0.6 V), 1500 to 14000 at L = 10 um. Nothing else in the kit's lv devices behaves so;
+public tutorials on this kit call the PMOS self gain non-physical, an issue of its gds model.
+A PMOS point is marked where it leaves everything the NMOS reaches, in any corner, at any
+length and bias: above 170 (the NMOS's largest 165, rounded up), which the PMOS passes from
+L = 0.25 um on (157 to 175 there).
+
 Runs: one folder a worker (build/char/run/...), one ngspice thread a run, as many workers as
 asked (default: all cores); progress on stderr; data/char/record.json lists what ran.
 """
 import argparse
-import csv
 import io
 import json
-import math
 import os
 import platform
 import subprocess
@@ -36,6 +49,9 @@ import sys
 import time
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
+
+import numpy as np
+import pandas as pd
 
 from weave_ladder import kit, spice
 
@@ -46,12 +62,16 @@ L_UM = (0.13, 0.25, 0.5, 1.0, 2.0, 4.0, 7.0, 10.0)
 W_UM = 5.0
 VGS_STOP_V = 1.2
 VGS_STEP_V = 0.05
-VDS_V = (0.05, 0.3, 0.6, 1.2)
+# V_DS steps of about a tenth of V_DS (10 mV up to 0.1 V, 100 mV above 0.6 V): the knee of
+# gm/gds at V_DSsat scales with V_DSsat (4 U_T in weak inversion, the overdrive in strong)
+VDS_V = (0.05, 0.06, 0.07, 0.08, 0.09, 0.1, 0.12, 0.14, 0.16, 0.18, 0.2, 0.23, 0.26, 0.3, 0.35,
+         0.4, 0.45, 0.5, 0.55, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2)
 VDS_TRIODE_V = 0.01
 VSB_V = (0.0, 0.3, 0.6)
 VOV_BETA_V = 0.3
-GM_GDS_SUSPECT = 1000.0
+GM_GDS_SUSPECT = {"nmos": 1000.0, "pmos": 170.0}
 ID_FLOOR_A = 1e-13
+SOURCE_TOL = 1e-3
 COLUMNS = ("l_um", "vsb_v", "vds_v", "vgs_v", "id_a_per_um", "gm_id_per_v", "gm_gds",
            "cgg_f_per_um", "ig_a_per_um2", "suspect")
 VT_COLUMNS = ("l_um", "vsb_v", "vt_v", "kp_a_per_v2")
@@ -88,13 +108,13 @@ def vgs_points():
 
 
 def deck(device, corner, l_um, vds_list=VDS_V, vsb_list=VSB_V):
-    """The ngspice deck of one run: every (V_SB, V_DS) sweep of V_GS into its own raw file."""
+    """The ngspice deck of one run: every (V_SB, V_DS) sweep of V_GS into its own raw file
+    r_I_J.raw (I the V_SB, J the V_DS of vds_list and last VDS_TRIODE_V)."""
     if device not in DEVICES:
         raise CharError(f"no device '{device}': {sorted(DEVICES)}")
     process, temp_c = parse_corner(corner)
     model = DEVICES[device]
     sign = 1 if device == "nmos" else -1
-    inst = f"n.xm1.n{model}"
     lines = [f"* weave-ladder characterisation: {model} L = {l_um} um, W = {W_UM} um, "
              f"corner {corner}",
              spice.corner_lib_line(process),
@@ -104,23 +124,34 @@ def deck(device, corner, l_um, vds_list=VDS_V, vsb_list=VSB_V):
              "Vd d 0 0", "Vg g 0 0", "Vb b 0 0",
              ".control", "set num_threads = 1", f"set rndseed = {spice.SEED}",
              "set filetype = binary",
-             f"save v(g) i(vd) i(vg) @{inst}[gm] @{inst}[gds] @{inst}[cgg]"]
-    stop = sign * VGS_STOP_V
-    step = sign * VGS_STEP_V
+             "save " + " ".join(_save_name(v) for v in _vectors(device).values())]
+    # Each sweep runs from V_GS = VGS_STOP_V down to 0. Some points of the long PMOS (L = 7
+    # and 10 um) converge only through ngspice's fallbacks (gmin and source stepping, then its
+    # transient operating point); swept up from V_GS = 0, one such fallback (ss -40 C,
+    # L = 10 um, V_SD = 0.25 V) ran for more than 20 minutes, swept down it takes 0.2 s.
     for i, vsb in enumerate(vsb_list):
         lines.append(f"alter vb dc = {-sign * vsb}")
         for j, vds in enumerate(tuple(vds_list) + (VDS_TRIODE_V,)):
             lines.append(f"alter vd dc = {sign * vds}")
-            lines.append(f"dc vg 0 {stop} {step}")
+            lines.append(f"dc vg {sign * VGS_STOP_V} 0 {-sign * VGS_STEP_V}")
             lines.append(f"write r_{i}_{j}.raw")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
 def _vectors(device):
-    inst = f"n.xm1.n{DEVICES[device]}"
-    return {"vg": "v(g)", "id": "i(vd)", "ig": "i(vg)", "gm": f"@{inst}[gm]",
-            "gds": f"@{inst}[gds]", "cgg": f"@{inst}[cgg]"}
+    """The vectors of a raw file: V_GS, the model's drain and gate terminal currents (ide, ige;
+    ngspice names them i(...) there), the drain source's current (kept for comparison), gm,
+    gds and cgg."""
+    inst = f"@n.xm1.n{DEVICES[device]}"
+    return {"vg": "v(g)", "id": f"i({inst}[ide])", "ig": f"i({inst}[ige])",
+            "id_src": "i(vd)", "gm": f"{inst}[gm]", "gds": f"{inst}[gds]",
+            "cgg": f"{inst}[cgg]"}
+
+
+def _save_name(raw_name):
+    """The name a vector is saved by: i(@dev[ide]) is saved as @dev[ide]."""
+    return raw_name[2:-1] if raw_name.startswith("i(@") else raw_name
 
 
 def vt_and_kp(vgs, id_a, gds, l_um):
@@ -132,79 +163,75 @@ def vt_and_kp(vgs, id_a, gds, l_um):
     target = vt + VOV_BETA_V
     if not vgs[0] <= target <= vgs[-1]:
         return vt, float("nan")
-    g = _interp(vgs, gds, target)
-    beta = g / VOV_BETA_V
+    beta = float(np.interp(target, vgs, gds)) / VOV_BETA_V
     return vt, beta * l_um / W_UM
 
 
-def suspect(gm, gds, id_a, temp_c):
-    """1 where the point is not physical or not resolved: gds <= 0, gm/gds above
-    GM_GDS_SUSPECT, a drain current below ID_FLOOR_A (ten times the decks' abstol, where gm/ID
-    and gm/gds are the solver's noise), or gm/ID above 1/U_T (no MOS reaches it)."""
+def suspect(gm, gds, id_a, temp_c, limit):
+    """1 where the point is not physical or not resolved: gds <= 0, gm/gds above `limit`
+    (GM_GDS_SUSPECT of the device), a drain current below ID_FLOOR_A (ten times the decks'
+    abstol, where gm/ID and gm/gds are the solver's noise), or gm/ID above 1/U_T (no MOS
+    reaches it). Numbers or arrays."""
+    gm, gds, id_a = (np.asarray(x, dtype=float) for x in (gm, gds, id_a))
     u_t = 8.617333e-5 * (temp_c + 273.15)
-    if gds <= 0 or gm / gds > GM_GDS_SUSPECT or id_a < ID_FLOOR_A or gm / id_a > 1 / u_t:
-        return 1
-    return 0
-
-
-def _interp(xs, ys, x):
-    for k in range(len(xs) - 1):
-        if xs[k] <= x <= xs[k + 1]:
-            t = (x - xs[k]) / (xs[k + 1] - xs[k])
-            return ys[k] + t * (ys[k + 1] - ys[k])
-    raise CharError(f"{x} outside {xs[0]}..{xs[-1]}")
+    with np.errstate(divide="ignore", invalid="ignore"):
+        bad = (gds <= 0) | (gm / gds > limit) | (id_a < ID_FLOOR_A) | (gm / id_a > 1 / u_t)
+    return bad.astype(int)
 
 
 def run_one(device, corner, l_um, folder, vds_list=VDS_V, vsb_list=VSB_V):
-    """Simulate one (device, corner, L); returns (rows, vt_rows)."""
+    """Simulate one (device, corner, L); returns read_run's (table, vt_table, off)."""
     spice.run(deck(device, corner, l_um, vds_list, vsb_list), folder)
     return read_run(device, l_um, folder, vds_list, vsb_list, temp_c=parse_corner(corner)[1])
 
 
-def read_run(device, l_um, folder, vds_list=VDS_V, vsb_list=VSB_V, *, temp_c):
+def read_sweep(path, device):
+    """{quantity: magnitudes in V_GS order} of one sweep's raw file; a sweep whose V_GS are not
+    the grid's raises CharError."""
+    vgs = np.array(vgs_points())
     names = _vectors(device)
-    npts = len(vgs_points())
-    rows, vt_rows = [], []
-    area_um2 = W_UM * l_um
+    raw = spice.read_raw(path, list(names.values()), len(vgs))
+    d = {k: np.abs(raw[name])[::-1] for k, name in names.items()}   # swept from VGS_STOP_V
+    if not np.allclose(d["vg"], vgs, rtol=0, atol=1e-9):
+        raise CharError(f"{path}: V_GS swept {d['vg'][0]:.3f}..{d['vg'][-1]:.3f} V, not the grid "
+                        f"0..{VGS_STOP_V:g} V in {VGS_STEP_V:g} V steps")
+    return d
+
+
+def source_current_off(d):
+    """Points where the drain source's current is not the model's drain current (by more than
+    SOURCE_TOL of it plus ten times the decks' abstol)."""
+    return int((np.abs(d["id_src"] - d["id"]) > SOURCE_TOL * d["id"] + 1e-13).sum())
+
+
+def read_run(device, l_um, folder, vds_list=VDS_V, vsb_list=VSB_V, *, temp_c):
+    """(table, vt_table, points where source_current_off) of one run's raw files; the tables
+    as DataFrames of COLUMNS and VT_COLUMNS."""
+    vgs = np.array(vgs_points())
+    parts, vt_rows, off = [], [], 0
     for i, vsb in enumerate(vsb_list):
-        data = {}
         for j, vds in enumerate(tuple(vds_list) + (VDS_TRIODE_V,)):
-            raw = spice.read_raw(Path(folder) / f"r_{i}_{j}.raw", list(names.values()), npts)
-            d = {k: [abs(v) for v in raw[name]] for k, name in names.items()}
-            data[vds] = d
-        for vds in vds_list:
-            d = data[vds]
-            for k in range(npts):
-                idw = d["id"][k] / W_UM
-                gm, gds, ida = d["gm"][k], d["gds"][k], d["id"][k]
-                rows.append((l_um, vsb, vds, vgs_points()[k], idw,
-                             gm / ida if ida > 0 else float("nan"),
-                             gm / gds if gds > 0 else float("nan"),
-                             d["cgg"][k] / W_UM, d["ig"][k] / area_um2,
-                             suspect(gm, gds, ida, temp_c)))
-        tri = data[VDS_TRIODE_V]
-        vt, kp = vt_and_kp(vgs_points(), tri["id"], tri["gds"], l_um)
-        vt_rows.append((l_um, vsb, vt, kp))
-    return rows, vt_rows
+            d = read_sweep(Path(folder) / f"r_{i}_{j}.raw", device)
+            off += source_current_off(d)
+            if j == len(vds_list):
+                vt_rows.append((l_um, vsb) + vt_and_kp(list(vgs), d["id"], d["gds"], l_um))
+                continue
+            with np.errstate(divide="ignore", invalid="ignore"):
+                parts.append(pd.DataFrame({
+                    "l_um": l_um, "vsb_v": vsb, "vds_v": vds, "vgs_v": vgs,
+                    "id_a_per_um": d["id"] / W_UM,
+                    "gm_id_per_v": np.where(d["id"] > 0, d["gm"] / d["id"], np.nan),
+                    "gm_gds": np.where(d["gds"] > 0, d["gm"] / d["gds"], np.nan),
+                    "cgg_f_per_um": d["cgg"] / W_UM, "ig_a_per_um2": d["ig"] / (W_UM * l_um),
+                    "suspect": suspect(d["gm"], d["gds"], d["id"], temp_c,
+                                       GM_GDS_SUSPECT[device])}, columns=COLUMNS))
+    return pd.concat(parts, ignore_index=True), pd.DataFrame(vt_rows, columns=VT_COLUMNS), off
 
 
-def _fmt(v):
-    if isinstance(v, int):
-        return str(v)
-    if math.isnan(v):
-        return "nan"
-    return f"{v:.{DIGITS}g}"
-
-
-def csv_text(header_lines, columns, rows):
-    out = io.StringIO()
-    for line in header_lines:
-        out.write(f"# {line}\n")
-    w = csv.writer(out, lineterminator="\n")
-    w.writerow(columns)
-    for r in rows:
-        w.writerow([_fmt(v) for v in r])
-    return out.getvalue()
+def csv_text(header_lines, table):
+    """The '#' header lines, then the table with DIGITS significant digits."""
+    return "".join(f"# {line}\n" for line in header_lines) + table.to_csv(
+        index=False, float_format=f"%.{DIGITS}g", na_rep="nan", lineterminator="\n")
 
 
 def header(device, corner, command):
@@ -239,29 +266,29 @@ def characterise(devices, corners, out_dir, work_dir, workers=None, l_list=L_UM,
     with ProcessPoolExecutor(max_workers=workers) as pool:
         futures = [pool.submit(_job, j) for j in jobs]
         for n, fut in enumerate(as_completed(futures), 1):
-            device, corner, l_um, rows, vt_rows = fut.result()
-            results[(device, corner, l_um)] = (rows, vt_rows)
+            device, corner, l_um, table, vt_table, off = fut.result()
+            results[(device, corner, l_um)] = (table, vt_table, off)
             if progress:
                 print(f"char: {n}/{len(jobs)} {device} {corner} L = {l_um} um", file=sys.stderr)
     elapsed = time.time() - t0
     files = {}
     for d in devices:
         for c in corners:
-            rows, vt_rows = [], []
-            for l in l_list:
-                r, v = results[(d, c, l)]
-                rows += r
-                vt_rows += v
-            files[Path(out_dir) / f"{d}_{c}.csv"] = csv_text(header(d, c, command), COLUMNS, rows)
-            files[Path(out_dir) / f"{d}_{c}_vt.csv"] = csv_text(header(d, c, command), VT_COLUMNS,
-                                                               vt_rows)
+            for suffix, k in (("", 0), ("_vt", 1)):
+                table = pd.concat([results[(d, c, l)][k] for l in l_list], ignore_index=True)
+                files[Path(out_dir) / f"{d}_{c}{suffix}.csv"] = csv_text(header(d, c, command),
+                                                                        table)
     from weave_ladder.files import write_all
     write_all(files)
+    off = {f"{d}_{c}": sum(results[(d, c, l)][2] for l in l_list) for d in devices
+           for c in corners}
     return {"command": command, "devices": list(devices), "corners": list(corners),
             "l_um": list(l_list), "w_um": W_UM, "vgs_v": [0, VGS_STOP_V, VGS_STEP_V],
             "vds_v": list(vds_list), "vds_triode_v": VDS_TRIODE_V, "vsb_v": list(vsb_list),
             "runs": len(jobs), "workers": workers, "seconds": round(elapsed, 2),
-            "seed": spice.SEED, "tools": tool_versions(), "files": sorted(str(p) for p in files)}
+            "seed": spice.SEED, "tools": tool_versions(),
+            "source_current_off": {k: n for k, n in off.items() if n},
+            "files": sorted(str(p) for p in files)}
 
 
 def tool_versions():
@@ -282,22 +309,29 @@ def tool_versions():
 
 
 def read_table(path):
-    """Rows of a committed table as dicts of floats; a garbled file raises CharError."""
+    """A committed table as a DataFrame of floats; a missing, empty or garbled file (a field
+    that is not a number, a row with fields missing or extra) raises CharError naming it."""
     path = Path(path)
     if not path.is_file():
         raise CharError(f"no table {path}")
-    numbered = [(n, l) for n, l in enumerate(path.read_text().splitlines(), 1)
-                if not l.startswith("#")]
-    reader = csv.DictReader(l for _, l in numbered)
-    rows = []
-    for (n, _), r in zip(numbered[1:], reader):
-        try:
-            rows.append({k: float(v) for k, v in r.items()})
-        except (TypeError, ValueError):
-            raise CharError(f"{path}: line {n} is not all numbers: {r}") from None
-    if not rows:
+    lines = path.read_text().splitlines()
+    head = next((n for n, l in enumerate(lines) if not l.startswith("#")), len(lines))
+    try:
+        text = pd.read_csv(io.StringIO("\n".join(lines[head:])), dtype=str,
+                           keep_default_na=False, skip_blank_lines=False)
+    except pd.errors.EmptyDataError:
+        raise CharError(f"{path} holds no row") from None
+    except pd.errors.ParserError as err:
+        raise CharError(f"{path}: not a table: {err}") from None
+    table = text.apply(pd.to_numeric, errors="coerce").astype(float)
+    bad = (table.isna() & text.ne("nan")).any(axis=1)
+    if bad.any():
+        k = int(bad.to_numpy().argmax())
+        raise CharError(f"{path}: line {head + 2 + k} is not all numbers: "
+                        f"{text.iloc[k].to_dict()}")
+    if table.empty:
         raise CharError(f"{path} holds no row")
-    return rows
+    return table
 
 
 def main(argv=None):

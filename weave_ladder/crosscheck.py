@@ -11,6 +11,10 @@ form that holds the committed tables to a fresh run.
                      from the table). Required: the ratio within TOL_BETA (1 %).
     op_point         one table point against a fresh ngspice op of the same transistor: I_D/W,
                      gm/ID and gm/gds within TOL_OP (0.1 %).
+    lookup_point     the lookup (weave_ladder/lookup.py) at a gm/ID, L, V_DS and V_SB between
+                     grid values against a fresh op at the V_GS the lookup gives: I_D/W, gm/ID
+                     and gm/gds within TOL_LOOKUP (2 %); LOOKUP_POINTS are the two of
+                     `python3 -m weave_ladder.crosscheck` and the tests.
     rerun_short, table_differences
                      the short form: one device at one corner on a coarse sub-grid, re-run with
                      characterise's own functions, and every committed value at those points
@@ -21,8 +25,8 @@ form that holds the committed tables to a fresh run.
 
 Each check returns its figures ({name: value}) and raises CrossCheckError, naming the
 figures, where they are outside the requirement. Fresh runs go in the folder given, one
-ngspice thread each. `python3 -m weave_ladder.crosscheck [--work DIR]` runs the three
-one-point checks and prints their figures as 'name = value'.
+ngspice thread each. `python3 -m weave_ladder.crosscheck [--work DIR]` runs the one-point
+checks (the lookup at both LOOKUP_POINTS) and prints their figures as 'name = value'.
 """
 import argparse
 import math
@@ -31,6 +35,7 @@ import sys
 import tempfile
 from pathlib import Path
 
+import pandas as pd
 from scipy import constants
 
 from weave_ladder import characterise, kit, lookup, spice
@@ -41,11 +46,20 @@ WEAK_MARGIN_V = 0.15
 TOL_BETA = 0.01
 VDS_FD_V = (0.005, 0.015)
 TOL_OP = 1e-3
+TOL_LOOKUP = 0.02
+# two points a transconductor would use, V_DS and V_GS (from gm/ID) between grid values, L
+# and V_SB on them: moderate inversion well in saturation (NMOS), and near V_DSsat (PMOS,
+# V_SD = 2 / (gm/ID) + 50 mV)
+LOOKUP_POINTS = {
+    "lookup_sat": dict(device="nmos", corner="tt_27", l_um=1.0, vds_v=0.42, vsb_v=0.0,
+                       gm_id_per_v=12.0),
+    "lookup_knee": dict(device="pmos", corner="tt_27", l_um=0.5, vds_v=0.25, vsb_v=0.0,
+                        gm_id_per_v=10.0)}
 REL_TOL = 1e-3
 VT_FLOOR_V = 1e-4
 SHORT_L_UM = (0.13, 1.0, 10.0)
 SHORT_VSB_V = (0.0, 0.6)
-SHORT_VDS_V = (0.05, 1.2)
+SHORT_VDS_V = (0.05, 0.23, 1.2)
 KEY_COLUMNS = ("l_um", "vsb_v", "vds_v", "vgs_v")
 VT_KEY_COLUMNS = ("l_um", "vsb_v")
 
@@ -67,12 +81,13 @@ def deck_abstol_a(device="nmos", corner="tt_27"):
     return float(m.group(1))
 
 
-def table_row(rows, path, **at):
-    """The one row of a table at the given column values; none or several raise CharError."""
-    hits = [r for r in rows if all(r[k] == v for k, v in at.items())]
+def table_row(table, path, **at):
+    """The one row of a table (a DataFrame) at the given column values, as a dict; none or
+    several raise CharError."""
+    hits = table[(table[list(at)] == pd.Series(at)).all(axis=1)]
     if len(hits) != 1:
         raise characterise.CharError(f"{path}: {len(hits)} rows at {at}, one expected")
-    return hits[0]
+    return hits.iloc[0].to_dict()
 
 
 def report(figures):
@@ -169,32 +184,67 @@ def beta_figures(kp_table, vgs_v, id_a, vds_v, l_um):
     return fail_if(not abs(ratio - 1) <= TOL_BETA, "beta_fd", figures)
 
 
+def fresh_op(folder, device, corner, l_um, vgs_v, vds_v, vsb_v, kit_name=kit.KIT):
+    """(|I_D| in A, gm in S, gds in S) of a fresh ngspice op of the table's transistor."""
+    spice.run(single_deck(device, corner, l_um, vgs_v, vds_v, vsb_v, ["op", "write op.raw"],
+                          kit_name), folder, "op")
+    inst = f"@n.xm1.n{characterise.DEVICES[device]}"
+    raw = spice.read_raw(Path(folder) / "op.raw", ["i(vd)", f"{inst}[gm]", f"{inst}[gds]"], 1)
+    return abs(raw["i(vd)"][0]), abs(raw[f"{inst}[gm]"][0]), abs(raw[f"{inst}[gds]"][0])
+
+
 def op_point(folder, device="nmos", corner="tt_27", l_um=1.0, vsb_v=0.0, vds_v=0.6, vgs_v=0.7,
              char_dir=None, kit_name=kit.KIT):
     """One table row against a fresh op: I_D/W, gm/ID, gm/gds."""
     path = lookup.table_path(device, corner, kit_name, char_dir)
     row = table_row(characterise.read_table(path), path, l_um=l_um, vsb_v=vsb_v, vds_v=vds_v,
                     vgs_v=vgs_v)
-    spice.run(single_deck(device, corner, l_um, vgs_v, vds_v, vsb_v, ["op", "write op.raw"],
-                          kit_name), folder, "op")
-    inst = f"@n.xm1.n{characterise.DEVICES[device]}"
-    raw = spice.read_raw(Path(folder) / "op.raw", ["i(vd)", f"{inst}[gm]", f"{inst}[gds]"], 1)
-    return op_figures(row, abs(raw["i(vd)"][0]), abs(raw[f"{inst}[gm]"][0]),
-                      abs(raw[f"{inst}[gds]"][0]))
+    return op_figures(row, *fresh_op(folder, device, corner, l_um, vgs_v, vds_v, vsb_v,
+                                     kit_name))
+
+
+def compare(name, values, id_a, gm_s, gds_s, tol):
+    """{name_table, name_fresh, name_ratio} of I_D/W, gm/ID and gm/gds of `values` (a table
+    row or a lookup Point) against a fresh op's I_D, gm and gds; raises CrossCheckError,
+    naming the figures, where a ratio is off 1 by more than tol, and where a value is not a
+    number above 0."""
+    if isinstance(values, tuple) and hasattr(values, "_asdict"):
+        values = values._asdict()
+    given = {q: values.get(q) for q in ("id_a_per_um", "gm_id_per_v", "gm_gds")}
+    given.update(id_a=id_a, gm_s=gm_s, gds_s=gds_s)
+    bad = [k for k, v in given.items() if not (lookup.is_number(v) and v > 0)]
+    if bad:
+        raise CrossCheckError(f"{name}: no number above 0 for {', '.join(bad)}: {given}")
+    fresh = {"id_a_per_um": id_a / characterise.W_UM, "gm_id_per_v": gm_s / id_a,
+             "gm_gds": gm_s / gds_s}
+    figures = {}
+    off = False
+    for q, value in fresh.items():
+        ratio = given[q] / value
+        figures.update({f"{q}_table": given[q], f"{q}_fresh": value, f"{q}_ratio": ratio})
+        off = off or not abs(ratio - 1) <= tol
+    return fail_if(off, name, figures)
 
 
 def op_figures(row, id_a, gm_s, gds_s):
     """The comparison of op_point: a table row against I_D, gm and gds of the fresh op."""
-    fresh = {"id_a_per_um": id_a / characterise.W_UM, "gm_id_per_v": gm_s / id_a,
-             "gm_gds": gm_s / gds_s}
-    figures = {}
-    bad = False
-    for name, value in fresh.items():
-        ratio = row[name] / value
-        figures.update({f"{name}_table": row[name], f"{name}_fresh": value,
-                        f"{name}_ratio": ratio})
-        bad = bad or not abs(ratio - 1) <= TOL_OP
-    return fail_if(bad, "op_point", figures)
+    return compare("op_point", row, id_a, gm_s, gds_s, TOL_OP)
+
+
+def lookup_point(folder, device, corner, l_um, vds_v, vsb_v, gm_id_per_v, char_dir=None,
+                 kit_name=kit.KIT):
+    """The lookup at a gm/ID off the grid against a fresh op at the V_GS it gives: I_D/W,
+    gm/ID and gm/gds within TOL_LOOKUP; the figures also hold the point and its V_GS."""
+    p = lookup.at_gm_id(device, corner, l_um, vds_v, vsb_v, gm_id_per_v, kit_name, char_dir)
+    figures = lookup_figures(p, *fresh_op(folder, device, corner, l_um, p.vgs_v, vds_v, vsb_v,
+                                          kit_name))
+    return {"l_um": l_um, "vds_v": vds_v, "vsb_v": vsb_v, "vgs_v": p.vgs_v,
+            "suspect": int(p.suspect), **figures}
+
+
+def lookup_figures(point, id_a, gm_s, gds_s):
+    """The comparison of lookup_point: a lookup Point against a fresh op's I_D, gm, gds."""
+    return compare("lookup_point", point, id_a, gm_s, gds_s, TOL_LOOKUP)
 
 
 def rerun_short(work_dir, device="nmos", corner="tt_27"):
@@ -226,25 +276,22 @@ def table_differences(committed_path, fresh_path, key_columns=KEY_COLUMNS, absto
     abstol_a = deck_abstol_a() if abstol_a is None else abstol_a
     fresh = characterise.read_table(fresh_path)
     committed = characterise.read_table(committed_path)
-    index = {}
-    for r in committed:
-        index.setdefault(tuple(r[k] for k in key_columns), []).append(r)
+    keys = list(key_columns)
+    count = committed.groupby(keys).size().rename("n_committed").reset_index()
+    both = fresh.merge(count, on=keys, how="left").merge(
+        committed.drop_duplicates(keys), on=keys, how="left", suffixes=("", "_committed"))
     out = []
-    for r in fresh:
-        key = tuple(r[k] for k in key_columns)
-        where = ", ".join(f"{k} = {v:g}" for k, v in zip(key_columns, key))
-        hits = index.get(key, [])
-        if len(hits) != 1:
-            out.append(f"{where}: {len(hits)} committed rows, one expected")
+    for _, r in both.iterrows():
+        where = ", ".join(f"{k} = {r[k]:g}" for k in keys)
+        n = 0 if pd.isna(r["n_committed"]) else int(r["n_committed"])
+        if n != 1:
+            out.append(f"{where}: {n} committed rows, one expected")
             continue
-        c = hits[0]
-        for col in r:
-            if col in key_columns:
-                continue
-            if col not in c:
+        for col in fresh.columns.drop(keys):
+            if col not in committed:
                 out.append(f"{where}: committed table has no column {col}")
                 continue
-            a, b = c[col], r[col]
+            a, b = r[f"{col}_committed"], r[col]
             if col == "suspect":
                 if a != b:
                     out.append(f"{where}: suspect committed {a:g}, fresh {b:g}")
@@ -266,12 +313,16 @@ def main(argv=None):
     args = parser.parse_args(argv)
     work = Path(args.work or tempfile.mkdtemp(prefix="wl_crosscheck_"))
     status = 0
-    for name, check in (("weak_inversion", lambda: weak_inversion()),
-                        ("beta_fd", lambda: beta_fd(work / "beta_fd")),
-                        ("op_point", lambda: op_point(work / "op_point"))):
+    checks = [("weak_inversion", lambda: weak_inversion()),
+              ("beta_fd", lambda: beta_fd(work / "beta_fd")),
+              ("op_point", lambda: op_point(work / "op_point"))]
+    checks += [(name, lambda name=name, at=at: lookup_point(work / name, **at))
+               for name, at in LOOKUP_POINTS.items()]
+    for name, check in checks:
         try:
             figures = check()
-        except (CrossCheckError, characterise.CharError, spice.SpiceError, kit.KitError) as err:
+        except (CrossCheckError, characterise.CharError, spice.SpiceError, kit.KitError,
+                lookup.OutsideTable) as err:
             print(f"{name}: FAIL: {err}")
             status = 1
             continue

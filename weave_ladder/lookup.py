@@ -2,10 +2,12 @@
 
 A table (one device at one corner, see weave_ladder/characterise.py) is a full grid over
 L, V_SB, V_DS and V_GS; each (L, V_SB, V_DS) of the grid holds one curve along V_GS. Along a
-curve the lookup uses scipy's PCHIP (piecewise cubic, monotone between points); between curves
-it interpolates linearly in log(L) and linearly in V_DS and V_SB. I_D/W and C_gg/W (about
-proportional to 1/L and L) are interpolated as their logs, the others (V_GS, gm/ID, gm/gds,
-I_G per gate area) as they are. On a grid point every value is the table's own.
+curve, and across the curves of neighbouring V_DS, the lookup uses scipy's PCHIP (piecewise
+cubic, monotone between points; the knee of gm/gds at V_DSsat is too sharp for a straight
+line between V_DS grid values); between L and V_SB grid values it interpolates linearly, in
+log(L) and in V_SB. I_D/W and C_gg/W (about proportional to 1/L and L) and gm/gds (spanning
+decades across the knee) are interpolated as their logs, the others (V_GS, gm/ID, I_G per gate
+area) as they are. On a grid point every value is the table's own.
 
     at_vgs(device, corner, l_um, vds_v, vsb_v, vgs_v)          -> Point
     at_gm_id(device, corner, l_um, vds_v, vsb_v, gm_id_per_v)  -> Point
@@ -16,14 +18,15 @@ at_vgs interpolates between the curves at the given V_GS. at_gm_id finds, on eac
 around the lookup, the V_GS of the target on the curve's monotone part (from its last local
 peak up to V_GS = 1.2 V, where gm/ID falls with V_GS) and interpolates the values found there,
 V_GS included: at equal gm/ID, so the V_T shift between lengths does not enter. The target must
-lie on the monotone part of every curve used; gm_id_range gives the range they share.
+lie on the monotone part of every curve used (up to 2 L x 2 V_SB x 4 V_DS curves); gm_id_range
+gives the range they share.
 
 A Point also says whether any table point the values rest on is marked suspect (the table's
 suspect column: gm/gds beyond any physical value, which the PMOS model gives). Those points
-are used as they are and marked, never dropped. The points a value rests on are, in L, V_SB
-and V_DS, the grid values on either side (the one grid value where the lookup sits on it),
-and along V_GS the PCHIP stencil: the two grid values on either side and their outer
-neighbours (the one grid value where V_GS sits on it).
+are used as they are and marked, never dropped. The points a value rests on are, in L and
+V_SB, the grid values on either side (the one grid value where the lookup sits on it), and
+along V_DS and V_GS the PCHIP stencil: the two grid values on either side and their outer
+neighbours (the one grid value where the lookup sits on it).
 
 The tables are read from data/char of the project root the tool is run in (the current
 folder, or WEAVE_LADDER_ROOT; weave_ladder.project), or from the char_dir given; the folder is
@@ -33,7 +36,7 @@ A point outside the table (L, V_DS, V_SB or V_GS outside the grid's range, or a 
 monotone part of the curve does not reach) raises OutsideTable, a LookupError whose message
 names the axis (l_um, vds_v, vsb_v, vgs_v, gm_id_per_v) and the range. An unknown device or
 corner raises CharError, a kit other than this one KitError, and a garbled or incomplete
-table CharError.
+table, or one with a value the lookup takes the log of that is not above 0, CharError.
 """
 import math
 import numbers
@@ -48,7 +51,7 @@ from scipy.optimize import brentq
 from weave_ladder import characterise, kit, project
 AXES = ("l_um", "vsb_v", "vds_v", "vgs_v")
 QUANTITIES = ("id_a_per_um", "gm_id_per_v", "gm_gds", "cgg_f_per_um", "ig_a_per_um2")
-LOG_QUANTITIES = ("id_a_per_um", "cgg_f_per_um")
+LOG_QUANTITIES = ("id_a_per_um", "cgg_f_per_um", "gm_gds")
 UNITS = {"l_um": "um", "vsb_v": "V", "vds_v": "V", "vgs_v": "V", "gm_id_per_v": "1/V"}
 
 
@@ -99,33 +102,29 @@ def table_path(device, corner, kit_name=kit.KIT, char_dir=None, suffix=""):
     return data_dir(char_dir) / f"{device}_{corner}{suffix}.csv"
 
 
-def grid(rows, axes, columns, path):
-    """(axis values, {column: array over the grid}) of table rows; a table that is not a
-    full grid with each point once, or lacks a column, raises CharError."""
-    for c in tuple(axes) + tuple(columns):
-        if c not in rows[0]:
+def grid(table, axes, columns, path):
+    """(axis values, {column: array over the grid}) of a table (a DataFrame); a table that is
+    not a full grid with each point once, or lacks a column, raises CharError."""
+    axes = list(axes)
+    for c in axes + list(columns):
+        if c not in table:
             raise characterise.CharError(f"{path} has no column {c}")
-    for r in rows:
-        if not all(math.isfinite(r[a]) for a in axes):
-            raise characterise.CharError(f"{path}: a grid value is not a finite number: {r}")
-    values = [np.array(sorted({r[a] for r in rows})) for a in axes]
+    bad = ~np.isfinite(table[axes]).all(axis=1)
+    if bad.any():
+        raise characterise.CharError(f"{path}: a grid value is not a finite number: "
+                                     f"{table[bad].iloc[0].to_dict()}")
+    twice = table.duplicated(axes)
+    if twice.any():
+        raise characterise.CharError(f"{path}: point {table.loc[twice, axes].iloc[0].to_dict()} "
+                                     f"is there twice")
+    values = [np.sort(table[a].unique()) for a in axes]
     shape = tuple(len(v) for v in values)
-    index = [{x: i for i, x in enumerate(v)} for v in values]
-    data = {c: np.full(shape, np.nan) for c in columns}
-    seen = np.zeros(shape, dtype=bool)
-    for r in rows:
-        at = tuple(index[k][r[a]] for k, a in enumerate(axes))
-        if seen[at]:
-            raise characterise.CharError(
-                f"{path}: point {dict(zip(axes, (r[a] for a in axes)))} is there twice")
-        seen[at] = True
-        for c in columns:
-            data[c][at] = r[c]
-    if not seen.all():
-        missing = int((~seen).sum())
-        raise characterise.CharError(f"{path}: {missing} of the {seen.size} points of the "
-                                     f"grid {dict(zip(axes, shape))} are missing")
-    return values, data
+    if len(table) != math.prod(shape):
+        raise characterise.CharError(f"{path}: {math.prod(shape) - len(table)} of the "
+                                     f"{math.prod(shape)} points of the grid "
+                                     f"{dict(zip(axes, shape))} are missing")
+    full = table.sort_values(axes)
+    return values, {c: full[c].to_numpy().reshape(shape) for c in columns}
 
 
 def load_table(device, corner, kit_name=kit.KIT, char_dir=None):
@@ -138,8 +137,7 @@ def load_table(device, corner, kit_name=kit.KIT, char_dir=None):
 def _load_table(device, corner, kit_name, folder):
     path = table_path(device, corner, kit_name, folder)
     project.say_read(folder)
-    rows = characterise.read_table(path)
-    axes, data = grid(rows, AXES, QUANTITIES + ("suspect",), path)
+    axes, data = grid(characterise.read_table(path), AXES, QUANTITIES + ("suspect",), path)
     if (axes[0] <= 0).any():
         raise characterise.CharError(f"{path}: a length l_um <= 0")
     for q in LOG_QUANTITIES:
@@ -158,8 +156,8 @@ def load_vt_table(device, corner, kit_name=kit.KIT, char_dir=None):
 def _load_vt_table(device, corner, kit_name, folder):
     path = table_path(device, corner, kit_name, folder, "_vt")
     project.say_read(folder)
-    rows = characterise.read_table(path)
-    axes, data = grid(rows, ("l_um", "vsb_v"), ("vt_v", "kp_a_per_v2"), path)
+    axes, data = grid(characterise.read_table(path), ("l_um", "vsb_v"),
+                      ("vt_v", "kp_a_per_v2"), path)
     if (axes[0] <= 0).any():
         raise characterise.CharError(f"{path}: a length l_um <= 0")
     return {"path": path, "axes": axes, "data": data}
@@ -200,19 +198,36 @@ def pchip_stencil(values, x):
 
 
 def cell(table, l_um, vds_v, vsb_v):
-    """[((i, j, k), weight)] of the grid curves (L, V_SB, V_DS) around a lookup."""
+    """([((i, j), weight)] of the grid (L, V_SB) pairs around a lookup, [k] of the V_DS grid
+    values its PCHIP along V_DS rests on)."""
     l_grid, vsb_grid, vds_grid, _ = table["axes"]
     check_range("l_um", l_um, l_grid)
     check_range("vds_v", vds_v, vds_grid)
     check_range("vsb_v", vsb_v, vsb_grid)
-    return [((i, j, k), wi * wj * wk)
-            for i, wi in weights(l_grid, l_um, log=True)
-            for j, wj in weights(vsb_grid, vsb_v)
-            for k, wk in weights(vds_grid, vds_v)]
+    pairs = [((i, j), wi * wj) for i, wi in weights(l_grid, l_um, log=True)
+             for j, wj in weights(vsb_grid, vsb_v)]
+    return pairs, pchip_stencil(vds_grid, vds_v)
+
+
+def along_vds(table, values, ks, vds_v):
+    """The values at vds_v of PCHIP along V_DS through the values on the curves ks of one
+    (L, V_SB): V_GS and the quantities (logs where LOG_QUANTITIES); suspect if any is."""
+    if len(ks) == 1:
+        return values[0]
+    x = table["axes"][2][ks]
+    out = {"suspect": any(v["suspect"] for v in values)}
+    for q in ("vgs_v",) + QUANTITIES:
+        y = np.array([v[q] for v in values])
+        if q in LOG_QUANTITIES:
+            out[q] = math.exp(float(PchipInterpolator(x, np.log(y))(vds_v)))
+        else:
+            out[q] = float(PchipInterpolator(x, y)(vds_v))
+    return out
 
 
 def on_curve(table, ijk, vgs_v):
-    """{quantity: value, 'suspect': bool} at vgs_v on one grid curve (PCHIP along V_GS)."""
+    """{'vgs_v', quantity: value, 'suspect': bool} at vgs_v on one grid curve (PCHIP along
+    V_GS)."""
     vgs_grid = table["axes"][3]
     data = table["data"]
     out = {"vgs_v": float(vgs_v)}
@@ -226,9 +241,17 @@ def on_curve(table, ijk, vgs_v):
     return out
 
 
+def interpolate(table, l_um, vds_v, vsb_v, vgs_of):
+    """The Point at (l_um, vds_v, vsb_v) from the values on each grid curve around it at the
+    V_GS vgs_of((i, j, k)) gives: PCHIP along V_DS, then blend over L and V_SB."""
+    pairs, ks = cell(table, l_um, vds_v, vsb_v)
+    return blend([(along_vds(table, [on_curve(table, (i, j, k), vgs_of((i, j, k))) for k in ks],
+                             ks, vds_v), w) for (i, j), w in pairs])
+
+
 def blend(parts):
-    """The Point of weighted grid-curve values [(values, weight)]: V_GS, gm/ID, gm/gds and
-    I_G linearly, I_D/W and C_gg/W in log; suspect if any part is."""
+    """The Point of weighted values [(values, weight)] (one a (L, V_SB) grid pair): V_GS, gm/ID
+    and I_G linearly, LOG_QUANTITIES in log; suspect if any part is."""
     acc = dict.fromkeys(("vgs_v",) + QUANTITIES, 0.0)
     for values, w in parts:
         for q in acc:
@@ -270,16 +293,17 @@ def at_vgs(device, corner, l_um, vds_v, vsb_v, vgs_v, kit_name=kit.KIT, char_dir
     """I_D/W, gm/ID, gm/gds, C_gg/W, I_G/(W L) and the suspect mark at a given V_GS: the grid
     curves around (L, V_DS, V_SB) at that V_GS, interpolated."""
     table = load_table(device, corner, kit_name, char_dir)
-    parts = cell(table, l_um, vds_v, vsb_v)
+    cell(table, l_um, vds_v, vsb_v)
     check_range("vgs_v", vgs_v, table["axes"][3])
-    return blend([(on_curve(table, ijk, vgs_v), w) for ijk, w in parts])
+    return interpolate(table, l_um, vds_v, vsb_v, lambda ijk: vgs_v)
 
 
 def gm_id_range(device, corner, l_um, vds_v, vsb_v, kit_name=kit.KIT, char_dir=None):
     """(lowest, highest) gm/ID that at_gm_id reaches at (l_um, vds_v, vsb_v): the range the
     monotone parts of all grid curves around it share."""
     table = load_table(device, corner, kit_name, char_dir)
-    ranges = [curve_range(table, ijk) for ijk, _ in cell(table, l_um, vds_v, vsb_v)]
+    pairs, ks = cell(table, l_um, vds_v, vsb_v)
+    ranges = [curve_range(table, (i, j, k)) for (i, j), _ in pairs for k in ks]
     return max(r[0] for r in ranges), min(r[1] for r in ranges)
 
 
@@ -289,7 +313,7 @@ def at_gm_id(device, corner, l_um, vds_v, vsb_v, gm_id_per_v, kit_name=kit.KIT,
     V_GS of that gm/ID on the curve's monotone part and the values there, interpolated (at
     equal gm/ID, so the V_T shift between lengths does not enter)."""
     table = load_table(device, corner, kit_name, char_dir)
-    parts = cell(table, l_um, vds_v, vsb_v)
+    cell(table, l_um, vds_v, vsb_v)
     if not is_number(gm_id_per_v):
         raise OutsideTable("gm_id_per_v", f"gm_id_per_v = {gm_id_per_v!r} is not a number")
     lo, hi = gm_id_range(device, corner, l_um, vds_v, vsb_v, kit_name, char_dir)
@@ -299,8 +323,7 @@ def at_gm_id(device, corner, l_um, vds_v, vsb_v, gm_id_per_v, kit_name=kit.KIT,
                            f"{l_um:g}, vds_v = {vds_v:g}, vsb_v = {vsb_v:g} ({device} "
                            f"{corner}): the monotone part of the curve spans {lo:g}..{hi:g} "
                            f"1/V")
-    return blend([(on_curve(table, ijk, vgs_at(table, ijk, gm_id_per_v)), w)
-                  for ijk, w in parts])
+    return interpolate(table, l_um, vds_v, vsb_v, lambda ijk: vgs_at(table, ijk, gm_id_per_v))
 
 
 def vt_kp(device, corner, l_um, vsb_v, kit_name=kit.KIT, char_dir=None):

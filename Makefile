@@ -12,7 +12,8 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 WL := $(PYTHON) -m weave_ladder.cli
 
 .PHONY: all schematics netlists layout test pytest signoff check-pending check-placement \
-	check-layout-rules clean xschem-home update-views char char-plots char-benchmark kit
+	check-layout-rules clean xschem-home update-views char char-plots char-benchmark kit \
+	mismatch mismatch-plots mismatch-benchmark size check-predict
 .DELETE_ON_ERROR:
 
 all: netlists layout
@@ -49,7 +50,8 @@ build/netlist/%.spice: build/xschem/dac6.stamp | xschem-home kit
 	  $(if $(filter $*,$(CELL_dac6)),--cell $*)
 	mv build/netlist.new/$*/$*.spice $@
 
-netlists: build/netlist/wl_dac6.spice build/netlist/dac6_dc.spice
+netlists: build/netlist/wl_dac6.spice build/netlist/dac6_dc.spice \
+	build/netlist/dac6_lin.spice
 
 build/gds/wl_dac6.gds: designs/dac6/sizes.toml $(wildcard weave_ladder/*.py weave_ladder/layout/*.py) | kit
 	$(WL) layout dac6
@@ -87,7 +89,7 @@ signoff: all
 	@$(call watch_signoff,dac6) & w=$$!; $(SIGNOFF) run signoff/dac6.toml; s=$$?; \
 	kill $$w 2>/dev/null; wait $$w 2>/dev/null; exit $$s
 
-test: all pytest check-pending check-placement check-layout-rules signoff
+test: all pytest check-pending check-placement check-layout-rules check-predict signoff
 
 # the characterisation tables (committed under data/char; outside `make all`, since they change
 # only with the kit)
@@ -101,9 +103,41 @@ char-plots:
 char-benchmark:
 	$(PYTHON) benches/char_benchmark.py
 
+# the prediction test: the engine's per-code predictions against the committed 200-sample Monte
+# Carlo of `make mc-long` (weave_ladder/checks/predict.py); it reads the netlist's hash
+check-predict: build/netlist/wl_dac6.spice
+	$(PYTHON) -m weave_ladder.checks.predict
+
+# the engine: designs/dac6/sizes.toml and its predictions from specs/dac6.toml and data/char
+# (committed; outside `make all`, since it changes only with the specification or the data)
+size: | kit
+	$(WL) size specs/dac6.toml
+
+# the mismatch Monte Carlo and its fit (committed under data/char/mismatch*; outside `make all`),
+# its plot in docs/char.md, and its benchmark of all cores against one (not in CI)
+mismatch: | kit
+	$(WL) mismatch
+
+mismatch-plots:
+	$(PYTHON) benches/mismatch_plots.py
+
+mismatch-benchmark: | kit
+	$(PYTHON) benches/mismatch_benchmark.py
+
 clean:
 	rm -rf build
 
 # copy the generated xschem views to xschem/, where they are committed ([[rebuilt]] holds them)
 update-views: schematics
-	cp build/xschem/wl_dac6.sch build/xschem/wl_dac6.sym build/xschem/dac6_dc.sch xschem/
+	cp build/xschem/wl_dac6.sch build/xschem/wl_dac6.sym build/xschem/dac6_dc.sch \
+	  build/xschem/dac6_lin.sch xschem/
+
+# The fixed-seed Monte Carlo of dac6 and of the gain cell's pair of ladders in an ideal loop:
+# the data of the sizing engine's prediction test (data/mc, committed; outside `make all` and CI,
+# whose short form re-runs three seeds in the tests). 200 samples of each deck on 4 workers:
+# about 4 minutes (4 min 12 s with the netlist rebuilt, this machine shared with other work).
+# Run it again whenever designs/dac6/sizes.toml changes: the netlist is rebuilt first, and the
+# tables record its hash, unit and vref, so that data of other sizes fail when read.
+.PHONY: mc-long
+mc-long: build/netlist/wl_dac6.spice | kit
+	$(PYTHON) -m weave_ladder.montecarlo all --samples 200 --workers 4 --out data/mc

@@ -40,6 +40,8 @@ WL = [sys.executable, "-m", "weave_ladder.cli"]
     ([], "required: cmd"),
     (["schematic"], "required: design"),
     (["layout", "dac6", "--bogus"], "unrecognized arguments: --bogus"),
+    (["mismatch", "--workers", "0"], "0 must be at least 1"),
+    (["mismatch", "--samples", "1"], "--samples must be at least 2"),
 ])
 def test_command_line_errors_are_one_line(argv, says):
     r = run(WL + argv)
@@ -53,7 +55,7 @@ def test_root_before_char_is_taken(tmp_path):
     assert r.returncode == 2 and one_line(r.stderr) and "invalid choice" in r.stderr
 
 
-@pytest.mark.parametrize("command", ["schematic", "layout"])
+@pytest.mark.parametrize("command", ["schematic", "layout", "mismatch"])
 @pytest.mark.parametrize("env_change,says", [
     ("unset", "PDK_ROOT is not set"),
     ("empty", "no kit ihp-sg13g2 under PDK_ROOT"),
@@ -63,7 +65,9 @@ def test_missing_kit_is_one_line_and_writes_nothing(tmp_path, command, env_chang
     if env_change == "empty":
         env["PDK_ROOT"] = str(tmp_path)
     out = tmp_path / "out"
-    r = run(WL + [command, "dac6", "--out", str(out)], env)
+    args = ["dac6"] if command != "mismatch" else ["--samples", "2", "--work",
+                                                    str(tmp_path / "work")]
+    r = run(WL + [command] + args + ["--out", str(out)], env)
     assert r.returncode != 0 and one_line(r.stderr) and says in r.stderr, r.stderr
     assert not out.exists()
 

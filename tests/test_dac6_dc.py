@@ -330,7 +330,8 @@ def test_bench_ammeters_hold_out_and_dump_at_vref(bench_text):
         assert sym == "ammeter.sym"
         assert (_net_at(insts, x, y - 30), _net_at(insts, x, y + 30)) == (pin, "vref")
     sym, x, y, attrs = _source(insts, "Vref")
-    assert sym == "vsource.sym" and "value=0.35 " in attrs
+    vref = tomllib.loads((ROOT / "designs" / "dac6" / "sizes.toml").read_text())["vref"]["v"]
+    assert sym == "vsource.sym" and f"value={vref:g} " in attrs
     assert (_net_at(insts, x, y - 30), _net_at(insts, x, y + 30)) == ("vref", "GND")
 
 

@@ -224,7 +224,10 @@ def run_main(capsys, gds, netlist, *extra):
 def test_clean_dac6_passes(capsys, clean_gds, netlist):
     code, lines = run_main(capsys, clean_gds, netlist)
     assert code == 0 and lines[-1] == "PASS", "\n".join(lines)
-    assert "ladder_units = 46" in lines and "pitch_um = 5.000" in lines
+    assert "ladder_units = 46" in lines
+    # the column pitch: the unit's active width (its L and two contact strips) plus 0.32 um,
+    # rounded up to 0.1 um (weave_ladder/layout/top.py); one pitch line
+    assert len([l for l in lines if l.startswith("pitch_um = ")]) == 1
     elements = [l for l in lines if ": units = " in l]
     assert len(elements) == 18
     assert all(l.endswith("offset_um = 0.000, offset_pitch = 0.000") for l in elements)
@@ -247,19 +250,20 @@ def test_swapped_units_fail(capsys, monkeypatch, tmp_path, netlist, a, b, sign):
     gds = tmp_path / "wl_dac6.gds"
     gds.write_bytes(top.gds_bytes(SIZES))
     result, faults = placement.check(str(gds), str(netlist), "wl_dac6", SIZES)
-    # Calculation: columns are 5 um apart and the rows lie symmetric about the centre, so
+    # Calculation: columns are one pitch p apart and the rows lie symmetric about the centre, so
     # only x moves. Swap (0,10)-(0,11): M5o's units stand in columns 11 (row 1) and 10 (row 0);
     # the centre column is 11, so the centroid is at (11 + 10) / 2 - 11 = -0.5 column
-    # = -2.5 um, 0.5 pitch. MS5's four units stand in columns 10, 12 (row 1) and 11, 12 (row 0):
-    # (10 + 12 + 11 + 12) / 4 - 11 = +0.25 column = +1.25 um. The row-1 swap mirrors both.
+    # = -0.5 p. MS5's four units stand in columns 10, 12 (row 1) and 11, 12 (row 0):
+    # (10 + 12 + 11 + 12) / 4 - 11 = +0.25 column = +0.25 p. The row-1 swap mirrors both.
     m5o, ms5 = result.offsets["M5o"], result.offsets["MS5"]
-    assert m5o.dx_nm == pytest.approx(sign * 2500) and m5o.dy_nm == pytest.approx(0)
-    assert ms5.dx_nm == pytest.approx(-sign * 1250) and ms5.dy_nm == pytest.approx(0)
+    p = result.pitch_nm / 1000                   # um
+    assert m5o.dx_nm == pytest.approx(sign * 500 * p) and m5o.dy_nm == pytest.approx(0)
+    assert ms5.dx_nm == pytest.approx(-sign * 250 * p) and ms5.dy_nm == pytest.approx(0)
     assert faults == [
-        f"M5o: centroid 2.500 um = 0.500 pitch from the array centre "
-        f"(dx = {sign * 2.5:.3f} um, dy = 0.000 um), over the limit of 0.500 um",
-        f"MS5: centroid 1.250 um = 0.250 pitch from the array centre "
-        f"(dx = {-sign * 1.25:.3f} um, dy = 0.000 um), over the limit of 0.500 um"]
+        f"M5o: centroid {0.5 * p:.3f} um = 0.500 pitch from the array centre "
+        f"(dx = {sign * 0.5 * p:.3f} um, dy = 0.000 um), over the limit of {0.1 * p:.3f} um",
+        f"MS5: centroid {0.25 * p:.3f} um = 0.250 pitch from the array centre "
+        f"(dx = {-sign * 0.25 * p:.3f} um, dy = 0.000 um), over the limit of {0.1 * p:.3f} um"]
     code, lines = run_main(capsys, gds, netlist)
     assert code == 1 and lines[-1] == "FAIL"
 

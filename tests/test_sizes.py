@@ -2,6 +2,7 @@
 the kit's device limits, a count past the project's bounds or a cell name with path characters
 stops the generators with a message naming the file and the key, and nothing is written."""
 import copy
+import re
 import subprocess
 import sys
 import tomllib
@@ -96,7 +97,7 @@ def test_non_finite_or_absurd_width_fails(value):
 @pytest.mark.parametrize("text", ["w_um = inf", "w_um = nan", "w_um = 1e300"])
 def test_non_finite_in_file_names_file_and_key(tmp_path, text):
     path = tmp_path / "sizes.toml"
-    path.write_text(SIZES.read_text().replace("w_um = 3.125", text))
+    path.write_text(re.sub(r"(?m)^w_um = \S+", text, SIZES.read_text(), count=1))
     with pytest.raises(SizesError) as err:
         load_sizes(path)
     assert str(path) in str(err.value) and "unit.w_um" in str(err.value)
@@ -124,7 +125,7 @@ def test_counts_and_vref_bounded(key, good_values, bad_values):
 
 def test_off_grid_size_fails():
     with pytest.raises(SizesError, match="unit.w_um"):
-        check_sizes(with_value(good(), "unit.w_um", 3.1251))
+        check_sizes(with_value(good(), "unit.w_um", good()["unit"]["w_um"] + 0.0001))
 
 
 @pytest.mark.parametrize("value,ok", [(2, True), (1, False), (3, False), (0, False),
@@ -162,7 +163,7 @@ def test_generator_stops_and_writes_nothing(tmp_path, command):
     output folder holds no file."""
     design = tmp_path / "designs" / "dac6"
     design.mkdir(parents=True)
-    text = SIZES.read_text().replace("w_um = 3.125", "w_um = 0")
+    text = re.sub(r"(?m)^w_um = \S+", "w_um = 0", SIZES.read_text(), count=1)
     assert text != SIZES.read_text()
     (design / "sizes.toml").write_text(text)
     out = tmp_path / "out"

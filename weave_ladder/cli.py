@@ -4,6 +4,9 @@
     weave-ladder [--root DIR] layout DESIGN [--out DIR]      the cell's GDS on the kit's PCells
     weave-ladder [--root DIR] char [--device D] [--corner C] [--workers N]
                                                              gm/ID tables (ROOT/data/char)
+    weave-ladder [--root DIR] mismatch [--samples N] [--workers N]
+                                                             mismatch Monte Carlo and its fit
+    weave-ladder [--root DIR] size SPEC [--out DIR]          the ladder unit from a specification
 
 DESIGN names the folder designs/DESIGN of the project root (--root, default: here), whose
 sizes.toml is the one source of sizes; --out is the folder the files are written to, relative
@@ -66,6 +69,21 @@ def cmd_char(args):
     return characterise.main(argv)
 
 
+def cmd_mismatch(args):
+    from weave_ladder import mismatch
+    out = str(Path(args.root) / "data" / "char") if args.out is None else args.out
+    argv = ["--out", out, "--work", args.work, "--samples", str(args.samples)]
+    if args.workers is not None:
+        argv += ["--workers", str(args.workers)]
+    return mismatch.main(argv)
+
+
+def cmd_size(args):
+    from weave_ladder import engine
+    argv = [args.spec, "--root", args.root] + (["--out", args.out] if args.out else [])
+    return engine.main(argv)
+
+
 def parser():
     p = Parser(prog="weave-ladder", description=__doc__,
                formatter_class=argparse.RawDescriptionHelpFormatter)
@@ -97,6 +115,26 @@ def parser():
     s.add_argument("--out", default=None, help="default: ROOT/data/char")
     s.add_argument("--work", default="build/char/run", help="the runs' folders")
     s.set_defaults(func=cmd_char)
+    from weave_ladder.mismatch import N_SAMPLES
+    s = sub.add_parser("mismatch", help="mismatch Monte Carlo of device pairs and its fit "
+                       "(data/char/mismatch*)",
+                       description="Fixed-seed Monte Carlo of sg13_lv_nmos and sg13_lv_pmos "
+                       "pairs over a W x L grid with the kit's mismatch section, per-geometry "
+                       "sigma tables and the fitted law, written to ROOT/data/char (or --out).")
+    s.add_argument("--samples", type=positive_int, default=N_SAMPLES,
+                   help=f"samples a geometry, seeds 1..N (default {N_SAMPLES})")
+    s.add_argument("--workers", type=positive_int, default=None,
+                   help="parallel ngspice runs, at least 1 (default: all cores)")
+    s.add_argument("--out", default=None, help="default: ROOT/data/char")
+    s.add_argument("--work", default="build/mismatch/run", help="the runs' folders")
+    s.set_defaults(func=cmd_mismatch)
+    s = sub.add_parser("size", help="size the ladder unit from a specification (specs/NAME.toml)",
+                       description="Size the unit of the MOS R-2R divider from specs/NAME.toml "
+                       "and the project's data (data/char), and write designs/NAME/sizes.toml, "
+                       "predictions.csv and predictions_pair.csv (or into --out).")
+    s.add_argument("spec", help="the design input, e.g. specs/dac6.toml")
+    s.add_argument("--out", default=None, help="default: ROOT/designs/NAME")
+    s.set_defaults(func=cmd_size)
     return p
 
 

@@ -81,3 +81,139 @@ def pins(sizes):
 
 def unit_count(sizes):
     return sum(e.units for e in ladder_elements(sizes))
+
+
+# -- the ladder's linear model (the sizing engine's R-2R algebra) ------------------------------
+#
+# The ladder at small signal: each element is `units` unit devices in parallel, each a uniform
+# RC line of conductance g_u (the unit's triode conductance at V_DS near 0) and gate capacitance
+# c_u to AC ground (its gate sits at vdd or vss). `out` and `dump` are held at vref (ground
+# here); the input current enters the MSB node. Nodes are numbered 0..bits-1, the MSB node
+# last. Element kinds: ("out", k) and ("dump", k) the switches of bit k (only the one that is on
+# conducts), ("series", k) between node k and node k - 1, ("term", 0) node 0 to dump.
+
+def elements_of(bits, switch_units=2, series_units=4, term_units=2):
+    """[(kind, k, units)] of the ladder, MSB first."""
+    out = []
+    for k in range(bits - 1, -1, -1):
+        out += [("out", k, switch_units), ("dump", k, switch_units)]
+        if k > 0:
+            out.append(("series", k, series_units))
+    out.append(("term", 0, term_units))
+    return out
+
+
+def rc_line_y(g_s, c_f, freq_hz):
+    """(y11, y12) of a uniform RC line of total conductance g_s (1/R) and capacitance c_f at
+    freq_hz; y22 = y11, y21 = y12. At DC: (g, -g)."""
+    if freq_hz == 0 or c_f == 0:
+        return complex(g_s), complex(-g_s)
+    theta = (2j * 3.141592653589793 * freq_hz * c_f / g_s) ** 0.5
+    if abs(theta) < 1e-4:
+        return g_s * (1 + theta ** 2 / 3), -g_s * (1 - theta ** 2 / 6)
+    import cmath
+    return g_s * theta / cmath.tanh(theta), -g_s * theta / cmath.sinh(theta)
+
+
+def _terminals(kind, k):
+    """(node a, node b) of an element; 'out' and 'dump' are the held terminals."""
+    if kind in ("out", "dump"):
+        return k, kind
+    if kind == "series":
+        return k, k - 1
+    return 0, "dump"
+
+
+def solve(bits, code, g_u, c_u=0.0, freq_hz=0.0, eps=None, elements=None, inject=None,
+          i_in=1.0):
+    """Node voltages and the currents into `out` and `dump` of the ladder at `code`.
+
+    eps: {(kind, k): relative conductance error} of elements; inject: {node or 'out' or
+    'dump': current injected there} added to i_in at the MSB node. Returns (v, i_out, i_dump)
+    with v an array over the nodes, currents complex."""
+    import numpy as np
+    elements = elements or elements_of(bits)
+    eps = eps or {}
+    y = np.zeros((bits, bits), dtype=complex)
+    rhs = np.zeros(bits, dtype=complex)
+    rhs[bits - 1] += i_in
+    direct = {"out": 0j, "dump": 0j}
+    links = []
+    for kind, k, units in elements:
+        if kind in ("out", "dump") and bool(code >> k & 1) != (kind == "out"):
+            continue        # the switch that is off
+        g = units * g_u * (1 + eps.get((kind, k), 0.0))
+        y11, y12 = rc_line_y(g, units * c_u, freq_hz)
+        a, b = _terminals(kind, k)
+        y[a, a] += y11
+        if isinstance(b, int):
+            y[b, b] += y11
+            y[a, b] += y12
+            y[b, a] += y12
+        else:
+            links.append((a, b, y12))
+    for where, i in (inject or {}).items():
+        if isinstance(where, int):
+            rhs[where] += i
+        else:
+            direct[where] += i
+    v = np.linalg.solve(y, rhs)
+    i_held = dict(direct)
+    for a, b, y12 in links:
+        i_held[b] += -y12 * v[a]
+    return v, i_held["out"], i_held["dump"]
+
+
+def fraction(bits, code, g_u=1.0, **kw):
+    """F(d) = I_out / I_in (complex where freq_hz is given)."""
+    _, i_out, _ = solve(bits, code, g_u, **kw)
+    return i_out
+
+
+def sensitivities(bits, elements=None):
+    """{code: {(kind, k): dF/d eps}} of the fraction to each element's relative conductance
+    error, at DC, by a central difference (F is smooth; the step is 1e-6)."""
+    elements = elements or elements_of(bits)
+    h = 1e-6
+    out = {}
+    for code in range(2 ** bits):
+        out[code] = {}
+        for kind, k, _ in elements:
+            fp = fraction(bits, code, eps={(kind, k): h}, elements=elements).real
+            fm = fraction(bits, code, eps={(kind, k): -h}, elements=elements).real
+            out[code][(kind, k)] = (fp - fm) / (2 * h)
+    return out
+
+
+def input_conductance(bits, code, g_u, elements=None):
+    """Conductance looking into the MSB node, out and dump held (1 / R_in)."""
+    v, _, _ = solve(bits, code, g_u, elements=elements)
+    return 1.0 / v[bits - 1].real
+
+
+def out_conductance(bits, code, g_u, elements=None):
+    """Conductance from `out` to dump with the input open: the current into `out` for 1 V at
+    `out`, found as the current that a 1 A source at `out` returns, by reciprocity: a unit
+    current injected into the network at out's switches' far ends. Solved directly: out is
+    made a node and dump held."""
+    import numpy as np
+    elements = elements or elements_of(bits)
+    n = bits + 1             # node `bits` is out
+    y = np.zeros((n, n))
+    for kind, k, units in elements:
+        if kind in ("out", "dump") and bool(code >> k & 1) != (kind == "out"):
+            continue
+        g = units * g_u
+        a, b = _terminals(kind, k)
+        b = bits if b == "out" else b
+        y[a, a] += g
+        if isinstance(b, int):
+            y[b, b] += g
+            y[a, b] -= g
+            y[b, a] -= g
+    if not code:             # all out switches off: out is open
+        return 0.0
+    rhs = np.zeros(n)
+    rhs[bits] = 1.0
+    v = np.linalg.solve(y, rhs)
+    return 1.0 / v[bits]

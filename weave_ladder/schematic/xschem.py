@@ -118,19 +118,23 @@ def _bench_source(sym, name, attrs, x, y, top, bottom, rot=0):
             "bottom": {"x": x, "y": y + 30, "net": bottom}}
 
 
-def _dc_bench_sources(sizes):
-    """Supply, input current, bit sources, vref and the two ammeters of the dc bench.
+def _bench_sources(sizes, iin_value="0", bit_values=None):
+    """Supply, input current, bit sources, vref and the two ammeters of a bench.
 
     SPICE order: a source's first pin is 'p' (ammeter: 'plus'). The current source is drawn
     turned by 180 degrees, so its 'm' pin, where the current leaves it, is on top at `in`.
-    Each ammeter reads the current that leaves the cell's pin into vref."""
+    Each ammeter reads the current that leaves the cell's pin into vref. iin_value is the
+    input source's value attribute; bit_values[k] the value of bit k's source (default 0)."""
     bits = sizes["cell"]["bits"]
     vref_v = sizes["vref"]["v"]
+    bit_values = bit_values or {}
     src = [_bench_source("vsource.sym", "Vdd", r"value=\{vdd\} savecurrent=false",
                          -800, -300, "vdd", "GND"),
-           _bench_source("isource.sym", "Iin", "value=0", -600, -300, "in", "GND", rot=2)]
+           _bench_source("isource.sym", "Iin", f"value={iin_value}", -600, -300, "in", "GND",
+                         rot=2)]
     for i, k in enumerate(range(bits - 1, -1, -1)):
-        src.append(_bench_source("vsource.sym", f"Vb{k}", "value=0 savecurrent=false",
+        src.append(_bench_source("vsource.sym", f"Vb{k}",
+                                 f"value={bit_values.get(k, '0')} savecurrent=false",
                                  -800 + 120 * i, 200, f"b[{k}]", "GND"))
     src.append(_bench_source("vsource.sym", "Vref", f"value={vref_v} savecurrent=false",
                              600, 0, "vref", "GND"))
@@ -139,6 +143,11 @@ def _dc_bench_sources(sizes):
     src.append(_bench_source("ammeter.sym", "Vdump", "savecurrent=false", 400, 100,
                              "dump", "vref"))
     return src
+
+
+def _dc_bench_sources(sizes):
+    """The dc bench's sources: the input and every bit at 0; the deck alters them."""
+    return _bench_sources(sizes)
 
 
 def _dut_labels(sizes):
@@ -170,9 +179,62 @@ def bench_dc_sch(sizes, design):
         sources=_dc_bench_sources(sizes))
 
 
+# dac6 `lin` bench (specification row lin_thd): 20 uA pp at 100 kHz into `in` at mid-scale.
+# No DC bias: the gain cell's ladder input carries its signal around zero, so the input current
+# changes sign and every unit's drain and source swap each half period, as they will there.
+LIN_F_HZ = 100e3
+LIN_AMP_UA = 10.0                # amplitude (20 uA peak-to-peak)
+LIN_BIAS_UA = 0.0
+LIN_SETTLE_PERIODS = 2           # run and dropped before the record
+LIN_RECORD_PERIODS = 4           # recorded: a whole number of periods
+LIN_SAMPLES_PER_PERIOD = 1000    # the record's fixed step: 10 ns
+LIN_STEPS_PER_SAMPLE = 4         # the transient's largest step: a quarter of the record's step
+
+
+def lin_timing(f_hz=LIN_F_HZ, settle=LIN_SETTLE_PERIODS, record=LIN_RECORD_PERIODS,
+               samples=LIN_SAMPLES_PER_PERIOD, steps=LIN_STEPS_PER_SAMPLE):
+    """(step_s, tstart_s, tstop_s, max_step_s) of the transient: the record runs from tstart
+    to tstop = tstart + record periods - one step, so that its samples (tstart + k step,
+    k = 0 .. record x samples - 1) span exactly a whole number of periods."""
+    period_s = 1 / f_hz
+    step_s = period_s / samples
+    tstart_s = settle * period_s
+    return step_s, tstart_s, tstart_s + record * period_s - step_s, step_s / steps
+
+
+def bench_lin_sch(sizes, design):
+    """The `lin` bench: THD of the divided current at mid-scale code; a sine input current with
+    no DC bias, a transient whose record is a whole number of periods at a fixed step, written
+    to DESIGN_lin.txt for benches/thd.py."""
+    cell = sizes["cell"]["name"]
+    bits = sizes["cell"]["bits"]
+    vref_v = sizes["vref"]["v"]
+    code = 2 ** (bits - 1)
+    step_s, tstart_s, tstop_s, max_step_s = lin_timing()
+    bias = f"{LIN_BIAS_UA:g}u" if LIN_BIAS_UA else "0"
+    iin = f'"dc {bias} sin({bias} {LIN_AMP_UA:g}u {LIN_F_HZ / 1e3:g}k)"'
+    bit_values = {k: (r"\{vdd\}" if code >> k & 1 else "0") for k in range(bits)}
+    title = f"{design} lin bench: THD of the divided current of {cell} at code {code}"
+    sub = (f"iin = {LIN_AMP_UA:g} uA sine ({2 * LIN_AMP_UA:g} uA pp) at {LIN_F_HZ / 1e3:g} kHz, "
+           f"no DC bias; out and dump at vref = {vref_v} V through 0 V ammeters; "
+           f"{LIN_RECORD_PERIODS} periods recorded after {LIN_SETTLE_PERIODS}")
+    return _env().get_template("bench_lin.sch.j2").render(
+        design=design, cell=cell, title=title, subtitle=sub, vref=vref_v, code=code,
+        on_bits=[k for k in range(bits - 1, -1, -1) if code >> k & 1],
+        f_khz=f"{LIN_F_HZ / 1e3:g}", amp_ua=f"{LIN_AMP_UA:g}", pp_ua=f"{2 * LIN_AMP_UA:g}",
+        bias_ua=f"{LIN_BIAS_UA:g}", settle=LIN_SETTLE_PERIODS, record=LIN_RECORD_PERIODS,
+        samples=LIN_SAMPLES_PER_PERIOD, nsamples=LIN_RECORD_PERIODS * LIN_SAMPLES_PER_PERIOD,
+        step=f"{step_s:.6g}", tstart=f"{tstart_s:.6g}", tstop=f"{tstop_s:.6g}",
+        max_step=f"{max_step_s:.6g}", step_ns=f"{step_s * 1e9:g}",
+        tstart_us=f"{tstart_s * 1e6:g}", max_step_ns=f"{max_step_s * 1e9:g}",
+        datafile=f"{design}_lin.txt", dut_labels=_dut_labels(sizes),
+        sources=_bench_sources(sizes, iin, bit_values))
+
+
 def benches(sizes, design):
     """The design's benches: {file name: xschem text}; each netlists to a signoff deck."""
-    return {f"{design}_dc.sch": bench_dc_sch(sizes, design)}
+    return {f"{design}_dc.sch": bench_dc_sch(sizes, design),
+            f"{design}_lin.sch": bench_lin_sch(sizes, design)}
 
 
 def netlist_cell(sizes, design, work):

@@ -1,0 +1,697 @@
+"""The sizing engine, part 1: the unit device of the MOS R-2R divider from a specification.
+
+`weave-ladder size specs/NAME.toml` reads the design input (specs/dac6.toml: bits, the code
+range, the matching rows, vdd, corners, the input current and window, the phase bound, the
+noise share) and the project's own data only: the gm/ID tables (data/char/DEVICE_CORNER.csv,
+through weave_ladder.lookup) and the fitted mismatch law (data/char/mismatch.json, through
+weave_ladder.mismatch.sigma_of). It writes designs/NAME/sizes.toml and predictions.csv
+(per code) and predictions_pair.csv (the gain cell's two ladders in an ideal loop, per d1).
+
+The unit (sg13_lv_nmos, gate at vdd when on, bulk at vss, source near vref, V_DS near 0):
+    g_u   its triode conductance: I_D / V_DS of the tables at the two smallest V_DS of the grid,
+          extrapolated to V_DS = 0 (I_D / V_DS is linear in V_DS in triode);
+    c_u   its gate capacitance C_gg (to AC ground: its gate sits at vdd or vss);
+    gm/ID at V_DS -> 0: 1 / (1 / (gm/ID at the smallest V_DS) + V_DS / 2);
+    I_G   its gate current per area at that bias, extrapolated to V_DS = 0 in the same way.
+An element of m units has sigma(g) / g from the mismatch law, with the V_T term through gm/ID:
+    sigma_g^2 = sigma_beta(W, L, m)^2 + (gm/ID x sigma_VT(W, L, m))^2,
+which the direct fit of delta g / g at the ladder's own bias checks (tests/test_engine.py). The
+schematic draws an element as one device of m units, and the kit's mismatch subcircuit draws
+its dW and dL once for all m (mismatch.sigma_of with m); the layout's extraction gives m
+devices, drawn one by one, whose edge terms average. The engine sizes for the first (the
+larger sigma; the prediction test's Monte Carlo is of the schematic) and also gives the
+laid-out cell's figure (sizes.toml, [engine], *_laid_out_*).
+
+The choices (each bound that decides is named in the output):
+  - R_2R as high as the input window allows at every corner: by Bult and Geelen, the whole
+    ladder seen from its input is one device of width 2 x switch_units x W_u and length L_u,
+    whose current at the window's edge (vref + swing at +I_max, with the source at vref; the
+    input as source at -I_max) the tables give directly;
+  - W_u as small as the matching rows allow: the worst |DNL| and |INL| over `samples` samples
+    x every step, at the rows' fail_probability (a union bound over steps and samples of
+    normal errors whose sigmas come from the nodal sensitivities), times `margin`, within the
+    rows' limits;
+  - L_u: the shortest at which both hold (the gate area, hence the tunnelling offset, as small
+    as matching allows); the ladder's phase lag at f_mhz bounds L_u from above (tau_u ~ L^2,
+    independent of W); where the phase binds first, W_u grows and R_2R falls below the window's;
+  - vref: the value of the search range that gives the highest R_2R (then the least area).
+Element counts are the smallest of the architecture (switch 2, series 4, termination 2 units).
+"""
+import argparse
+import math
+import os
+import sys
+import tomllib
+from functools import lru_cache
+from pathlib import Path
+
+import numpy as np
+from scipy import optimize, stats
+
+from weave_ladder import kit, ladder, lookup, mismatch, project
+
+CORNER_TABLE = {"tt": "tt_27", "ss_cold": "ss_m40", "ss_hot": "ss_125", "ff_cold": "ff_m40",
+                "ff_hot": "ff_125"}
+TEMP_C = {"tt": 27, "ss_cold": -40, "ss_hot": 125, "ff_cold": -40, "ff_hot": 125}
+K_B = 1.380649e-23
+GRID_UM = 0.005
+UNITS = {"switch": 2, "series": 4, "term": 2}
+DEVICE = "nmos"
+
+
+class SpecError(ValueError):
+    """A specification the engine can't meet or read; the message names the input and bound."""
+
+
+# -- the specification -------------------------------------------------------------------------
+
+def _get(data, dotted, source):
+    node = data
+    for part in dotted.split("."):
+        if not isinstance(node, dict) or part not in node:
+            raise SpecError(f"{source}: missing key '{dotted}'")
+        node = node[part]
+    return node
+
+
+def _number(data, key, source, lo=None, hi=None, integer=False):
+    v = _get(data, key, source)
+    if isinstance(v, bool) or not isinstance(v, (int, float)) or (integer and not isinstance(v, int)):
+        raise SpecError(f"{source}: key '{key}' must be {'an integer' if integer else 'a number'}, "
+                        f"got {v!r}")
+    if not math.isfinite(v) or (lo is not None and v < lo) or (hi is not None and v > hi):
+        raise SpecError(f"{source}: key '{key}' = {v!r} is outside {lo} .. {hi}")
+    return v
+
+
+def _pair(data, key, source, lo, hi):
+    v = _get(data, key, source)
+    if not (isinstance(v, list) and len(v) == 2
+            and all(isinstance(x, (int, float)) and not isinstance(x, bool) for x in v)
+            and lo <= v[0] < v[1] <= hi):
+        raise SpecError(f"{source}: key '{key}' must be [low, high] with {lo} <= low < high <= "
+                        f"{hi}, got {v!r}")
+    return [float(x) for x in v]
+
+
+def check_spec(data, source="spec"):
+    """The specification as a flat dict of checked values; SpecError names the key."""
+    s = {"source": source}
+    kit_name = _get(data, "cell.kit", source)
+    if kit_name != kit.KIT:
+        raise SpecError(f"{source}: key 'cell.kit' = {kit_name!r}: the engine sizes for "
+                        f"{kit.KIT} only")
+    kit.kit_root(kit_name)   # a kit that is not installed raises KitError, one line
+    s["name"] = _get(data, "cell.name", source)
+    if not isinstance(s["name"], str) or not s["name"].isidentifier():
+        raise SpecError(f"{source}: key 'cell.name' = {s['name']!r} is not a cell name")
+    s["bits"] = _number(data, "cell.bits", source, 4, 8, integer=True)
+    top = 2 ** s["bits"] - 1
+    first = _number(data, "cell.first_code", source, integer=True)
+    last = _number(data, "cell.last_code", source, integer=True)
+    if not 1 <= first < last <= top - 1 or first + last != top:
+        raise SpecError(f"{source}: the code range cell.first_code .. cell.last_code = {first} "
+                        f".. {last} must lie inside the {s['bits']}-bit word (1 .. {top - 1}) and "
+                        f"be symmetric about its middle (d2 = {top} - d1 uses the same range)")
+    s["codes"] = (first, last)
+    s["dnl_max_lsb"] = _number(data, "rows.dnl_max_lsb", source, 1e-3, 1.0)
+    s["inl_max_lsb"] = _number(data, "rows.inl_max_lsb", source, 1e-3, 2 ** s["bits"] / 4)
+    s["samples"] = _number(data, "rows.samples", source, 1, 100000, integer=True)
+    s["margin"] = _number(data, "rows.margin", source, 1.0, 10.0)
+    s["fail_probability"] = _number(data, "rows.fail_probability", source, 1e-6, 0.5)
+    s["vdd_v"] = _number(data, "supply.vdd_v", source, 1.08, 1.32)
+    corners = _get(data, "supply.corners", source)
+    if not isinstance(corners, list) or not corners or any(c not in CORNER_TABLE for c in corners):
+        raise SpecError(f"{source}: key 'supply.corners' must list corners of "
+                        f"{sorted(CORNER_TABLE)}, got {corners!r}")
+    if "tt" not in corners:
+        raise SpecError(f"{source}: key 'supply.corners' must hold tt (the matching rows' corner)")
+    s["corners"] = list(corners)
+    s["i_max_a"] = 1e-6 * _number(data, "input.i_max_ua", source, 1e-3, 1e4)
+    s["window_v"] = _pair(data, "input.window_v", source, 0.0, s["vdd_v"])
+    s["window_margin_v"] = _number(data, "input.margin_v", source, 0.0, 0.2)
+    lo, hi = s["window_v"]
+    if hi - lo <= 2 * s["window_margin_v"]:
+        raise SpecError(f"{source}: input.window_v {s['window_v']} leaves nothing inside "
+                        f"input.margin_v = {s['window_margin_v']} V at both edges")
+    s["f_hz"] = 1e6 * _number(data, "phase.f_mhz", source, 1e-3, 1e3)
+    s["max_lag_deg"] = _number(data, "phase.max_lag_deg", source, 0.01, 90)
+    s["band_hz"] = _pair(data, "noise.band_hz", source, 0.0, 1e12)
+    s["share_na_rms"] = _number(data, "noise.share_na_rms", source, 0.0, 1e6)
+    vr = _get(data, "search.vref_v", source)
+    if not (isinstance(vr, list) and len(vr) == 3 and all(isinstance(x, (int, float)) for x in vr)
+            and 0 < vr[0] <= vr[1] < s["vdd_v"] and vr[2] > 0):
+        raise SpecError(f"{source}: key 'search.vref_v' must be [from, to, step] inside 0 .. vdd, "
+                        f"got {vr!r}")
+    s["vref_candidates"] = [round(x, 6) for x in np.arange(vr[0], vr[1] + vr[2] / 2, vr[2])]
+    s["l_step_um"] = _number(data, "search.l_step_um", source, GRID_UM, 1.0)
+    for key in ("nmos_w_um", "nmos_l_um", "pmos_w_um", "pmos_l_um"):
+        _number(data, f"driver.{key}", source, 0.1, 100)
+    s["driver"] = dict(data["driver"])
+    s["rows"] = _number(data, "layout.rows", source, 2, 64, integer=True)
+    return s
+
+
+def load_spec(path):
+    path = Path(path)
+    if not path.is_file():
+        raise SpecError(f"spec: no file {path}")
+    try:
+        data = tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as err:
+        raise SpecError(f"{path}: not valid TOML: {err}") from None
+    return check_spec(data, str(path))
+
+
+# -- the unit from the tables ------------------------------------------------------------------
+
+@lru_cache(maxsize=None)
+def vds_grid(corner="tt"):
+    return [float(v) for v in lookup.load_table(DEVICE, CORNER_TABLE[corner])["axes"][2]]
+
+
+@lru_cache(maxsize=None)
+def unit_bias(corner, l_um, vref_v, vdd_v):
+    """{'g_s_per_um', 'c_f_per_um', 'gm_id0_per_v', 'ig_a_per_um2'} of the unit at the ladder's
+    bias (gate at vdd, source at vref, V_DS -> 0) at a corner."""
+    v1, v2 = vds_grid(corner)[:2]
+    table = CORNER_TABLE[corner]
+    p1 = lookup.at_vgs(DEVICE, table, l_um, v1, vref_v, vdd_v - vref_v)
+    p2 = lookup.at_vgs(DEVICE, table, l_um, v2, vref_v, vdd_v - vref_v)
+    g1, g2 = p1.id_a_per_um / v1, p2.id_a_per_um / v2
+    g0 = g1 + (g1 - g2) * v1 / (v2 - v1)
+    ig1, ig2 = abs(p1.ig_a_per_um2), abs(p2.ig_a_per_um2)
+    return {"g_s_per_um": g0, "c_f_per_um": p1.cgg_f_per_um,
+            "gm_id0_per_v": 1.0 / (1.0 / p1.gm_id_per_v + v1 / 2),
+            "ig_a_per_um2": ig1 + (ig1 - ig2) * v1 / (v2 - v1)}
+
+
+def window_w_min(spec, l_um, vref_v):
+    """(smallest W_u in um that keeps the input node inside the window, less input.margin_v at
+    each edge, at +-I_max at every corner, the binding 'corner, direction'); None where the
+    window can't hold at any W."""
+    lo, hi = spec["window_v"]
+    m = spec["window_margin_v"]
+    return _window_w_min(tuple(spec["corners"]), (lo + m, hi - m), spec["vdd_v"],
+                         spec["i_max_a"], l_um, vref_v)
+
+
+@lru_cache(maxsize=None)
+def _window_w_min(corners, window_v, vdd, i_max_a, l_um, vref_v):
+    lo, hi = window_v
+    grid = vds_grid()
+    if not (hi - vref_v >= grid[0] and vref_v - lo >= grid[0] and hi - vref_v <= grid[-1]):
+        return None
+    w_eq_per_wu = 2 * UNITS["switch"]
+    worst = (0.0, "")
+    for corner in corners:
+        table = CORNER_TABLE[corner]
+        up = lookup.at_vgs(DEVICE, table, l_um, hi - vref_v, vref_v, vdd - vref_v)
+        down = lookup.at_vgs(DEVICE, table, l_um, vref_v - lo, lo, vdd - lo)
+        for point, what in ((up, f"{corner}, +I_max (node at {hi:g} V)"),
+                            (down, f"{corner}, -I_max (node at {lo:g} V)")):
+            w = i_max_a / (w_eq_per_wu * point.id_a_per_um)
+            if w > worst[0]:
+                worst = (w, what)
+    return worst
+
+
+# -- mismatch of an element --------------------------------------------------------------------
+
+def element_sigma(record, w_um, l_um, m, gm_id0_per_v):
+    """sigma(g) / g (a fraction) of an element of m units: sigma_beta^2 + (gm/ID sigma_VT)^2."""
+    fit = record["fit"][DEVICE]
+    s_beta = float(mismatch.sigma_of(mismatch.coefficients(fit["beta"]), w_um, l_um, m)) / 100
+    s_vt_v = float(mismatch.sigma_of(mismatch.coefficients(fit["vt"]), w_um, l_um, m)) / 1e3
+    return math.hypot(s_beta, gm_id0_per_v * s_vt_v)
+
+
+def element_sigmas(bits, record, w_um, l_um, gm_id0_per_v, apart=False):
+    """{element: sigma(g) / g}. As the schematic draws it (one device of m units, the kit's
+    mismatch subcircuit drawing once for all m), or, with apart, as the layout draws it (m
+    devices of one unit each, drawn one by one: sigma / sqrt(m))."""
+    return {(kind, k): (element_sigma(record, w_um, l_um, 1, gm_id0_per_v) / math.sqrt(m)
+                        if apart else element_sigma(record, w_um, l_um, m, gm_id0_per_v))
+            for kind, k, m in ladder.elements_of(bits, UNITS["switch"], UNITS["series"],
+                                                 UNITS["term"])}
+
+
+@lru_cache(maxsize=None)
+def sensitivity_matrix(bits):
+    """(element keys, array [code, element] of dF/d eps) at DC."""
+    elements = ladder.elements_of(bits, UNITS["switch"], UNITS["series"], UNITS["term"])
+    sens = ladder.sensitivities(bits, elements)
+    keys = [(kind, k) for kind, k, _ in elements]
+    return keys, np.array([[sens[c][e] for e in keys] for c in range(2 ** bits)])
+
+
+def code_sigmas(bits, sig):
+    """(sigma F per code, sigma DNL per step (index = upper code; 0 at code 0), sigma INL per
+    code), DNL and INL in LSB."""
+    keys, s = sensitivity_matrix(bits)
+    e = np.array([sig[k] for k in keys])
+    n = 2 ** bits
+    sigma_f = np.sqrt((s ** 2) @ (e ** 2))
+    ds = np.diff(s, axis=0)
+    sigma_dnl = np.concatenate([[0.0], n * np.sqrt((ds ** 2) @ (e ** 2))])
+    return sigma_f, sigma_dnl, n * sigma_f
+
+
+def worst_of(sigmas, samples, probability):
+    """The x that the worst |error| over `samples` samples of the normal errors `sigmas` (one a
+    step or code) exceeds with the given probability, by the union bound
+    samples x sum 2 Q(x / sigma) = probability (a bound from above: the errors are correlated)."""
+    s = np.asarray([x for x in sigmas if x > 0], dtype=float)
+    if not len(s):
+        return 0.0
+
+    def excess(x):
+        return samples * float(np.sum(2 * stats.norm.sf(x / s))) - probability
+
+    hi = float(s.max()) * 20
+    return float(optimize.brentq(excess, float(s.max()) * 1e-3, hi, xtol=1e-9))
+
+
+def matching_figures(spec, record, w_um, l_um, gm_id0):
+    sig = element_sigmas(spec["bits"], record, w_um, l_um, gm_id0)
+    _, s_dnl, s_inl = code_sigmas(spec["bits"], sig)
+    p, n = spec["fail_probability"], spec["samples"]
+    return worst_of(s_dnl[1:], n, p), worst_of(s_inl, n, p)
+
+
+def matching_ok(spec, record, w_um, l_um, gm_id0):
+    dnl, inl = matching_figures(spec, record, w_um, l_um, gm_id0)
+    return spec["margin"] * dnl <= spec["dnl_max_lsb"] and spec["margin"] * inl <= spec["inl_max_lsb"]
+
+
+def match_w_min(spec, record, l_um, gm_id0):
+    """The smallest W_u (um, inside the law's range) meeting the matching rows at L; None if
+    none does."""
+    w_lo, w_hi = record["fit_range"]["w_um"]
+    if not matching_ok(spec, record, w_hi, l_um, gm_id0):
+        return None
+    if matching_ok(spec, record, w_lo, l_um, gm_id0):
+        return w_lo
+    lo, hi = w_lo, w_hi
+    for _ in range(40):
+        mid = 0.5 * (lo + hi)
+        if matching_ok(spec, record, mid, l_um, gm_id0):
+            hi = mid
+        else:
+            lo = mid
+        if hi - lo < GRID_UM / 4:
+            break
+    return hi
+
+
+# -- phase, noise, offset ------------------------------------------------------------------
+
+def phase_lag_deg(spec, l_um, vref_v, corners=None):
+    """(worst lag of F(d) in degrees at f_hz over the code range, at every corner, and where)."""
+    worst = (0.0, "")
+    first, last = spec["codes"]
+    for corner in corners or spec["corners"]:
+        b = unit_bias(corner, l_um, vref_v, spec["vdd_v"])
+        g_u, c_u = b["g_s_per_um"], b["c_f_per_um"]       # per um of W: tau does not need W
+        for code in range(first, last + 1):
+            f = ladder.fraction(spec["bits"], code, g_u, c_u=c_u, freq_hz=spec["f_hz"])
+            lag = -math.degrees(np.angle(f))
+            if lag > worst[0]:
+                worst = (lag, f"{corner}, code {code}")
+    return worst
+
+
+def noise_na_rms(spec, g_u, code, temp_c=27):
+    """Thermal noise current at `out` (held) with the input open, rms over the band, nA:
+    4 k T G_out (the units at V_DS = 0 have the thermal noise of their conductance)."""
+    g_out = ladder.out_conductance(spec["bits"], code, g_u)
+    f1, f2 = spec["band_hz"]
+    return 1e9 * math.sqrt(4 * K_B * (temp_c + 273.15) * g_out * (f2 - f1))
+
+
+def offset_na(spec, design, code, corner):
+    """Gate-current offset at `out` (nA, into out) at zero input: every unit whose gate is at vdd
+    (the on switches, series and termination) injects its gate current half at each end; the
+    ladder divides it. Off switches (gate at vss, V_GS = -vref) are left out."""
+    b = unit_bias(corner, design["l_um"], design["vref_v"], spec["vdd_v"])
+    i_unit = b["ig_a_per_um2"] * design["w_um"] * design["l_um"]
+    bits = spec["bits"]
+    inject = {}
+    for kind, k, m in ladder.elements_of(bits, UNITS["switch"], UNITS["series"], UNITS["term"]):
+        if kind in ("out", "dump") and bool(code >> k & 1) != (kind == "out"):
+            continue
+        a, bnode = ladder._terminals(kind, k)
+        for where in (a, bnode):
+            inject[where] = inject.get(where, 0.0) + m * i_unit / 2
+    g_u = b["g_s_per_um"] * design["w_um"]
+    _, i_out, _ = ladder.solve(bits, code, g_u, inject=inject, i_in=0.0)
+    return 1e9 * i_out.real
+
+
+# -- the search ------------------------------------------------------------------------------
+
+def _round_up(x, step=GRID_UM):
+    return math.ceil(x / step - 1e-9) * step
+
+
+def _round_down(x, step=GRID_UM):
+    return math.floor(x / step + 1e-9) * step
+
+
+def design_at(spec, record, vref_v):
+    """The best design at one vref, or None: {'vref_v', 'l_um', 'w_um', 'r2r_ohm', 'bounds'}."""
+    l_lo, l_hi = record["fit_range"]["l_um"]
+    vdd = spec["vdd_v"]
+
+    def w_win(l):
+        return window_w_min(spec, l, vref_v)
+
+    def w_match(l):
+        return match_w_min(spec, record, l, unit_bias("tt", l, vref_v, vdd)["gm_id0_per_v"])
+
+    if w_win(l_lo) is None:
+        return None
+    # the phase bound: the longest L whose lag holds (tau ~ L^2, W does not enter)
+    if phase_lag_deg(spec, l_lo, vref_v)[0] > spec["max_lag_deg"]:
+        return None
+    l_phase = l_hi
+    if phase_lag_deg(spec, l_hi, vref_v)[0] > spec["max_lag_deg"]:
+        a, b = l_lo, l_hi
+        while b - a > spec["l_step_um"] / 4:
+            mid = 0.5 * (a + b)
+            if phase_lag_deg(spec, mid, vref_v)[0] <= spec["max_lag_deg"]:
+                a = mid
+            else:
+                b = mid
+        l_phase = a
+
+    def matched_at_window(l):
+        wm = w_match(l)
+        return wm is not None and wm <= w_win(l)[0]
+
+    bounds = {}
+    if matched_at_window(l_lo):
+        l_star = l_lo
+    elif matched_at_window(l_phase):
+        a, b = l_lo, l_phase
+        while b - a > spec["l_step_um"] / 4:
+            mid = 0.5 * (a + b)
+            if matched_at_window(mid):
+                b = mid
+            else:
+                a = mid
+        l_star = b
+    else:
+        l_star = None
+    step = spec["l_step_um"]
+    if l_star is not None:
+        l_um = min(_round_up(l_star, step), _round_down(l_phase, step))
+        if not matched_at_window(l_um):
+            l_um = _round_down(l_phase, step)
+    else:
+        l_um = _round_down(l_phase, step)
+        bounds["l_um"] = "the phase lag at f_mhz (phase.max_lag_deg)"
+    wm = w_match(l_um)
+    if wm is None:
+        return None
+    ww, w_where = w_win(l_um)
+    w_um = _round_up(max(wm, ww))
+    if ww >= wm:
+        bounds["r2r"] = f"the input window (input.window_v) at {w_where}"
+        bounds["l_um"] = bounds.get("l_um", "the matching rows (rows.dnl_max_lsb, rows.inl_max_lsb"
+                                    ", rows.margin) at the window's W / L")
+    else:
+        bounds["w_um"] = "the matching rows (rows.dnl_max_lsb, rows.inl_max_lsb, rows.margin)"
+        bounds["r2r"] = "the matching rows at the longest L the phase lag allows"
+    g_u = unit_bias("tt", l_um, vref_v, vdd)["g_s_per_um"] * w_um
+    return {"vref_v": vref_v, "l_um": round(l_um, 4), "w_um": round(w_um, 4),
+            "r2r_ohm": 1.0 / (UNITS["switch"] * g_u), "bounds": bounds,
+            "gate_area_um2": w_um * l_um * units_total(spec["bits"])}
+
+
+def units_total(bits):
+    return sum(m for _, _, m in ladder.elements_of(bits, UNITS["switch"], UNITS["series"],
+                                                   UNITS["term"]))
+
+
+def size(spec, record):
+    """The chosen design: the highest R_2R over the vref search, then the least gate area."""
+    designs = [d for d in (design_at(spec, record, v) for v in spec["vref_candidates"]) if d]
+    if not designs:
+        raise SpecError(f"{spec['source']}: no unit meets the input window "
+                        f"{spec['window_v']} V at +-{spec['i_max_a'] * 1e6:g} uA, the matching "
+                        f"rows (DNL {spec['dnl_max_lsb']} LSB, INL {spec['inl_max_lsb']} LSB over "
+                        f"{spec['samples']} samples, margin {spec['margin']}) and the phase lag "
+                        f"{spec['max_lag_deg']} deg at {spec['f_hz'] / 1e6:g} MHz within the "
+                        f"mismatch law's range W, L {record['fit_range']} um")
+    best_r = max(d["r2r_ohm"] for d in designs)
+    near = [d for d in designs if d["r2r_ohm"] >= 0.995 * best_r]
+    chosen = min(near, key=lambda d: d["gate_area_um2"])
+    chosen["bounds"]["vref_v"] = (f"the highest R_2R over search.vref_v "
+                                  f"{spec['vref_candidates'][0]}..{spec['vref_candidates'][-1]} V")
+    return chosen
+
+
+# -- predictions -------------------------------------------------------------------------------
+
+def unit_at(spec, design, corner):
+    """(g_u in S, c_u in F) of the design's unit at a corner."""
+    b = unit_bias(corner, design["l_um"], design["vref_v"], spec["vdd_v"])
+    return b["g_s_per_um"] * design["w_um"], b["c_f_per_um"] * design["w_um"]
+
+
+def design_sigmas(spec, record, design, apart=False):
+    gm_id0 = unit_bias("tt", design["l_um"], design["vref_v"], spec["vdd_v"])["gm_id0_per_v"]
+    sig = element_sigmas(spec["bits"], record, design["w_um"], design["l_um"], gm_id0, apart)
+    return sig, code_sigmas(spec["bits"], sig)
+
+
+def predict_codes(spec, record, design):
+    """One row a code: F, ratio error, sigmas, R_in, G_out, noise, offsets, phase (pandas)."""
+    import pandas as pd
+    bits = spec["bits"]
+    n = 2 ** bits
+    _, (s_f, s_dnl, s_inl) = design_sigmas(spec, record, design)
+    g_tt, c_tt = unit_at(spec, design, "tt")
+    rows = []
+    for code in range(n):
+        f = ladder.fraction(bits, code, g_tt).real
+        fz = ladder.fraction(bits, code, g_tt, c_u=c_tt, freq_hz=spec["f_hz"])
+        row = {"code": code, "f": f,
+               "ratio_err_db": 20 * math.log10(f / (code / n)) if code else 0.0,
+               "sigma_f": s_f[code], "sigma_dnl_lsb": s_dnl[code], "sigma_inl_lsb": s_inl[code],
+               "r_in_kohm": 1e-3 / ladder.input_conductance(bits, code, g_tt),
+               "g_out_us": 1e6 * ladder.out_conductance(bits, code, g_tt),
+               "noise_na_rms": noise_na_rms(spec, g_tt, code, TEMP_C["tt"]),
+               "lag_deg": -math.degrees(np.angle(fz)) if code else 0.0}
+        for corner in spec["corners"]:
+            row[f"offset_na_{corner}"] = offset_na(spec, design, code, corner)
+        rows.append(row)
+    return pd.DataFrame(rows)
+
+
+def predict_pair(spec, record, design):
+    """One row a d1 of the code range: the gain cell's two ladders (CD1 at d1, CD2 at
+    d2 = 2^bits - 1 - d1, independent draws) in an ideal loop: gain F1 / F2 (linear), gain
+    error and step (dB), sigma of gain and of step (dB)."""
+    import pandas as pd
+    bits = spec["bits"]
+    top = 2 ** bits - 1
+    sig, _ = design_sigmas(spec, record, design)
+    keys, s = sensitivity_matrix(bits)
+    e = np.array([sig[k] for k in keys])
+    f = np.array([ladder.fraction(bits, c).real for c in range(top + 1)])
+    db = 20 / math.log(10)
+    first, last = spec["codes"]
+    rows = []
+    for d1 in range(first, last + 1):
+        d2 = top - d1
+        gain = f[d1] / f[d2]
+        s_gain = db * math.hypot(math.sqrt((s[d1] / f[d1]) ** 2 @ e ** 2),
+                                 math.sqrt((s[d2] / f[d2]) ** 2 @ e ** 2))
+        row = {"d1": d1, "d2": d2, "gain": gain,
+               "gain_err_db": db * math.log(gain / (d1 / d2)), "sigma_gain_db": s_gain}
+        if d1 < last:
+            a = s[d1 + 1] / f[d1 + 1] - s[d1] / f[d1]           # CD1's part of the step
+            b = s[d2 - 1] / f[d2 - 1] - s[d2] / f[d2]           # CD2's part
+            row["step_db"] = db * math.log((f[d1 + 1] / f[d2 - 1]) / gain)
+            row["sigma_step_db"] = db * math.sqrt(a ** 2 @ e ** 2 + b ** 2 @ e ** 2)
+        else:
+            row["step_db"] = float("nan")
+            row["sigma_step_db"] = float("nan")
+        rows.append(row)
+    return pd.DataFrame(rows)
+
+
+def summary(spec, record, design, codes):
+    """Figures of the design for sizes.toml's [engine] table and the command's output."""
+    _, (s_f, s_dnl, s_inl) = design_sigmas(spec, record, design)
+    p, n = spec["fail_probability"], spec["samples"]
+    first, last = spec["codes"]
+    out = {"r2r_kohm_tt": 1e-3 * design["r2r_ohm"],
+           "gate_area_um2": design["gate_area_um2"],
+           "dnl_worst_lsb": worst_of(s_dnl[1:], n, p),
+           "inl_worst_lsb": worst_of(s_inl, n, p),
+           "dnl_median_worst_lsb": worst_of(s_dnl[1:], n, 0.5),
+           "inl_median_worst_lsb": worst_of(s_inl, n, 0.5)}
+    _, (_, a_dnl, a_inl) = design_sigmas(spec, record, design, apart=True)
+    out["dnl_median_worst_laid_out_lsb"] = worst_of(a_dnl[1:], n, 0.5)
+    out["inl_median_worst_laid_out_lsb"] = worst_of(a_inl, n, 0.5)
+    lag, where = phase_lag_deg(spec, design["l_um"], design["vref_v"])
+    out["lag_deg"], out["lag_at"] = lag, where
+    ww, wwhere = window_w_min(spec, design["l_um"], design["vref_v"])
+    out["window_w_min_um"], out["window_binds_at"] = ww, wwhere
+    for corner in spec["corners"]:
+        g, _ = unit_at(spec, design, corner)
+        out[f"r_in_kohm_{corner}"] = 1e-3 / (2 * UNITS["switch"] * g)
+    top = 2 ** spec["bits"] - 1
+    d2 = top - last
+    noise = math.hypot(codes.noise_na_rms[last], codes.noise_na_rms[d2]) / codes.f[d2]
+    out["noise_out_na_rms"] = noise
+    out["noise_share_met"] = bool(noise <= spec["share_na_rms"])
+    return out
+
+
+# -- writing ---------------------------------------------------------------------------------
+
+def _toml_value(v):
+    import json
+    if isinstance(v, bool):
+        return "true" if v else "false"
+    if isinstance(v, str):
+        return json.dumps(v)
+    return f"{v:.6g}"
+
+
+def sizes_text(spec, design, figures, command):
+    d = spec["driver"]
+    bounds = "\n".join(f"# {k}: {v}" for k, v in sorted(design["bounds"].items()))
+    fig = "\n".join(f"{k} = {_toml_value(v)}" for k, v in figures.items())
+    return f"""# Generated by `{command}` (weave_ladder/engine.py) from {spec['source']}; do not edit.
+# Sizes of {spec['name']}, the one source of sizes for its schematic and layout. The engine
+# sized the unit from the project's data only (data/char: the gm/ID tables and the fitted
+# mismatch law). The bounds that decided:
+{bounds}
+
+[cell]
+name = "{spec['name']}"
+bits = {spec['bits']}
+
+[unit]                # the one unit of the ladder: sg13_lv_nmos, ng = 1
+w_um = {design['w_um']:.3f}
+l_um = {design['l_um']:.3f}
+
+[ladder]              # units in parallel per element; each element at least 2 (point symmetry)
+switch_units = {UNITS['switch']}
+series_units = {UNITS['series']}
+term_units = {UNITS['term']}
+
+[vref]
+v = {design['vref_v']:.3f}
+reason = "the engine's choice: {design['bounds']['vref_v']}; gate drive vdd (on) and vss (off)"
+
+[driver]              # two own CMOS inverters a bit (from the specification)
+nmos_w_um = {d['nmos_w_um']}
+nmos_l_um = {d['nmos_l_um']}
+pmos_w_um = {d['pmos_w_um']}
+pmos_l_um = {d['pmos_l_um']}
+
+[layout]
+rows = {spec['rows']}
+
+[engine]              # the engine's figures for this design (predictions.csv has every code)
+{fig}
+"""
+
+
+def spec_name(path):
+    """The spec's path as the generated files name it: relative to the project root where it
+    lies inside it, so that a run from anywhere writes the same files."""
+    full = Path(path).resolve()
+    try:
+        return full.relative_to(project.project_root()).as_posix()
+    except ValueError:
+        return str(path)
+
+
+def csv_text(frame, header):
+    body = frame.to_csv(index=False, float_format="%.7g", lineterminator="\n")
+    return "".join(f"# {h}\n" for h in header) + body
+
+
+def main(argv=None):
+    from weave_ladder.args import Parser, UsageError
+    from weave_ladder.files import write_all
+    from weave_ladder.lookup import OutsideTable
+    from weave_ladder.characterise import CharError
+    parser = Parser(prog="weave-ladder size", description=__doc__,
+                    formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser.add_argument("spec", help="the design input, e.g. specs/dac6.toml")
+    parser.add_argument("--root", default=None, help="the project root (default: "
+                        "WEAVE_LADDER_ROOT, else the current folder)")
+    parser.add_argument("--out", default=None,
+                        help="the folder of sizes.toml and predictions (default: "
+                             "designs/NAME of the project root, NAME the spec file's stem)")
+    try:
+        args = parser.parse_args(argv)
+    except UsageError as err:
+        print(str(err), file=sys.stderr)
+        return 2
+    try:
+        if args.root is not None:
+            os.environ[project.ROOT_ENV] = str(Path(args.root).resolve())
+        shown = spec_name(args.spec)
+        command = f"weave-ladder size {shown}"
+        spec = load_spec(args.spec)
+        spec["source"] = shown
+        record = mismatch.read_record(project.char_dir() / "mismatch.json")
+        design = size(spec, record)
+        codes = predict_codes(spec, record, design)
+        pair = predict_pair(spec, record, design)
+        figures = summary(spec, record, design, codes)
+        text = sizes_text(spec, design, figures, command)
+        from weave_ladder.sizes import check_sizes
+        check_sizes(tomllib.loads(text), f"the sizes that {command} made")
+    except (SpecError, mismatch.MismatchError, kit.KitError, CharError, OutsideTable,
+            project.ProjectError) as err:
+        print(f"weave-ladder size: {err}", file=sys.stderr)
+        return 2
+    except Exception as err:      # a sizes check on what the engine made: one line too
+        from weave_ladder.sizes import SizesError
+        if isinstance(err, SizesError):
+            print(f"weave-ladder size: {err}", file=sys.stderr)
+            return 2
+        raise
+    out = Path(args.out) if args.out else project.project_root() / "designs" / Path(args.spec).stem
+    head = [f"Generated by `{command}` (weave_ladder/engine.py); do not edit.",
+            f"{spec['name']}: unit {design['w_um']:.3f} / {design['l_um']:.3f} um, vref "
+            f"{design['vref_v']:.3f} V; sigmas at tt 27 C from the fitted mismatch law."]
+    write_all({
+        out / "sizes.toml": text,
+        out / "predictions.csv": csv_text(codes, head + [
+            "Per code: F, ratio error (dB), sigma of F, DNL sigma of the step from code - 1 "
+            "(LSB), INL sigma (LSB), R_in and G_out at tt, noise at out (nA rms, input open, "
+            "band of the spec), phase lag at the spec's frequency (deg), gate-current offset at "
+            "out per corner (nA)."]),
+        out / "predictions_pair.csv": csv_text(pair, head + [
+            "Per d1: the gain cell's two ladders in an ideal loop: gain F(d1) / F(d2) (linear), "
+            "gain error and step to d1 + 1 (dB), sigma of gain and of step (dB)."]),
+    })
+    print(f"size: {spec['name']}: W_u = {design['w_um']:.3f} um, L_u = {design['l_um']:.3f} um, "
+          f"vref = {design['vref_v']:.3f} V, R_2R = {figures['r2r_kohm_tt']:.3f} kohm at tt, "
+          f"gate area {figures['gate_area_um2']:.1f} um2")
+    for k, v in sorted(design["bounds"].items()):
+        print(f"bound {k}: {v}")
+    print(f"worst DNL {figures['dnl_worst_lsb']:.3f} LSB, INL {figures['inl_worst_lsb']:.3f} LSB "
+          f"over {spec['samples']} samples at {spec['fail_probability']:g} (limits "
+          f"{spec['dnl_max_lsb']}, {spec['inl_max_lsb']}, margin {spec['margin']})")
+    print(f"phase lag {figures['lag_deg']:.2f} deg at {spec['f_hz'] / 1e6:g} MHz ({figures['lag_at']})"
+          f"; ladders' noise at the gain cell's output {figures['noise_out_na_rms']:.2f} nA rms "
+          f"at d1 = {spec['codes'][1]} (share {spec['share_na_rms']} nA: "
+          f"{'met' if figures['noise_share_met'] else 'missed'})")
+    print(f"wrote {out / 'sizes.toml'}, predictions.csv, predictions_pair.csv")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

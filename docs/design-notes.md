@@ -1,51 +1,89 @@
 # dac6: design notes
 
 The 6-bit MOS-only current-division DAC `wl_dac6` (pins `vdd vss in out dump b[5:0]`): an R-2R
-ladder of one `sg13_lv_nmos` unit with its own CMOS bit drivers. Its sizes are a hand start
-from the budgets of the weave-ladder architecture (section 3) until the sizing engine writes
-`designs/dac6/sizes.toml`.
+ladder of one `sg13_lv_nmos` unit with its own CMOS bit drivers. Its sizes are the sizing
+engine's (`weave-ladder size specs/dac6.toml`, `make size`; weave_ladder/engine.py), written to
+`designs/dac6/sizes.toml` with the per-code predictions beside it.
+
+Runs named below (all 2026-12-23):
+
+| run | command | what it made |
+|---|---|---|
+| E | `make size` | designs/dac6/sizes.toml, predictions.csv, predictions_pair.csv (38 s on one core) |
+| MC | `make mc-long` | data/mc: 200 fixed-seed samples of the schematic, dac6 and the pair in an ideal loop (4 workers, 246 s) |
+| PT | `make check-predict` | the prediction test: 280 comparisons within 20 % |
+| PC | `python3 -m weave_ladder.points` | the engine's R_in, offset, noise, phase and window against ngspice (nominal models) |
+| S | `signoff run signoff/dac6.toml` | the rows on the extracted layout (wire R and C), 5 corners, 40 samples |
+| H | the hand start's figures: the review of dac6 (ngspice on the extracted cell) and the engine's predictions for its sizes | |
 
 ## Sizes
 
 | element | units | each unit | note |
 |---|---|---|---|
-| 2R leg: switch to out (gate g<k>), switch to dump (gate gb<k>) | 2 + 2 | W_u = 3.125 um, L_u = 4 um | a switch is 6.25 x 4 um, 25 um2 |
+| 2R leg: switch to out (gate g<k>), switch to dump (gate gb<k>) | 2 + 2 | W_u = 1.625 um, L_u = 4.65 um | the engine's unit |
 | series R, gate at vdd | 4 | same | conductance 2 x the 2R switch |
 | termination 2R to dump, gate at vdd | 2 | same | |
-| bit drivers, two inverters a bit | | NMOS 1 / 0.13 um, PMOS 2 / 0.13 um | DC levels only |
+| bit drivers, two inverters a bit | | NMOS 1 / 0.13 um, PMOS 2 / 0.13 um | from the specification, DC levels only |
 
 46 ladder units for 6 bits; every element has at least two units, so that every element can
 sit point-symmetric about the array's centre (design review DR-08).
 
-Derivation, with the architecture's hand figures for the installed models (per device
-A_VT = 3.9 mV um, 0.5 % um on the current factor, dW = 4 nm and dL = 2 nm that do not shrink
-with area); the sizing engine replaces these with its own fitted law:
+### How the engine chose them (run E)
 
-- A unit of 12.5 um2 has sigma(V_T) = 3.9 / sqrt(12.5) = 1.10 mV. A unit in triode with its
-  gate at vdd and its source near vref has g = beta (V_GS - V_T - V_DS/2); with an overdrive
-  near 0.45 V, sigma(g)/g from V_T is 1.10 / 450 = 0.245 %; from the current factor
-  0.5 / sqrt(12.5) = 0.14 %; from dW 4 nm / 3.125 um = 0.13 %; from dL 2 nm / 4 um = 0.05 %.
-  In quadrature 0.31 % a unit, 0.22 % for a 2R switch of two units: inside the architecture's
-  0.35 % budget for the 2R element.
-- The nodal model of the review gives sigma(DNL) at the MSB step of about 26 x 0.22 % =
-  0.058 LSB; 3.5 sigma for 40 samples x 63 steps is 0.20 LSB, inside the 0.35 LSB row.
-  Measured (signoff run of 2026-12-22, extracted layout with wire R and C, 40 samples at tt):
-  worst DNL 0.106 LSB.
-- L_u = 4 um rather than 10 um keeps the unit's RC time short for the gain cell's loop
-  (design review DR-06) at the same area and matching.
-- Measured input resistance R_in = R_2R / 2 of the schematic with 10 uA in at code 63 (ngspice
-  op, one run a corner, 2026-12-22): 1.42 kohm at tt, 1.08 at ss -40 C, 2.45 at ss 125 C,
-  0.91 at ff -40 C, 2.09 at ff 125 C; so R_2R is 1.8 to 4.9 kohm and the input node moves by
-  at most 25 mV at 10 uA.
+- **R_2R as high as the input window allows.** Seen from its input, a ladder of one unit with
+  every gate at one voltage is one device of width 2 x switch_units x W_u (Bult and Geelen), so
+  the input node at +-38.5 uA follows from the tables at each corner. The window 0.15..0.70 V
+  less a 0.04 V margin binds at ss 125 C, -I_max (node at 0.19 V). R_2R = 6.32 kohm at tt
+  (R_in 3.16 kohm; 2.38 at ss -40 C, 5.40 at ss 125 C, 2.01 at ff -40 C, 4.64 at ff 125 C).
+- **L_u as short as matching allows at the window's W / L.** sigma(g) / g of an element from
+  the fitted law (characterisation notes, section Mismatch): sqrt(sigma_beta^2 + (gm/ID x
+  sigma_VT)^2), through first-order sensitivities of the nodal model to every element. The
+  worst |DNL| over 40 samples x 63 steps is bounded by a union bound at a 5 % chance of a miss:
+  0.291 LSB, x 1.2 margin = 0.349 against 0.35. The dW and dL terms do not shrink with the
+  schematic's m (the kit's mismatch subcircuit draws once a device), so W_u can't be small.
+- **Phase.** The unit as an RC line (its gate capacitance, tau ~ L^2): worst lag 3.37 degrees
+  at 1.5 MHz (ss 125 C, code 15) against 5; not binding.
+- **vref = 0.37 V**, the search's value of highest R_2R (0.25..0.45 V in 0.02 V steps): low
+  enough for the units' overdrive, high enough for the input's negative swing.
 
-### vref = 0.35 V
+| figure | hand start (3.125 / 4 um, vref 0.35 V) | engine (1.625 / 4.65 um, vref 0.37 V) | run |
+|---|---|---|---|
+| R_2R at tt | 2.84 kohm (H: R_in 1.42) | 6.32 kohm (predicted; R_in 3.30 kohm simulated, PC) | E, PC |
+| gate area | 575 um2 | 348 um2 | E |
+| cell area | 10265 um2 | 11004 um2 | S |
+| worst DNL, 40 samples, extracted | 0.106 LSB | 0.179 LSB (predicted median of the worst, laid out: 0.179) | S, E |
+| worst INL, 40 samples, extracted | 0.073 LSB | 0.108 LSB (predicted 0.155) | S, E |
+| worst ratio error | 0.010 dB | 0.009 dB (ff 125 C) | S |
+| noise at out, codes 13 / 32 / 50 (nA rms, 1 kHz..1 MHz) | 2.88 / 1.73 / 2.60 simulated, 2.89 / 1.74 / 2.62 predicted | 1.89 / 1.13 / 1.71 simulated, 1.91 / 1.14 / 1.72 predicted | H, PC |
+| gate-current offset at out, code 63 (nA) | 23 (tt) / 171 (ff 125 C) simulated; 22.3 / 166.7 predicted | 12.8 / 95.0 simulated; 11.8 / 88.4 predicted | H, PC |
+| both ladders' noise at the gain cell's output, d1 = 50 | 19.2 nA rms predicted | 12.7 nA rms predicted (the 5 nA share missed) | E |
 
-`out` and `dump` both sit at vref, the source side of every unit. vref is low enough that a
-unit with its gate at vdd keeps about 0.35 V of overdrive at ss, -40 C, and high enough that an
-off switch (gate at vss) sits at -0.35 V gate-source, and that the gain cell's PMOS-input
-transconductor and the ladder's input swing fit above vss. The benches hold out and dump at
-vref from ideal sources; in the gain cell vref must both sink and source current (second
-review, case 3, in docs/review.md).
+The cell grew although its gate area fell: the layout's spines and tracks, not the units, set
+its size (the compact generator is a later part). The 40-sample schematic Monte Carlo (run MC)
+gives a worst DNL of 0.224 LSB (0.312 over 200 samples), against the engine's 0.225 median of
+the worst: the schematic draws each element once, the extracted cell each unit, so the signed-off
+figure (0.179) is lower.
+
+### Predictions against ngspice (runs PT and PC)
+
+The prediction test (`make check-predict`, weave_ladder/checks/predict.py) holds every code's
+sigma of F and every step's DNL sigma, and per d1 = 13..50 the gain, step and their sigmas of
+two ladders in an ideal loop, within 20 % of run MC; and the fitted law within 20 % of the
+smallest and largest geometries' own Monte Carlo (design review DR-04). On the hand start's
+data the ratios were 0.93 to 1.09; the planted fault sqrt_inverted fails 205 of its 280
+comparisons. The one-point checks (run PC): R_in 0.958, noise 1.011, offset 0.92 to 0.93, phase
+lag 0.84 (the engine's capacitance is the gate's only, without the units' junctions).
+
+Input window at +-38.5 uA, codes 13 and 50 (design review DR-15, run PC): the node stays inside
+0.15..0.70 V at all five corners; the binding corner is ss 125 C at +I_max, 0.676 V simulated
+(24 mV inside) against 0.650 V predicted: the tables' interpolation in V_SB and L puts the
+node 26 mV low there, which the specification's 0.04 V margin covers.
+
+### vref
+
+`out` and `dump` both sit at vref, the source side of every unit. The benches hold them at vref
+from ideal sources; in the gain cell vref must both sink and source current (second review,
+case 3, in docs/review.md).
 
 ## Schematic
 
@@ -63,7 +101,8 @@ PCells (nmos, pmos); guard rings, contacts and vias are drawn on the kit's layer
 - Array: 2 rows of 23 units, point-symmetric: slot (r, c) and slot (1 - r, 22 - c) hold units
   of one element. The MSB's out switch takes the centre column; each series element takes two
   mirrored columns (a quad); the other switches and the termination alternate with them from
-  the centre outward. Unit pitch 5 um. A dummy unit at both ends of each row, its gate, source
+  the centre outward. Unit pitch 5.7 um (the unit's active width, L_u with its contacts, plus
+  0.32 um, rounded up to 0.1 um). A dummy unit at both ends of each row, its gate, source
   and drain strapped on Metal1 to the guard ring (LVS drops it as a shorted dummy).
 
       row 1:  MT  M0o MS1 M1o MS2 M2o MS3 M3o MS4 M4o MS5 M5o MS5 M5d MS4 M4d MS3 M3d MS2 M2d MS1 M1d M0d
@@ -100,8 +139,8 @@ Two own checks read the GDS through klayout.db's LayoutToNetlist on the kit's la
   whose gate, source and drain are not all on one net), matches the layout's nets to the
   schematic netlist's with klayout.db's NetlistComparer, gives each unit to the schematic
   element with its gate, source and drain nets, and requires each element's centroid within a
-  tenth of the unit pitch of the array centre. On dac6: 46 units, centre (57.340, 41.472) um,
-  pitch 5 um, every offset 0.000 um (run of 2026-12-22).
+  tenth of the unit pitch of the array centre. On dac6 at the engine's sizes: 46 units, centre
+  (65.365, 39.972) um, pitch 5.7 um, every offset 0.000 um (`make check-placement`, 2026-12-23).
 - `make check-layout-rules` (weave_ladder/checks/rules.py): every ladder row ends in a dummy
   (gate, source and drain on vss) at both ends; a closed p+ ring on vss encloses all ladder
   Activ; a closed n+ ring on vdd encloses the Activ of every PMOS.
@@ -115,6 +154,22 @@ at 0 and at 10 uA into `in` for each code, out and dump held at vref by 0 V sour
 are set from v(vdd). `benches/dac6_dc.py` turns the currents into ratio_err_db, dnl_lsb,
 inl_lsb and offset_na (the zero-input output current, design review DR-11); its arithmetic is
 compared with a calculation written out in tests/test_dac6_dc.py.
+
+At ss -40 C two of the bench's 128 operating points reach their solution only through
+ngspice's transient fallback (signoff's note, run S); with `noopiter` added to the options the
+fallback came at eight points and the figures were the same (ratio_err 0.004434 dB at ss -40 C
+both ways), so the options were left as they are.
+
+## Bench lin (stretch row lin_thd)
+
+`dac6_lin.sch`: code 32, a 10 uA-amplitude sine at 100 kHz into `in` with no DC bias (in the
+gain cell the ladder's input carries its signal around zero, so the units' drain and source
+swap every half period), out and dump held at vref. Two periods settle, four whole periods are
+recorded at a 10 ns step (`linearize`), and `benches/thd.py` takes a coherent FFT: THD from
+harmonics 2 to 10 over the fundamental; it refuses a record that is not a whole number of
+periods or not uniformly sampled. tests/test_thd.py holds it to a synthetic sine with known
+harmonics and to ngspice's `fourier` (1.11803 % both). Run S: 0.0054 % at worst (ss 125 C)
+against 0.1 %.
 
 ## Gain cell: rules set before it is built
 

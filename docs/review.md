@@ -7,18 +7,19 @@ project's own findings, and the cases of the second review of the plan.
 | id | finding | covered by | state |
 |---|---|---|---|
 | DR-01 | xschem cell netlists are plain decks | Makefile netlists cells with `top_is_subckt 1` into build/netlist; tests/test_netlist.py::test_subckt_line_and_pin_order | handled for dac6 |
-| DR-02 | prediction test fails a correct cell | the prediction test of the engine (weave_ladder/checks/predict.py) | not built yet |
-| DR-03 | a 1/sqrt(WL) law cannot fit this kit | the mismatch fit of the characterisation (weave_ladder/mismatch.py) | not built yet |
-| DR-04 | inverted-square-root fault can pass | the prediction test against the smallest and largest grid geometries; fault sqrt_inverted | not built yet |
+| DR-02 | prediction test fails a correct cell | the prediction test (weave_ladder/checks/predict.py, `make check-predict`): the gain as the linear ratio, sigmas of gain and step per d1 of two ladders in an ideal loop against data/mc; tests/test_predict.py | handled for the ladders; the output copy's mismatch joins with the transconductor |
+| DR-03 | a 1/sqrt(WL) law cannot fit this kit | weave_ladder/mismatch.py: 4 W x 5 L grid, pairs / sqrt 2, sigma_beta^2 = A^2/(WL) + S_W^2/W^2 + S_L^2/L^2 with intervals (characterisation notes, section Mismatch); tests/test_mismatch.py | handled |
+| DR-04 | inverted-square-root fault can pass | the prediction test holds the law against the smallest and largest geometries of its range (0.5 / 0.5 and 10 / 10 um, 400 x in area); fault sqrt_inverted (`make check-predict`, signoff/dac6.toml) | handled |
 | DR-05 | step as a magnitude misses the reversed-d2 fault | gaincell `gain` bench (`step_min_db` signed) and its unit test | not built yet |
-| DR-06 | ladder RC breaks the loop's phase margin | dac6 sizes use the 4 um unit length of the hand start (docs/design-notes.md); the engine's bound on L_u | sizes follow it; engine not built yet |
+| DR-06 | ladder RC breaks the loop's phase margin | the engine models each unit as an RC line and bounds L_u by the lag at f_mhz (specs/dac6.toml); weave_ladder/points.py compares the lag with ngspice .ac (tests/test_engine_points.py) | handled for the ladder; the loop's phase margin comes with the transconductor |
 | DR-07 | the largest loop gain is at d1 = 15 to 16 | gaincell `ac` bench over every code | not built yet |
 | DR-08 | common centroid impossible with single-unit elements | tests/test_sizes.py::test_units_per_element_even_and_at_least_two (sizes refuse an element under 2 units); tests/test_layout.py::test_placement_point_symmetric; `make check-placement` (weave_ladder/checks/placement.py reads the GDS: every element's centroid within a tenth of the pitch of the array centre) with the fault swapped_units; `make check-layout-rules` with the faults no_end_dummy and no_guard_ring | handled |
 | DR-09 | no headroom budget for 20 uA pp | the engine's headroom rows; gaincell `thd` bench prints CD2's node extremes | not built yet |
 | DR-10 | a trim range of 3 sigma_pred fails the 40-sample row half the time | the engine's trim sizing; gaincell `trim` bench | not built yet |
 | DR-11 | gate tunnelling current reads as ratio error | dac6 `dc` bench: incremental ratio from 0 and 10 uA, `offset_na` printed (tests/test_dac6_dc.py; `signoff run signoff/dac6.toml`); gate current per gate area in every characterisation table (data/char, docs/char.md) | handled in the dac6 bench and the characterisation; the trim that must reach the offset is not built yet |
-| DR-12 | CI budget was written for 8 cores | docs/ci-budget.md: `make test` stages timed on two cores; long Monte Carlo committed as data (later parts) | dac6 flow timed; later parts open |
+| DR-12 | CI budget was written for 8 cores | docs/ci-budget.md: `make test` stages timed on two cores; the 200-sample Monte Carlo of the mismatch fit (data/char/mismatch*) and of the prediction test (data/mc) committed as data with seeds, CI re-running three seeds of each and re-fitting from the data (tests/test_mismatch.py, tests/test_montecarlo.py, `make check-predict`) | dac6 flow and the ladder's Monte Carlo handled; the gain cell open |
 | DR-13 | a met row can come back | weave_ladder/checks/pending_history.py, run by `make check-pending` in `make test`; tests/test_pending_history.py | handled |
+| DR-15 | the window, headroom, T, phase margin and bandwidth at every corner | the ladder's input window: the engine checks it at all five corners and names the binding one (designs/dac6/sizes.toml); tests/test_engine_points.py::test_window runs ngspice at each corner at +-38.5 uA, codes 13 and 50 (binding: ss 125 C, 24 mV inside) | handled for the ladder; headroom, T, phase margin and bandwidth come with the transconductor |
 
 ## Findings of this project
 

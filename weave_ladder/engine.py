@@ -358,8 +358,27 @@ def _round_down(x, step=GRID_UM):
     return math.floor(x / step + 1e-9) * step
 
 
+def longest_l(spec, record, vref_v):
+    """The longest L (um) of the law's range whose phase lag holds (tau ~ L^2, W does not
+    enter); None where even the shortest lags too much."""
+    l_lo, l_hi = record["fit_range"]["l_um"]
+    if phase_lag_deg(spec, l_lo, vref_v)[0] > spec["max_lag_deg"]:
+        return None
+    if phase_lag_deg(spec, l_hi, vref_v)[0] <= spec["max_lag_deg"]:
+        return l_hi
+    a, b = l_lo, l_hi
+    while b - a > spec["l_step_um"] / 4:
+        mid = 0.5 * (a + b)
+        if phase_lag_deg(spec, mid, vref_v)[0] <= spec["max_lag_deg"]:
+            a = mid
+        else:
+            b = mid
+    return a
+
+
 def design_at(spec, record, vref_v):
-    """The best design at one vref, or None: {'vref_v', 'l_um', 'w_um', 'r2r_ohm', 'bounds'}."""
+    """The best design at one vref: {'vref_v', 'l_um', 'w_um', 'r2r_ohm', 'bounds'}, or
+    {'fail': the input and bound that leave none}."""
     l_lo, l_hi = record["fit_range"]["l_um"]
     vdd = spec["vdd_v"]
 
@@ -370,20 +389,13 @@ def design_at(spec, record, vref_v):
         return match_w_min(spec, record, l, unit_bias("tt", l, vref_v, vdd)["gm_id0_per_v"])
 
     if w_win(l_lo) is None:
-        return None
-    # the phase bound: the longest L whose lag holds (tau ~ L^2, W does not enter)
-    if phase_lag_deg(spec, l_lo, vref_v)[0] > spec["max_lag_deg"]:
-        return None
-    l_phase = l_hi
-    if phase_lag_deg(spec, l_hi, vref_v)[0] > spec["max_lag_deg"]:
-        a, b = l_lo, l_hi
-        while b - a > spec["l_step_um"] / 4:
-            mid = 0.5 * (a + b)
-            if phase_lag_deg(spec, mid, vref_v)[0] <= spec["max_lag_deg"]:
-                a = mid
-            else:
-                b = mid
-        l_phase = a
+        return {"fail": f"input.window_v = {spec['window_v']} V: no room inside it, less "
+                        f"input.margin_v = {spec['window_margin_v']} V, for the input node at "
+                        f"+-{spec['i_max_a'] * 1e6:g} uA"}
+    l_phase = longest_l(spec, record, vref_v)
+    if l_phase is None:
+        return {"fail": f"phase.max_lag_deg = {spec['max_lag_deg']}: even the law's shortest L "
+                        f"({l_lo:g} um) lags more at {spec['f_hz'] / 1e6:g} MHz"}
 
     def matched_at_window(l):
         wm = w_match(l)
@@ -413,7 +425,10 @@ def design_at(spec, record, vref_v):
         bounds["l_um"] = "the phase lag at f_mhz (phase.max_lag_deg)"
     wm = w_match(l_um)
     if wm is None:
-        return None
+        return {"fail": f"rows.dnl_max_lsb = {spec['dnl_max_lsb']}, rows.inl_max_lsb = "
+                        f"{spec['inl_max_lsb']} with phase.max_lag_deg = {spec['max_lag_deg']}: "
+                        f"at L = {l_um:g} um, the longest the phase lag allows, no W within the "
+                        f"mismatch law's range meets the matching rows"}
     ww, w_where = w_win(l_um)
     w_um = _round_up(max(wm, ww))
     if ww >= wm:
@@ -434,16 +449,33 @@ def units_total(bits):
                                                    UNITS["term"]))
 
 
+def why_none(spec, record, tried):
+    """The bound that leaves no design: the matching rows even at the law's largest unit, else
+    the reason that most vrefs of the search gave."""
+    w_hi, l_hi = record["fit_range"]["w_um"][1], record["fit_range"]["l_um"][1]
+    vdd = spec["vdd_v"]
+    vrefs = spec["vref_candidates"]
+    if not any(matching_ok(spec, record, w_hi, l_hi,
+                           unit_bias("tt", l_hi, v, vdd)["gm_id0_per_v"]) for v in vrefs):
+        dnl, inl = matching_figures(spec, record, w_hi, l_hi,
+                                    unit_bias("tt", l_hi, vrefs[0], vdd)["gm_id0_per_v"])
+        return (f"rows.dnl_max_lsb = {spec['dnl_max_lsb']} / rows.inl_max_lsb = "
+                f"{spec['inl_max_lsb']} LSB: no unit within the mismatch law's range (up to "
+                f"{w_hi:g} x {l_hi:g} um) meets them; the largest gives {spec['margin']:g} x "
+                f"{dnl:.3f} / {inl:.3f} LSB over {spec['samples']} samples")
+    reasons = [d["fail"] for d in tried]
+    common = max(set(reasons), key=reasons.count)
+    return (f"{common} (at {reasons.count(common)} of the {len(vrefs)} vrefs of search.vref_v"
+            + ("" if len(set(reasons)) == 1 else "; the others: " + "; ".join(
+                sorted(set(reasons) - {common}))) + ")")
+
+
 def size(spec, record):
     """The chosen design: the highest R_2R over the vref search, then the least gate area."""
-    designs = [d for d in (design_at(spec, record, v) for v in spec["vref_candidates"]) if d]
+    tried = [design_at(spec, record, v) for v in spec["vref_candidates"]]
+    designs = [d for d in tried if "fail" not in d]
     if not designs:
-        raise SpecError(f"{spec['source']}: no unit meets the input window "
-                        f"{spec['window_v']} V at +-{spec['i_max_a'] * 1e6:g} uA, the matching "
-                        f"rows (DNL {spec['dnl_max_lsb']} LSB, INL {spec['inl_max_lsb']} LSB over "
-                        f"{spec['samples']} samples, margin {spec['margin']}) and the phase lag "
-                        f"{spec['max_lag_deg']} deg at {spec['f_hz'] / 1e6:g} MHz within the "
-                        f"mismatch law's range W, L {record['fit_range']} um")
+        raise SpecError(f"{spec['source']}: {why_none(spec, record, tried)}")
     best_r = max(d["r2r_ohm"] for d in designs)
     near = [d for d in designs if d["r2r_ohm"] >= 0.995 * best_r]
     chosen = min(near, key=lambda d: d["gate_area_um2"])

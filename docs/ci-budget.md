@@ -8,7 +8,10 @@ Two runs:
 - run S: each stage timed on its own (`/usr/bin/time` around each command), at the commit that
   added dac6;
 - run W: the whole `.ci/run`, at the commit that added the characterisation: 6.09 minutes wall,
-  exit 0, `SIGNOFF PASS dac6`.
+  exit 0, `SIGNOFF PASS dac6`;
+- run W2: the whole `.ci/run` at commit 5ab18fc (the mismatch fit, the sizing engine, dac6 at
+  the engine's sizes with its lin bench and the fault sqrt_inverted), on 2026-12-23: 17.5
+  minutes wall (1051 s), exit 0, `SIGNOFF PASS dac6`.
 
 | stage | command | minutes (wall, 2 cores) | core-minutes | budget (core-min) | run |
 |---|---|---|---|---|---|
@@ -18,6 +21,10 @@ Two runs:
 | own checks | `make check-pending check-placement check-layout-rules` | about 0.05 | 0.1 | (in unit tests) | W |
 | signoff dac6 | `signoff run signoff/dac6.toml` | 5.8 | 11.6 | 15 | W |
 | total | `.ci/run` | 6.09 | 12.2 | 120 | W |
+| unit tests | `python3 -m pytest -q` (715 tests: the mismatch, Monte Carlo and char short re-runs, the engine's cases and its ngspice point checks) | 4.6 | 9.2 | 5 + 10 | W2 |
+| prediction test | `make check-predict` (not timed on its own in W2; a few seconds in runs on this machine) | | | (in the 10) | W2 |
+| signoff dac6 | `signoff run signoff/dac6.toml`: spec 653 s (dc and lin at 5 corners, dc over 40 samples), faults 101 s (six) | about 12.7 | 25.4 | 15 | W2 |
+| total | `.ci/run` | 17.5 | 35 | 120 | W2 |
 
 Inside signoff dac6 (its report, run W): drc 8 s, lvs 1 s, pex 5 s, spec 280 s (the dc bench at
 5 corners and 40 mismatch samples on the netlist with wire R and C), faults 66 s (metal1_link,
@@ -25,6 +32,10 @@ msb_half_width, swapped_units, no_end_dummy, no_guard_ring). The spec stage is t
 extraction with wire resistance (`parasitics = "rc"`) makes each run about three times slower
 than capacitance alone.
 
-Not yet in the run: the prediction Monte Carlo, the mismatch fit and signoff of the gain cell
-(budgeted at 10 and 60 core-minutes); they come with their parts. A fresh machine would also
+In run W2 signoff dac6 takes 25 core-minutes against its 15: the new lin bench (a transient at
+5 corners) is part of that; the rest of the growth from run W's 11.6 was not broken down. The
+total, 35 of 120 core-minutes, keeps the margin that the
+gain cell's 60 needs. The 200-sample Monte Carlo runs (mismatch fit, prediction test) run
+outside CI (`make mismatch`, `make mc-long`); CI re-runs three seeds of each. Not yet in the run:
+signoff of the gain cell (budgeted at 60 core-minutes). A fresh machine would also
 download the Python packages in the install stage (not timed here).

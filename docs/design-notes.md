@@ -9,7 +9,8 @@ Runs named below (all 2026-12-23):
 
 | run | command | what it made |
 |---|---|---|
-| E | `make size` | designs/dac6/sizes.toml, predictions.csv, predictions_pair.csv (38 s on one core) |
+| E | `make size` | designs/dac6/sizes.toml, predictions.csv, predictions_pair.csv |
+| EB | `python3 benches/size_benchmark.py` | the engine pinned to one CPU: 35.6 s, its files equal to the committed ones |
 | MC | `make mc-long` | data/mc: 200 fixed-seed samples of the schematic, dac6 and the pair in an ideal loop (4 workers, 246 s) |
 | PT | `make check-predict` | the prediction test: 280 comparisons within 20 % |
 | PC | `python3 -m weave_ladder.points` | the engine's R_in, offset, noise, phase and window against ngspice (nominal models) |

@@ -9,7 +9,7 @@ the figures that the characterisation notes (docs/char.md, section Mismatch) quo
 'name = value':
 
     coef.DEVICE.QUANTITY.TERM     fitted coefficient [95 % interval], mV um or % um
-    kit.DEVICE.QUANTITY.TERM      the same coefficient from the kit's mismatch parameters by hand
+    kit.DEVICE.QUANTITY.TERM      the same coefficient calculated from the kit's mismatch parameters
     chi2_per_dof.DEVICE.QUANTITY  of the fit
     all_lengths.DEVICE.QUANTITY   the law fitted on every L of the grid, 0.13 um included:
                                   chi-square per degree of freedom and largest residual

@@ -33,7 +33,7 @@ def spec():
     return engine.load_spec(SPEC)
 
 
-# -- the ladder model by hand ------------------------------------------------------------------
+# -- the ladder model against closed forms-------------------------------------------------------
 
 @pytest.mark.parametrize("bits", [4, 6, 8])
 def test_fraction_is_the_code_over_the_word(bits):

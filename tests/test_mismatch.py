@@ -18,6 +18,7 @@ import pandas as pd
 import pytest
 
 from weave_ladder import mismatch as mm
+from weave_ladder import tables
 
 ROOT = Path(__file__).resolve().parents[1]
 CHAR = ROOT / "data" / "char"
@@ -239,7 +240,7 @@ def test_garbled_file_fails(tmp_path):
 def test_a_geometry_short_of_seeds_fails(tmp_path, samples):
     fewer = samples.drop(samples.index[5])
     p = tmp_path / "fewer.csv"
-    p.write_text(mm.frame_csv(fewer, ["test table"]))
+    p.write_text(tables.csv_text(fewer, ["test table"], mm.DIGITS))
     with pytest.raises(mm.MismatchError, match="seeds"):
         mm.read_samples(p)
 

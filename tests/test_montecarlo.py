@@ -19,6 +19,7 @@ import pandas as pd
 import pytest
 
 from weave_ladder import montecarlo as mc
+from weave_ladder import tables
 
 ROOT = Path(__file__).resolve().parents[1]
 DATA = ROOT / "data" / "mc"
@@ -109,7 +110,7 @@ def write_table(folder, kind, frame, netlist=NETLIST):
     seeds = sorted(frame.seed.unique())
     header = mc.header_lines(kind, "test", netlist, SIZES, mc.design_values(SIZES), seeds)
     path = Path(folder) / mc.FILES[kind]
-    path.write_text(mc.table_text(frame, header))
+    path.write_text(tables.csv_text(frame, header, mc.DIGITS))
     return path
 
 
@@ -139,7 +140,7 @@ BAD = {
                           "names seeds 1-3"),
     "a row dropped": (lambda ls: [l for l in ls if not l.startswith("2,5,")][:-1]
                       + ["# end of table: 127 rows"], "seed 2 has codes"),
-    "empty": (lambda ls: [], "lacks"),
+    "empty": (lambda ls: [], "can.t be read as a table"),
 }
 
 
@@ -174,7 +175,10 @@ def test_reader_refuses_data_of_another_netlist(tmp_path):
 def test_reader_ignores_the_netlists_comment_lines(tmp_path):
     path = write_table(tmp_path, "dac6", dac6_frame())
     moved_clone = tmp_path / "wl_dac6.spice"
-    moved_clone.write_text(NETLIST.read_text().replace("/work/", "/elsewhere/"))
+    text = NETLIST.read_text()
+    moved = text.replace(str(ROOT), "/elsewhere/clone")
+    assert moved != text            # xschem's comment lines name the clone's folder
+    moved_clone.write_text(moved)
     mc.read_table(path, "dac6", moved_clone, SIZES)
 
 
@@ -308,7 +312,7 @@ def run_cli(args, env=None):
     (["all", "--workers", "5"], "at most 4"),
     (["all", "--samples", "1"], "at least 2"),
     (["nothing"], "invalid choice"),
-    (["dac6", "--samples", "2", "--netlist", "no/such.spice", "--work", "/nonexistent/x"],
+    (["dac6", "--samples", "2", "--netlist", "no/such.spice", "--work", "build/mc/never_made"],
      "no netlist no/such.spice"),
 ])
 def test_command_line_errors_are_one_line(args, says):

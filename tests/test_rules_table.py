@@ -17,7 +17,7 @@ def fresh_cache():
 
 
 def test_values_are_the_kits_own():
-    """One point against the kit's file read here by hand: Cnt.a 0.16 um, M2.b 0.21 um, the
+    """One point against the kit's technology file read here with json directly: Cnt.a 0.16 um, M2.b 0.21 um, the
     Metal2..4 minimum area 0.144 um2."""
     params = json.loads(rules.tech_file().read_text())["techParams"]
     assert params["Cnt_a"] == 0.16 and rules.rule("cont") == 160

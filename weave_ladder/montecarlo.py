@@ -64,7 +64,8 @@ from pathlib import Path
 import numpy as np
 import pandas as pd
 
-from weave_ladder import kit, spice
+from weave_ladder import kit, spice, tables
+from weave_ladder.tables import seeds_text
 from weave_ladder.files import write_all
 from weave_ladder.sizes import SizesError, load_sizes
 
@@ -98,7 +99,6 @@ DEFAULT_SIZES = "designs/dac6/sizes.toml"
 DEFAULT_OUT = "data/mc"
 DEFAULT_WORK = "build/mc/run"
 DATA_FILE = "mc.txt"
-END_MARK = "# end of table: {} rows"
 HEADER_KEYS = ("netlist", "netlist_sha256", "sizes", "unit_w_um", "unit_l_um", "vref_v",
                "models", "iin_a", "seeds")
 SUBCKT_RE = re.compile(r"^\s*\.subckt\s+wl_dac6\b", re.I | re.M)
@@ -355,14 +355,6 @@ def monte_carlo(kind, seeds, work_dir, netlist, vref_v, workers=MAX_WORKERS, mis
 
 # -- tables ------------------------------------------------------------------------------------
 
-def seeds_text(seeds):
-    """'1-200' for a run of seeds, else the seeds listed with ' '."""
-    seeds = sorted(int(s) for s in set(seeds))
-    if seeds and seeds == list(range(seeds[0], seeds[-1] + 1)):
-        return f"{seeds[0]}-{seeds[-1]}"
-    return " ".join(str(s) for s in seeds)
-
-
 def header_lines(kind, command, netlist, sizes_path, design, seeds):
     what = {"dac6": "dac6 Monte Carlo: per sample (seed) and code, f = dIout / dIin between "
                     "the two input currents and offset_a = Iout at the first (A); out and dump "
@@ -383,12 +375,6 @@ def header_lines(kind, command, netlist, sizes_path, design, seeds):
             f"options: {OPTIONS}",
             f"iin_a: {IIN_I0_A:g} {IIN_I1_A:g}",
             f"seeds: {seeds_text(seeds)}"]
-
-
-def table_text(frame, header):
-    """The table as CSV: '#' header lines, the rows, and a last line with the row count."""
-    body = frame.to_csv(index=False, float_format=f"%.{DIGITS}g", lineterminator="\n")
-    return "".join(f"# {h}\n" for h in header) + body + END_MARK.format(len(frame)) + "\n"
 
 
 def parse_header(lines):
@@ -431,25 +417,11 @@ def check_frame(frame, kind, where):
 def read_table(path, kind, netlist=DEFAULT_NETLIST, sizes_path=DEFAULT_SIZES):
     """(frame, header) of a committed table. A missing, cut-short or garbled table fails, and
     so does one whose netlist hash, unit or vref differ from the current netlist and sizes."""
-    path = Path(path)
-    if not path.is_file():
-        raise McError(f"no table {path} (make it with `make mc-long`)")
-    try:
-        text = path.read_text()
-    except UnicodeDecodeError:
-        raise McError(f"{path} is not a text table") from None
-    lines = text.rstrip("\n").splitlines()
+    frame, lines = tables.read_csv(path, McError, " (make it with `make mc-long`)")
     header = parse_header(lines)
     lack = [k for k in HEADER_KEYS if k not in header]
     if lack:
         raise McError(f"{path}: its header lacks {', '.join(lack)}")
-    try:
-        frame = pd.read_csv(path, comment="#")
-    except (pd.errors.ParserError, pd.errors.EmptyDataError, ValueError) as err:
-        raise McError(f"{path} can't be read as a table: {err}") from None
-    if not lines or lines[-1] != END_MARK.format(len(frame)):
-        raise McError(f"{path} is cut short or edited: its last line is not "
-                      f"'{END_MARK.format(len(frame))}'")
     check_frame(frame, kind, str(path))
     frame = frame.astype({"seed": int, KEY[kind]: int})
     if header["seeds"] != seeds_text(frame.seed):
@@ -585,8 +557,8 @@ def run_and_write(kinds, seeds, out, work, netlist, sizes_path, workers, command
     frames, files = {}, {}
     for kind in kinds:
         frames[kind] = monte_carlo(kind, seeds, Path(work), netlist, design["vref_v"], workers)
-        files[Path(out) / FILES[kind]] = table_text(
-            frames[kind], header_lines(kind, command, netlist, sizes_path, design, seeds))
+        files[Path(out) / FILES[kind]] = tables.csv_text(
+            frames[kind], header_lines(kind, command, netlist, sizes_path, design, seeds), DIGITS)
     write_all(files)
     return frames, time.time() - t0
 

@@ -25,7 +25,7 @@ design's current sizes (designs/dac6/sizes.toml: unit W and L, vref).
               window of the specification (design review DR-15) and against the engine's own
               node voltage: the ladder as one device of width 2 x switch_units x W_u and
               length L_u whose current at the node voltage (the tables, lookup.at_vgs) is I_max,
-              solved for V_DS with brentq.
+              solved for V_DS with brentq (engine.input_node_v).
 
 `python3 -m weave_ladder.points` runs every bench (one after the other, one ngspice thread, a
 folder each under --work) and prints 'name = predicted / simulated / ratio' lines (the window:
@@ -41,9 +41,8 @@ import sys
 from pathlib import Path
 from typing import NamedTuple
 
-from scipy.optimize import brentq
 
-from weave_ladder import engine, kit, ladder, lookup, mismatch, project, spice
+from weave_ladder import engine, kit, ladder, lookup, mismatch, montecarlo, project, spice
 from weave_ladder.sizes import SizesError, load_sizes
 
 CELL = "wl_dac6"
@@ -77,7 +76,6 @@ TOL = {"r_in": 0.15,      # |predicted / simulated - 1|
 TOL_LAG_DEG = 1.0
 TOL_WINDOW_V = 0.030      # |predicted - simulated| node voltage
 
-SUBCKT_RE = re.compile(r"^\s*\.subckt\s+wl_dac6\b", re.I | re.M)
 LAG_AT_RE = re.compile(r"^\s*([a-z_]+)\s*,\s*code\s+(\d+)\s*$")
 NAME_RE = re.compile(r"[a-z][a-z0-9_]*")
 
@@ -98,17 +96,12 @@ class Figure(NamedTuple):
 
 def netlist_path(path):
     """The cell's subcircuit netlist as an absolute path; a missing file, or one without
-    `.subckt wl_dac6`, fails."""
-    path = Path(path)
-    if not path.is_file():
-        raise PointError(f"no netlist {path} (make it with `make netlists`)")
+    `.subckt wl_dac6`, fails (the Monte Carlo's own check, montecarlo.netlist_text)."""
     try:
-        text = path.read_text()
-    except UnicodeDecodeError:
-        raise PointError(f"{path} is not a text netlist") from None
-    if not SUBCKT_RE.search(text):
-        raise PointError(f"{path} holds no `.subckt {CELL}`")
-    return path.resolve()
+        montecarlo.netlist_text(path)
+    except montecarlo.McError as err:
+        raise PointError(str(err)) from None
+    return Path(path).resolve()
 
 
 def design_of(sizes_path):
@@ -156,10 +149,11 @@ def load(spec_path=DEFAULT_SPEC, sizes_path=DEFAULT_SIZES, netlist=DEFAULT_NETLI
 # -- decks -------------------------------------------------------------------------------------
 
 def bits_of(code):
-    """[b5, ..., b0] of a code 0..63."""
-    if not 0 <= code < 2 ** BITS:
-        raise PointError(f"code {code} is outside 0..{2 ** BITS - 1}")
-    return [(code >> k) & 1 for k in range(BITS - 1, -1, -1)]
+    """[b5, ..., b0] of a code 0..63 (montecarlo.bits_of)."""
+    try:
+        return montecarlo.bits_of(code)
+    except montecarlo.McError as err:
+        raise PointError(str(err)) from None
 
 
 def bit_lines(code, vdd_v):
@@ -323,33 +317,12 @@ def lag(inputs, work):
 
 
 def predicted_node_v(spec, design, corner, direction):
-    """The engine's input node voltage at +I_max (direction +1: in is the drain, vref the
-    source) or -I_max (-1: in is the source, vref the drain): the ladder as one device of
-    width 2 x switch_units x W_u, its current at V_DS from the tables (lookup.at_vgs), V_DS
-    found with brentq; a root outside the tables' V_DS range fails."""
-    table = engine.CORNER_TABLE[corner]
-    vref, vdd, l_um = design["vref_v"], spec["vdd_v"], design["l_um"]
-    w_eq = 2 * engine.UNITS["switch"] * design["w_um"]
-    grid = engine.vds_grid(corner)
-    if direction > 0:
-        def excess(vds):
-            return w_eq * lookup.at_vgs(engine.DEVICE, table, l_um, vds, vref,
-                                        vdd - vref).id_a_per_um - spec["i_max_a"]
-        hi = min(grid[-1], vdd - vref)
-    elif direction < 0:
-        def excess(vds):
-            return w_eq * lookup.at_vgs(engine.DEVICE, table, l_um, vds, vref - vds,
-                                        vdd - vref + vds).id_a_per_um - spec["i_max_a"]
-        hi = min(grid[-1], vref)
-    else:
-        raise PointError("direction must be +1 or -1")
-    lo = grid[0]
-    a, b = excess(lo), excess(hi)
-    if not a < 0 < b:
-        raise PointError(f"{corner}: I_max at {'+' if direction > 0 else '-'}I_max lies outside "
-                         f"V_DS {lo:g} .. {hi:g} V of the tables")
-    vds = brentq(excess, lo, hi, xtol=1e-7)
-    return vref + direction * vds
+    """The engine's input node voltage at +I_max (direction +1) or -I_max (-1)
+    (engine.input_node_v); a node outside the tables fails."""
+    try:
+        return engine.input_node_v(spec, design, corner, direction)
+    except engine.SpecError as err:
+        raise PointError(str(err)) from None
 
 
 def window(inputs, work, corner):

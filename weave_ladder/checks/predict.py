@@ -146,12 +146,9 @@ def main(argv=None):
     try:
         char_dir = args.char or project.char_dir()
         comps, fails = run(args.spec, args.sizes, args.mc, args.netlist, char_dir)
-    except Exception as err:       # every input failure is one line, never a pass
-        known = (PredictError, engine.SpecError, mismatch.MismatchError, montecarlo.McError,
-                 project.ProjectError, LookupError, RuntimeError, ValueError)
-        if not isinstance(err, known):
-            raise
-        print(f"FAIL predict: {err}", file=sys.stderr)
+    except (PredictError, engine.SpecError, mismatch.MismatchError, montecarlo.McError,
+            project.ProjectError, LookupError, RuntimeError, ValueError) as err:
+        print(f"FAIL predict: {err}", file=sys.stderr)     # one line, never a pass
         return 2
     for m in fails:
         print(f"FAIL predict: {m}")

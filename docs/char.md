@@ -315,8 +315,8 @@ freedom lies between 1.05 and 1.38.
 
 | check | fitted | second figure | ratio | held to |
 |---|---|---|---|---|
-| A_VT NMOS against the kit's delvto, by hand | 3.995 mV um | 3.90 mV um | 1.024 | 15 % |
-| A_VT PMOS against the kit's delvto, by hand | 2.229 mV um | 2.20 mV um | 1.013 | 15 % |
+| A_VT NMOS against the kit's delvto (a calculation from its parameter) | 3.995 mV um | 3.90 mV um | 1.024 | 15 % |
+| A_VT PMOS against the kit's delvto (a calculation from its parameter) | 2.229 mV um | 2.20 mV um | 1.013 | 15 % |
 | sigma of delta I / I, NMOS 3.125 / 4 um, V_GS = V_DS = 0.6 V: sqrt(sigma_beta^2 + (gm/ID sigma_VT)^2) with gm/ID from the tt_27 table, against the direct Monte Carlo of the pair's current | 0.595 % | 0.593 % | 1.004 | 0.8 to 1.25 |
 | the same, PMOS | 0.486 % | 0.427 % | 1.139 | 0.8 to 1.25 |
 

@@ -6,8 +6,10 @@ export PDK := ihp-sg13g2
 export WL_XSCHEM_CELLS := $(CURDIR)/build/xschem
 export PYTHONPYCACHEPREFIX ?= $(CURDIR)/build/pycache
 
-DESIGNS := dac6
+DESIGNS := dac6 gaincell
 CELL_dac6 := wl_dac6
+# cells netlisted as a subcircuit (the LVS schematic), not as a deck
+SUBCKT_CELLS := $(CELL_dac6) wl_ota
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 WL := $(PYTHON) -m weave_ladder.cli
 
@@ -42,16 +44,19 @@ schematics: $(foreach d,$(DESIGNS),build/xschem/$(d).stamp)
 # leaves the previous good netlist where it was.
 build/netlist/%.spice: build/xschem/dac6.stamp | xschem-home kit
 	@rm -rf build/netlist.new/$* && mkdir -p build/netlist build/netlist.new/$*
-	if [ "$*" = "$(CELL_dac6)" ]; then top=1; else top=0; fi; \
+	if [ -n "$(filter $*,$(SUBCKT_CELLS))" ]; then top=1; else top=0; fi; \
 	$(XSCHEM) --tcl "set top_is_subckt $$top" -o build/netlist.new/$* build/xschem/$*.sch \
 	|| { echo "xschem failed on build/xschem/$*.sch"; exit 1; }
 	@test -s build/netlist.new/$*/$*.spice || { echo "xschem wrote no netlist of $*"; exit 1; }
 	$(PYTHON) -m weave_ladder.checks.netlist build/netlist.new/$*/$*.spice \
-	  $(if $(filter $*,$(CELL_dac6)),--cell $*)
+	  $(if $(filter $*,$(SUBCKT_CELLS)),--cell $*)
 	mv build/netlist.new/$*/$*.spice $@
 
+# the gain cell's transconductor and its dc bench, from designs/gaincell/sizes.toml
+build/netlist/wl_ota.spice build/netlist/ota_dc.spice: build/xschem/gaincell.stamp
+
 netlists: build/netlist/wl_dac6.spice build/netlist/dac6_dc.spice \
-	build/netlist/dac6_lin.spice
+	build/netlist/dac6_lin.spice build/netlist/wl_ota.spice build/netlist/ota_dc.spice
 
 build/gds/wl_dac6.gds: designs/dac6/sizes.toml $(wildcard weave_ladder/*.py weave_ladder/layout/*.py) | kit
 	$(WL) layout dac6
@@ -104,14 +109,19 @@ char-benchmark:
 	$(PYTHON) benches/char_benchmark.py
 
 # the prediction test: the engine's per-code predictions against the committed 200-sample Monte
-# Carlo of `make mc-long` (weave_ladder/checks/predict.py); it reads the netlist's hash
-check-predict: build/netlist/wl_dac6.spice
+# Carlo of `make mc-long` (weave_ladder/checks/predict.py; it reads the netlist's hash), and the
+# engine's loop predictions against the loop bench at every corner and code
+# (weave_ladder/checks/loop_predict.py)
+check-predict: build/netlist/wl_dac6.spice build/netlist/wl_ota.spice
 	$(PYTHON) -m weave_ladder.checks.predict
+	$(PYTHON) -m weave_ladder.checks.loop_predict
 
-# the engine: designs/dac6/sizes.toml and its predictions from specs/dac6.toml and data/char
-# (committed; outside `make all`, since it changes only with the specification or the data)
+# the engine: designs/dac6/sizes.toml and its predictions from specs/dac6.toml and data/char,
+# then the gain cell's transconductor and cap (designs/gaincell, which reads dac6's sizes;
+# committed; outside `make all`, since they change only with the specifications or the data)
 size: | kit
 	$(WL) size specs/dac6.toml
+	$(WL) size specs/gaincell.toml
 
 # the mismatch Monte Carlo and its fit (committed under data/char/mismatch*; outside `make all`),
 # its plot in docs/char.md, and its benchmark of all cores against one (not in CI)
@@ -130,7 +140,8 @@ clean:
 # copy the generated xschem views to xschem/, where they are committed ([[rebuilt]] holds them)
 update-views: schematics
 	cp build/xschem/wl_dac6.sch build/xschem/wl_dac6.sym build/xschem/dac6_dc.sch \
-	  build/xschem/dac6_lin.sch xschem/
+	  build/xschem/dac6_lin.sch build/xschem/wl_ota.sch build/xschem/wl_ota.sym \
+	  build/xschem/ota_dc.sch xschem/
 
 # The fixed-seed Monte Carlo of dac6 and of the gain cell's pair of ladders in an ideal loop:
 # the data of the sizing engine's prediction test (data/mc, committed; outside `make all` and CI,
@@ -141,3 +152,16 @@ update-views: schematics
 .PHONY: mc-long
 mc-long: build/netlist/wl_dac6.spice | kit
 	$(PYTHON) -m weave_ladder.montecarlo all --samples 200 --workers 4 --out data/mc
+
+# The transconductor's benches (weave_ladder/otabench.py) at one corner (OTA_CORNER, default tt)
+# or, `ota-all`, both benches at every corner on separate workers; outside `make all`.
+OTA_CORNER ?= tt
+.PHONY: ota-dc ota-loop ota-all
+ota-dc: build/netlist/ota_dc.spice | kit
+	$(PYTHON) -m weave_ladder.otabench dc --corner $(OTA_CORNER)
+
+ota-loop: build/netlist/wl_ota.spice build/netlist/wl_dac6.spice | kit
+	$(PYTHON) -m weave_ladder.otabench loop --corner $(OTA_CORNER)
+
+ota-all: build/netlist/wl_ota.spice build/netlist/ota_dc.spice build/netlist/wl_dac6.spice | kit
+	$(PYTHON) -m weave_ladder.otabench all

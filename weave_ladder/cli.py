@@ -30,6 +30,15 @@ def _sizes(design, root):
 
 def cmd_schematic(args):
     from weave_ladder.schematic import xschem
+    if args.design == "gaincell":   # its transconductor wl_ota (weave_ladder/schematic/ota.py)
+        from weave_ladder.schematic import ota
+        out = Path(args.out)
+        files = {out / name: text for name, text in ota.files(
+            ota.load(Path(args.root) / "designs" / args.design / "sizes.toml")).items()}
+        write_all(files)
+        for path in files:
+            print(f"wrote {path}")
+        return 0
     sizes = _sizes(args.design, args.root)
     cell = sizes["cell"]["name"]
     out = Path(args.out)

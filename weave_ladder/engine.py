@@ -510,8 +510,10 @@ def size(spec, record):
     best_r = max(d["r2r_ohm"] for d in designs)
     near = [d for d in designs if d["r2r_ohm"] >= 0.995 * best_r]
     chosen = min(near, key=lambda d: d["gate_area_um2"])
-    chosen["bounds"]["vref_v"] = (f"the highest R_2R over search.vref_v "
-                                  f"{spec['vref_candidates'][0]}..{spec['vref_candidates'][-1]} V")
+    cands = spec["vref_candidates"]
+    chosen["bounds"]["vref_v"] = (f"search.vref_v's one value, {cands[0]} V" if len(cands) == 1
+                                  else f"the highest R_2R over search.vref_v "
+                                       f"{cands[0]}..{cands[-1]} V")
     return chosen
 
 
@@ -696,9 +698,17 @@ def main(argv=None):
     except UsageError as err:
         print(str(err), file=sys.stderr)
         return 2
+    from weave_ladder import comp
+    if args.root is not None:
+        os.environ[project.ROOT_ENV] = str(Path(args.root).resolve())
+    if comp.is_cell_spec(args.spec):
+        try:
+            return comp.main_cell(args.spec, args.out)
+        except (comp.CellSpecError, comp.ota.OtaError, mismatch.MismatchError, kit.KitError,
+                CharError, OutsideTable, project.ProjectError, SpecError) as err:
+            print(f"weave-ladder size: {err}", file=sys.stderr)
+            return 2
     try:
-        if args.root is not None:
-            os.environ[project.ROOT_ENV] = str(Path(args.root).resolve())
         shown = spec_name(args.spec)
         command = f"weave-ladder size {shown}"
         spec = load_spec(args.spec)

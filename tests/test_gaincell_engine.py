@@ -1,0 +1,235 @@
+"""The sizing engine, part 2 (weave_ladder/ota.py, comp.py, devices.py): the gain cell's
+transconductor and its compensation from specs/gaincell.toml.
+
+Covered here: the specification's checks (a missing key, a garbled value, another kit), the
+three refusals of the engine with the bound they name (a budget below the topology's bias, a
+bandwidth out of reach, a swing that takes a copy out of saturation), each with a case just
+past the bound on both sides, the fast device model against the tables' own lookup, the loop
+model's double injection against its voltage injection where the break is ideal, and the
+committed designs/gaincell files against a fresh run. The engine's loop predictions against
+the loop bench (a second simulation) are the prediction test's (weave_ladder/checks/
+loop_predict.py); its DC operating point against the transconductor bench at tt is below.
+"""
+import copy
+import math
+import tomllib
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from weave_ladder import comp, devices, engine, kit, lookup, ota
+
+ROOT = Path(__file__).resolve().parents[1]
+SPEC = ROOT / "specs" / "gaincell.toml"
+
+
+def spec_data():
+    return tomllib.loads(SPEC.read_text())
+
+
+def checked(data):
+    return comp.check_spec(data, "case")
+
+
+@pytest.fixture(scope="module")
+def spec():
+    s = comp.load_spec(SPEC)
+    s["source"] = "specs/gaincell.toml"
+    return s
+
+
+@pytest.fixture(scope="module")
+def divider(spec):
+    return comp.divider_of(spec)
+
+
+@pytest.fixture(scope="module")
+def sized(spec):
+    s = comp.with_out_m(spec, 6)
+    return s, ota.size(s)
+
+
+# -- the specification -------------------------------------------------------------------------
+
+def test_the_committed_spec_passes_its_checks(spec):
+    assert spec["codes"] == (13, 50)
+    assert spec["idd_max_a"] == pytest.approx(60e-6)
+    assert set(spec["devices"]) == {t[0] for t in ota.TOPOLOGY}
+
+
+@pytest.mark.parametrize("key", ["budget.idd_max_ua", "loop.bw_min_mhz", "cell.divider",
+                                 "signal.i_peak_ua", "ota.out_m.range"])
+def test_a_missing_key_is_named(key):
+    data = spec_data()
+    *path, last = key.split(".")
+    cur = data
+    for p in path:
+        cur = cur[p]
+    del cur[last]
+    with pytest.raises(comp.CellSpecError, match=key.replace(".", r"\.")):
+        checked(data)
+
+
+@pytest.mark.parametrize("key, value", [("budget.idd_max_ua", "sixty"),
+                                        ("budget.idd_max_ua", float("nan")),
+                                        ("loop.peaking_max_db", -1.0),
+                                        ("cell.first_code", 12.5)])
+def test_a_garbled_value_is_named(key, value):
+    data = spec_data()
+    sec, k = key.split(".")
+    data[sec][k] = value
+    with pytest.raises(comp.CellSpecError, match=key.replace(".", r"\.")):
+        checked(data)
+
+
+def test_a_device_without_its_key_is_named():
+    data = spec_data()
+    del data["ota"]["devices"]["M11"]
+    with pytest.raises(comp.CellSpecError, match="ota.devices.M11"):
+        checked(data)
+
+
+def test_another_kit_is_refused():
+    data = spec_data()
+    data["cell"]["kit"] = "nokit"
+    with pytest.raises(comp.CellSpecError, match="nokit"):
+        checked(data)
+
+
+def test_an_asymmetric_code_range_is_refused():
+    data = spec_data()
+    data["cell"]["last_code"] = 49
+    with pytest.raises(comp.CellSpecError, match="63"):
+        checked(data)
+
+
+# -- the refusals ------------------------------------------------------------------------------
+
+def test_a_budget_below_the_bias_is_refused_naming_the_bound(spec, divider):
+    s = dict(spec, out_m_range=[2, 3])
+    _, s2, devs, ops = comp.choose_out_m(dict(s, idd_max_a=60e-6), divider)
+    need = max(op.idd_a for op in ops.values())
+    just_enough = need + spec["trim_reserve_a"] + spec["margin_a"] + 1e-9
+    m, *_ = comp.choose_out_m(dict(s, idd_max_a=just_enough), divider)
+    assert m == 3
+    with pytest.raises(comp.CellSpecError, match=r"budget\.idd_max_ua.*fewest output fingers"):
+        comp.choose_out_m(dict(s, idd_max_a=need * 0.8), divider)
+
+
+def test_the_most_output_fingers_the_budget_allows_are_taken(spec, divider):
+    m, _, _, ops = comp.choose_out_m(spec, divider)
+    allowed = spec["idd_max_a"] - spec["trim_reserve_a"] - spec["margin_a"]
+    assert max(op.idd_a for op in ops.values()) <= allowed
+    if m < spec["out_m_range"][1]:
+        _, _, _, more = comp.choose_out_m(dict(spec, out_m_range=[m + 1, m + 1],
+                                               idd_max_a=1.0), divider)
+        assert max(op.idd_a for op in more.values()) > allowed
+
+
+def test_a_swing_that_saturates_a_copy_is_refused(spec, divider, sized):
+    s, devs = sized
+    comp.swing_check(dict(s, i_peak_a=10e-6), divider, devs)
+    with pytest.raises(comp.CellSpecError, match=r"signal\.i_peak_ua = 20 uA.*leaves saturation"):
+        comp.swing_check(dict(s, i_peak_a=20e-6), divider, devs)
+
+
+def test_a_bandwidth_out_of_reach_is_refused(spec, divider, sized):
+    s, devs = sized
+    s = dict(s, corners=["tt"], cap_sides=[24])
+    ops = comp.solve_all(s, divider, devs)
+    side, low = comp.choose_cap(dict(s, bw_min_hz=1e6), divider, devs, ops)
+    assert side == 24
+    with pytest.raises(comp.CellSpecError, match=r"loop\.bw_min_mhz = 20"):
+        comp.choose_cap(dict(s, bw_min_hz=20e6), divider, devs, ops)
+
+
+def test_no_cap_holding_the_peaking_is_refused(spec, divider, sized):
+    s, devs = sized
+    s = dict(s, corners=["tt"], cap_sides=[5, 6], peaking_max_db=0.01)
+    ops = comp.solve_all(s, divider, devs)
+    with pytest.raises(comp.CellSpecError, match=r"loop\.peaking_max_db"):
+        comp.choose_cap(s, divider, devs, ops)
+
+
+# -- the fast device model -----------------------------------------------------------------------
+
+@pytest.mark.parametrize("device, corner, l_um", [("nmos", "tt_27", 1.7), ("pmos", "ff_125", 0.7),
+                                                  ("nmos", "ss_m40", 0.5)])
+def test_the_device_model_agrees_with_the_lookup_off_the_grid(device, corner, l_um):
+    mdl = devices.model(device, corner, l_um)
+    for vgs, vds, vsb in ((0.33, 0.23, 0.15), (0.47, 0.61, 0.42), (0.21, 0.12, 0.0)):
+        p = lookup.at_vgs(device, corner, l_um, vds, vsb, vgs)
+        q = mdl.point(vgs, vds, vsb)
+        assert q["id_a_per_um"] / p.id_a_per_um == pytest.approx(1, abs=0.01)
+        assert q["gm_id_per_v"] / p.gm_id_per_v == pytest.approx(1, abs=0.01)
+
+
+def test_the_device_model_refuses_a_length_outside_the_tables():
+    with pytest.raises(lookup.OutsideTable):
+        devices.Model("nmos", "tt_27", 20.0)
+
+
+def test_the_device_model_continues_to_zero_below_the_tables_vds():
+    mdl = devices.model("nmos", "tt_27", 1.0)
+    i5 = mdl.id_a_per_um(0.6, 0.05)
+    assert mdl.id_a_per_um(0.6, 0.025) == pytest.approx(i5 / 2)
+    assert mdl.id_a_per_um(0.6, 0.0) == 0.0
+
+
+def test_vgs_at_inverts_the_current():
+    mdl = devices.model("pmos", "tt_27", 2.0)
+    i = mdl.id_a_per_um(0.45, 0.3, 0.1)
+    assert mdl.vgs_at(i, 0.3, 0.1) == pytest.approx(0.45, abs=1e-6)
+    with pytest.raises(lookup.OutsideTable):
+        mdl.vgs_at(1.0, 0.3, 0.1)
+
+
+# -- the loop model ------------------------------------------------------------------------------
+
+def test_double_injection_equals_voltage_injection_at_an_ideal_break(spec, divider, sized):
+    """With the transconductor's input gate's capacitance made a millionth, the break is all but
+    ideal (the gate takes next to no current) and Middlebrook's T equals the voltage
+    injection's T_v."""
+    s, devs = sized
+    op = ota.solve(devs, "tt", comp.op_spec(s, divider))
+    net = comp.Network(devs, op, "tt", comp.unit_of(divider, "tt", 1.2), 24, 32)
+    ig = net.idx["vxg"]
+    net.c[ig, :] *= 1e-6
+    net.c[:, ig] *= 1e-6
+    f = np.array([1e4, 1e6])
+    t = comp.loop_gain(net, f)
+    y = net.matrix(1e4, join=False)
+    a = np.zeros((net.n + 1, net.n + 1), dtype=complex)
+    a[:net.n, :net.n] = y
+    ix = net.idx["vx"]
+    a[ig, net.n], a[ix, net.n] = 1.0, -1.0
+    a[net.n, ig], a[net.n, ix] = 1.0, -1.0
+    rhs = np.zeros(net.n + 1, dtype=complex)
+    rhs[net.n] = 1.0
+    v = np.linalg.solve(a, rhs)
+    assert abs(t[0] / (-v[ix] / v[ig]) - 1) < 1e-4
+
+
+def test_the_loop_gain_is_a_negative_feedback_with_a_dominant_pole(spec, divider, sized):
+    s, devs = sized
+    op = ota.solve(devs, "tt", comp.op_spec(s, divider))
+    net = comp.Network(devs, op, "tt", comp.unit_of(divider, "tt", 1.2), 24, 50)
+    t = comp.loop_gain(net, np.array([1.0, 1e4, 1e5]))
+    assert t[0].real > 100 and abs(np.angle(t[0], deg=True)) < 10
+    assert abs(t[1]) / abs(t[2]) == pytest.approx(10, rel=0.1)   # -20 dB a decade above the pole
+
+
+def test_the_cap_value_follows_the_kits_corners():
+    assert comp.cap_f(10, 10, "tt") == pytest.approx(150e-15 + 40e-18 * 40)
+    assert comp.cap_f(10, 10, "ss_cold") == pytest.approx(1.1 * comp.cap_f(10, 10, "tt"))
+    assert comp.cap_f(10, 10, "ff_hot") == pytest.approx(0.9 * comp.cap_f(10, 10, "tt"))
+
+
+# -- the committed design ------------------------------------------------------------------------
+
+def test_committed_gaincell_sizes_equal_a_fresh_run(tmp_path):
+    assert comp.main_cell(str(SPEC), out=tmp_path) == 0
+    for name in ("sizes.toml", "predictions.csv", "corners.csv"):
+        committed = (ROOT / "designs" / "gaincell" / name).read_text()
+        assert (tmp_path / name).read_text() == committed, f"designs/gaincell/{name} is stale"

@@ -1,0 +1,718 @@
+"""The gain cell's loop in the engine's own model: the two dividers as RC lines (weave_ladder.ladder,
+design review DR-06) and the transconductor's small-signal network at its DC operating point
+(weave_ladder.ota), both from the characterisation tables; the loop gain T by Middlebrook's
+double injection at the transconductor's input (weave_ladder.loopgain, the same formula as the
+loop bench), the closed-loop Iout / Iin, and the choice of the one cap_cmim.
+
+    network(ota_devs, op, corner, ladder, cap_w_um, d1)   the linear network at one code
+    loop_gain(net, f_hz)                                  T (complex array)
+    closed_loop(net, f_hz)                                Iout / Iin (complex array)
+    cap_f(w_um, l_um, corner)                             the cap_cmim's capacitance
+"""
+import math
+
+import numpy as np
+
+from weave_ladder import ladder, loopgain, ota
+
+CAP_AREA_F_PER_UM2 = 1.5e-15       # the kit's cmim: cap_carea (cornerCAP.lib, cap_typ)
+CAP_EDGE_F_PER_UM = 40e-18         # CJSW of its cmim_core model
+CAP_CORNER = {"tt": 1.0, "ss_cold": 1.1, "ss_hot": 1.1, "ff_cold": 0.9, "ff_hot": 0.9}
+BITS = 6
+
+
+def cap_f(w_um, l_um, corner):
+    """The cap_cmim's capacitance at a corner (the kit's cap_typ / cap_wcs / cap_bcs factor on
+    both its area and edge terms, as cornerCAP.lib scales them)."""
+    k = CAP_CORNER[corner]
+    return k * (CAP_AREA_F_PER_UM2 * w_um * l_um + CAP_EDGE_F_PER_UM * 2 * (w_um + l_um))
+
+
+def ladder_y(code, g_u, c_u, f_hz, elements=None):
+    """2 x 2 admittance (in, out) of one divider at `code`, dump grounded, every element an RC
+    line of its units' conductance and gate capacitance (the gates are AC ground)."""
+    elements = elements or ladder.elements_of(BITS)
+    n = BITS + 1                       # nodes 0..BITS-1 the ladder's, BITS = out
+    y = np.zeros((n, n), dtype=complex)
+    for kind, k, units in elements:
+        if kind in ("out", "dump") and bool(code >> k & 1) != (kind == "out"):
+            continue
+        y11, y12 = ladder.rc_line_y(units * g_u, units * c_u, f_hz)
+        a, b = ladder._terminals(kind, k)
+        b = BITS if b == "out" else b
+        y[a, a] += y11
+        if isinstance(b, int):
+            y[b, b] += y11
+            y[a, b] += y12
+            y[b, a] += y12
+    ports = [BITS - 1, BITS]           # in (the MSB node), out
+    inner = [i for i in range(n) if i not in ports]
+    ypp = y[np.ix_(ports, ports)]
+    ypi = y[np.ix_(ports, inner)]
+    yip = y[np.ix_(inner, ports)]
+    yii = y[np.ix_(inner, inner)]
+    return ypp - ypi @ np.linalg.solve(yii, yip)
+
+
+class Network:
+    """The small-signal network at one corner and code: node list, the frequency-independent
+    conductance stamps, the capacitance stamps, and the two dividers."""
+
+    def __init__(self, ota_devs, op, corner, unit, cap_w_um, d1):
+        self.corner, self.d1, self.d2 = corner, d1, 63 - d1
+        self.unit = unit                            # {'g_u': S, 'c_u': F} of one ladder unit
+        names = [n for n in ota.NODES if n != "vx"] + ["vxg", "vx", "fb", "in", "out"]
+        self.idx = {n: i for i, n in enumerate(names)}
+        self.n = len(names)
+        self.g = np.zeros((self.n, self.n))
+        self.c = np.zeros((self.n, self.n))
+        vdd = op.v["vdd"]
+        for name, dev in ota_devs.items():
+            gm, gds, gmb, cgs, cgd, cdb, csb, sign = ota.linearise(dev, op.v, corner, vdd)
+            d, g, s = dev["d"], dev["g"], dev["s"]
+            if sign < 0:
+                d, s = s, d
+            if name == "M2":
+                g = "vxg"
+            self._device(dev["type"], d, g, s, gm, gds, gmb)
+            self._cap(g, s, cgs)
+            self._cap(g, d, cgd)
+            self._cap(d, None, cdb)
+            self._cap(s, None, csb)
+        self._cap(ota.CAP["plus"], ota.CAP["minus"], cap_f(cap_w_um, cap_w_um, corner))
+
+    def _i(self, node):
+        return None if node in ("vdd", "vss", "vref") else self.idx[node]
+
+    def _stamp(self, m, a, b, value):
+        ia, ib = self._i(a) if a else None, self._i(b) if b else None
+        if ia is not None:
+            m[ia, ia] += value
+        if ib is not None:
+            m[ib, ib] += value
+        if ia is not None and ib is not None:
+            m[ia, ib] -= value
+            m[ib, ia] -= value
+
+    def _cap(self, a, b, c):
+        self._stamp(self.c, a, b, c)
+
+    def _vccs(self, out_p, out_n, ctl_p, ctl_n, gm):
+        """A current gm (v(ctl_p) - v(ctl_n)) flowing from out_p through the element to out_n."""
+        for o, so in ((out_p, 1.0), (out_n, -1.0)):
+            io = self._i(o)
+            if io is None:
+                continue
+            for c, sc in ((ctl_p, 1.0), (ctl_n, -1.0)):
+                ic = self._i(c)
+                if ic is not None:
+                    self.g[io, ic] += so * sc * gm
+
+    def _device(self, t, d, g, s, gm, gds, gmb):
+        if t == "n":                 # current d -> s = gm v_gs + gds v_ds - gmb v_s
+            self._vccs(d, s, g, s, gm)
+            self._vccs(d, s, d, s, gds)
+            self._vccs(d, s, "vss", s, gmb)
+        else:                        # current s -> d = gm v_sg + gds v_sd + gmb v_s
+            self._vccs(s, d, s, g, gm)
+            self._vccs(s, d, s, d, gds)
+            self._vccs(s, d, s, "vss", gmb)
+
+    def matrix(self, f_hz, join=True, cut=False):
+        """Y at f_hz with the dividers; the output node held (a row that holds v(out) = 0);
+        join ties vxg to vx (the closed loop)."""
+        y = self.g + 2j * math.pi * f_hz * self.c
+        y = y.astype(complex)
+        for code, port_in in ((self.d1, "in"), (self.d2, "fb")):
+            yl = ladder_y(code, self.unit["g_u"], self.unit["c_u"], f_hz)
+            ii, ix = self.idx[port_in], self.idx["vx"]
+            y[np.ix_([ii, ix], [ii, ix])] += yl
+        io = self.idx["out"]
+        y[io, :] = 0.0
+        y[io, io] = 1.0
+        if join:
+            ig, ix = self.idx["vxg"], self.idx["vx"]
+            y[ix, :] += y[ig, :]
+            y[ig, :] = 0.0
+            y[ig, ig], y[ig, ix] = 1.0, -1.0
+        return y
+
+
+def out_current(net, y_unheld_row, v):
+    """The current the out copy pushes into the held out node."""
+    return -(y_unheld_row @ v)
+
+
+def closed_loop(net, f_hz):
+    """Iout / Iin at each frequency: 1 A into CD1's input, out held; the current into out."""
+    h = []
+    io, ii = net.idx["out"], net.idx["in"]
+    for f in f_hz:
+        y = net.matrix(f)
+        full = (net.g + 2j * math.pi * f * net.c).astype(complex)
+        rhs = np.zeros(net.n, dtype=complex)
+        rhs[ii] = 1.0
+        v = np.linalg.solve(y, rhs)
+        h.append(full[io, :] @ v)       # the current the network drives into out (into AC ground)
+    return np.array(h)
+
+
+def loop_gain(net, f_hz):
+    """T at each frequency by Middlebrook's double injection at the break between the dividers'
+    vx and the transconductor's input vxg (weave_ladder.loopgain.return_ratio)."""
+    ig, ix = net.idx["vxg"], net.idx["vx"]
+    tv, ti = [], []
+    for f in f_hz:
+        y = net.matrix(f, join=False)
+        # voltage injection: v(vxg) - v(vx) = 1 with the current through the source continuous
+        a = np.zeros((net.n + 1, net.n + 1), dtype=complex)
+        a[:net.n, :net.n] = y
+        a[ig, net.n] += 1.0             # source current leaves vx ... enters vxg
+        a[ix, net.n] -= 1.0
+        a[net.n, ig], a[net.n, ix] = 1.0, -1.0
+        rhs = np.zeros(net.n + 1, dtype=complex)
+        rhs[net.n] = 1.0
+        v = np.linalg.solve(a, rhs)
+        tv.append(-v[ix] / v[ig])
+        # current injection: vxg and vx joined through a 0 V link carrying i_f (toward vxg)
+        b = np.zeros((net.n + 1, net.n + 1), dtype=complex)
+        b[:net.n, :net.n] = y
+        b[ig, net.n] -= 1.0            # link current i_f flows from the joint into vxg's side
+        b[ix, net.n] += 1.0
+        b[net.n, ig], b[net.n, ix] = 1.0, -1.0
+        rhs = np.zeros(net.n + 1, dtype=complex)
+        rhs[ix] = 1.0                  # 1 A injected at the joint (vx side of the link)
+        v = np.linalg.solve(b, rhs)
+        i_f = v[net.n]                 # toward the forward side (the gate)
+        i_r = 1.0 - i_f                # into the return side (the dividers)
+        ti.append(-i_r / i_f)
+    return loopgain.return_ratio(np.array(tv), np.array(ti))
+
+
+# == the engine, part 2: the gain cell's transconductor and compensation ======================
+
+import json
+import os
+import sys
+import tomllib
+from pathlib import Path
+
+from weave_ladder import engine, kit, mismatch, project, tables
+
+K_B = 1.380649e-23
+GAMMA = 2.0 / 3.0                  # channel thermal noise factor the noise estimate assumes
+SEARCH_CODES = (13, 15, 16, 20, 24, 32, 40, 50)
+F_HZ = np.logspace(0, 9, 181)      # 1 Hz .. 1 GHz, 20 points a decade
+OUT_DEVICES = ("MOPF", "MCPF", "MONF", "MCNF", "MOPO", "MCPO", "MONO", "MCNO")
+DIGITS = 6
+
+
+class CellSpecError(ValueError):
+    """A gain-cell specification the engine refuses; the message names the key and the bound."""
+
+
+def _get(data, dotted, source):
+    cur = data
+    for part in dotted.split("."):
+        if not isinstance(cur, dict) or part not in cur:
+            raise CellSpecError(f"{source}: no key '{dotted}'")
+        cur = cur[part]
+    return cur
+
+
+def _num(data, dotted, source, lo, hi, integer=False):
+    v = _get(data, dotted, source)
+    ok = isinstance(v, int) if integer else isinstance(v, (int, float))
+    if isinstance(v, bool) or not ok or not math.isfinite(v) or not lo <= v <= hi:
+        raise CellSpecError(f"{source}: key '{dotted}' = {v!r} must be a "
+                            f"{'whole ' if integer else ''}number in {lo} .. {hi}")
+    return v
+
+
+def check_spec(data, source):
+    s = {"source": source}
+    if _get(data, "cell.kit", source) != kit.KIT:
+        raise CellSpecError(f"{source}: key 'cell.kit' = {data['cell']['kit']!r}: the engine "
+                            f"sizes for {kit.KIT} only")
+    kit.kit_root()
+    s["name"] = _get(data, "cell.name", source)
+    s["ota"] = _get(data, "cell.ota", source)
+    s["divider"] = _get(data, "cell.divider", source)
+    s["codes"] = (_num(data, "cell.first_code", source, 1, 62, True),
+                  _num(data, "cell.last_code", source, 1, 62, True))
+    if s["codes"][0] + s["codes"][1] != 63 or s["codes"][0] >= s["codes"][1]:
+        raise CellSpecError(f"{source}: cell.first_code + cell.last_code must be 63 (d2 = 63 - "
+                            f"d1 spans the same range)")
+    s["vdd_v"] = _num(data, "supply.vdd_v", source, 1.08, 1.32)
+    s["corners"] = _get(data, "supply.corners", source)
+    if not isinstance(s["corners"], list) or not s["corners"] or \
+            any(c not in ota.CORNER_TABLE for c in s["corners"]):
+        raise CellSpecError(f"{source}: supply.corners must list corners of "
+                            f"{sorted(ota.CORNER_TABLE)}")
+    s["idd_max_a"] = 1e-6 * _num(data, "budget.idd_max_ua", source, 1, 1e4)
+    s["trim_reserve_a"] = 1e-6 * _num(data, "budget.trim_reserve_ua", source, 0, 1e4)
+    s["margin_a"] = 1e-6 * _num(data, "budget.margin_ua", source, 0, 1e4)
+    s["ibias_a"] = 1e-6 * _num(data, "bias.ibias_ua", source, 0.05, 100)
+    s["pmos_rail_gain"] = _num(data, "bias.pmos_rail_gain", source, 0.5, 2)
+    s["i_peak_a"] = 1e-6 * _num(data, "signal.i_peak_ua", source, 0.01, 1e3)
+    s["headroom_v"] = _num(data, "signal.headroom_v", source, -0.5, 0.5)
+    s["f_gain_hz"] = _num(data, "loop.f_gain_hz", source, 1, 1e7)
+    s["t_min"] = _num(data, "loop.t_min", source, 1, 1e6)
+    s["peaking_max_db"] = _num(data, "loop.peaking_max_db", source, 0.01, 20)
+    s["bw_min_hz"] = 1e6 * _num(data, "loop.bw_min_mhz", source, 1e-3, 1e3)
+    side = _get(data, "loop.cap_side_um", source)
+    if not (isinstance(side, list) and len(side) == 2 and all(isinstance(x, int) for x in side)
+            and 5 <= side[0] <= side[1] <= 200):
+        raise CellSpecError(f"{source}: loop.cap_side_um must be [from, to] whole um in 5..200")
+    s["cap_sides"] = list(range(side[0], side[1] + 1))
+    devs = _get(data, "ota.devices", source)
+    for name, *_ in ota.TOPOLOGY:
+        if name not in devs:
+            raise CellSpecError(f"{source}: no key 'ota.devices.{name}'")
+        d = devs[name]
+        _num(devs, f"{name}.l_um", f"{source}: ota.devices", 0.5, 10)
+        _num(devs, f"{name}.m", f"{source}: ota.devices", 1, 64, True)
+        for k in ("gm_id", "w_um"):
+            if k in d:
+                _num(devs, f"{name}.{k}", f"{source}: ota.devices", 0.15 if k == "w_um" else 3,
+                     100 if k == "w_um" else 30)
+    s["devices"] = {n: dict(d) for n, d in devs.items()}
+    rng = _get(data, "ota.out_m.range", source)
+    if not (isinstance(rng, list) and len(rng) == 2 and all(isinstance(x, int) for x in rng)
+            and 1 <= rng[0] <= rng[1] <= 64):
+        raise CellSpecError(f"{source}: ota.out_m.range must be [from, to] fingers in 1..64")
+    s["out_m_range"] = rng
+    return s
+
+
+def load_spec(path):
+    path = Path(path)
+    if not path.is_file():
+        raise CellSpecError(f"spec: no file {path}")
+    try:
+        data = tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as err:
+        raise CellSpecError(f"{path}: not valid TOML: {err}") from None
+    return check_spec(data, str(path))
+
+
+def is_cell_spec(path):
+    """True where the design input is a gain cell's (it has an [ota] table)."""
+    try:
+        return "ota" in tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError, UnicodeDecodeError):
+        return False
+
+
+def divider_of(spec):
+    """{'w_um', 'l_um', 'vref_v'} of the dividers: the dac6 engine's sizes."""
+    path = project.project_root() / spec["divider"]
+    if not path.is_file():
+        raise CellSpecError(f"{spec['source']}: cell.divider = {spec['divider']}: no file "
+                            f"(run `weave-ladder size specs/dac6.toml` first)")
+    d = tomllib.loads(path.read_text())
+    try:
+        return {"w_um": float(d["unit"]["w_um"]), "l_um": float(d["unit"]["l_um"]),
+                "vref_v": float(d["vref"]["v"]), "path": spec["divider"]}
+    except (KeyError, TypeError, ValueError):
+        raise CellSpecError(f"{spec['divider']}: no [unit] w_um, l_um or [vref] v") from None
+
+
+def unit_of(divider, corner, vdd):
+    b = engine.unit_bias(corner, divider["l_um"], divider["vref_v"], vdd)
+    return {"g_u": b["g_s_per_um"] * divider["w_um"], "c_u": b["c_f_per_um"] * divider["w_um"]}
+
+
+def with_out_m(spec, m):
+    s = dict(spec)
+    s["devices"] = {n: dict(d) for n, d in spec["devices"].items()}
+    for n in OUT_DEVICES:
+        s["devices"][n]["m"] = m
+    return s
+
+
+def op_spec(spec, divider):
+    return {"vdd_v": spec["vdd_v"], "vref_v": divider["vref_v"], "ibias_a": spec["ibias_a"]}
+
+
+def solve_all(spec, divider, devs):
+    return {c: ota.solve(devs, c, op_spec(spec, divider)) for c in spec["corners"]}
+
+
+def worst_idd(ops):
+    c = max(ops, key=lambda k: ops[k].idd_a)
+    return ops[c].idd_a, c
+
+
+def choose_out_m(spec, divider):
+    """The output devices' fingers: the most within the budget (the idd row less the trim's
+    reserve and the margin) at the worst corner; none fitting refuses with the bound."""
+    allowed = spec["idd_max_a"] - spec["trim_reserve_a"] - spec["margin_a"]
+    lo, hi = spec["out_m_range"]
+    for m in range(hi, lo - 1, -1):
+        s = with_out_m(spec, m)
+        devs = ota.size(s)
+        ops = solve_all(s, divider, devs)
+        idd, corner = worst_idd(ops)
+        if idd <= allowed:
+            return m, s, devs, ops
+    raise CellSpecError(
+        f"{spec['source']}: budget.idd_max_ua = {spec['idd_max_a'] * 1e6:g} uA (less "
+        f"budget.trim_reserve_ua and budget.margin_ua: {allowed * 1e6:.1f} uA): the topology "
+        f"needs {idd * 1e6:.1f} uA at {corner} with the fewest output fingers ({lo}) of "
+        f"ota.out_m.range")
+
+
+def swing_input_v(spec, divider, corner, direction):
+    """CD2's input node at +-i_peak into it: the dac6 engine's large-signal model of the
+    ladder's input (one device of 2 x switch_units units), where the swing reaches the tables'
+    smallest V_DS (0.05 V); below that the ladder's input resistance at V_DS -> 0 (its units
+    are in deep triode there, and the current is linear in V_DS to within the tables' step)."""
+    dspec = {"vdd_v": spec["vdd_v"], "i_max_a": spec["i_peak_a"]}
+    g = unit_of(divider, corner, spec["vdd_v"])["g_u"] * 2 * engine.UNITS["switch"]
+    if spec["i_peak_a"] / g < engine.vds_grid(corner)[0]:
+        return divider["vref_v"] + direction * spec["i_peak_a"] / g
+    return engine.input_node_v(dspec, divider, corner, direction)
+
+
+def swing_check(spec, divider, devs):
+    """{corner: {direction: (v_fb, {device: margin})}} at the swing peaks; an output device
+    whose margin falls below signal.headroom_v refuses."""
+    out = {}
+    for c in spec["corners"]:
+        out[c] = {}
+        for direction in (+1, -1):
+            v_fb = swing_input_v(spec, divider, c, direction)
+            op = ota.solve(devs, c, op_spec(spec, divider), v_fb=v_fb,
+                           i_fb_a=direction * spec["i_peak_a"])
+            marg = {n: op.margin[n] for n in OUT_DEVICES if n.endswith("F")}
+            out[c][direction] = (v_fb, marg, op)
+            worst = min(marg, key=marg.get)
+            if marg[worst] < spec["headroom_v"]:
+                raise CellSpecError(
+                    f"{spec['source']}: signal.i_peak_ua = {spec['i_peak_a'] * 1e6:g} uA: the "
+                    f"feedback copy's {worst} leaves saturation at {c} at "
+                    f"{'+' if direction > 0 else '-'}{spec['i_peak_a'] * 1e6:g} uA (CD2's input "
+                    f"at {v_fb:.3f} V, margin {marg[worst] * 1e3:.0f} mV, least allowed "
+                    f"signal.headroom_v = {spec['headroom_v']})")
+    return out
+
+
+def code_figures(net, f_hz=F_HZ, f_gain=1e4):
+    """{t_dc, t10k, t10k_deg, t100k, fc_mhz, pm_deg, bw_mhz, peaking_db, loop_err_db} at one code."""
+    t = loop_gain(net, f_hz)
+    h = closed_loop(net, f_hz)
+    h10 = abs(loopgain.at_hz(f_hz, h, f_gain))
+    i3 = np.nonzero(abs(h) < h10 / math.sqrt(2))[0]
+    i3 = i3[i3 > np.searchsorted(f_hz, f_gain)]
+    if len(i3):
+        k = i3[0]
+        bw = math.exp(np.interp(math.log(h10 / math.sqrt(2)),
+                                [math.log(abs(h[k])), math.log(abs(h[k - 1]))],
+                                [math.log(f_hz[k]), math.log(f_hz[k - 1])]))
+    else:
+        bw = float("nan")
+    above = f_hz >= f_gain
+    t10 = loopgain.at_hz(f_hz, t, f_gain)
+    return {"t_dc": abs(t[0]), "t10k": abs(t10),
+            "t10k_deg": float(np.degrees(np.angle(t10))),
+            "t100k": abs(loopgain.at_hz(f_hz, t, 1e5)),
+            "fc_mhz": loopgain.crossover_hz(f_hz, t) / 1e6,
+            "pm_deg": loopgain.phase_margin_deg(f_hz, t),
+            "bw_mhz": bw / 1e6,
+            "peaking_db": max(0.0, 20 * math.log10(abs(h[above]).max() / h10)),
+            "loop_err_db": 20 * math.log10(h10 / (net.d1 / net.d2))}
+
+
+def loop_table(spec, divider, devs, ops, side, codes=None):
+    rows = []
+    first, last = spec["codes"]
+    for c in spec["corners"]:
+        unit = unit_of(divider, c, spec["vdd_v"])
+        for d1 in (codes or range(first, last + 1)):
+            net = Network(devs, ops[c], c, unit, side, d1)
+            rows.append({"corner": c, "d1": d1, "d2": 63 - d1, **code_figures(net)})
+    return rows
+
+
+def choose_cap(spec, divider, devs, ops):
+    """The smallest square cap_cmim (most loop gain) whose predicted peaking stays within
+    loop.peaking_max_db at every corner and search code; then bw and T at d1 = 50 must hold."""
+    last = spec["codes"][1]
+    cache = {}
+
+    def rows_at(side):
+        if side not in cache:
+            cache[side] = loop_table(spec, divider, devs, ops, side, SEARCH_CODES)
+        return cache[side]
+
+    def holds(side):
+        return max(r["peaking_db"] for r in rows_at(side)) <= spec["peaking_max_db"]
+
+    sides = spec["cap_sides"]       # the peaking falls as the cap grows: bisect for the least
+    if holds(sides[0]):
+        found = sides[0]
+    elif not holds(sides[-1]):
+        found = None
+    else:
+        lo, hi = 0, len(sides) - 1
+        while hi - lo > 1:
+            mid = (lo + hi) // 2
+            if holds(sides[mid]):
+                hi = mid
+            else:
+                lo = mid
+        found = sides[hi]
+    for side in ([found] if found is not None else []):
+        rows = rows_at(side)
+        at_last = [r for r in rows if r["d1"] == last]
+        bw = min(at_last, key=lambda r: r["bw_mhz"])
+        tl = min(at_last, key=lambda r: r["t10k"])
+        if bw["bw_mhz"] * 1e6 < spec["bw_min_hz"]:
+            raise CellSpecError(
+                f"{spec['source']}: loop.bw_min_mhz = {spec['bw_min_hz'] / 1e6:g}: at most "
+                f"{bw['bw_mhz']:.2f} MHz at d1 = {last} ({bw['corner']}) within the budget and "
+                f"loop.peaking_max_db = {spec['peaking_max_db']} (cap side {side} um)")
+        return side, tl
+    raise CellSpecError(f"{spec['source']}: loop.peaking_max_db = {spec['peaking_max_db']}: "
+                        f"no cap side in loop.cap_side_um holds it")
+
+
+# -- offsets and noise -------------------------------------------------------------------------
+
+def device_sigmas(record, dev):
+    """(sigma V_T in V, sigma beta as a fraction) of one device from the fitted law."""
+    fit = record["fit"][ota.device_type(dev["type"])]
+    s_vt = float(mismatch.sigma_of(mismatch.coefficients(fit["vt"]), dev["w_um"], dev["l_um"],
+                                   dev["m"])) / 1e3
+    s_b = float(mismatch.sigma_of(mismatch.coefficients(fit["beta"]), dev["w_um"],
+                                  dev["l_um"], dev["m"])) / 100
+    return s_vt, s_b
+
+
+def out_response(net, inv, full, a, b):
+    """The current into the held out node per A of extra current through an element from node
+    a to node b (the element's own share where a or b is out counted)."""
+    io = net.idx["out"]
+    rhs = np.zeros(net.n, dtype=complex)
+    for node, k in ((a, -1.0), (b, 1.0)):
+        i = net._i(node)
+        if i is not None:
+            rhs[i] += k
+    j_out = rhs[io]
+    rhs[io] = 0.0
+    v = inv @ rhs
+    return j_out - full[io, :] @ v
+
+
+def mismatch_responses(net, devs, op, corner):
+    """{device: (A of out current, A of fb current... per V of the device's V_T shift)} of the
+    closed loop at DC: the response of the output current to each device's V_T step and to its
+    current factor, as currents gm and I across the device."""
+    y = net.matrix(1e-3)
+    full = net.g.astype(complex)
+    lu_inv = np.linalg.inv(y)
+    out = {}
+    vdd = op.v["vdd"]
+    for name, dev in devs.items():
+        gm, gds, gmb, *_, sign = ota.linearise(dev, op.v, corner, vdd)
+        d, s = dev["d"], dev["s"]
+        if sign < 0:
+            d, s = s, d
+        a, b = (d, s) if dev["type"] == "n" else (s, d)      # current flows a -> b
+        per_a = out_response(net, lu_inv, full, a, b).real
+        out[name] = (per_a * gm, per_a * abs(op.i[name]))
+    return out
+
+
+def offsets(spec, divider, devs, ops, record):
+    """Per corner: the input offset (mean: the op's; sigma: from every device, by the loop's
+    response at d1 = 32 through the input pair's gm) and the copies' quiescent mismatch; per
+    code and corner: the output offset's mean and sigma, and the dividers' gate-current offset."""
+    dspec = {"bits": 6, "vdd_v": spec["vdd_v"]}
+    first, last = spec["codes"]
+    rows, corner_rows = [], []
+    for c in spec["corners"]:
+        op = ops[c]
+        unit = unit_of(divider, c, spec["vdd_v"])
+        sig = {n: device_sigmas(record, d) for n, d in devs.items()}
+        copy_var = 0.0
+        for n in ("MOPF", "MOPO", "MONF", "MONO"):
+            gm = ota.linearise(devs[n], op.v, c, spec["vdd_v"])[0]
+            copy_var += (gm * sig[n][0]) ** 2 + (abs(op.i[n]) * sig[n][1]) ** 2
+        vos_sigma = None
+        for d1 in range(first, last + 1):
+            net = Network(devs, op, c, unit, 20, d1)
+            resp = mismatch_responses(net, devs, op, c)
+            var = sum((r_vt * sig[n][0]) ** 2 + (r_b * sig[n][1]) ** 2
+                      for n, (r_vt, r_b) in resp.items())
+            per_v = abs(resp["M2"][0])          # out current per V of input offset (M2's V_T)
+            if d1 == 32:
+                vos_sigma = math.sqrt(var) / per_v
+            g1 = ladder.out_conductance(6, d1, unit["g_u"])
+            g2 = ladder.out_conductance(6, 63 - d1, unit["g_u"])
+            leak = engine.offset_na(dspec, divider, d1, c) + \
+                engine.offset_na(dspec, divider, 63 - d1, c)
+            rows.append({"corner": c, "d1": d1, "d2": 63 - d1,
+                         "out_offset_mean_na": 1e9 * op.offset_v * per_v,
+                         "out_offset_sigma_na": 1e9 * math.sqrt(var),
+                         "g_vx_us": 1e6 * (g1 + g2),
+                         "leak_offset_na": -leak * 64 / (63 - d1)})
+        corner_rows.append({"corner": c, "vos_mean_uv": 1e6 * op.offset_v,
+                            "vos_sigma_uv": 1e6 * vos_sigma,
+                            "copy_sigma_na": 1e9 * math.sqrt(copy_var)})
+    return rows, corner_rows
+
+
+def noise_out_na(spec, divider, devs, op, corner, d1, band=(1e3, 1e6)):
+    """The transconductor's own output noise (nA rms over the band) at d1: every device's
+    channel thermal noise 4 k T GAMMA gm (flicker noise is not in the tables) carried to the
+    held output through the closed loop."""
+    unit = unit_of(divider, corner, spec["vdd_v"])
+    net = Network(devs, op, corner, unit, 20, d1)
+    temp = ota.TEMP_C[corner] + 273.15
+    f = np.logspace(math.log10(band[0]), math.log10(band[1]), 31)
+    io = net.idx["out"]
+    gms = {}
+    for name, dev in devs.items():
+        gms[name] = ota.linearise(dev, op.v, corner, spec["vdd_v"])
+    psd = []
+    for fk in f:
+        y = net.matrix(fk)
+        full = (net.g + 2j * math.pi * fk * net.c).astype(complex)
+        inv = np.linalg.inv(y)
+        tot = 0.0
+        for name, dev in devs.items():
+            gm = gms[name][0]
+            h = out_response(net, inv, full, dev["d"], dev["s"])
+            tot += abs(h) ** 2 * 4 * K_B * temp * GAMMA * gm
+        psd.append(tot)
+    return 1e9 * math.sqrt(np.trapezoid(psd, f))
+
+
+# -- the design and its files ------------------------------------------------------------------
+
+def design(spec, record):
+    """The sized transconductor, its cap, and every prediction (dicts and row lists)."""
+    divider = divider_of(spec)
+    out_m, s, devs, ops = choose_out_m(spec, divider)
+    swings = swing_check(s, divider, devs)
+    side, t_low = choose_cap(s, divider, devs, ops)
+    rows = loop_table(s, divider, devs, ops, side)
+    off_rows, corner_rows = offsets(s, divider, devs, ops, record)
+    by_key = {(r["corner"], r["d1"]): r for r in off_rows}
+    for r in rows:
+        r.update({k: v for k, v in by_key[(r["corner"], r["d1"])].items()
+                  if k not in ("corner", "d1", "d2")})
+    last = s["codes"][1]
+    for cr in corner_rows:
+        c = cr["corner"]
+        op = ops[c]
+        cr["idd_ua"] = 1e6 * op.idd_a
+        cr["iq_ua"] = 1e6 * abs(op.i["MOPF"])
+        for n in ("MT", "M3", "M5", "M11", "MABN", "MABP"):
+            cr[f"i_{n.lower()}_ua"] = 1e6 * abs(op.i[n])
+        worst = min((m, n) for n, m in op.margin.items()
+                    if n not in ota.TRIODE and n not in ota.DIODES and n not in ("MNA4", "MPA4"))
+        cr["margin_min_mv"], cr["margin_min_at"] = 1e3 * worst[0], worst[1]
+        for direction, tag in ((+1, "pos"), (-1, "neg")):
+            v_fb, marg, _ = swings[c][direction]
+            cr[f"fb_{tag}_v"] = v_fb
+            for n, m in marg.items():
+                cr[f"margin_{n.lower()}_{tag}_mv"] = 1e3 * m
+        cr["noise_out_na_d50"] = noise_out_na(s, divider, devs, op, c, last)
+    return {"spec": s, "divider": divider, "out_m": out_m, "devs": devs, "ops": ops,
+            "side": side, "t_low": t_low, "rows": rows, "corners": corner_rows}
+
+
+def sizes_text(d, command):
+    s, div, devs = d["spec"], d["divider"], d["devs"]
+    lines = [f"# Generated by `{command}` (weave_ladder/comp.py, ota.py) from {s['source']}; do "
+             f"not edit.",
+             f"# Sizes of {s['ota']}, the gain cell's class-AB transconductor, and its one "
+             f"cap_cmim: W of every finger",
+             "# from its gm/ID at tt (the project's tables), the output fingers the most the "
+             "budget allows, the cap",
+             "# the smallest whose predicted peaking holds (predictions.csv: every code and "
+             "corner).", "",
+             "[cell]", f'name = "{s["name"]}"', f'ota = "{s["ota"]}"',
+             f'divider = "{div["path"]}"', "",
+             "[ota]", "pins = [" + ", ".join(f'"{p}"' for p in ota.PINS) + "]", "",
+             "[vref]", f"v = {div['vref_v']:.3f}", "",
+             "[bias]", f"ibias_ua = {s['ibias_a'] * 1e6:g}", ""]
+    for name, t, dn, g, sn, role in ota.TOPOLOGY:
+        dev = devs[name]
+        lines += ["[[device]]", f'name = "{name}"',
+                  f'model = "sg13_lv_{"nmos" if t == "n" else "pmos"}"',
+                  f'd = "{dn}"', f'g = "{g}"', f's = "{sn}"', f'b = "{"vss" if t == "n" else "vdd"}"',
+                  f"w_um = {dev['w_um']:.2f}", f"l_um = {dev['l_um']:.2f}", f"m = {dev['m']}",
+                  f'role = "{role}"', ""]
+    lines += ["[cap]", f'name = "{ota.CAP["name"]}"', 'model = "cap_cmim"',
+              f'plus = "{ota.CAP["plus"]}"', f'minus = "{ota.CAP["minus"]}"',
+              f"w_um = {d['side']:.1f}", f"l_um = {d['side']:.1f}",
+              'reason = "into the fold node f2 (the cascode M6 carries it into n1): a Miller '
+              'capacitor around the second stage; the outputs drive low-impedance divider '
+              'inputs, so a capacitor at the outputs would split no pole"', ""]
+    lines += ["[engine]              # the engine's figures (predictions.csv has every code)",
+              f"out_m = {d['out_m']}",
+              f"cap_pf_tt = {cap_f(d['side'], d['side'], 'tt') * 1e12:.4f}",
+              f"t10k_low = {d['t_low']['t10k']:.1f}",
+              f't10k_low_at = "{d["t_low"]["corner"]}, d1 = {d["t_low"]["d1"]}"']
+    for cr in d["corners"]:
+        c = cr["corner"]
+        lines += [f"idd_ua_{c} = {cr['idd_ua']:.3f}", f"iq_ua_{c} = {cr['iq_ua']:.3f}",
+                  f"vos_sigma_uv_{c} = {cr['vos_sigma_uv']:.1f}",
+                  f"margin_min_mv_{c} = {cr['margin_min_mv']:.1f}"]
+    return "\n".join(lines) + "\n"
+
+
+def table_rows(rows, keys=None):
+    import pandas as pd
+    return pd.DataFrame(rows)
+
+
+def main_cell(spec_path, out=None, command=None):
+    """`weave-ladder size specs/gaincell.toml`: writes designs/NAME/sizes.toml, predictions.csv
+    (every code and corner) and corners.csv (every corner)."""
+    from weave_ladder.files import write_all
+    spec = load_spec(spec_path)
+    spec["source"] = engine.spec_name(spec_path)
+    command = command or f"weave-ladder size {spec['source']}"
+    record = mismatch.read_record(project.char_dir() / "mismatch.json")
+    d = design(spec, record)
+    out = Path(out) if out else project.project_root() / "designs" / Path(spec_path).stem
+    head = [f"Generated by `{command}` (weave_ladder/comp.py); do not edit.",
+            f"{spec['ota']}: the engine's own model (gm/ID tables, dividers as RC lines); "
+            f"cap_cmim {d['side']} x {d['side']} um, output fingers {d['out_m']}."]
+    write_all({
+        out / "sizes.toml": sizes_text(d, command),
+        out / "predictions.csv": tables.csv_text(table_rows(d["rows"]), head + [
+            "Per corner and d1: |T| at 1 Hz, 10 kHz (and its phase, deg) and 100 kHz, crossover "
+            "(MHz), phase margin (deg), closed-loop -3 dB bandwidth (MHz) and peaking over the "
+            "10 kHz gain (dB), the loop's and copies' share of the gain error at 10 kHz (dB), "
+            "the output offset from the transconductor (mean and sigma, nA), the dividers' "
+            "conductance at vx (uS) and their gate-current offset at the output (nA)."], DIGITS),
+        out / "corners.csv": tables.csv_text(table_rows(d["corners"]), head + [
+            "Per corner: the input offset (mean and sigma, uV), the copies' quiescent mismatch "
+            "(sigma, nA), supply and branch currents (uA), the least saturation margin and its "
+            "device, CD2's input and the feedback copy's margins at the swing peaks (V, mV), "
+            "the transconductor's output noise at d1 = 50 (nA rms, 1 kHz .. 1 MHz)."], DIGITS),
+    })
+    print(f"size: {spec['ota']}: output fingers {d['out_m']}, cap_cmim {d['side']} x "
+          f"{d['side']} um ({cap_f(d['side'], d['side'], 'tt') * 1e12:.3f} pF at tt)")
+    for cr in d["corners"]:
+        print(f"  {cr['corner']:8s} idd {cr['idd_ua']:.1f} uA, Iq {cr['iq_ua']:.2f} uA, "
+              f"offset {cr['vos_mean_uv']:.0f} +- {cr['vos_sigma_uv']:.0f} uV, least margin "
+              f"{cr['margin_min_mv']:.0f} mV ({cr['margin_min_at']})")
+    rows = d["rows"]
+    worst_pk = max(rows, key=lambda r: r["peaking_db"])
+    last = spec["codes"][1]
+    bw = min((r for r in rows if r["d1"] == last), key=lambda r: r["bw_mhz"])
+    pm = min(rows, key=lambda r: r["pm_deg"])
+    print(f"  |T(10 kHz)| lowest {d['t_low']['t10k']:.0f} ({d['t_low']['corner']}, d1 = "
+          f"{d['t_low']['d1']}); phase margin least {pm['pm_deg']:.1f} deg ({pm['corner']}, "
+          f"d1 = {pm['d1']}); peaking most {worst_pk['peaking_db']:.2f} dB ({worst_pk['corner']}, "
+          f"d1 = {worst_pk['d1']}); bandwidth at d1 = {last} least {bw['bw_mhz']:.2f} MHz "
+          f"({bw['corner']})")
+    print(f"wrote {out / 'sizes.toml'}, predictions.csv, corners.csv")
+    return 0

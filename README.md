@@ -70,8 +70,9 @@ environment (the kit's `.spiceinit` reads `$PDK_ROOT/$PDK`):
     PDK=ihp-sg13g2 ngspice -b my_bench.spice
 
 `tests/cases/user_bench/dac6_user.sch` is such a bench; `tests/test_netlist_check.py` netlists
-and simulates it from a temporary folder (code 41, 8 uA in: 5.136 uA out against 5.125 uA, the
-rest being the gate-leakage offset; ngspice run of that test at tt, 2026-12-23).
+and simulates it from a temporary folder (code 41, 8 uA in: 5.131 uA out against 5.125 uA, the
+rest being the gate-leakage offset; ngspice run of that test at tt, 2026-12-23, unit 1.95 /
+3.65 um).
 
 ## The tool's data
 
@@ -82,26 +83,31 @@ with one line naming the folder.
 
 ## Results
 
-dac6 at the sizing engine's sizes (unit 1.625 / 4.65 um, vref 0.37 V, R_2R 6.32 kohm at tt),
+dac6 at the sizing engine's sizes (unit 1.95 / 3.65 um, vref 0.45 V, R_2R 4.92 kohm at tt),
 from `signoff run signoff/dac6.toml` on the extracted layout (wire resistance and
-capacitance), five corners and 40 mismatch samples at tt; the run of 2026-12-23 on this
-machine:
+capacitance), five corners and 40 mismatch samples at tt; the signoff run of 2026-12-23 at
+vref 0.45 V on this machine (SIGNOFF PASS):
 
 | row | limit | figure | where |
 |---|---|---|---|
-| ratio_err | <= 0.1 dB | 0.0091 dB | ff_hot |
-| dnl (40 samples) | <= 0.35 LSB | 0.179 LSB | tt sample 22 |
-| inl (40 samples) | <= 0.5 LSB | 0.108 LSB | tt sample 28 |
-| lin_thd (stretch) | <= 0.1 % | 0.0054 % | ss_hot |
-| area (stretch) | <= 3000 um2 | 11004 um2 | missed; printed only |
+| ratio_err | <= 0.1 dB | 0.0055 dB | ff_cold |
+| dnl (40 samples) | <= 0.35 LSB | 0.192 LSB | tt sample 33 |
+| inl (40 samples) | <= 0.5 LSB | 0.143 LSB | tt sample 21 |
+| lin_thd (stretch) | <= 0.1 % | 0.0037 % | ss_hot |
+| area (stretch) | <= 3000 um2 | 9408 um2 | missed; printed only |
+
+The zero-input offset at out (printed by the dc bench, no row) is 7.1 nA at tt and 53.2 nA at
+ff_hot at worst over the codes (same run). vref is 0.45 V because the gain cell's
+transconductor needs it there for its cascoded NMOS output copies at ss 125 C.
 
 Sizing: `weave-ladder size specs/dac6.toml` (`make size`) sizes the ladder unit from the
 design input specs/dac6.toml and the project's own data, and writes designs/dac6/sizes.toml
 (the one source of sizes) with predictions.csv (per code) and predictions_pair.csv (the gain
-cell's two ladders in an ideal loop, per d1), naming each bound that decided; about 40 s on one
-core. `make mc-long` (outside CI, about 4 minutes on 4 workers) makes the 200-sample Monte
-Carlo of the schematic under data/mc; `make check-predict` (in `make test`) holds the
-predictions to it. docs/design-notes.md gives the choices and the hand start beside them.
+cell's two ladders in an ideal loop, per d1), naming each bound that decided; 5.4 s on one core
+(`python3 benches/size_benchmark.py`, 2026-12-23, one vref). `make mc-long` (outside CI, about
+4 minutes on 4 workers: 242 s on 2026-12-23) makes the 200-sample Monte Carlo of the schematic
+under data/mc; `make check-predict` (in `make test`) holds the predictions to it.
+docs/design-notes.md gives the choices and the hand start beside them.
 
 Characterisation: `weave-ladder char` (`make char`) writes the gm/ID and current-factor tables
 of `sg13_lv_nmos` and `sg13_lv_pmos` at tt, ss and ff, -40, 27 and 125 C into `data/char/`
@@ -113,8 +119,22 @@ about 90 s on 8 cores) and fits the mismatch law; the samples, per-geometry sigm
 (data/char/mismatch*) are committed, and docs/char.md, section Mismatch, gives the
 coefficients with their intervals and cross-checks.
 
-docs/design-notes.md gives the derivation of the sizes and the layout; docs/review.md the
-state of each design-review finding; docs/ci-budget.md the time of each CI stage.
+The gain cell's transconductor (wl_ota, engine part 2): `weave-ladder size
+specs/gaincell.toml` (the second step of `make size`, about 60 s on one core) sizes every
+device of the class-AB transconductor from the gm/ID tables, takes the most output fingers
+the 60 uA budget allows (less 5 uA held for the trim) and the smallest cap_cmim whose
+predicted peaking holds, and writes designs/gaincell/sizes.toml with predictions.csv (T, phase
+margin, bandwidth, peaking, offsets per code and corner) and corners.csv. `make netlists`
+builds `build/netlist/wl_ota.spice`; `python3 -m weave_ladder.otabench all` runs its two
+benches at the five corners (the transconductor alone, and the loop with two wl_dac6 and T
+by double injection, every code in one ngspice run; about 40 s on 8 cores), and
+`make check-predict` holds the engine's loop predictions to the loop bench. The loop bench of
+2026-12-23: |T(10 kHz)| at d1 = 50 at least 127 (ss -40 C), peaking at most 0.63 dB (ff
+125 C), bandwidth at d1 = 50 at least 1.37 MHz (ss -40 C), supply current 36.0 to 47.7 uA
+(the gain cell's design notes, part 1).
+
+docs/design-notes.md gives the derivation of the sizes and the layout, docs/gaincell-notes.md
+the transconductor's; docs/review.md the state of each design-review finding; docs/ci-budget.md the time of each CI stage.
 
 ## Tools it needs
 

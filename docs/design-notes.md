@@ -5,13 +5,14 @@ ladder of one `sg13_lv_nmos` unit with its own CMOS bit drivers. Its sizes are t
 engine's (`weave-ladder size specs/dac6.toml`, `make size`; weave_ladder/engine.py), written to
 `designs/dac6/sizes.toml` with the per-code predictions beside it.
 
-Runs named below (all 2026-12-23):
+Runs named below (all 2026-12-23; E, EB, MC, PT, PC and S at vref 0.45 V, unit 1.95 / 3.65
+um):
 
 | run | command | what it made |
 |---|---|---|
 | E | `make size` | designs/dac6/sizes.toml, predictions.csv, predictions_pair.csv |
-| EB | `python3 benches/size_benchmark.py` | the engine pinned to one CPU: 35.6 s, its files equal to the committed ones |
-| MC | `make mc-long` | data/mc: 200 fixed-seed samples of the schematic, dac6 and the pair in an ideal loop (4 workers, 246 s) |
+| EB | `python3 benches/size_benchmark.py` | the engine pinned to one CPU: 5.4 s (one vref), its files equal to the committed ones |
+| MC | `make mc-long` | data/mc: 200 fixed-seed samples of the schematic, dac6 and the pair in an ideal loop (4 workers, 242 s) |
 | PT | `make check-predict` | the prediction test: 280 comparisons within 20 % |
 | PC | `python3 -m weave_ladder.points` | the engine's R_in, offset, noise, phase and window against ngspice (nominal models) |
 | S | `signoff run signoff/dac6.toml` | the rows on the extracted layout (wire R and C), 5 corners, 40 samples |
@@ -21,7 +22,7 @@ Runs named below (all 2026-12-23):
 
 | element | units | each unit | note |
 |---|---|---|---|
-| 2R leg: switch to out (gate g<k>), switch to dump (gate gb<k>) | 2 + 2 | W_u = 1.625 um, L_u = 4.65 um | the engine's unit |
+| 2R leg: switch to out (gate g<k>), switch to dump (gate gb<k>) | 2 + 2 | W_u = 1.95 um, L_u = 3.65 um | the engine's unit at vref 0.45 V |
 | series R, gate at vdd | 4 | same | conductance 2 x the 2R switch |
 | termination 2R to dump, gate at vdd | 2 | same | |
 | bit drivers, two inverters a bit | | NMOS 1 / 0.13 um, PMOS 2 / 0.13 um | from the specification, DC levels only |
@@ -34,36 +35,40 @@ sit point-symmetric about the array's centre (design review DR-08).
 - **R_2R as high as the input window allows.** Seen from its input, a ladder of one unit with
   every gate at one voltage is one device of width 2 x switch_units x W_u (Bult and Geelen), so
   the input node at +-38.5 uA follows from the tables at each corner. The window 0.15..0.70 V
-  less a 0.04 V margin binds at ss 125 C, -I_max (node at 0.19 V). R_2R = 6.32 kohm at tt
-  (R_in 3.16 kohm; 2.38 at ss -40 C, 5.40 at ss 125 C, 2.01 at ff -40 C, 4.64 at ff 125 C).
+  less a 0.04 V margin binds at ss 125 C, +I_max (node at 0.66 V). R_2R = 4.92 kohm at tt
+  (R_in 2.46 kohm; 1.93 at ss -40 C, 4.19 at ss 125 C, 1.56 at ff -40 C, 3.49 at ff 125 C).
 - **L_u as short as matching allows at the window's W / L.** sigma(g) / g of an element from
   the fitted law (characterisation notes, section Mismatch): sqrt(sigma_beta^2 + (gm/ID x
   sigma_VT)^2), through first-order sensitivities of the nodal model to every element. The
   worst |DNL| over 40 samples x 63 steps is bounded by a union bound at a 5 % chance of a miss:
-  0.291 LSB, x 1.2 margin = 0.349 against 0.35. The dW and dL terms do not shrink with the
+  0.289 LSB, x 1.2 margin = 0.346 against 0.35. The dW and dL terms do not shrink with the
   schematic's m (the kit's mismatch subcircuit draws once a device), so W_u can't be small.
-- **Phase.** The unit as an RC line (its gate capacitance, tau ~ L^2): worst lag 3.37 degrees
+- **Phase.** The unit as an RC line (its gate capacitance, tau ~ L^2): worst lag 2.41 degrees
   at 1.5 MHz (ss 125 C, code 15) against 5; not binding.
-- **vref = 0.37 V**, the search's value of highest R_2R (0.25..0.45 V in 0.02 V steps): low
-  enough for the units' overdrive, high enough for the input's negative swing.
+- **vref = 0.45 V**, set in the specification (search.vref_v one point): the gain cell's
+  transconductor needs vref at 0.45 V for its cascoded NMOS output copies at ss 125 C (the gain
+  cell's design notes, part 1, section Headroom at every corner, give the headroom per corner).
+  The engine picks the unit at that vref. At the earlier search's choice, vref 0.37 V, the unit was 1.625 / 4.65 um, R_2R
+  6.32 kohm at tt and the cell 11004 um2 (engine run and signoff run of 2026-12-23 at vref
+  0.37 V).
 
-| figure | hand start (3.125 / 4 um, vref 0.35 V) | engine (1.625 / 4.65 um, vref 0.37 V) | run |
+| figure | hand start (3.125 / 4 um, vref 0.35 V) | engine (1.95 / 3.65 um, vref 0.45 V) | run |
 |---|---|---|---|
-| R_2R at tt | 2.84 kohm (H: R_in 1.42) | 6.32 kohm (predicted; R_in 3.30 kohm simulated, PC) | E, PC |
-| gate area | 575 um2 | 348 um2 | E |
-| cell area | 10265 um2 | 11004 um2 | S |
-| worst DNL, 40 samples, extracted | 0.106 LSB | 0.179 LSB (predicted median of the worst, laid out: 0.179) | S, E |
-| worst INL, 40 samples, extracted | 0.073 LSB | 0.108 LSB (predicted 0.155) | S, E |
-| worst ratio error | 0.010 dB | 0.009 dB (ff 125 C) | S |
-| noise at out, codes 13 / 32 / 50 (nA rms, 1 kHz..1 MHz) | 2.88 / 1.73 / 2.60 simulated, 2.89 / 1.74 / 2.62 predicted | 1.89 / 1.13 / 1.71 simulated, 1.91 / 1.14 / 1.72 predicted | H, PC |
-| gate-current offset at out, code 63 (nA) | 23 (tt) / 171 (ff 125 C) simulated; 22.3 / 166.7 predicted | 12.8 / 95.0 simulated; 11.8 / 88.4 predicted | H, PC |
-| both ladders' noise at the gain cell's output, d1 = 50 | 19.2 nA rms predicted | 12.7 nA rms predicted (the 5 nA share missed) | E |
+| R_2R at tt | 2.84 kohm (H: R_in 1.42) | 4.92 kohm (predicted; R_in 2.57 kohm simulated, PC) | E, PC |
+| gate area | 575 um2 | 327 um2 | E |
+| cell area | 10265 um2 | 9408 um2 | S |
+| worst DNL, 40 samples, extracted | 0.106 LSB | 0.192 LSB (predicted median of the worst, laid out: 0.192) | S, E |
+| worst INL, 40 samples, extracted | 0.073 LSB | 0.143 LSB (predicted 0.166) | S, E |
+| worst ratio error | 0.010 dB | 0.0055 dB (ff -40 C) | S |
+| noise at out, codes 13 / 32 / 50 (nA rms, 1 kHz..1 MHz) | 2.88 / 1.73 / 2.60 simulated, 2.89 / 1.74 / 2.62 predicted | 2.14 / 1.28 / 1.93 simulated, 2.16 / 1.30 / 1.96 predicted | H, PC |
+| gate-current offset at out, code 63 (nA) | 23 (tt) / 171 (ff 125 C) simulated; 22.3 / 166.7 predicted | 7.07 / 53.3 simulated; 6.59 / 50.3 predicted | H, PC |
+| both ladders' noise at the gain cell's output, d1 = 50 | 19.2 nA rms predicted | 14.4 nA rms predicted (the 5 nA share missed) | E |
 
-The cell grew although its gate area fell: the layout's spines and tracks, not the units, set
-its size (the compact generator is a later part). The 40-sample schematic Monte Carlo (run MC)
-gives a worst DNL of 0.224 LSB (0.312 over 200 samples), against the engine's 0.225 median of
-the worst: the schematic draws each element once, the extracted cell each unit, so the signed-off
-figure (0.179) is lower.
+The layout's spines and tracks, not the units, set most of the cell's size (the compact
+generator is a later part); the shorter unit narrows the pitch to 4.7 um. The 40-sample
+schematic Monte Carlo (run MC) gives a worst DNL of 0.235 LSB (0.278 over 200 samples), against
+the engine's 0.223 median of the worst: the schematic draws each element once, the extracted
+cell each unit, so the signed-off figure (0.192) is lower.
 
 ### Predictions against ngspice (runs PT and PC)
 
@@ -71,14 +76,15 @@ The prediction test (`make check-predict`, weave_ladder/checks/predict.py) holds
 sigma of F and every step's DNL sigma, and per d1 = 13..50 the gain, step and their sigmas of
 two ladders in an ideal loop, within 20 % of run MC; and the fitted law within 20 % of the
 smallest and largest geometries' own Monte Carlo (design review DR-04). On the hand start's
-data the ratios were 0.93 to 1.09; the planted fault sqrt_inverted fails 205 of its 280
-comparisons. The one-point checks (run PC): R_in 0.958, noise 1.011, offset 0.92 to 0.93, phase
-lag 0.84 (the engine's capacitance is the gate's only, without the units' junctions).
+data the ratios were 0.93 to 1.09, on the engine's (run PT) 0.92 to 1.11; the planted fault
+sqrt_inverted fails 205 of its 280 comparisons (run PT with the fault's patch). The one-point
+checks (run PC): R_in 0.955, noise 1.011, offset 0.93 to 0.94, phase lag 0.83 (the engine's
+capacitance is the gate's only, without the units' junctions).
 
 Input window at +-38.5 uA, codes 13 and 50 (design review DR-15, run PC): the node stays inside
-0.15..0.70 V at all five corners; the binding corner is ss 125 C at +I_max, 0.676 V simulated
-(24 mV inside) against 0.650 V predicted: the tables' interpolation in V_SB and L puts the
-node 26 mV low there, which the specification's 0.04 V margin covers.
+0.15..0.70 V at all five corners; the binding corner is ss 125 C at +I_max, 0.678 V simulated
+(22 mV inside) against 0.660 V predicted: the tables' interpolation in V_SB and L puts the
+node 18 mV low there, which the specification's 0.04 V margin covers.
 
 ### vref
 
@@ -102,9 +108,10 @@ PCells (nmos, pmos); guard rings, contacts and vias are drawn on the kit's layer
 - Array: 2 rows of 23 units, point-symmetric: slot (r, c) and slot (1 - r, 22 - c) hold units
   of one element. The MSB's out switch takes the centre column; each series element takes two
   mirrored columns (a quad); the other switches and the termination alternate with them from
-  the centre outward. Unit pitch 5.7 um (the unit's active width, L_u with its contacts, plus
-  0.32 um, rounded up to 0.1 um). A dummy unit at both ends of each row, its gate, source
-  and drain strapped on Metal1 to the guard ring (LVS drops it as a shorted dummy).
+  the centre outward. Unit pitch 4.7 um at the engine's sizes (the unit's active width, L_u
+  with its contacts, plus 0.32 um, rounded up to 0.1 um). A dummy unit at both ends of each
+  row, its gate, source and drain strapped on Metal1 to the guard ring (LVS drops it as a
+  shorted dummy).
 
       row 1:  MT  M0o MS1 M1o MS2 M2o MS3 M3o MS4 M4o MS5 M5o MS5 M5d MS4 M4d MS3 M3d MS2 M2d MS1 M1d M0d
       row 0:  M0d M1d MS1 M2d MS2 M3d MS3 M4d MS4 M5d MS5 M5o MS5 M4o MS4 M3o MS3 M2o MS2 M1o MS1 M0o MT
@@ -127,9 +134,11 @@ PCells (nmos, pmos); guard rings, contacts and vias are drawn on the kit's layer
   over the LSB leg is only R_2R x I_in / 64 (about 0.4 to 1 mV at 10 uA): the LSB's weight was
   10 % high at tt. With capacitance alone that drop is not seen (the same layout gave
   0.008 dB). Fed from the middle and three times wider, the ratio error is 0.010 dB and the
-  INL 0.073 LSB (table in README.md). So dac6 is signed off with `parasitics = "rc"`.
-- Area: 10265 um2, against the stretch row's 3000 um2 (printed, not binding). The channels
-  take most of it: 21 tracks between the rows, and the drivers' 20 tracks.
+  INL 0.073 LSB (the hand start's column of the table above). So dac6 is signed off with
+  `parasitics = "rc"`.
+- Area: 9408 um2 at the engine's sizes (run S; 10265 um2 at the hand start), against the
+  stretch row's 3000 um2 (printed, not binding). The channels take most of it: 21 tracks
+  between the rows, and the drivers' 20 tracks.
 
 ## Layout checks
 
@@ -141,7 +150,8 @@ Two own checks read the GDS through klayout.db's LayoutToNetlist on the kit's la
   schematic netlist's with klayout.db's NetlistComparer, gives each unit to the schematic
   element with its gate, source and drain nets, and requires each element's centroid within a
   tenth of the unit pitch of the array centre. On dac6 at the engine's sizes: 46 units, centre
-  (65.365, 39.972) um, pitch 5.7 um, every offset 0.000 um (`make check-placement`, 2026-12-23).
+  (53.865, 40.297) um, pitch 4.7 um, every offset 0.000 um (`make check-placement`, 2026-12-23,
+  vref 0.45 V).
 - `make check-layout-rules` (weave_ladder/checks/rules.py): every ladder row ends in a dummy
   (gate, source and drain on vss) at both ends; a closed p+ ring on vss encloses all ladder
   Activ; a closed n+ ring on vdd encloses the Activ of every PMOS.
@@ -169,7 +179,7 @@ swap every half period), out and dump held at vref. Two periods settle, four who
 recorded at a 10 ns step (`linearize`), and `benches/thd.py` takes a coherent FFT: THD from
 harmonics 2 to 10 over the fundamental; it refuses a record that is not a whole number of
 periods or not uniformly sampled. tests/test_thd.py holds it to a synthetic sine with known
-harmonics and to ngspice's `fourier` (1.11803 % both). Run S: 0.0054 % at worst (ss 125 C)
+harmonics and to ngspice's `fourier` (1.11803 % both). Run S: 0.0037 % at worst (ss 125 C)
 against 0.1 %.
 
 ## Gain cell: rules set before it is built

@@ -11,15 +11,17 @@ project's own findings, and the cases of the second review of the plan.
 | DR-03 | a 1/sqrt(WL) law cannot fit this kit | weave_ladder/mismatch.py: 4 W x 5 L grid, pairs / sqrt 2, sigma_beta^2 = A^2/(WL) + S_W^2/W^2 + S_L^2/L^2 with intervals (characterisation notes, section Mismatch); tests/test_mismatch.py | handled |
 | DR-04 | inverted-square-root fault can pass | the prediction test holds the law against the smallest and largest geometries of its range (0.5 / 0.5 and 10 / 10 um, 400 x in area); fault sqrt_inverted (`make check-predict`, signoff/dac6.toml) | handled |
 | DR-05 | step as a magnitude misses the reversed-d2 fault | gaincell `gain` bench (`step_min_db` signed) and its unit test | not built yet |
-| DR-06 | ladder RC breaks the loop's phase margin | the engine models each unit as an RC line and bounds L_u by the lag at f_mhz (specs/dac6.toml); weave_ladder/points.py compares the lag with ngspice .ac (tests/test_engine_points.py) | handled for the ladder; the loop's phase margin comes with the transconductor |
-| DR-07 | the largest loop gain is at d1 = 15 to 16 | gaincell `ac` bench over every code | not built yet |
+| DR-06 | ladder RC breaks the loop's phase margin | the engine models each unit as an RC line and bounds L_u by the lag at f_mhz (specs/dac6.toml); weave_ladder/points.py compares the lag with ngspice .ac (tests/test_engine_points.py); the engine's part 2 puts both dividers into the loop as RC lines (weave_ladder/comp.py) and the loop bench runs the real wl_dac6 netlists (weave_ladder/otabench.py); the prediction test holds the two within 20 % on T(10 kHz) and crossover, 10 deg on phase margin, every code and corner (weave_ladder/checks/loop_predict.py) | handled for the transconductor's loop; the cell's `ac` rows come with its schematic |
+| DR-07 | the largest loop gain is at d1 = 15 to 16 | the engine sizes the cap at every code of a set that holds 15 and 16 and predicts every code 13..50 (designs/gaincell/predictions.csv: the largest crossover is at d1 = 15 at every corner); the loop bench loops every code in one ngspice run | handled for the loop; the gaincell `ac` bench over every code comes with the cell's schematic |
 | DR-08 | common centroid impossible with single-unit elements | tests/test_sizes.py::test_units_per_element_even_and_at_least_two (sizes refuse an element under 2 units); tests/test_layout.py::test_placement_point_symmetric; `make check-placement` (weave_ladder/checks/placement.py reads the GDS: every element's centroid within a tenth of the pitch of the array centre) with the fault swapped_units; `make check-layout-rules` with the faults no_end_dummy and no_guard_ring | handled |
-| DR-09 | no headroom budget for 20 uA pp | the engine's headroom rows; gaincell `thd` bench prints CD2's node extremes | not built yet |
+| DR-09 | no headroom budget for 20 uA pp | the engine solves the transconductor at +-10 uA with CD2's input where the ladder puts it (weave_ladder/comp.py swing_check) and refuses a swing that takes a copy out of saturation (tests/test_gaincell_engine.py::test_a_swing_that_saturates_a_copy_is_refused: 10 uA holds, 20 uA is refused); the margins per corner are in designs/gaincell/corners.csv; both copies cascoded | handled in the engine; the `thd` bench's node extremes come with the cell |
 | DR-10 | a trim range of 3 sigma_pred fails the 40-sample row half the time | the engine's trim sizing; gaincell `trim` bench | not built yet |
 | DR-11 | gate tunnelling current reads as ratio error | dac6 `dc` bench: incremental ratio from 0 and 10 uA, `offset_na` printed (tests/test_dac6_dc.py; `signoff run signoff/dac6.toml`); gate current per gate area in every characterisation table (data/char, docs/char.md) | handled in the dac6 bench and the characterisation; the trim that must reach the offset is not built yet |
 | DR-12 | CI budget was written for 8 cores | docs/ci-budget.md: `make test` stages timed on two cores; the 200-sample Monte Carlo of the mismatch fit (data/char/mismatch*) and of the prediction test (data/mc) committed as data with seeds, CI re-running three seeds of each and re-fitting from the data (tests/test_mismatch.py, tests/test_montecarlo.py, `make check-predict`) | dac6 flow and the ladder's Monte Carlo handled; the gain cell open |
 | DR-13 | a met row can come back | weave_ladder/checks/pending_history.py, run by `make check-pending` in `make test`; tests/test_pending_history.py | handled |
-| DR-15 | the window, headroom, T, phase margin and bandwidth at every corner | the ladder's input window: the engine checks it at all five corners and names the binding one (designs/dac6/sizes.toml); tests/test_engine_points.py::test_window runs ngspice at each corner at +-38.5 uA, codes 13 and 50 (binding: ss 125 C, 24 mV inside) | handled for the ladder; headroom, T, phase margin and bandwidth come with the transconductor |
+| DR-14 | a loop gain of 40 at d1 = 50 misses the gain row | the engine computes the loop's share of the gain error from the complex T of its loop model (designs/gaincell/predictions.csv, loop_err_db: at most 0.019 dB) and holds |T(10 kHz)| >= 100 at d1 = 50 at every corner (loop.t_min; the lowest 123 at ss -40 C); both copies cascoded on both sides for the copy ratio; the loop bench measures T per code and corner | handled in the engine and the loop bench; the cell's gain row comes with its schematic |
+| DR-15 | the window, headroom, T, phase margin and bandwidth at every corner | the ladder's input window: the engine checks it at all five corners and names the binding one (designs/dac6/sizes.toml); tests/test_engine_points.py::test_window; the transconductor: the engine's DC solve, swing check, loop gain, phase margin and closed-loop bandwidth at all five corners, the binding ones named (`weave-ladder size specs/gaincell.toml`; the gain cell's design notes, part 1, sections Headroom and The loop); the loop bench at all five corners against them (the prediction test) | handled for the ladder and the transconductor |
+| DR-18 | the trim needs figures and a port that no earlier order builds | wl_ota has the trim port f1, f2 (its fold nodes, pins of the cell); the engine reserves 5 uA of the 60 uA for the trim (budget.trim_reserve_ua) and predicts the input offset (mean, sigma per corner: designs/gaincell/corners.csv), the output offset per d1 and corner from every device's mismatch through the closed loop, the dividers' gate-current offset and the copies' quiescent mismatch (predictions.csv) | handled; the trim itself is the gain cell's part 2 |
 
 ## Findings of this project
 

@@ -1,0 +1,160 @@
+# gaincell: design notes, part 1: the transconductor and its compensation
+
+The gain cell of "Low Voltage Low Power CMOS AGC Circuit for Wireless Communication" (Elwan and
+Ismail), section 3, figure 4: CD1 at d1 into the virtual ground vx, CD2 at d2 = 63 - d1 fed
+back from the transconductor's feedback copy, Iout / Iin = d1 / d2 (equation (9)). This page is
+the transconductor (cell wl_ota) and its one cap_cmim, sized by the engine's part 2
+(`weave-ladder size specs/gaincell.toml`, weave_ladder/ota.py and comp.py). Figures name their
+run: **E2** is that command of 2026-12-23 (designs/gaincell/sizes.toml, predictions.csv,
+corners.csv); **LB** the loop bench at the five corners (`python3 -m weave_ladder.otabench
+all`, the same day).
+
+## Why the paper's OTA does not fit, and what does
+
+The paper's OTA (its section 3, figure 3, equations (2) to (4)) is two class-AB buffers across a
+MOS resistor with mirrored output copies. Each buffer's class-AB loop stacks three gate-source
+drops between the rails, V_SG11 + V_GS8 + V_GS7 = V_dd - V_ss (equation (2)). At 1.2 V and
+ss -40 C one drop is 0.45 to 0.55 V (the tables: sg13_lv_pmos V_T 0.44 V, sg13_lv_nmos 0.36 V at
+L = 1 um), so three need 1.4 to 1.6 V: it does not fit. The paper's single stage also has the
+gain of one output node, and the loop here needs more (below).
+
+The chosen transconductor (weave-ladder architecture, section 2.3):
+
+| stage | devices | why it fits at 1.2 V |
+|---|---|---|
+| input | PMOS pair M1 (vref), M2 (vx) on tail MT | vx and vref sit at 0.45 V: the pair's source is one V_SG above (0.79 to 0.95 V), the tail keeps 98 mV or more above saturation |
+| first stage | folded into NMOS sinks M3, M4 with cascodes M5, M6; cascoded PMOS mirror M7 to M10; output n1 | a high-impedance node in mid-rail (0.61 to 0.77 V) with a cascode on both sides |
+| second stage | PMOS common source M11 into node a; sink M12 at node b | a and b are the output devices' gates: a = vdd - V_SG, b = V_GS, each one gate drop from its rail |
+| class-AB control | floating pair MABN, MABP between a and b (after Monticelli), gates from replica stacks MNA1 to MNA5 and MPA1 to MPA4 | the loop V_GS(out) + V_GS(floating) = V_GS(replica) + V_GS(replica) stacks two drops, not three |
+| two copies | MOPF / MONF with cascodes MCPF / MCNF into fb (CD2's input), MOPO / MONO with MCPO / MCNO into out | cascoded on both sides, so fb moving with CD2's input and out held by the load give the same current (the copy ratio, DR-09, DR-14) |
+| bias | the ibias pin into an NMOS reference; a PMOS rail; cascode gates each from a diode over a triode device of the same gate | 1 uA in, all mirrors one finger per reference finger |
+
+The gain A that the issue asks for is the first stage (n1) times the second (a, b): |T| at 1 Hz
+is 824 to 7523 over codes and corners (E2), so the real part of 1/T, the loop's DC gain error,
+is under 0.011 dB; the loop's and copies' whole share of the gain error at 10 kHz is at most
+0.019 dB (E2), against the 0.1 dB the plan gives the loop.
+
+### vref moved to 0.45 V
+
+The NMOS output copy and its cascode sit between vref and vss: two saturation voltages of about
+0.14 V at 125 C, below CD2's input at its negative peak (vref less 45 mV at ss 125 C). At vref
+0.37 V (dac6's first engine run) the pair had 67 to 79 mV in all at the hot corners before any
+swing; the dac6 engine's search was set to 0.45 V (specs/dac6.toml) and dac6 re-sized there.
+
+### The bias: ibias, not a bias that tracks the ladders
+
+A beta multiplier whose resistor is a triode NMOS like a ladder unit was tried (its
+conductance tracks the ladder's within +-8 % over the corners, from the tables): it makes every
+gm follow 1 / R, so the loop gain falls as 1 / R and the hot corners (R highest) lose the most
+|T(100 kHz)|, the THD row's. The reference current from the ibias pin keeps gm near I / (n U_T)
+and gives the better balance of the hot corners; it is also the current the trim needs.
+
+## Headroom at every corner (E2)
+
+Each node of the signal path with, in brackets, the least margin V_DS - 2 / (gm/ID) of the
+devices that meet there (benches/ota_headroom.py on the engine's DC operating point):
+
+| node | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| tail | 0.886 V (+135 mV) | 0.950 V (+98 mV) | 0.873 V (+110 mV) | 0.871 V (+175 mV) | 0.794 V (+190 mV) |
+| f1, f2 | 0.181 V (+78 mV) | 0.138 V (+57 mV) | 0.230 V (+91 mV) | 0.153 V (+73 mV) | 0.247 V (+109 mV) |
+| n1 | 0.676 V (+48 mV) | 0.614 V (+48 mV) | 0.670 V (+38 mV) | 0.708 V (+55 mV) | 0.769 V (+38 mV) |
+| a | 0.832 V (+176 mV) | 0.756 V (+272 mV) | 0.861 V (+108 mV) | 0.838 V (+196 mV) | 0.944 V (+28 mV) |
+| b | 0.290 V (+187 mV) | 0.375 V (+272 mV) | 0.266 V (+127 mV) | 0.291 V (+210 mV) | 0.184 V (+47 mV) |
+| fb, out | 0.450 V (+65 mV) | 0.450 V (+51 mV) | 0.450 V (+86 mV) | 0.450 V (+51 mV) | 0.450 V (+85 mV) |
+
+Binding: ff 125 C at a (+28 mV, the second stage M11) and ss -40 C at the fold nodes. At the
+swing peaks (+-10 uA into CD2's input, the node at vref +-25 to 42 mV) every device of the
+feedback copy stays saturated, the least being the NMOS copy MONF at the negative peak:
++12 mV at ss -40 C, +28 mV at tt (corners.csv). The replica cascodes MNA4, MPA4 of the class-AB
+stacks leave saturation at ff 125 C by design choice of a shared gate; the engine's DC solve
+holds them as they are, so its quiescent current includes it. The stack sink's cascode MNA5 has
++3 mV at ss -40 C.
+
+## Compensation: one cap_cmim from a into the fold node f2
+
+The outputs drive the low-impedance inputs of the dividers (about 2 to 5 kohm), so a capacitor
+at an output would split no pole; the paper's output capacitor (section 3) serves its voltage
+output. Here the cap is a Miller capacitor around the second stage, fed back into the cascode's
+source f2 (M6 carries its current into n1): no right-half-plane zero, a dominant pole at n1.
+Its side is the engine's choice: the smallest square whose predicted peaking stays within 0.5 dB
+(half the specification's 1 dB for the model's error) at every corner and at the codes
+13, 15, 16, 20, 24, 32, 40, 50, then bandwidth and |T| at d1 = 50 are held: **24 x 24 um,
+0.868 pF at tt (E2)**.
+
+Tried and rejected while the topology was chosen (plain SPICE decks of the loop, before the
+engine; not kept): a resistor in series with the cap, a lead zero for the ladders' lag, raised
+the phase margin but flattened |T| above 10 MHz near 1, and the closed loop peaked by several dB
+at 30 to 50 MHz.
+
+The ladders are RC lines (design review DR-06): in the engine's model (E2's dividers) the
+transimpedance from CD2's input to vx at d1 = 16 lags 16 deg (ss -40 C) to 32 deg (ss 125 C)
+at 10 MHz; the largest loop gain is at d1 = 15 to 16 (DR-07). With the bias from ibias the
+crossover spreads 4.3 to 4.6 x over the codes and 1.4 x over the corners (LB), so the compensation is set at ff 125 C (crossover and lag both high) and the
+bandwidth is checked at ss -40 C.
+
+## The loop, predicted (E2) and simulated (LB)
+
+| corner | |T(10 kHz)| at d1 = 50 | least phase margin (d1) | most peaking (d1) | bandwidth at d1 = 50 | largest crossover (d1) | idd |
+|---|---|---|---|---|---|---|
+| tt | 148 | 72.7 deg (16) | 0.00 dB | 1.64 MHz | 6.86 MHz (15) | 41.3 uA |
+| ss_cold | 123 | 77.8 deg (16) | 0.00 dB | 1.30 MHz | 5.96 MHz (15) | 36.3 uA |
+| ss_hot | 151 | 66.6 deg (32) | 0.18 dB (16) | 1.78 MHz | 6.69 MHz (15) | 42.4 uA |
+| ff_cold | 155 | 75.9 deg (16) | 0.00 dB | 1.68 MHz | 7.34 MHz (15) | 41.9 uA |
+| ff_hot | 191 | 63.8 deg (32) | 0.38 dB (16) | 2.35 MHz | 8.40 MHz (15) | 48.6 uA |
+
+The loop bench (LB: the real wl_dac6 and wl_ota netlists, T by Middlebrook's double injection
+at the transconductor's input, every code in one ngspice run a corner; `python3 -m
+weave_ladder.otabench all`, 2026-12-23):
+
+| corner | |T(10 kHz)| at d1 = 50 | least phase margin (d1) | most peaking | bandwidth at d1 = 50 | largest crossover (d1) | idd | gain error (loop and copies) | supply: nA per mV at 10 kHz / 1 MHz, d1 = 50 | copy ratio, 1 to 10 uA | input offset |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 151 | 67.7 deg (16) | 0.04 dB | 1.69 MHz | 6.81 MHz (15) | 40.9 uA | 0.009 dB | 0.76 / 64.8 | 0.38 % | 45 uV |
+| ss_cold | 127 | 73.2 deg (16) | 0.00 dB | 1.37 MHz | 5.93 MHz (15) | 36.0 uA | 0.004 dB | 1.13 / 85.7 | 0.33 % | 46 uV |
+| ss_hot | 154 | 60.3 deg (32) | 0.39 dB | 1.81 MHz | 6.63 MHz (15) | 42.0 uA | 0.019 dB | 0.50 / 42.3 | 0.43 % | 40 uV |
+| ff_cold | 158 | 71.4 deg (16) | 0.00 dB | 1.74 MHz | 7.29 MHz (15) | 41.5 uA | 0.004 dB | 1.01 / 85.4 | 0.35 % | 41 uV |
+| ff_hot | 191 | 57.3 deg (32) | 0.63 dB | 2.33 MHz | 8.29 MHz (15) | 47.7 uA | 0.019 dB | 1.59 / 32.7 | 0.44 % | 36 uV |
+
+The supply current, the input offset and the copy ratio are the transconductor bench's (ota_dc:
+fb into 4.7 kohm, a servo on vx, out held), the rest the loop bench's. The copy ratio is a DC
+figure over targets of 1 to 10 uA, where a few nA of quiescent difference between the copies
+weigh most at 1 uA; at small signal the copies' share is inside the gain error column
+(0.019 dB at most, loop included, against the 0.1 dB the plan gives the loop and the copies). Binding for the
+specification's rows that the loop sets: peaking at ff 125 C (0.63 dB of 1 dB), bandwidth at
+ss -40 C (1.37 MHz of 1 MHz), |T(10 kHz)| at ss -40 C (127 against the plan's 100).
+
+The prediction test (weave_ladder/checks/loop_predict.py in `make check-predict`) compares E2
+with LB at every corner and every code d1 = 13..50: 570 comparisons, none outside its bound;
+worst |T(10 kHz)| -3.4 % (ss -40 C, d1 = 15), crossover +2.6 % (ff 125 C, d1 = 42), phase
+margin +6.7 deg (ff 125 C, d1 = 15). The engine's phase margin is optimistic at the hot
+corners by up to 7 deg, and its peaking (0.38 dB at ff 125 C) by 0.25 dB: its 0.5 dB target
+keeps the bench at 0.63 dB.
+
+### The ladders' gates stay on vdd
+
+A divider's on-gates and its series and termination units sit at vdd: a ripple on vdd moves
+every unit's conductance alike (the division holds, Bult and Geelen) and couples through their
+gate capacitance (about 2 pF a divider) into the ladders' nodes. LB puts the whole cell's
+supply rejection at d1 = 50 at 0.5 to 1.6 nA at the output per mV on vdd at 10 kHz and 33 to
+86 nA per mV at 1 MHz, 40 dB or more below full output (10 uA) for 1 mV. A quiet gate rail
+would need a pin on wl_dac6 and a supply of its own that the user must hold clean; it is not
+taken, and the datasheet states the figure.
+
+## Offsets and noise (E2)
+
+- Input offset: mean 45 to 51 uV (systematic), sigma 1.24 to 1.53 mV over the corners. The
+  largest shares at tt: the fold sinks M3, M4 (0.58 mV each), the mirror M7, M8 (0.53 mV each),
+  the NMOS copies MONF, MONO (0.45 mV each), the pair (0.26 mV each). The output offset per d1
+  is the input offset times G_vx(d1) x 64 / d2 plus the copies' mismatch (0.38 to 0.60 uA
+  sigma) and the dividers' gate current times 64 / d2 (predictions.csv). The trim is sized
+  from these (the gain cell's part 2).
+- The transconductor's own output noise at d1 = 50, 1 kHz to 1 MHz: 57 to 93 nA rms (channel
+  thermal noise with gamma = 2/3, carried through the closed loop; flicker noise is not in the
+  tables). It is the input-referred noise times G_vx x 64 / 13; the stretch noise row (7 nA)
+  is out of reach of this architecture at 60 uA (weave-ladder:stretch:gaincell_noise).
+
+## Supply current (E2)
+
+36.3 (ss -40 C) to 48.6 uA (ff 125 C), the 1 uA reference included; the output fingers are the
+engine's choice, the most within 60 uA less 5 uA held for the trim and 3 uA margin (6 fingers,
+quiescent 5.9 to 10.6 uA a device).

@@ -1,7 +1,7 @@
 """Loop gain T by Middlebrook's double injection in one ngspice AC analysis.
 
-Method: R. D. Middlebrook, "Measurement of loop gain in feedback systems", Int. J. Electronics
-38 (1975), the general (double injection) form. The deck holds two equal copies of the
+Method: R. D. Middlebrook, "Measurement of loop gain in feedback systems", International
+Journal of Electronics (1975), the general (double injection) form. The deck holds two equal copies of the
 circuit, each cut at the same break point: a return side r (the node the loop drives) and a
 forward side f (the node that drives the loop's input). Copy V has a 1 V AC source in series,
 + side at f; copy I has a 1 A AC source into the joined node n, with zero-volt probes from r to

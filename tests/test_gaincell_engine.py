@@ -233,3 +233,74 @@ def test_committed_gaincell_sizes_equal_a_fresh_run(tmp_path):
     for name in ("sizes.toml", "predictions.csv", "corners.csv"):
         committed = (ROOT / "designs" / "gaincell" / name).read_text()
         assert (tmp_path / name).read_text() == committed, f"designs/gaincell/{name} is stale"
+
+
+# -- the DC operating point against a second simulation -----------------------------------------
+
+@pytest.mark.parametrize("corner", ["tt", "ff_hot"])
+def test_the_engines_operating_point_agrees_with_the_transconductor_bench(corner, tmp_path):
+    """The engine's supply current and output quiescent currents (its own Newton solve on the
+    tables) against ngspice's op of the design's wl_ota in the ota_dc bench (fb through
+    4.7 kohm, vx servoed to zero fb current): within 5 %, tight enough to catch a mirror ratio
+    or a finger count off by a factor of 2."""
+    from weave_ladder import otabench
+    sizes, netlists = otabench.inputs(None, tmp_path)
+    fig, _ = otabench.run_bench("dc", corner, tmp_path, sizes, netlists)
+    spec = comp.load_spec(SPEC)
+    divider = comp.divider_of(spec)
+    devs = {d["name"]: {"type": "n" if d["model"].endswith("nmos") else "p", "d": d["d"],
+                        "g": d["g"], "s": d["s"], "w_um": d["w_um"], "l_um": d["l_um"],
+                        "m": d["m"]}
+            for d in tomllib.loads((ROOT / "designs" / "gaincell" / "sizes.toml").read_text())
+            ["device"]}
+    op = ota.solve(devs, corner, comp.op_spec(spec, divider))
+    assert op.idd_a * 1e6 / fig["idd_ua"] == pytest.approx(1, abs=0.05)
+    for name in ("MOPF", "MONF", "MOPO", "MONO"):
+        assert abs(op.i[name]) * 1e6 / fig[f"iq_{name.lower()}_ua"] == pytest.approx(1, abs=0.05)
+
+
+# -- the figures of one code ------------------------------------------------------------------------
+
+def single_pole(f_hz, t0=1000.0, fp=1e3, gain=1.0):
+    t = t0 / (1 + 1j * f_hz / fp)
+    return t, gain * t / (1 + t)
+
+
+def test_figures_of_a_single_pole_loop_match_its_closed_form():
+    f = np.logspace(0, 9, 181)
+    t, h = single_pole(f)
+    fig = comp.figures_of(f, t, h, 32, 31)
+    # crossover of 1000 / (1 + j f / 1 kHz): f = 1 kHz x sqrt(1000^2 - 1); bandwidth of T / (1 + T):
+    # a pole at 1 kHz x 1001
+    assert fig["fc_mhz"] == pytest.approx(math.sqrt(1000 ** 2 - 1) * 1e-3, rel=0.01)
+    assert fig["bw_mhz"] == pytest.approx(1.001, rel=0.01)
+    assert fig["pm_deg"] == pytest.approx(90.06, abs=0.5)
+    assert fig["peaking_db"] == 0.0
+
+
+@pytest.mark.parametrize("bumps", [((1e5, 1.5), (1e7, 1.2)), ((1e5, 1.2), (1e7, 1.5))])
+def test_the_peaking_is_the_highest_bump_in_either_order(bumps):
+    f = np.logspace(0, 9, 181)
+    t, h = single_pole(f, fp=1e5)
+    for fb, k in bumps:
+        h = h * (1 + (k - 1) * np.exp(-np.log10(f / fb) ** 2 / 0.01))
+    fig = comp.figures_of(f, t, h, 32, 31)
+    assert fig["peaking_db"] == pytest.approx(20 * math.log10(1.5), abs=0.1)
+
+
+def test_a_closed_loop_that_never_falls_has_no_bandwidth():
+    f = np.logspace(0, 9, 181)
+    t, _ = single_pole(f)
+    fig = comp.figures_of(f, t, np.ones_like(f, dtype=complex), 32, 31)
+    assert math.isnan(fig["bw_mhz"])
+
+
+def test_a_loop_that_never_crosses_one_or_is_not_finite_is_refused():
+    f = np.logspace(0, 9, 181)
+    t, h = single_pole(f)
+    with pytest.raises(comp.loopgain.LoopGainError):
+        comp.figures_of(f, t * 1e9 / abs(t), h, 32, 31)
+    bad = t.copy()
+    bad[5] = np.nan
+    with pytest.raises(comp.CellSpecError, match="not finite"):
+        comp.figures_of(f, bad, h, 32, 31)

@@ -400,8 +400,17 @@ def swing_check(spec, divider, devs):
 
 def code_figures(net, f_hz=F_HZ, f_gain=1e4):
     """{t_dc, t10k, t10k_deg, t100k, fc_mhz, pm_deg, bw_mhz, peaking_db, loop_err_db} at one code."""
-    t = loop_gain(net, f_hz)
-    h = closed_loop(net, f_hz)
+    return figures_of(f_hz, loop_gain(net, f_hz), closed_loop(net, f_hz), net.d1, net.d2, f_gain)
+
+
+def figures_of(f_hz, t, h, d1, d2, f_gain=1e4):
+    """The figures of one code from its loop gain t and closed loop h over f_hz: the -3 dB
+    bandwidth is the first frequency above f_gain where |h| falls below its f_gain value over
+    sqrt 2 (interpolated in log f, log |h|; nan where it never does), the peaking the most
+    |h| rises above its f_gain value at or above f_gain (0 where it never does)."""
+    f_hz, t, h = np.asarray(f_hz), np.asarray(t), np.asarray(h)
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(h)) and len(f_hz) == len(t) == len(h)):
+        raise CellSpecError("the loop model gave a value that is not finite")
     h10 = abs(loopgain.at_hz(f_hz, h, f_gain))
     i3 = np.nonzero(abs(h) < h10 / math.sqrt(2))[0]
     i3 = i3[i3 > np.searchsorted(f_hz, f_gain)]
@@ -421,7 +430,7 @@ def code_figures(net, f_hz=F_HZ, f_gain=1e4):
             "pm_deg": loopgain.phase_margin_deg(f_hz, t),
             "bw_mhz": bw / 1e6,
             "peaking_db": max(0.0, 20 * math.log10(abs(h[above]).max() / h10)),
-            "loop_err_db": 20 * math.log10(h10 / (net.d1 / net.d2))}
+            "loop_err_db": 20 * math.log10(h10 / (d1 / d2))}
 
 
 def loop_table(spec, divider, devs, ops, side, codes=None):

@@ -12,6 +12,10 @@ Two runs:
 - run W2: the whole `.ci/run` at commit 5ab18fc (the mismatch fit, the sizing engine, dac6 at
   the engine's sizes with its lin bench and the fault sqrt_inverted), on 2026-12-23: 17.5
   minutes wall (1051 s), exit 0, `SIGNOFF PASS dac6`.
+- run W3: the whole `.ci/run` at commit 4775845 (the engine's part 2: the gain cell's
+  transconductor, its benches and the loop's prediction test; dac6 at vref 0.45 V), on
+  2026-12-23: 21.6 minutes wall (1296 s), exit 0, `SIGNOFF PASS dac6`; pytest and signoff's
+  stages are timed by their own output, the rest is what the whole leaves.
 
 | stage | command | minutes (wall, 2 cores) | core-minutes | budget (core-min) | run |
 |---|---|---|---|---|---|
@@ -25,6 +29,10 @@ Two runs:
 | prediction test | `make check-predict` (not timed on its own in W2; a few seconds in runs on this machine) | | | (in the 10) | W2 |
 | signoff dac6 | `signoff run signoff/dac6.toml`: spec 653 s (dc and lin at 5 corners, dc over 40 samples), faults 101 s (six) | about 12.7 | 25.4 | 15 | W2 |
 | total | `.ci/run` | 17.5 | 35 | 120 | W2 |
+| unit tests | `python3 -m pytest -q` (892 tests: W2's and the engine's part 2, its refusals and fresh run (about 60 s), the transconductor's netlist, dc and loop benches at tt) | 5.8 | 11.6 | 5 + 10 | W3 |
+| prediction test and own checks | `make check-predict` (the ladders' 280 comparisons and the loop's 570: the loop bench at 5 corners, every code), `check-pending`, `check-placement`, `check-layout-rules`, with install and build | under 1.5 (what the whole leaves after pytest and signoff) | under 3 | (in the 10) | W3 |
+| signoff dac6 | `signoff run signoff/dac6.toml`: spec 721 s, faults 130 s (six) | about 14.5 | 29 | 15 | W3 |
+| total | `.ci/run` | 21.6 | 43 | 120 | W3 |
 
 Inside signoff dac6 (its report, run W): drc 8 s, lvs 1 s, pex 5 s, spec 280 s (the dc bench at
 5 corners and 40 mismatch samples on the netlist with wire R and C), faults 66 s (metal1_link,
@@ -39,3 +47,6 @@ gain cell's 60 needs. The 200-sample Monte Carlo runs (mismatch fit, prediction 
 outside CI (`make mismatch`, `make mc-long`); CI re-runs three seeds of each. Not yet in the run:
 signoff of the gain cell (budgeted at 60 core-minutes). A fresh machine would also
 download the Python packages in the install stage (not timed here).
+
+In run W3 the total is 43 of 120 core-minutes; signoff dac6 (29) is still over its 15, and
+the gain cell's signoff (60) is not in the run yet: 43 + 60 leaves 17 core-minutes.

@@ -59,6 +59,7 @@ def test_the_committed_spec_passes_its_checks(spec):
 
 
 @pytest.mark.parametrize("key", ["budget.idd_max_ua", "loop.bw_min_mhz", "cell.divider",
+                                 "cell.divider_spec",
                                  "signal.i_peak_ua", "ota.out_m.range"])
 def test_a_missing_key_is_named(key):
     data = spec_data()
@@ -230,7 +231,7 @@ def test_the_cap_value_follows_the_kits_corners():
 
 def test_committed_gaincell_sizes_equal_a_fresh_run(tmp_path):
     assert comp.main_cell(str(SPEC), out=tmp_path) == 0
-    for name in ("sizes.toml", "predictions.csv", "corners.csv"):
+    for name in ("sizes.toml", "predictions.csv", "predictions_cell.csv", "corners.csv"):
         committed = (ROOT / "designs" / "gaincell" / name).read_text()
         assert (tmp_path / name).read_text() == committed, f"designs/gaincell/{name} is stale"
 

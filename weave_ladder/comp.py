@@ -67,6 +67,7 @@ class Network:
         self.g = np.zeros((self.n, self.n))
         self.c = np.zeros((self.n, self.n))
         vdd = op.v["vdd"]
+        self.gm_of, self.terminals_of = {}, {}
         for name, dev in ota_devs.items():
             gm, gds, gmb, cgs, cgd, cdb, csb, sign = ota.linearise(dev, op.v, corner, vdd)
             d, g, s = dev["d"], dev["g"], dev["s"]
@@ -74,6 +75,8 @@ class Network:
                 d, s = s, d
             if name == "M2":
                 g = "vxg"
+            self.gm_of[name] = gm
+            self.terminals_of[name] = (d, g, s)
             self._device(dev["type"], d, g, s, gm, gds, gmb)
             self._cap(g, s, cgs)
             self._cap(g, d, cgd)
@@ -238,6 +241,7 @@ def check_spec(data, source):
     s["name"] = _get(data, "cell.name", source)
     s["ota"] = _get(data, "cell.ota", source)
     s["divider"] = _get(data, "cell.divider", source)
+    s["divider_spec"] = _get(data, "cell.divider_spec", source)
     s["codes"] = (_num(data, "cell.first_code", source, 1, 62, True),
                   _num(data, "cell.last_code", source, 1, 62, True))
     if s["codes"][0] + s["codes"][1] != 63 or s["codes"][0] >= s["codes"][1]:
@@ -599,6 +603,59 @@ def noise_out_na(spec, divider, devs, op, corner, d1, band=(1e3, 1e6)):
     return 1e9 * math.sqrt(np.trapezoid(psd, f))
 
 
+# -- the whole cell's gain, step and sigma at tt (the gain cell's prediction test) --------------
+
+def copy_sensitivities(net, devs, f_gain=1e4):
+    """{device: d ln|H| / d ln gm} of the closed loop's |Iout / Iin| at f_gain to each output
+    device's gm (one at a time, by a 1 % step in its small-signal stamp)."""
+    base = abs(closed_loop(net, np.array([f_gain]))[0])
+    out = {}
+    for name in OUT_DEVICES:
+        if name[2] not in ("P", "N") or name.startswith("MC"):
+            continue                       # the cascodes carry the current, not the signal's gm
+        dev = devs[name]
+        g0 = net.g.copy()
+        gm = net.gm_of[name]
+        d, g, s = net.terminals_of[name]
+        net._device(dev["type"], d, g, s, 0.01 * gm, 0.0, 0.0)
+        out[name] = (abs(closed_loop(net, np.array([f_gain]))[0]) / base - 1) / 0.01
+        net.g = g0
+    return out
+
+
+def cell_predictions(spec, divider, devs, op, side, record, pair):
+    """One row a d1 at tt: the gain |Iout / Iin| (linear) of the engine's closed loop at 10 kHz
+    times the ladders' own ratio F(d1) / F(d2) over d1 / d2 (pair), the step to d1 + 1 (dB),
+    the sigma of the gain (dB): the ladders' (pair) and the copies' mismatch in quadrature
+    (design review DR-02: the same at every code), the sigma of the step (dB): the ladders'."""
+    unit = unit_of(divider, "tt", spec["vdd_v"])
+    db = 20 / math.log(10)
+    first, last = spec["codes"]
+    by_d1 = {int(r.d1): r for r in pair.itertuples()}
+    rows, gains = [], {}
+    for d1 in range(first, last + 1):
+        net = Network(devs, op, "tt", unit, side, d1)
+        h = abs(closed_loop(net, np.array([spec["f_gain_hz"]]))[0])
+        ladders = by_d1[d1].gain / (d1 / (63 - d1))
+        gains[d1] = h * ladders
+        sens = copy_sensitivities(net, devs, spec["f_gain_hz"])
+        var = 0.0
+        for name, k in sens.items():
+            s_vt, s_b = device_sigmas(record, devs[name])
+            gm = ota.linearise(devs[name], op.v, "tt", spec["vdd_v"])[0]
+            s_gm = math.hypot(gm / abs(op.i[name]) * s_vt, s_b)
+            var += (k * s_gm) ** 2
+        rows.append({"d1": d1, "d2": 63 - d1, "gain": gains[d1],
+                     "gain_err_db": db * math.log(gains[d1] / (d1 / (63 - d1))),
+                     "sigma_copies_db": db * math.sqrt(var),
+                     "sigma_gain_db": math.hypot(by_d1[d1].sigma_gain_db, db * math.sqrt(var)),
+                     "sigma_step_db": by_d1[d1].sigma_step_db})
+    for r in rows:
+        d1 = r["d1"]
+        r["step_db"] = db * math.log(gains[d1 + 1] / gains[d1]) if d1 < last else float("nan")
+    return rows
+
+
 # -- the design and its files ------------------------------------------------------------------
 
 def design(spec, record):
@@ -614,6 +671,10 @@ def design(spec, record):
         r.update({k: v for k, v in by_key[(r["corner"], r["d1"])].items()
                   if k not in ("corner", "d1", "d2")})
     last = s["codes"][1]
+    dspec = engine.load_spec(project.project_root() / s["divider_spec"])
+    pair = engine.predict_pair(dspec, record, divider)
+    cell_rows = cell_predictions(s, divider, devs, ops["tt"], side, record, pair) \
+        if "tt" in ops else []
     for cr in corner_rows:
         c = cr["corner"]
         op = ops[c]
@@ -631,7 +692,8 @@ def design(spec, record):
                 cr[f"margin_{n.lower()}_{tag}_mv"] = 1e3 * m
         cr["noise_out_na_d50"] = noise_out_na(s, divider, devs, op, c, last)
     return {"spec": s, "divider": divider, "out_m": out_m, "devs": devs, "ops": ops,
-            "side": side, "t_low": t_low, "rows": rows, "corners": corner_rows}
+            "side": side, "t_low": t_low, "rows": rows, "corners": corner_rows,
+            "cell": cell_rows}
 
 
 def sizes_text(d, command):
@@ -701,6 +763,11 @@ def main_cell(spec_path, out=None, command=None):
             "10 kHz gain (dB), the loop's and copies' share of the gain error at 10 kHz (dB), "
             "the output offset from the transconductor (mean and sigma, nA), the dividers' "
             "conductance at vx (uS) and their gate-current offset at the output (nA)."], DIGITS),
+        out / "predictions_cell.csv": tables.csv_text(table_rows(d["cell"]), head + [
+            "Per d1 at tt: the whole cell's gain |Iout / Iin| (linear) at 10 kHz, its error "
+            "(dB), the step to d1 + 1 (dB), the sigma of the gain (dB): the ladders' and the "
+            "output copies' mismatch in quadrature (the copies' alone too), and the sigma of the "
+            "step (dB, the ladders' alone: design review DR-02)."], DIGITS),
         out / "corners.csv": tables.csv_text(table_rows(d["corners"]), head + [
             "Per corner: the input offset (mean and sigma, uV), the copies' quiescent mismatch "
             "(sigma, nA), supply and branch currents (uA), the least saturation margin and its "
@@ -723,5 +790,7 @@ def main_cell(spec_path, out=None, command=None):
           f"d1 = {pm['d1']}); peaking most {worst_pk['peaking_db']:.2f} dB ({worst_pk['corner']}, "
           f"d1 = {worst_pk['d1']}); bandwidth at d1 = {last} least {bw['bw_mhz']:.2f} MHz "
           f"({bw['corner']})")
-    print(f"wrote {out / 'sizes.toml'}, predictions.csv, corners.csv")
+    print(f"  copies' mismatch in the gain at tt: sigma {d['cell'][0]['sigma_copies_db']:.3f} dB "
+          f"at every code")
+    print(f"wrote {out / 'sizes.toml'}, predictions.csv, predictions_cell.csv, corners.csv")
     return 0

@@ -153,6 +153,15 @@ taken, and the datasheet states the figure.
   tables). It is the input-referred noise times G_vx x 64 / 13; the stretch noise row (7 nA)
   is out of reach of this architecture at 60 uA (weave-ladder:stretch:gaincell_noise).
 
+## The whole cell at tt, predicted (E2)
+
+designs/gaincell/predictions_cell.csv gives, per d1, the cell's gain at 10 kHz (the closed loop
+of the engine's model times the ladders' own ratio), its step, and their sigmas: the output
+copies' mismatch adds 0.212 dB to the gain's sigma at every code (from each output device's
+sigma(gm)/gm through the loop's sensitivity to it), the ladders' part is 0.026 dB or less; the
+step's sigma is the ladders' alone (design review DR-02). Their Monte Carlo comparison is the
+gain cell's prediction test (its part 1, not built yet).
+
 ## Supply current (E2)
 
 36.3 (ss -40 C) to 48.6 uA (ff 125 C), the 1 uA reference included; the output fingers are the

@@ -9,7 +9,7 @@ export PYTHONPYCACHEPREFIX ?= $(CURDIR)/build/pycache
 DESIGNS := dac6 gaincell
 CELL_dac6 := wl_dac6
 # cells netlisted as a subcircuit (the LVS schematic), not as a deck
-SUBCKT_CELLS := $(CELL_dac6) wl_ota
+SUBCKT_CELLS := $(CELL_dac6) wl_ota wl_gaincell
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 WL := $(PYTHON) -m weave_ladder.cli
 
@@ -55,8 +55,28 @@ build/netlist/%.spice: build/xschem/dac6.stamp | xschem-home kit
 # the gain cell's transconductor and its dc bench, from designs/gaincell/sizes.toml
 build/netlist/wl_ota.spice build/netlist/ota_dc.spice: build/xschem/gaincell.stamp
 
+# the gain cell wl_gaincell (two wl_dac6 and wl_ota: its netlist holds their subcircuits after
+# its own, as signoff reads a hierarchical schematic) and its benches gain, ac and idd; the
+# benches' nodesets are the sizing engine's op at tt, so the views follow specs/gaincell.toml
+# and the divider's sizes too (weave_ladder/schematic/gaincell.py)
+GAINCELL_BENCHES := gaincell_gain gaincell_ac gaincell_idd
+build/xschem/gaincell.stamp: designs/dac6/sizes.toml specs/gaincell.toml \
+	$(wildcard data/char/*.csv data/char/*.json)
+build/netlist/wl_gaincell.spice $(GAINCELL_BENCHES:%=build/netlist/%.spice): build/xschem/gaincell.stamp
+
+.PHONY: gaincell-netlists gaincell-spec
+gaincell-netlists: build/netlist/wl_gaincell.spice $(GAINCELL_BENCHES:%=build/netlist/%.spice)
+
+# The gain cell's spec rows on its schematic while it has no layout (signoff/gaincell.toml with
+# -D gds=, no layout: each row's item ROW/schematic); outside `make signoff` and `make test`.
+# The benches gain, ac and idd at the five corners and the step row's 40 samples, 55 runs of
+# 2 to 12 s each: 73 s on 8 cores.
+gaincell-spec: gaincell-netlists | kit
+	$(SIGNOFF) run signoff/gaincell.toml --only spec -D gds= -v
+
 netlists: build/netlist/wl_dac6.spice build/netlist/dac6_dc.spice \
-	build/netlist/dac6_lin.spice build/netlist/wl_ota.spice build/netlist/ota_dc.spice
+	build/netlist/dac6_lin.spice build/netlist/wl_ota.spice build/netlist/ota_dc.spice \
+	gaincell-netlists
 
 build/gds/wl_dac6.gds: designs/dac6/sizes.toml $(wildcard weave_ladder/*.py weave_ladder/layout/*.py) | kit
 	$(WL) layout dac6
@@ -141,7 +161,8 @@ clean:
 update-views: schematics
 	cp build/xschem/wl_dac6.sch build/xschem/wl_dac6.sym build/xschem/dac6_dc.sch \
 	  build/xschem/dac6_lin.sch build/xschem/wl_ota.sch build/xschem/wl_ota.sym \
-	  build/xschem/ota_dc.sch xschem/
+	  build/xschem/ota_dc.sch build/xschem/wl_gaincell.sch build/xschem/wl_gaincell.sym \
+	  $(GAINCELL_BENCHES:%=build/xschem/%.sch) xschem/
 
 # The fixed-seed Monte Carlo of dac6 and of the gain cell's pair of ladders in an ideal loop:
 # the data of the sizing engine's prediction test (data/mc, committed; outside `make all` and CI,

@@ -30,11 +30,10 @@ def _sizes(design, root):
 
 def cmd_schematic(args):
     from weave_ladder.schematic import xschem
-    if args.design == "gaincell":   # its transconductor wl_ota (weave_ladder/schematic/ota.py)
-        from weave_ladder.schematic import ota
+    if args.design == "gaincell":   # wl_ota and wl_gaincell (weave_ladder/schematic/gaincell.py)
+        from weave_ladder.schematic import gaincell
         out = Path(args.out)
-        files = {out / name: text for name, text in ota.files(
-            ota.load(Path(args.root) / "designs" / args.design / "sizes.toml")).items()}
+        files = {out / name: text for name, text in gaincell.all_files(args.root).items()}
         write_all(files)
         for path in files:
             print(f"wrote {path}")

@@ -1,0 +1,349 @@
+"""The gain cell's benches gain, ac and idd: figures from the data their decks wrote.
+
+Prints, in the units of the specification rows (the gain cell's locked limits):
+
+    gain   gain_err_db  worst |G(d1) - 20 log10(d1 / d2)| over d1 = 13..50, G = 20 log10 |Iout /
+                        Iin| at 10 kHz and d2 = 63 - d1 (rows gain_err)
+           step_min_db  the smallest signed step G(d1 + 1) - G(d1) over d1 = 13..49: a step down
+                        is negative (rows step, step_mc; design review DR-05)
+    ac     bw_mhz       the first frequency above 10 kHz where |Iout / Iin| at d1 = 50 falls 3 dB
+                        below its 10 kHz value, in log f and dB between points (row bw)
+           peaking_db   the worst rise of |Iout / Iin| above its 10 kHz value over every code
+                        d1 = 13..50, 0 where it only falls (row peaking)
+    idd    idd_ua       the supply current -i(Vdd), the bias reference included, the worst of
+                        d1 = 32, 13 and 50 (row idd)
+
+and, as '*' lines, the code where each figure is set (gain: and the range of the output's DC
+current at zero input over the codes, for information). Run as a bench's post script from the
+project root (`python3 benches/gaincell_post.py BENCH`) it reads the deck's data file in
+$SIGNOFF_DIR and the deck's log there (run.log), where a nodeset on a node that does not exist
+(ngspice only warns) fails the bench: the op would start from a guess that is not the design's.
+`python3 benches/gaincell_post.py BENCH PATH [--log LOG]` reads PATH (and LOG).
+
+The data files: gain and idd hold 'name = value' lines (ngspice print; '*' lines are comments),
+a record per code that starts with `code`; ac holds per code a header `frequency iout_re
+iout_im`, rows of three numbers and the end line `* end of code D1: N points`. A missing file,
+a line of any other form, a value that is not finite, a missing, repeated or extra code or
+name, a cut-short block, frequencies that do not rise from 10 kHz or a response that never
+falls 3 dB stop the script with one line on stderr and exit status 1; it prints no figure then.
+"""
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+BITS = 6
+CODES = range(13, 51)               # d1 of the gain cell's range
+F_REF_HZ = 1e4                      # the gain's frequency and the ac's reference
+BW_CODE = 50
+IDD_CODES = (32, 13, 50)
+DATA = {"gain": "gaincell_gain.txt", "ac": "gaincell_ac.txt", "idd": "gaincell_idd.txt"}
+GAIN_HEADER = ("iin_ac",)
+GAIN_RECORD = ("vx_v", "fb_v", "iout_dc", "iout_re", "iout_im")
+IDD_RECORD = ("idd",)
+AC_COLUMNS = ("frequency", "iout_re", "iout_im")
+AC_END_RE = re.compile(r"\* end of code (\S+): (\S+) points")
+NODESET_WARNING = "Nodeset on non-existent node"
+NAME_RE = re.compile(r"[A-Za-z_]\w*")
+
+
+class DataError(ValueError):
+    """Data that give no figure; the message says what is wrong and where."""
+
+
+def d2_of(d1):
+    """CD2's code: the bitwise complement of d1."""
+    return 2 ** BITS - 1 - d1
+
+
+def ideal_db(d1):
+    return 20 * math.log10(d1 / d2_of(d1))
+
+
+# -- reading -----------------------------------------------------------------------------------
+
+def _number(text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise DataError(f"{where}: bad number {text!r}") from None
+    if not math.isfinite(value):
+        raise DataError(f"{where}: value {text!r} is not finite")
+    return value
+
+
+def parse_line(line, where):
+    """'name = value' -> (name, float value); anything else raises DataError."""
+    parts = line.split("=")
+    if len(parts) != 2 or not NAME_RE.fullmatch(parts[0].strip()):
+        raise DataError(f"{where}: not a 'name = value' line: {line.strip()!r}")
+    return parts[0].strip(), _number(parts[1].strip(), where)
+
+
+def _code(value, where):
+    code = round(value)
+    if abs(value - code) > 1e-9 or not 0 <= code < 2 ** BITS:
+        raise DataError(f"{where}: code {value!r} is not a whole number in 0..{2 ** BITS - 1}")
+    return code
+
+
+def read_records(lines, header_names, record_names, codes, source="data"):
+    """(header {name: value}, {code: {name: value}}) of a 'name = value' file: the header
+    names once before the first code, then per code `code` and each record name once; the
+    codes must be exactly `codes`."""
+    header, records, current = {}, {}, None
+    for n, line in enumerate(lines, 1):
+        where = f"{source}:{n}"
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        name, value = parse_line(line, where)
+        if name in header_names:
+            if records or name in header:
+                raise DataError(f"{where}: {name} repeated or after the first code")
+            header[name] = value
+        elif name == "code":
+            current = _code(value, where)
+            if current in records:
+                raise DataError(f"{where}: code {current} repeated")
+            records[current] = {}
+        elif name in record_names:
+            if current is None:
+                raise DataError(f"{where}: {name} before the first code")
+            if name in records[current]:
+                raise DataError(f"{where}: {name} repeated in code {current}")
+            records[current][name] = value
+        else:
+            raise DataError(f"{where}: unknown name {name!r}")
+    missing = [name for name in header_names if name not in header]
+    if missing:
+        raise DataError(f"{source}: no {', '.join(missing)}")
+    want = sorted(codes)
+    if sorted(records) != want:
+        lost = sorted(set(want) - set(records))
+        extra = sorted(set(records) - set(want))
+        raise DataError(f"{source}: codes missing {lost}, not asked for {extra}")
+    for code, rec in records.items():
+        lost = [name for name in record_names if name not in rec]
+        if lost:
+            raise DataError(f"{source}: code {code} has no {', '.join(lost)}")
+    return header, records
+
+
+def read_ac(lines, codes=CODES, source="data"):
+    """{code: ([f_hz], [complex Iout])} of the ac file: per code a header, rows and its end
+    line with the code and the count; the codes must be exactly `codes`, in order."""
+    out, rows, header_at = {}, None, None
+    for n, line in enumerate(lines, 1):
+        where = f"{source}:{n}"
+        s = line.strip()
+        if not s:
+            continue
+        end = AC_END_RE.fullmatch(s)
+        if end:
+            if rows is None:
+                raise DataError(f"{where}: an end line with no block before it")
+            code = _code(_number(end.group(1), where), where)
+            count = _number(end.group(2), where)
+            if count != len(rows) or not rows:
+                raise DataError(f"{where}: code {code}: {len(rows)} rows, the end line says "
+                                f"{end.group(2)}: the block is cut short or edited")
+            if code in out:
+                raise DataError(f"{where}: code {code} repeated")
+            out[code] = ([r[0] for r in rows], [complex(r[1], r[2]) for r in rows])
+            rows = None
+        elif s.startswith("*"):
+            continue
+        elif s.split() == list(AC_COLUMNS):
+            if rows is not None:
+                raise DataError(f"{where}: a header inside the block from line {header_at}")
+            rows, header_at = [], n
+        elif rows is None:
+            raise DataError(f"{where}: a row outside a block: {s!r}")
+        else:
+            fields = s.split()
+            if len(fields) != len(AC_COLUMNS):
+                raise DataError(f"{where}: {len(fields)} fields, {len(AC_COLUMNS)} expected")
+            rows.append([_number(x, where) for x in fields])
+    if rows is not None:
+        raise DataError(f"{source}: the block from line {header_at} has no end line")
+    if list(out) != list(codes):
+        raise DataError(f"{source}: codes {list(out)[:3]}..., not {list(codes)[0]}.."
+                        f"{list(codes)[-1]} in order")
+    for code, (f_hz, _) in out.items():
+        if any(b <= a for a, b in zip(f_hz, f_hz[1:])):
+            raise DataError(f"{source}: code {code}: frequencies do not rise")
+        if abs(f_hz[0] / F_REF_HZ - 1) > 1e-6:
+            raise DataError(f"{source}: code {code}: the sweep starts at {f_hz[0]:g} Hz, not "
+                            f"{F_REF_HZ:g} Hz")
+    return out
+
+
+def check_log(path):
+    """A deck's log: it must exist and hold no nodeset on a node that does not exist."""
+    path = Path(path)
+    if not path.is_file():
+        raise DataError(f"no log {path}")
+    for n, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        if NODESET_WARNING in line:
+            raise DataError(f"{path}:{n}: {line.strip()}")
+
+
+# -- figures -----------------------------------------------------------------------------------
+
+def gain_figures(gain_db):
+    """{gain_err_db, step_min_db} and the codes where they are set ('*_at') from {d1: G dB}
+    at every code of CODES."""
+    missing = [c for c in CODES if c not in gain_db]
+    if missing:
+        raise DataError(f"no gain at d1 = {missing}")
+    errs = {c: abs(gain_db[c] - ideal_db(c)) for c in CODES}
+    steps = {c: gain_db[c + 1] - gain_db[c] for c in CODES if c + 1 in CODES}
+    worst = max(errs, key=errs.get)
+    least = min(steps, key=steps.get)
+    return {"gain_err_db": errs[worst], "gain_err_at": worst,
+            "step_min_db": steps[least], "step_min_at": least}
+
+
+def gain_from_records(header, records):
+    """{d1: 20 log10 |Iout / Iin|} of the gain file's records."""
+    iin = header["iin_ac"]
+    if iin == 0:
+        raise DataError("iin_ac is 0")
+    out = {}
+    for code, rec in records.items():
+        mag = abs(complex(rec["iout_re"], rec["iout_im"]) / iin)
+        if mag == 0:
+            raise DataError(f"code {code}: no output at all")
+        out[code] = 20 * math.log10(mag)
+    return out
+
+
+def _interp_db(f_hz, db, f):
+    """db at f, linear in log f between the points either side."""
+    if not f_hz[0] <= f <= f_hz[-1]:
+        raise DataError(f"{f:g} Hz is outside the sweep")
+    for k in range(len(f_hz) - 1):
+        if f_hz[k] <= f <= f_hz[k + 1]:
+            x0, x1 = math.log10(f_hz[k]), math.log10(f_hz[k + 1])
+            return db[k] + (db[k + 1] - db[k]) * (math.log10(f) - x0) / (x1 - x0)
+    return db[-1]
+
+
+def _db(h):
+    if any(abs(x) == 0 for x in h):
+        raise DataError("a response of exactly 0")
+    return [20 * math.log10(abs(x)) for x in h]
+
+
+def bandwidth_hz(f_hz, h, f_ref=F_REF_HZ):
+    """The first frequency above f_ref where |h| falls 3 dB below |h(f_ref)|, in log f and dB
+    between points; none in the sweep raises."""
+    db = _db(h)
+    ref = _interp_db(f_hz, db, f_ref)
+    for k in range(len(f_hz) - 1):
+        if f_hz[k + 1] <= f_ref:
+            continue
+        y0, y1 = db[k] - ref, db[k + 1] - ref
+        if y0 > -3 >= y1:
+            x0, x1 = math.log10(f_hz[k]), math.log10(f_hz[k + 1])
+            return 10 ** (x0 + (-3 - y0) * (x1 - x0) / (y1 - y0))
+    raise DataError(f"|Iout / Iin| never falls 3 dB below its {f_ref:g} Hz value")
+
+
+def peaking_db(f_hz, h, f_ref=F_REF_HZ):
+    """The largest rise of |h(f)| above |h(f_ref)| for f >= f_ref, in dB; 0 where it only
+    falls."""
+    db = _db(h)
+    ref = _interp_db(f_hz, db, f_ref)
+    return max(0.0, max(y - ref for f, y in zip(f_hz, db) if f >= f_ref))
+
+
+def ac_figures(data):
+    """{bw_mhz, peaking_db} and the code of the worst peaking from read_ac's data."""
+    if BW_CODE not in data:
+        raise DataError(f"no response at d1 = {BW_CODE}")
+    peaks = {code: peaking_db(f, h) for code, (f, h) in data.items()}
+    worst = max(peaks, key=peaks.get)
+    return {"bw_mhz": bandwidth_hz(*data[BW_CODE]) / 1e6, "peaking_db": peaks[worst],
+            "peaking_at": worst}
+
+
+def idd_figures(records):
+    """{idd_ua} (the worst of the codes) and its code from the idd file's records."""
+    worst = max(records, key=lambda c: records[c]["idd"])
+    idd_ua = 1e6 * records[worst]["idd"]
+    if not idd_ua > 0:
+        raise DataError(f"the supply current {idd_ua:g} uA is not positive: a sign or a "
+                        f"source is wrong")
+    return {"idd_ua": idd_ua, "idd_at": worst}
+
+
+# -- the command -------------------------------------------------------------------------------
+
+def figures(bench, lines, source):
+    if bench == "gain":
+        header, records = read_records(lines, GAIN_HEADER, GAIN_RECORD, CODES, source)
+        fig = gain_figures(gain_from_records(header, records))
+        dc_na = [1e9 * rec["iout_dc"] for rec in records.values()]
+        fig["note"] = (f"the output's DC current at zero input (the offset the trim takes out): "
+                       f"{min(dc_na):.4g} to {max(dc_na):.4g} nA over d1 = {CODES[0]}..{CODES[-1]}")
+        return fig
+    if bench == "ac":
+        return ac_figures(read_ac(lines, CODES, source))
+    _, records = read_records(lines, (), IDD_RECORD, IDD_CODES, source)
+    return idd_figures(records)
+
+
+def report(fig):
+    """The figures as 'name = value' lines and where each is set as '*' lines."""
+    out = []
+    for name, value in fig.items():
+        if name == "note":
+            out.append(f"* {value}")
+        elif name.endswith("_at"):
+            out.append(f"* {name[:-3]} is set at d1 = {value}")
+        else:
+            out.append(f"{name} = {value:.6g}")
+    return out
+
+
+def main(argv=None, env=None):
+    argv = sys.argv[1:] if argv is None else argv
+    env = os.environ if env is None else env
+    usage = "usage: python3 benches/gaincell_post.py gain|ac|idd [DATA] [--log LOG]"
+    args, log = list(argv), None
+    if "--log" in args:
+        k = args.index("--log")
+        if k + 1 >= len(args):
+            print(usage, file=sys.stderr)
+            return 1
+        log = args[k + 1]
+        del args[k:k + 2]
+    if not args or args[0] not in DATA or len(args) > 2:
+        print(usage, file=sys.stderr)
+        return 1
+    bench = args[0]
+    if len(args) == 2:
+        path = Path(args[1])
+    else:
+        folder = env.get("SIGNOFF_DIR")
+        if not folder:
+            print(f"gaincell_post: SIGNOFF_DIR is not set and no data file is given", file=sys.stderr)
+            return 1
+        path, log = Path(folder) / DATA[bench], Path(folder) / "run.log"
+    try:
+        if log is not None:
+            check_log(log)
+        if not path.is_file():
+            raise DataError(f"no data file {path}")
+        fig = figures(bench, path.read_text(errors="replace").splitlines(), str(path))
+    except DataError as err:
+        print(f"gaincell_post {bench}: {err}", file=sys.stderr)
+        return 1
+    print("\n".join(report(fig)))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

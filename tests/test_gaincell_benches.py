@@ -1,0 +1,307 @@
+"""The gain cell's benches gain, ac and idd: the figures of benches/gaincell_post.py on
+synthetic data (a case just past each limit, the worst or least of unequal values in both
+orders, the signed step of a reversed-d2 table), and its refusals of missing or garbled data."""
+import importlib.util
+import math
+import tomllib
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "benches" / "gaincell_post.py"
+
+_spec = importlib.util.spec_from_file_location("gaincell_post", SCRIPT)
+post = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(post)
+
+ROWS = {row["name"]: row
+        for row in tomllib.loads((ROOT / "signoff/gaincell.limits.toml").read_text())["spec"]}
+CODES = list(range(13, 51))
+
+
+def ideal_db(d1):
+    return 20 * math.log10(d1 / (63 - d1))
+
+
+def bitreverse6(x):
+    return int(f"{x:06b}"[::-1], 2)
+
+
+# -- data files as the decks write them ---------------------------------------------------------
+
+def gain_lines(gain_db, codes=CODES, iin=1.0):
+    """The gain deck's data file for gains gain_db[d1] (dB), the output 0.1 deg off -180 deg."""
+    lines = ["* gaincell gain data: synthetic", f"iin_ac = {iin:.12e}"]
+    phase = math.radians(180 - 0.1)
+    for d1 in codes:
+        mag = iin * 10 ** (gain_db[d1] / 20)
+        lines += [f"code = {d1:.12e}", f"vx_v = {0.45:.12e}", f"fb_v = {0.45:.12e}",
+                  f"iout_dc = {1e-8:.12e}", f"iout_re = {mag * math.cos(phase):.12e}",
+                  f"iout_im = {mag * math.sin(phase):.12e}"]
+    return lines
+
+
+def one_pole(f_hz, f3_hz, gain=1.0):
+    return [gain / complex(1, f / f3_hz) for f in f_hz]
+
+
+def peaked(f_hz, f0_hz, peak_db, gain=1.0):
+    """A two-pole response whose maximum is peak_db above its low-frequency value."""
+    m = 10 ** (peak_db / 20)          # 1 / (2 zeta sqrt(1 - zeta^2)) = m
+    zeta = math.sqrt((1 - math.sqrt(1 - 1 / m ** 2)) / 2)
+    out = []
+    for f in f_hz:
+        s = complex(0, f / f0_hz)
+        out.append(gain / (s * s + 2 * zeta * s + 1))
+    return out
+
+
+def grid(ppd=40):
+    return [1e4 * 10 ** (k / ppd) for k in range(5 * ppd + 1)]
+
+
+def ac_lines(responses, codes=CODES):
+    """The ac deck's data file: per code a header, rows and the end line."""
+    lines = ["* gaincell ac data: synthetic"]
+    for d1 in codes:
+        f_hz, h = responses[d1]
+        lines.append(" frequency           iout_re             iout_im            ")
+        lines += [f" {f:.12e} {x.real:.12e} {x.imag:.12e} " for f, x in zip(f_hz, h)]
+        lines.append(f"* end of code {d1}: {len(f_hz)} points")
+    return lines
+
+
+def default_ac(bw_hz=2e6, peaks=None):
+    f = grid()
+    peaks = peaks or {}
+    out = {}
+    for d1 in CODES:
+        g = d1 / (63 - d1)
+        out[d1] = (f, peaked(f, bw_hz, peaks[d1], g) if d1 in peaks else one_pole(f, bw_hz, g))
+    return out
+
+
+def idd_lines(idd_ua, codes=(32, 13, 50)):
+    lines = ["* gaincell idd data: synthetic"]
+    for d1 in codes:
+        lines += [f"code = {d1:.12e}", f"idd = {idd_ua[d1] * 1e-6:.12e}"]
+    return lines
+
+
+def run(tmp_path, bench, lines, capsys, log=None):
+    """The script's main on a data file (and a log); (exit status, {figure: value}, stderr)."""
+    path = tmp_path / f"gaincell_{bench}.txt"
+    path.write_text("\n".join(lines) + "\n")
+    argv = [bench, str(path)]
+    if log is not None:
+        (tmp_path / "run.log").write_text(log)
+        argv += ["--log", str(tmp_path / "run.log")]
+    rc = post.main(argv, {})
+    out, err = capsys.readouterr()
+    figs = {}
+    for line in out.splitlines():
+        if not line.startswith("*"):
+            name, value = line.split(" = ")
+            figs[name] = float(value)
+    return rc, figs, err
+
+
+# -- gain ---------------------------------------------------------------------------------------
+
+def test_ideal_gains_give_no_error_and_the_least_ideal_step(tmp_path, capsys):
+    g = {d1: ideal_db(d1) for d1 in CODES}
+    rc, figs, _ = run(tmp_path, "gain", gain_lines(g), capsys)
+    assert rc == 0
+    assert figs["gain_err_db"] == pytest.approx(0, abs=1e-9)
+    least = min(ideal_db(d + 1) - ideal_db(d) for d in range(13, 50))
+    assert figs["step_min_db"] == pytest.approx(least, rel=1e-6)
+
+
+@pytest.mark.parametrize("err_db, passes", [(0.2999, True), (0.3001, False)])
+def test_gain_err_just_either_side_of_its_limit(tmp_path, capsys, err_db, passes):
+    g = {d1: ideal_db(d1) for d1 in CODES}
+    g[40] += err_db
+    rc, figs, _ = run(tmp_path, "gain", gain_lines(g), capsys)
+    assert rc == 0
+    assert figs["gain_err_db"] == pytest.approx(err_db, abs=1e-6)
+    assert (figs["gain_err_db"] <= ROWS["gain_err"]["max"]) is passes
+
+
+@pytest.mark.parametrize("step_db, passes", [(0.3001, True), (0.2999, False)])
+def test_step_just_either_side_of_its_limit(tmp_path, capsys, step_db, passes):
+    g = {d1: ideal_db(d1) for d1 in CODES}
+    for d1 in range(32, 51):            # the step from 31 to 32 set to step_db
+        g[d1] = ideal_db(d1) - ideal_db(32) + ideal_db(31) + step_db
+    rc, figs, _ = run(tmp_path, "gain", gain_lines(g), capsys)
+    assert rc == 0
+    assert figs["step_min_db"] == pytest.approx(step_db, abs=1e-6)
+    for row in ("step", "step_mc"):
+        assert (figs["step_min_db"] >= ROWS[row]["min"]) is passes
+
+
+@pytest.mark.parametrize("first, second", [(0.1, 0.2), (0.2, 0.1)])
+def test_gain_err_is_the_worst_in_either_order(tmp_path, capsys, first, second):
+    g = {d1: ideal_db(d1) for d1 in CODES}
+    g[20] -= first
+    g[45] += second
+    rc, figs, _ = run(tmp_path, "gain", gain_lines(g), capsys)
+    assert figs["gain_err_db"] == pytest.approx(max(first, second), abs=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(0.35, 0.45), (0.45, 0.35)])
+def test_step_is_the_least_in_either_order(tmp_path, capsys, first, second):
+    g = {d1: 0.55 * (d1 - 13) for d1 in CODES}     # even steps of 0.55 dB
+    g = {d1: v - (0.55 - first) * (d1 > 20) - (0.55 - second) * (d1 > 40)
+         for d1, v in g.items()}
+    rc, figs, _ = run(tmp_path, "gain", gain_lines(g), capsys)
+    assert figs["step_min_db"] == pytest.approx(min(first, second), abs=1e-6)
+
+
+def test_a_step_down_is_negative():
+    g = {d1: ideal_db(d1) for d1 in CODES}
+    g[30] = g[29] - 0.1
+    fig = post.gain_figures(g)
+    assert fig["step_min_db"] == pytest.approx(-0.1) and fig["step_min_at"] == 29
+
+
+def test_the_signed_step_catches_a_reversed_d2_table():
+    """CD2 with its bit order reversed (d2 = bitreverse(63 - d1)) jumps up and down."""
+    g = {d1: 20 * math.log10(d1 / bitreverse6(63 - d1)) for d1 in CODES}
+    fig = post.gain_figures(g)
+    assert fig["step_min_db"] < 0
+    assert fig["step_min_db"] < ROWS["step"]["min"]
+
+
+def test_the_gain_divides_by_the_input_magnitude(tmp_path, capsys):
+    g = {d1: ideal_db(d1) for d1 in CODES}
+    rc, figs, _ = run(tmp_path, "gain", gain_lines(g, iin=1e-6), capsys)
+    assert rc == 0 and figs["gain_err_db"] == pytest.approx(0, abs=1e-6)
+
+
+# -- ac -----------------------------------------------------------------------------------------
+
+# Between the sweep's points (40 a decade) the -3 dB frequency of one pole reads 0.25 % low.
+@pytest.mark.parametrize("bw_mhz, passes", [(1.01, True), (0.99, False)])
+def test_bw_just_either_side_of_its_limit(tmp_path, capsys, bw_mhz, passes):
+    rc, figs, _ = run(tmp_path, "ac", ac_lines(default_ac(bw_mhz * 1e6)), capsys)
+    assert rc == 0
+    assert figs["bw_mhz"] == pytest.approx(bw_mhz, rel=4e-3)
+    assert (figs["bw_mhz"] >= ROWS["bw"]["min"]) is passes
+
+
+@pytest.mark.parametrize("peak_db, passes", [(0.98, True), (1.02, False)])
+def test_peaking_just_either_side_of_its_limit(tmp_path, capsys, peak_db, passes):
+    rc, figs, _ = run(tmp_path, "ac", ac_lines(default_ac(peaks={16: peak_db})), capsys)
+    assert rc == 0
+    assert figs["peaking_db"] == pytest.approx(peak_db, abs=0.01)
+    assert (figs["peaking_db"] <= ROWS["peaking"]["max"]) is passes
+
+
+def test_peaking_is_zero_where_the_response_only_falls(tmp_path, capsys):
+    rc, figs, _ = run(tmp_path, "ac", ac_lines(default_ac()), capsys)
+    assert rc == 0 and figs["peaking_db"] == 0
+
+
+@pytest.mark.parametrize("first, second", [(0.3, 0.6), (0.6, 0.3)])
+def test_peaking_is_the_worst_code_in_either_order(tmp_path, capsys, first, second):
+    rc, figs, _ = run(tmp_path, "ac", ac_lines(default_ac(peaks={15: first, 40: second})),
+                      capsys)
+    assert figs["peaking_db"] == pytest.approx(max(first, second), abs=0.01)
+
+
+def test_bw_is_read_at_d1_50_only(tmp_path, capsys):
+    data = default_ac(3e6)
+    data[50] = (data[50][0], one_pole(data[50][0], 1.5e6, 50 / 13))
+    rc, figs, _ = run(tmp_path, "ac", ac_lines(data), capsys)
+    assert figs["bw_mhz"] == pytest.approx(1.5, rel=4e-3)
+
+
+# -- idd ----------------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("idd_ua, passes", [(59.99, True), (60.01, False)])
+def test_idd_just_either_side_of_its_limit(tmp_path, capsys, idd_ua, passes):
+    rc, figs, _ = run(tmp_path, "idd", idd_lines({32: 41.0, 13: idd_ua, 50: 41.2}), capsys)
+    assert rc == 0
+    assert figs["idd_ua"] == pytest.approx(idd_ua, rel=1e-9)
+    assert (figs["idd_ua"] <= ROWS["idd"]["max"]) is passes
+
+
+@pytest.mark.parametrize("first, second", [(40.0, 45.0), (45.0, 40.0)])
+def test_idd_is_the_worst_code_in_either_order(tmp_path, capsys, first, second):
+    rc, figs, _ = run(tmp_path, "idd", idd_lines({32: first, 13: 30.0, 50: second}), capsys)
+    assert figs["idd_ua"] == pytest.approx(max(first, second))
+
+
+# -- refusals -----------------------------------------------------------------------------------
+
+def _gain_ok():
+    return gain_lines({d1: ideal_db(d1) for d1 in CODES})
+
+
+def _ac_ok():
+    return ac_lines(default_ac())
+
+
+def _idd_ok():
+    return idd_lines({32: 41.0, 13: 41.0, 50: 41.0})
+
+
+BAD = {
+    "gain_missing_code": ("gain", lambda: _gain_ok()[:-6]),
+    "gain_garbled_line": ("gain", lambda: _gain_ok()[:10] + ["iout_re 1.0"] + _gain_ok()[10:]),
+    "gain_nan": ("gain", lambda: _gain_ok()[:6] + ["iout_re = nan"] + _gain_ok()[7:]),
+    "gain_repeated_name": ("gain", lambda: _gain_ok() + ["iout_re = 1.0"]),
+    "gain_no_iin": ("gain", lambda: [l for l in _gain_ok() if not l.startswith("iin_ac")]),
+    "gain_extra_code": ("gain", lambda: _gain_ok() + gain_lines({51: 0.0}, [51])[2:]),
+    "ac_cut_short": ("ac", lambda: _ac_ok()[:-3]),
+    "ac_count_wrong": ("ac", lambda: _ac_ok()[:-1] + ["* end of code 50: 7 points"]),
+    "ac_garbled_row": ("ac", lambda: _ac_ok()[:5] + [" 1e4 abc 0 "] + _ac_ok()[5:]),
+    "ac_missing_code": ("ac", lambda: ac_lines(default_ac(), CODES[:-1])),
+    "ac_not_from_10k": ("ac", lambda: ac_lines({d: (f[1:], h[1:]) for d, (f, h)
+                                                in default_ac().items()})),
+    "ac_never_falls": ("ac", lambda: ac_lines({d: (grid(), [1.0 + 0j] * len(grid()))
+                                               for d in CODES})),
+    "idd_missing_code": ("idd", lambda: _idd_ok()[:-2]),
+    "idd_negative": ("idd", lambda: idd_lines({32: -41.0, 13: -41.0, 50: -41.0})),
+    "idd_empty": ("idd", lambda: []),
+}
+
+
+@pytest.mark.parametrize("case", sorted(BAD))
+def test_missing_or_garbled_data_fail(tmp_path, capsys, case):
+    bench, lines = BAD[case]
+    rc, figs, err = run(tmp_path, bench, lines(), capsys)
+    assert rc == 1 and figs == {}
+    assert err.startswith(f"gaincell_post {bench}:") and len(err.strip().splitlines()) == 1
+
+
+@pytest.mark.parametrize("bench", ["gain", "ac", "idd"])
+def test_a_missing_data_file_fails(tmp_path, capsys, bench):
+    assert post.main([bench, str(tmp_path / "none.txt")], {}) == 1
+    out, err = capsys.readouterr()
+    assert out == "" and "no data file" in err
+
+
+def test_no_signoff_folder_and_no_file_fails(capsys):
+    assert post.main(["gain"], {}) == 1
+    assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+def test_an_unknown_bench_fails(capsys):
+    assert post.main(["thd"], {}) == 1
+
+
+def test_a_nodeset_on_a_missing_node_fails(tmp_path, capsys):
+    log = "Warning : Nodeset on non-existent node - xdut.xota.zz, ignored\n"
+    rc, figs, err = run(tmp_path, "gain", _gain_ok(), capsys, log=log)
+    assert rc == 1 and figs == {} and "non-existent" in err
+
+
+def test_the_signoff_folder_needs_its_log(tmp_path, capsys):
+    (tmp_path / "gaincell_idd.txt").write_text("\n".join(_idd_ok()) + "\n")
+    assert post.main(["idd"], {"SIGNOFF_DIR": str(tmp_path)}) == 1
+    assert "no log" in capsys.readouterr().err
+    (tmp_path / "run.log").write_text("Note: Simulation executed from .control section\n")
+    assert post.main(["idd"], {"SIGNOFF_DIR": str(tmp_path)}) == 0
+    assert "idd_ua = 41" in capsys.readouterr().out

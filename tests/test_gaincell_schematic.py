@@ -1,0 +1,205 @@
+"""The gain cell's xschem views (weave_ladder/schematic/gaincell.py): wl_gaincell netlists to a
+subcircuit with the symbol's pin order and wl_dac6 and wl_ota after it; CD2's bits are the
+complement of d through six inverters; no ideal element in the cell; the generated files and
+decks say what they are; every nodeset of the benches names a node that is there; a wrong kit
+stops the build."""
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from weave_ladder import ladder
+from weave_ladder.schematic import gaincell, ota
+
+ROOT = Path(__file__).resolve().parents[1]
+PINS = "vdd vss vref ibias iin iout d[5] d[4] d[3] d[2] d[1] d[0]".split()
+DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim"}
+
+
+@pytest.fixture(scope="module")
+def made(tmp_path_factory):
+    """({'cell': netlist, BENCH: deck}, work) made as the Makefile does."""
+    work = tmp_path_factory.mktemp("gaincell")
+    return gaincell.netlist_views(work, ROOT), work
+
+
+def logical(text):
+    out = []
+    for line in text.splitlines():
+        if line.startswith("+") and out:
+            out[-1] += " " + line[1:]
+        else:
+            out.append(line)
+    return out
+
+
+def subckts(text):
+    """{name: (pins, [element lines])} of every .subckt of a netlist."""
+    out, name = {}, None
+    for line in logical(text):
+        words = line.split()
+        if not words or line.startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            name = words[1]
+            out[name] = ([w for w in words[2:] if "=" not in w], [])
+        elif words[0].lower() == ".ends":
+            name = None
+        elif name is not None:
+            out[name][1].append(line)
+    return out
+
+
+def symbol_pins(sym_text):
+    """Pin names in the order of the symbol's pin boxes, buses expanded MSB first."""
+    out = []
+    for name in re.findall(r"^B 5 [^{]*\{name=(\S+)", sym_text, flags=re.M):
+        m = re.fullmatch(r"(\w+)\[(\d+):(\d+)\]", name)
+        out += ([f"{m.group(1)}[{i}]" for i in range(int(m.group(2)), int(m.group(3)) - 1, -1)]
+                if m else [name])
+    return out
+
+
+def instances(elements):
+    """{instance name: (nets, subcircuit or model)} of X lines."""
+    out = {}
+    for line in elements:
+        words = [w for w in line.split() if "=" not in w]
+        out[words[0].lower()] = (words[1:-1], words[-1])
+    return out
+
+
+def test_subckt_line_and_pin_order(made):
+    paths, work = made
+    text = paths["cell"].read_text()
+    lines = [l for l in text.splitlines() if l.lower().startswith(".subckt wl_gaincell")]
+    assert len(lines) == 1
+    sym = (work / "cells" / "wl_gaincell.sym").read_text()
+    assert lines[0].split()[2:] == symbol_pins(sym) == PINS
+    gc = gaincell.load(ROOT)
+    assert gaincell.pins(gc) == PINS
+
+
+def test_the_netlist_holds_its_subcircuits_after_the_cell(made):
+    paths, _ = made
+    found = subckts(paths["cell"].read_text())
+    assert list(found) == ["wl_gaincell", "wl_dac6", "wl_ota"]
+    assert found["wl_ota"][0] == list(ota.PINS)
+    gc = gaincell.load(ROOT)
+    assert found["wl_dac6"][0] == ladder.pins(gc["dac"])
+
+
+def test_cd2_bits_are_the_complement_of_d_through_six_inverters(made):
+    paths, _ = made
+    pins, elements = subckts(paths["cell"].read_text())["wl_gaincell"]
+    inst = instances(elements)
+    bits_d = [f"d[{k}]" for k in range(5, -1, -1)]
+    bits_e = [f"e[{k}]" for k in range(5, -1, -1)]
+    assert inst["xcd1"] == (["vdd", "vss", "iin", "vx", "vref"] + bits_d, "wl_dac6")
+    assert inst["xcd2"] == (["vdd", "vss", "fb", "vx", "vref"] + bits_e, "wl_dac6")
+    assert inst["xota"] == (["vdd", "vss", "vref", "vx", "fb", "iout", "ibias", "f1", "f2"],
+                            "wl_ota")
+    mos = {n: v for n, v in inst.items() if v[1] in ("sg13_lv_nmos", "sg13_lv_pmos")}
+    assert len(mos) == 12
+    for k in range(6):
+        drivers = sorted((v[1], v[0]) for v in mos.values() if v[0][0] == f"e[{k}]")
+        assert drivers == [("sg13_lv_nmos", [f"e[{k}]", f"d[{k}]", "vss", "vss"]),
+                           ("sg13_lv_pmos", [f"e[{k}]", f"d[{k}]", "vdd", "vdd"])]
+    # each e[k] is driven there only, and read by CD2 alone
+    for net in bits_e:
+        users = [n for n, v in inst.items() if net in v[0]]
+        assert sorted(users) == sorted(["xcd2", f"xmne{net[2]}", f"xmpe{net[2]}"])
+
+
+def test_inverters_take_the_divider_driver_sizes(made):
+    paths, _ = made
+    drv = gaincell.load(ROOT)["dac"]["driver"]
+    _, elements = subckts(paths["cell"].read_text())["wl_gaincell"]
+    for line in elements:
+        if line.startswith("XM"):
+            params = dict(w.split("=") for w in line.split() if "=" in w)
+            kind = "nmos" if "nmos" in line else "pmos"
+            assert params["w"] == f"{drv[kind + '_w_um']:g}u"
+            assert params["l"] == f"{drv[kind + '_l_um']:g}u"
+
+
+def test_trim_port_is_on_nets_of_its_own(made):
+    paths, _ = made
+    _, elements = subckts(paths["cell"].read_text())["wl_gaincell"]
+    for net in ("f1", "f2"):
+        assert sum(line.split().count(net) for line in elements) == 1
+
+
+def test_no_ideal_element_in_the_cell(made):
+    paths, _ = made
+    found = subckts(paths["cell"].read_text())
+    for name, (_, elements) in found.items():
+        assert elements, name
+        for line in elements:
+            assert line[0] in "Xx", f"{name}: {line}"
+            assert instances([line]).popitem()[1][1] in DEVICES | set(found), line
+
+
+def test_generated_files_say_so(made):
+    _, work = made
+    for name in ("wl_gaincell.sch", "wl_gaincell.sym", "gaincell_gain.sch", "gaincell_ac.sch",
+                 "gaincell_idd.sch"):
+        head = (work / "cells" / name).read_text().splitlines()[1]
+        assert head.startswith("* Generated by `weave-ladder schematic gaincell`"), name
+        assert "designs/gaincell/sizes.toml and designs/dac6/sizes.toml" in head
+
+
+@pytest.mark.parametrize("bench", gaincell.BENCHES)
+def test_each_deck_says_first_what_it_measures(made, bench):
+    paths, _ = made
+    lines = paths[bench].read_text().splitlines()
+    assert lines[2].startswith(f"* gaincell {bench} bench: ")
+    assert "benches/gaincell_post.py " + bench in "\n".join(lines[:6])
+
+
+@pytest.mark.parametrize("bench", gaincell.BENCHES)
+def test_every_nodeset_names_a_node_of_the_deck(made, bench):
+    """ngspice only warns of a nodeset on a missing node; here each must be a net of the
+    bench, of the cell (xdut.NET) or inside one of its instances (xdut.INST.NET)."""
+    paths, _ = made
+    text = paths[bench].read_text()
+    found = subckts(text)
+
+    def nets(elements):
+        return {n for line in elements for n in instances([line]).popitem()[1][0]}
+
+    top = nets([l for l in logical(text.split("**** begin user architecture code")[0])
+                if l and l[0] in "VIXvix"])
+    cell_pins, cell_elements = found["wl_gaincell"]
+    inner = {name: nets(found[sub][1]) - set(found[sub][0])
+             for name, (_, sub) in instances(cell_elements).items() if sub in found}
+    paths_ = re.findall(r"^\.nodeset v\(([^)]+)\)", text, flags=re.M)
+    assert len(paths_) > 40
+    for path in paths_:
+        parts = path.split(".")
+        if len(parts) == 1:
+            assert path in top, path
+        elif len(parts) == 2:
+            assert parts[0] == "xdut" and parts[1] in nets(cell_elements) - set(cell_pins), path
+        else:
+            assert parts[0] == "xdut" and parts[2] in inner[parts[1]], path
+
+
+def test_the_nodesets_come_from_the_engine_at_tt(made):
+    gc = gaincell.load(ROOT)
+    op_v = gaincell.engine_op(gc, ROOT)
+    nodes = dict(gaincell.nodesets(gc, op_v))
+    assert nodes["xdut.xota.a"] == pytest.approx(op_v["a"])
+    assert nodes["xdut.vx"] == pytest.approx(op_v["vx"])
+    assert nodes["xdut.xcd2.n0"] == gc["vref_v"]
+    assert 0.0 < min(nodes.values()) and max(nodes.values()) < 1.2
+
+
+def test_a_wrong_kit_stops_the_build():
+    run = subprocess.run(["make", "-s", "build/netlist/wl_gaincell.spice", "PDK=nokit"],
+                         cwd=ROOT, capture_output=True, text=True)
+    assert run.returncode != 0
+    lines = [l for l in run.stderr.splitlines() if l.strip()]
+    assert len(lines) == 1 and "PDK=nokit" in lines[0]

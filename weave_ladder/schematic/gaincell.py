@@ -1,0 +1,487 @@
+"""Write the xschem cell wl_gaincell, its symbol and its benches gain, ac and idd, from
+designs/gaincell/sizes.toml and the divider's sizes it names (designs/dac6/sizes.toml).
+
+The cell is the gain cell of "Low Voltage Low Power CMOS AGC Circuit for Wireless
+Communication" (Elwan and Ismail), section 3, figure 4: CD1 (wl_dac6 at d1) from iin into the
+virtual ground vx, CD2 (wl_dac6 at d2) from the transconductor's feedback copy fb into vx, both
+dumps on vref, and the transconductor wl_ota sensing vx against vref, its output copy on iout;
+Iout / Iin = d1 / d2 (its equation (9)). d2 is the bitwise complement of d1: e[k] = not d[k],
+each from its own CMOS inverter (the divider's [driver] sizes). The transconductor's trim port
+f1, f2 sits on nets of its own, unconnected, until the trim is built (a trim at its mid code
+adds equal currents to both, that is none).
+
+Every device and instance pin carries a net label, so the netlist follows from the labels; the
+placement only makes the sheet readable. The benches set d1 with one parameter (alterparam
+and reset a code) and start every op from .nodeset lines: the gate nodes at the code's bits,
+and the analog nodes from parameters that hold the transconductor's nodes at the sizing
+engine's own DC operating point at tt (weave_ladder/ota.py solve) and the ladders' nodes, vx
+and fb at vref, until the deck's first op replaces them with its own solution (the corner's and
+the mismatch sample's).
+"""
+import re
+import tomllib
+from pathlib import Path
+
+import jinja2
+
+from weave_ladder import ladder
+from weave_ladder.schematic import ota, xschem
+from weave_ladder.schematic.xschem import NMOS_PINS, PMOS_PINS, TEMPLATES, _um
+from weave_ladder.sizes import SizesError, load_sizes
+
+DESIGN = "gaincell"
+CELL = "wl_gaincell"
+DAC = "wl_dac6"
+COMMAND = "weave-ladder schematic gaincell"
+SOURCES = "designs/gaincell/sizes.toml and designs/dac6/sizes.toml"
+HEAD_PINS = ("vdd", "vss", "vref", "ibias", "iin", "iout")
+PIN_DIR = {"vdd": "inout", "vss": "inout", "vref": "inout", "ibias": "in", "iin": "in",
+           "iout": "out", "d": "in"}
+# the instances of the cell: CD1, CD2 and the transconductor
+CD1, CD2, OTA = "xcd1", "xcd2", "xota"
+# nets of the cell that are no pin: the virtual ground, the feedback node, the trim port
+VX, FB, TRIM = "vx", "fb", ("f1", "f2")
+
+# the benches (each deck's first lines say what it measures)
+CODES = range(13, 51)          # d1 of the gain cell's range
+GAIN_F_HZ = 1e4                # the gain and step rows: at 10 kHz
+AC_F_START_HZ, AC_F_STOP_HZ, AC_PPD = 1e4, 1e9, 40
+BW_CODE = 50                   # the bw row: at d1 = 50
+IDD_CODES = (32, 13, 50)       # the idd row: a mid code and the two ends
+IIN_AC_A = 1.0                 # the input's ac magnitude; the post script divides by it
+CODE_PARAM = "d1_code"         # the decks' parameter of d1 (alterparam and reset a code)
+GAIN_DATA = "gaincell_gain.txt"
+AC_DATA = "gaincell_ac.txt"
+AC_END = "* end of code {}: {} points"
+IDD_DATA = "gaincell_idd.txt"
+
+
+def _env():
+    return jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATES)),
+                              undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+
+
+def _g(x):
+    return f"{x:g}"
+
+
+# -- the sizes ---------------------------------------------------------------------------------
+
+def load(root="."):
+    """{'ota': check_ota's dict, 'dac': the divider's sizes, 'bits', 'vref_v', 'ibias_ua'} of
+    the project root's designs/gaincell/sizes.toml and the divider it names ([cell] divider);
+    a missing file or key, another cell name, a divider other than wl_dac6 or a vref other
+    than the divider's raises SizesError naming the file and key."""
+    root = Path(root)
+    path = root / "designs" / DESIGN / "sizes.toml"
+    amp = ota.load(path)
+    data = tomllib.loads(path.read_text())
+    cell = data.get("cell", {})
+    if cell.get("name") != CELL:
+        raise SizesError(f"{path}: key 'cell.name' = {cell.get('name')!r}; the generator "
+                         f"makes {CELL}")
+    divider = cell.get("divider")
+    if not isinstance(divider, str) or not divider:
+        raise SizesError(f"{path}: missing key 'cell.divider' (the divider's sizes file)")
+    dac = load_sizes(root / divider)
+    if dac["cell"]["name"] != DAC:
+        raise SizesError(f"{root / divider}: key 'cell.name' = {dac['cell']['name']!r}; the "
+                         f"gain cell's dividers are {DAC}")
+    if abs(dac["vref"]["v"] - amp["vref_v"]) > 1e-9:
+        raise SizesError(f"{path}: key 'vref.v' = {amp['vref_v']:g} V is not the divider's "
+                         f"{dac['vref']['v']:g} V ({divider})")
+    return {"ota": amp, "dac": dac, "bits": dac["cell"]["bits"], "vref_v": amp["vref_v"],
+            "ibias_ua": amp["ibias_ua"], "divider": divider}
+
+
+def bit_pins(bits, bus="d"):
+    return [f"{bus}[{k}]" for k in range(bits - 1, -1, -1)]
+
+
+def pins(gc):
+    """The cell's pins in the .subckt order: vdd vss vref ibias iin iout d[n-1] .. d[0]."""
+    return list(HEAD_PINS) + bit_pins(gc["bits"])
+
+
+def inverters(gc):
+    """The six (bits) inverters d[k] -> e[k], MSB first: (name, model, d, g, s, b, w_um, l_um)."""
+    drv = gc["dac"]["driver"]
+    out = []
+    for k in range(gc["bits"] - 1, -1, -1):
+        out.append((f"MNE{k}", "sg13_lv_nmos", f"e[{k}]", f"d[{k}]", "vss", "vss",
+                    drv["nmos_w_um"], drv["nmos_l_um"]))
+        out.append((f"MPE{k}", "sg13_lv_pmos", f"e[{k}]", f"d[{k}]", "vdd", "vdd",
+                    drv["pmos_w_um"], drv["pmos_l_um"]))
+    return out
+
+
+def instance_nets(gc):
+    """{instance: {its symbol's pin: the cell's net}} of CD1, CD2 and the transconductor."""
+    bits = gc["bits"]
+    bus = f"[{bits - 1}:0]"
+    cd = {"vdd": "vdd", "vss": "vss", "out": VX, "dump": "vref"}
+    return {
+        CD1: {**cd, "in": "iin", f"b{bus}": f"d{bus}"},
+        CD2: {**cd, "in": FB, f"b{bus}": f"e{bus}"},
+        OTA: {"vdd": "vdd", "vss": "vss", "vref": "vref", "vx": VX, "fb": FB, "out": "iout",
+              "ibias": "ibias", "f1": TRIM[0], "f2": TRIM[1]},
+    }
+
+
+# -- the cell and its symbol -------------------------------------------------------------------
+
+def sym_pins(sym_text):
+    """[(pin name, x, y)] of an xschem symbol's pin boxes, in the symbol's order."""
+    out = []
+    for m in re.finditer(r"^B 5 (\S+) (\S+) (\S+) (\S+) \{name=(\S+)", sym_text, re.M):
+        x1, y1, x2, y2 = (float(v) for v in m.groups()[:4])
+        out.append((m.group(5), round((x1 + x2) / 2), round((y1 + y2) / 2)))
+    return out
+
+
+def _symbols(gc):
+    return {DAC: xschem.cell_sym(gc["dac"], "dac6"), ota.CELL: ota.cell_sym(gc["ota"])}
+
+
+def _instances(gc):
+    """The three instances with a label on each pin of their symbols."""
+    syms = _symbols(gc)
+    nets = instance_nets(gc)
+    places = {CD1: (DAC, 0, 0), CD2: (DAC, 600, 0), OTA: (ota.CELL, 1200, 0)}
+    out = []
+    for name, (sym, x, y) in places.items():
+        labels = []
+        for pin, dx, dy in sym_pins(syms[sym]):
+            if pin not in nets[name]:
+                raise SizesError(f"{sym}.sym pin {pin} has no net in {CELL}")
+            labels.append({"x": x + dx, "y": y + dy, "net": nets[name][pin],
+                           "flip": 1 if dx > 0 else 0})
+        if len(labels) != len(nets[name]):
+            raise SizesError(f"{sym}.sym lacks a pin of {sorted(nets[name])}")
+        out.append({"name": name, "sym": sym, "x": x, "y": y, "labels": labels})
+    return out
+
+
+def _inverter_places(gc):
+    out = []
+    for k, (name, model, d, g, s, b, w_um, l_um) in enumerate(inverters(gc)):
+        x, y = (k // 2) * 200, 400 if model.endswith("pmos") else 520
+        pin_xy = PMOS_PINS if model.endswith("pmos") else NMOS_PINS
+        nets = {"D": d, "G": g, "S": s, "B": b}
+        out.append({"name": name, "model": model, "x": x, "y": y, "w": _um(w_um),
+                    "l": _um(l_um), "labels": [
+                        {"pin": p, "x": x + dx, "y": y + dy, "net": nets[p],
+                         "flip": 0 if p == "G" else 1} for p, (dx, dy) in pin_xy.items()]})
+    return out
+
+
+def _pin_places(gc):
+    syms = {"in": "ipin.sym", "out": "opin.sym", "inout": "iopin.sym"}
+    names = list(HEAD_PINS) + [f"d[{gc['bits'] - 1}:0]"]
+    return [{"sym": syms[PIN_DIR[re.sub(r"\[.*", "", p)]], "lab": p, "x": -400,
+             "y": -300 + 40 * i} for i, p in enumerate(names)]
+
+
+def cell_sch(gc):
+    title = (f"{CELL}: the dB-linear current-mode gain cell, Iout / Iin = d1 / d2 with d2 the "
+             f"bitwise complement of d1")
+    sub = (f"CD1 ({CD1}, {DAC}) iin -> vx at d1 = d[{gc['bits'] - 1}:0]; CD2 ({CD2}, {DAC}) fb "
+           f"-> vx at d2 = e[{gc['bits'] - 1}:0], e[k] = not d[k] (MNE/MPE); dumps on vref "
+           f"({gc['vref_v']:g} V); {OTA} ({ota.CELL}) senses vx against vref, fb into CD2, its "
+           f"copy out on iout; trim port f1 f2 not connected yet")
+    return _env().get_template("wl_gaincell.sch.j2").render(
+        command=COMMAND, made_from=SOURCES, title=title, subtitle=sub, pins=_pin_places(gc),
+        instances=_instances(gc), devices=_inverter_places(gc))
+
+
+def symbol_pins(gc):
+    """The symbol's pins in the cell's order (d as one bus pin): vdd on top, vss below, the
+    inputs left, iout right; each with its pin end (x, y), box end and text place."""
+    left = ["vref", "ibias", "iin", f"d[{gc['bits'] - 1}:0]"]
+    out = []
+    for name in list(HEAD_PINS) + [left[-1]]:
+        d = {"name": name, "dir": PIN_DIR[re.sub(r"\[.*", "", name)]}
+        if name == "vdd":
+            d.update(x=0, y=-180, ex=0, ey=-140, tx=5, ty=-175, tflip=0)
+        elif name == "vss":
+            d.update(x=0, y=180, ex=0, ey=140, tx=5, ty=155, tflip=0)
+        elif name in left:
+            y = -90 + 60 * left.index(name)
+            d.update(x=-160, y=y, ex=-120, ey=y, tx=-115, ty=y - 10, tflip=0)
+        else:
+            d.update(x=160, y=-30, ex=120, ey=-30, tx=115, ty=-40, tflip=1)
+        out.append(d)
+    return out
+
+
+def cell_sym(gc):
+    box = {"x1": -120, "y1": -140, "x2": 120, "y2": 140}
+    return _env().get_template("wl_gaincell.sym.j2").render(
+        command=COMMAND, made_from=SOURCES, cell=CELL, box=box, pins=symbol_pins(gc))
+
+
+# -- the nodesets ------------------------------------------------------------------------------
+
+def engine_op(gc, root="."):
+    """{node: V} of the transconductor at the sizing engine's own DC operating point at tt
+    (ota.solve on the sizes file's devices, as benches/ota_headroom.py does)."""
+    from weave_ladder import comp
+    from weave_ladder import ota as engine
+    spec = comp.load_spec(Path(root) / "specs" / "gaincell.toml")
+    divider = comp.divider_of(spec)
+    devs = {d["name"]: {"type": "n" if d["model"].endswith("nmos") else "p", "d": d["d"],
+                        "g": d["g"], "s": d["s"], "w_um": d["w_um"], "l_um": d["l_um"],
+                        "m": d["m"]} for d in gc["ota"]["devices"]}
+    op = engine.solve(devs, "tt", comp.op_spec(spec, divider))
+    return {n: float(v) for n, v in op.v.items()}
+
+
+def ladder_nodes(gc):
+    """The divider's inner nodes (the ladder's, no pin, no gate): n0 .. n(bits-2)."""
+    pin_set = set(ladder.pins(gc["dac"])) | {"vdd", "vss"}
+    nodes = []
+    for dev in ladder.ladder_elements(gc["dac"]):
+        for net in (dev.drain, dev.source):
+            if net not in pin_set and net not in nodes:
+                nodes.append(net)
+    return nodes
+
+
+def nodesets(gc, op_v):
+    """[(node path in the bench, V)]: the transconductor's inner nodes (xdut.xota.NODE) and
+    its pins' nets that no source holds (vx, fb, f1, f2 of the cell, the bench's ibias) at the
+    engine's op; iin and the ladders' inner nodes at vref."""
+    amp_pins = set(ota.PINS)
+    nets = instance_nets(gc)[OTA]
+    held = {"vdd", "vss", "vref", "iout"}      # sources and the output's ammeter hold these
+    out = []
+    inner = sorted({d[t] for d in gc["ota"]["devices"] for t in "dgsb"}
+                   | {gc["ota"]["cap"]["plus"], gc["ota"]["cap"]["minus"]})
+    for node in inner:
+        if node in amp_pins:
+            continue
+        if node not in op_v:
+            raise SizesError(f"the engine's op has no node {node} of {ota.CELL}")
+        out.append((f"xdut.{OTA}.{node}", op_v[node]))
+    for pin in ota.PINS:
+        net = nets[pin]
+        if net in held:
+            continue
+        if pin not in op_v:
+            raise SizesError(f"the engine's op has no node {pin} of {ota.CELL}")
+        out.append((net if net in HEAD_PINS else f"xdut.{net}", op_v[pin]))
+    out.append(("iin", gc["vref_v"]))
+    for inst in (CD1, CD2):
+        out += [(f"xdut.{inst}.{n}", gc["vref_v"]) for n in ladder_nodes(gc)]
+    return out
+
+
+def bit_param(k):
+    """The deck's parameter of bit k of d1 (0 or 1), from the parameter CODE_PARAM."""
+    return f"{CODE_PARAM}_b{k}"
+
+
+def param_lines(gc, first):
+    """The deck's code parameter at `first` and one parameter a bit, derived from it."""
+    out = [f".param {CODE_PARAM} = {first}"]
+    for k in range(gc["bits"] - 1, -1, -1):
+        out.append(f".param {bit_param(k)} = {{floor({CODE_PARAM} / {2 ** k}) - 2 * "
+                   f"floor({CODE_PARAM} / {2 ** (k + 1)})}}")
+    return out
+
+
+def digital_nodesets(gc):
+    """[(node path, expression)]: the gate nodes of the code, from the bit parameters, so that
+    every op starts with each inverter on its side: e[k] = not d[k], and in each divider the
+    drivers' gb<k> (the complement of its bit) and g<k> (the bit)."""
+    out = []
+    for k in range(gc["bits"] - 1, -1, -1):
+        on, off = f"{{vdd * {bit_param(k)}}}", f"{{vdd * (1 - {bit_param(k)})}}"
+        out += [(f"xdut.e[{k}]", off),
+                (f"xdut.{CD1}.gb{k}", off), (f"xdut.{CD1}.g{k}", on),
+                (f"xdut.{CD2}.gb{k}", on), (f"xdut.{CD2}.g{k}", off)]
+    return out
+
+
+def nodeset_param(path):
+    """The deck's parameter that holds a node's nodeset: ns_ and the path below xdut."""
+    return "ns_" + re.sub(r"\W", "_", path.removeprefix("xdut."))
+
+
+def start_lines(nodes):
+    """(parameter lines, nodeset lines) of the analog nodes: each nodeset reads its
+    parameter, which holds the engine's value until the deck's first op replaces it."""
+    names = [nodeset_param(path) for path, _ in nodes]
+    if len(set(names)) != len(names):
+        raise SizesError(f"two nodes share a nodeset parameter in {names}")
+    return ([f".param {n} = {v:.4f}" for n, (_, v) in zip(names, nodes)],
+            [f".nodeset v({path})={{{n}}}" for n, (path, _) in zip(names, nodes)])
+
+
+def nodeset_lines(nodes):
+    return [f".nodeset v({path})={v if isinstance(v, str) else f'{v:.6f}'}"
+            for path, v in nodes]
+
+
+# -- the benches -------------------------------------------------------------------------------
+
+def _source(sym, name, attrs, x, y, top, bottom, rot=0):
+    """A two-pin element of xschem's devices library (pins 30 above and below its origin) with
+    a label on each pin; top and bottom are the nets at those pins as drawn (turned by 180
+    degrees, rot=2, the second SPICE pin is on top)."""
+    return {"sym": sym, "name": name, "attrs": attrs, "x": x, "y": y, "rot": rot,
+            "top": {"x": x, "y": y - 30, "net": top},
+            "bottom": {"x": x, "y": y + 30, "net": bottom}}
+
+
+def bench_sources(gc, iin_value):
+    """Supply, vref, the bias reference (from vdd into ibias, so the supply's current holds
+    it), the input current (drawn turned: its second pin, where the current leaves, on top
+    at iin), the output's 0 V ammeter from iout to vref and the bit sources, each at vdd times
+    its bit parameter."""
+    src = [_source("vsource.sym", "Vdd", r"value=\{vdd\} savecurrent=false", -900, -300,
+                   "vdd", "GND"),
+           _source("vsource.sym", "Vref", f"value={_g(gc['vref_v'])} savecurrent=false", -760,
+                   -300, "vref", "GND"),
+           _source("isource.sym", "Ibias", f"value={_g(gc['ibias_ua'])}u", -620, -300,
+                   "vdd", "ibias"),
+           _source("isource.sym", "Iin", f"value={iin_value}", -480, -300, "iin", "GND",
+                   rot=2),
+           _source("ammeter.sym", "Vout", "savecurrent=false", 400, -200, "iout", "vref")]
+    for i, k in enumerate(range(gc["bits"] - 1, -1, -1)):
+        src.append(_source("vsource.sym", f"Vd{k}",
+                           rf"value=\{{vdd*{bit_param(k)}\}} savecurrent=false",
+                           -900 + 120 * i, 300, f"d[{k}]", "GND"))
+    return src
+
+
+def dut_labels(gc):
+    nets = {"vss": "GND"}
+    return [{"x": p["x"], "y": p["y"], "net": nets.get(p["name"], p["name"]),
+             "flip": 1 if p["x"] > 0 else 0} for p in symbol_pins(gc)]
+
+
+def _braces(line):
+    """A SPICE line inside an xschem attribute: its braces escaped (xschem's netlist drops
+    the backslashes)."""
+    return line.replace("{", r"\{").replace("}", r"\}")
+
+
+def _bench(gc, template, name, about, iin_value, first_code, nodes, **extra):
+    return _env().get_template(template).render(
+        command=COMMAND, made_from=SOURCES, cell=CELL, bench=name, about=about,
+        title=f"{DESIGN} {name} bench: {about[0]}", subtitle=(
+            f"iin an ideal current source (DC 0), iout at vref = {_g(gc['vref_v'])} V through a "
+            f"0 V ammeter, {_g(gc['ibias_ua'])} uA from vdd into ibias; d1 = {CODE_PARAM} on Vd"
+            f"{gc['bits'] - 1}..Vd0, each at 0 or vdd"),
+        dut_labels=dut_labels(gc), sources=bench_sources(gc, iin_value),
+        params=[_braces(l) for l in param_lines(gc, first_code)], code_param=CODE_PARAM,
+        start_params=start_lines(nodes)[0],
+        nodesets=[_braces(l) for l in start_lines(nodes)[1]
+                  + nodeset_lines(digital_nodesets(gc))],
+        refresh=[(nodeset_param(path), path) for path, _ in nodes], first_code=first_code,
+        vref=_g(gc["vref_v"]),
+        **extra)
+
+
+def bench_gain_sch(gc, nodes):
+    about = [f"the gain of {CELL} at {_g(GAIN_F_HZ / 1e3)} kHz at every code d1 = "
+             f"{CODES[0]}..{CODES[-1]} in one run",
+             f"per code an op (vx, fb and the output's DC current) and an ac at "
+             f"{_g(GAIN_F_HZ / 1e3)} kHz with {_g(IIN_AC_A)} A ac into iin; data to {GAIN_DATA}",
+             f"benches/gaincell_post.py gain prints gain_err_db (worst |G(d1) - 20 log10(d1 / "
+             f"d2)|, dB) and step_min_db (the least signed step G(d1 + 1) - G(d1), dB)"]
+    return _bench(gc, "gaincell_gain.sch.j2", "gain", about,
+                  f'"dc 0 ac {_g(IIN_AC_A)}"', CODES[0], nodes, first=CODES[0],
+                  last=CODES[-1], f_hz=_g(GAIN_F_HZ), datafile=GAIN_DATA, iin_ac=_g(IIN_AC_A))
+
+
+def bench_ac_sch(gc, nodes):
+    about = [f"the response Iout / Iin of {CELL} from {_g(AC_F_START_HZ / 1e3)} kHz to "
+             f"{_g(AC_F_STOP_HZ / 1e9)} GHz at every code d1 = {CODES[0]}..{CODES[-1]} in one run",
+             f"per code an ac ({AC_PPD} points a decade) with {_g(IIN_AC_A)} A ac into iin; data "
+             f"to {AC_DATA}",
+             f"benches/gaincell_post.py ac prints bw_mhz (the -3 dB frequency at d1 = {BW_CODE} "
+             f"from its {_g(AC_F_START_HZ / 1e3)} kHz value, MHz) and peaking_db (the worst rise "
+             f"above the {_g(AC_F_START_HZ / 1e3)} kHz value over every code, dB)"]
+    return _bench(gc, "gaincell_ac.sch.j2", "ac", about, f'"dc 0 ac {_g(IIN_AC_A)}"',
+                  CODES[0], nodes, first=CODES[0], last=CODES[-1], ppd=AC_PPD,
+                  f_start=_g(AC_F_START_HZ), f_stop=_g(AC_F_STOP_HZ),
+                  datafile=AC_DATA, end=AC_END.format("$&code", "$&ac_n"),
+                  iin_ac=_g(IIN_AC_A))
+
+
+def bench_idd_sch(gc, nodes):
+    codes = ", ".join(str(c) for c in IDD_CODES)
+    about = [f"the supply current of {CELL} with no signal, the bias reference current "
+             f"included, at d1 = {codes}",
+             f"per code an op; -i(Vdd) holds the {_g(gc['ibias_ua'])} uA into ibias, since "
+             f"Ibias draws it from vdd; data to {IDD_DATA}",
+             "benches/gaincell_post.py idd prints idd_ua (the worst of the codes, uA)"]
+    return _bench(gc, "gaincell_idd.sch.j2", "idd", about, "0", IDD_CODES[0], nodes,
+                  codes=list(IDD_CODES), datafile=IDD_DATA)
+
+
+def files(gc, nodes):
+    """{file name: xschem text} of the cell, its symbol and its three benches; nodes the
+    benches' nodesets (nodesets())."""
+    return {f"{CELL}.sch": cell_sch(gc), f"{CELL}.sym": cell_sym(gc),
+            "gaincell_gain.sch": bench_gain_sch(gc, nodes),
+            "gaincell_ac.sch": bench_ac_sch(gc, nodes),
+            "gaincell_idd.sch": bench_idd_sch(gc, nodes)}
+
+
+def all_files(root="."):
+    """{file name: xschem text} of `weave-ladder schematic gaincell`: the transconductor's
+    views (weave_ladder/schematic/ota.py) and the gain cell's."""
+    gc = load(root)
+    out = ota.files(gc["ota"])
+    out.update(files(gc, nodesets(gc, engine_op(gc, root))))
+    return out
+
+
+BENCHES = ("gain", "ac", "idd")
+
+
+def netlist_views(work, root="."):
+    """Write the gain cell's views (all_files) and the divider's cell and symbol into WORK/cells
+    and netlist wl_gaincell (as a subcircuit, wl_dac6 and wl_ota after it) and its benches (as
+    decks) with xschem as the Makefile does; returns {'cell': path, BENCH: path}. Each netlist
+    passes weave_ladder.checks.netlist (the cell's with its .subckt) or RuntimeError is raised,
+    as it is where xschem is missing, fails or writes no netlist."""
+    import os
+    import shutil
+    import subprocess
+    from weave_ladder.checks import netlist as check
+    if shutil.which("xschem") is None:
+        raise RuntimeError("xschem is not on PATH; the netlist can't be made")
+    work = Path(work).resolve()
+    cells = work / "cells"
+    cells.mkdir(parents=True, exist_ok=True)
+    gc = load(root)
+    views = dict(all_files(root))
+    views.update({f"{DAC}.sch": xschem.cell_sch(gc["dac"], "dac6"),
+                  f"{DAC}.sym": xschem.cell_sym(gc["dac"], "dac6")})
+    for name, text in views.items():
+        (cells / name).write_text(text)
+    home = work / "home"
+    (home / ".xschem").mkdir(parents=True, exist_ok=True)
+    rcfile = Path(__file__).resolve().parents[2] / "xschem" / "xschemrc"
+    env = dict(os.environ, HOME=str(home), PDK="ihp-sg13g2", WL_XSCHEM_CELLS=str(cells))
+    out = {}
+    tops = [("cell", CELL, 1)] + [(b, f"{DESIGN}_{b}", 0) for b in BENCHES]
+    for key, top, subckt in tops:
+        folder = work / "netlist" / top
+        folder.mkdir(parents=True, exist_ok=True)
+        run = subprocess.run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(rcfile),
+                              "--tcl", f"set top_is_subckt {subckt}; set undo_type memory",
+                              "-o", str(folder), str(cells / f"{top}.sch")], cwd=work, env=env,
+                             capture_output=True, text=True)
+        path = folder / f"{top}.spice"
+        if run.returncode != 0 or not path.is_file():
+            raise RuntimeError(f"xschem wrote no netlist {path}: {run.stderr.strip()[:500]}")
+        found = check.check_file(path, cell=CELL)
+        if found:
+            raise RuntimeError(f"netlist {path}: {found[0]}")
+        out[key] = path
+    return out

@@ -142,7 +142,7 @@ class Network:
 
 
 def out_current(net, y_unheld_row, v):
-    """The current the out copy pushes into the held out node."""
+    """The current the out copy pushes into the out node (held at AC ground)."""
     return -(y_unheld_row @ v)
 
 
@@ -504,7 +504,7 @@ def device_sigmas(record, dev):
 
 
 def out_response(net, inv, full, a, b):
-    """The current into the held out node per A of extra current through an element from node
+    """The current into the out node (held) per A of extra current through an element from node
     a to node b (the element's own share where a or b is out counted)."""
     io = net.idx["out"]
     rhs = np.zeros(net.n, dtype=complex)
@@ -580,7 +580,7 @@ def offsets(spec, divider, devs, ops, record):
 def noise_out_na(spec, divider, devs, op, corner, d1, band=(1e3, 1e6)):
     """The transconductor's own output noise (nA rms over the band) at d1: every device's
     channel thermal noise 4 k T GAMMA gm (flicker noise is not in the tables) carried to the
-    held output through the closed loop."""
+    output (held) through the closed loop."""
     unit = unit_of(divider, corner, spec["vdd_v"])
     net = Network(devs, op, corner, unit, 20, d1)
     temp = ota.TEMP_C[corner] + 273.15

@@ -56,10 +56,10 @@ build/netlist/%.spice: build/xschem/dac6.stamp | xschem-home kit
 build/netlist/wl_ota.spice build/netlist/ota_dc.spice: build/xschem/gaincell.stamp
 
 # the gain cell wl_gaincell (two wl_dac6 and wl_ota: its netlist holds their subcircuits after
-# its own, as signoff reads a hierarchical schematic) and its benches gain, ac and idd; the
+# its own, as signoff reads a hierarchical schematic) and its benches gain, ac, idd and thd; the
 # benches' nodesets are the sizing engine's op at tt, so the views follow specs/gaincell.toml
 # and the divider's sizes too (weave_ladder/schematic/gaincell.py)
-GAINCELL_BENCHES := gaincell_gain gaincell_ac gaincell_idd
+GAINCELL_BENCHES := gaincell_gain gaincell_ac gaincell_idd gaincell_thd
 build/xschem/gaincell.stamp: designs/dac6/sizes.toml specs/gaincell.toml \
 	$(wildcard data/char/*.csv data/char/*.json)
 build/netlist/wl_gaincell.spice $(GAINCELL_BENCHES:%=build/netlist/%.spice): build/xschem/gaincell.stamp
@@ -69,8 +69,8 @@ gaincell-netlists: build/netlist/wl_gaincell.spice $(GAINCELL_BENCHES:%=build/ne
 
 # The gain cell's spec rows on its schematic while it has no layout (signoff/gaincell.toml with
 # -D gds=, no layout: each row's item ROW/schematic); outside `make signoff` and `make test`.
-# The benches gain, ac and idd at the five corners and the step row's 40 samples, 55 runs of
-# 2 to 12 s each: 73 s on 8 cores.
+# The benches gain, ac, idd and thd at the five corners and the step row's 40 samples: 55 runs
+# of 2 to 12 s each and the five thd runs of 94 to 102 s (three transients each): 160 s on 8 cores.
 gaincell-spec: gaincell-netlists | kit
 	$(SIGNOFF) run signoff/gaincell.toml --only spec -D gds= -v
 

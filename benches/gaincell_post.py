@@ -1,4 +1,4 @@
-"""The gain cell's benches gain, ac and idd: figures from the data their decks wrote.
+"""The gain cell's benches gain, ac, idd and thd: figures from the data their decks wrote.
 
 Prints, in the units of the specification rows (the gain cell's locked limits):
 
@@ -12,20 +12,30 @@ Prints, in the units of the specification rows (the gain cell's locked limits):
                         d1 = 13..50, 0 where it only falls (row peaking)
     idd    idd_ua       the supply current -i(Vdd), the bias reference included, the worst of
                         d1 = 32, 13 and 50 (row idd)
+    thd    fb_min_v     the least and the greatest v(xdut.fb), CD2's input node, over the
+           fb_max_v     record at d1 = 32 (10 uA peak out at 100 kHz; design review DR-09)
+           vref_source_ua_dN  the most positive current into the cell's vref pin over the record
+                        at d1 = N (13, 32, 50; 10 uA peak out at each): the peak current that
+                        vref must source
+           vref_sink_ua_dN    minus the most negative one: the peak current that vref must sink
+                        (either negative where the current never flows that way)
 
 and, as '*' lines, the code where each figure is set (gain: and the range of the output's DC
-current at zero input over the codes, for information). Run as a bench's post script from the
-project root (`python3 benches/gaincell_post.py BENCH`) it reads the deck's data file in
-$SIGNOFF_DIR and the deck's log there (run.log), where a nodeset on a node that does not exist
-(ngspice only warns) fails the bench: the op would start from a guess that is not the design's.
-`python3 benches/gaincell_post.py BENCH PATH [--log LOG]` reads PATH (and LOG).
+current at zero input over the codes, for information). The thd bench's figures here are for
+information: its rows' figure thd_pct comes from benches/thd.py on the same run's record. Run
+as a bench's post script from the project root (`python3 benches/gaincell_post.py BENCH`) it
+reads the deck's data file in $SIGNOFF_DIR and the deck's log there (run.log), where a nodeset
+on a node that does not exist (ngspice only warns) fails the bench: the op would start from a
+guess that is not the design's. `python3 benches/gaincell_post.py BENCH PATH [--log LOG]`
+reads PATH (and LOG).
 
-The data files: gain and idd hold 'name = value' lines (ngspice print; '*' lines are comments),
-a record per code that starts with `code`; ac holds per code a header `frequency iout_re
-iout_im`, rows of three numbers and the end line `* end of code D1: N points`. A missing file,
-a line of any other form, a value that is not finite, a missing, repeated or extra code or
-name, a cut-short block, frequencies that do not rise from 10 kHz or a response that never
-falls 3 dB stop the script with one line on stderr and exit status 1; it prints no figure then.
+The data files: gain, idd and thd hold 'name = value' lines (ngspice print; '*' lines are
+comments), a record per code that starts with `code`; ac holds per code a header `frequency
+iout_re iout_im`, rows of three numbers and the end line `* end of code D1: N points`. A
+missing file, a line of any other form, a value that is not finite, a missing, repeated or
+extra code or name, a least value above its greatest (thd), a cut-short block, frequencies that
+do not rise from 10 kHz or a response that never falls 3 dB stop the script with one line on
+stderr and exit status 1; it prints no figure then.
 """
 import math
 import os
@@ -38,10 +48,14 @@ CODES = range(13, 51)               # d1 of the gain cell's range
 F_REF_HZ = 1e4                      # the gain's frequency and the ac's reference
 BW_CODE = 50
 IDD_CODES = (32, 13, 50)
-DATA = {"gain": "gaincell_gain.txt", "ac": "gaincell_ac.txt", "idd": "gaincell_idd.txt"}
+FB_CODE = 32                        # the code of fb's extremes (the thd row's)
+PEAK_CODES = (32, 13, 50)           # the codes of the current into the vref pin
+DATA = {"gain": "gaincell_gain.txt", "ac": "gaincell_ac.txt", "idd": "gaincell_idd.txt",
+        "thd": "gaincell_thd_peaks.txt"}
 GAIN_HEADER = ("iin_ac",)
 GAIN_RECORD = ("vx_v", "fb_v", "iout_dc", "iout_re", "iout_im")
 IDD_RECORD = ("idd",)
+PEAK_RECORD = ("vref_in_max_a", "vref_in_min_a", "fb_min_v", "fb_max_v")
 AC_COLUMNS = ("frequency", "iout_re", "iout_im")
 AC_END_RE = re.compile(r"\* end of code (\S+): (\S+) points")
 NODESET_WARNING = "Nodeset on non-existent node"
@@ -279,6 +293,23 @@ def idd_figures(records):
     return {"idd_ua": idd_ua, "idd_at": worst}
 
 
+def peak_figures(records):
+    """{fb_min_v, fb_max_v} at FB_CODE and per code of PEAK_CODES {vref_source_ua_dN,
+    vref_sink_ua_dN} from the thd peaks file's records; a record whose greatest value is below
+    its least raises."""
+    for code, rec in records.items():
+        for low, high in (("vref_in_min_a", "vref_in_max_a"), ("fb_min_v", "fb_max_v")):
+            if rec[low] > rec[high]:
+                raise DataError(f"code {code}: {low} = {rec[low]:g} is above {high} = "
+                                f"{rec[high]:g}")
+    fb = records[FB_CODE]
+    out = {"fb_min_v": fb["fb_min_v"], "fb_max_v": fb["fb_max_v"]}
+    for code in sorted(records):
+        out[f"vref_source_ua_d{code}"] = 1e6 * records[code]["vref_in_max_a"]
+        out[f"vref_sink_ua_d{code}"] = -1e6 * records[code]["vref_in_min_a"]
+    return out
+
+
 # -- the command -------------------------------------------------------------------------------
 
 def figures(bench, lines, source):
@@ -291,6 +322,9 @@ def figures(bench, lines, source):
         return fig
     if bench == "ac":
         return ac_figures(read_ac(lines, CODES, source))
+    if bench == "thd":
+        _, records = read_records(lines, (), PEAK_RECORD, PEAK_CODES, source)
+        return peak_figures(records)
     _, records = read_records(lines, (), IDD_RECORD, IDD_CODES, source)
     return idd_figures(records)
 
@@ -311,7 +345,7 @@ def report(fig):
 def main(argv=None, env=None):
     argv = sys.argv[1:] if argv is None else argv
     env = os.environ if env is None else env
-    usage = "usage: python3 benches/gaincell_post.py gain|ac|idd [DATA] [--log LOG]"
+    usage = "usage: python3 benches/gaincell_post.py gain|ac|idd|thd [DATA] [--log LOG]"
     args, log = list(argv), None
     if "--log" in args:
         k = args.index("--log")

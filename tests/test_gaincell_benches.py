@@ -1,12 +1,20 @@
-"""The gain cell's benches gain, ac and idd: the figures of benches/gaincell_post.py on
+"""The gain cell's benches gain, ac, idd and thd: the figures of benches/gaincell_post.py on
 synthetic data (a case just past each limit, the worst or least of unequal values in both
-orders, the signed step of a reversed-d2 table), and its refusals of missing or garbled data."""
+orders, the signed step of a reversed-d2 table), and its refusals of missing or garbled data;
+the thd bench's post command of signoff/gaincell.toml, run as signoff runs it, on synthetic
+records just either side of the thd and thd_stretch limits, and its refusals."""
 import importlib.util
 import math
+import os
+import shlex
+import subprocess
 import tomllib
 from pathlib import Path
 
+import numpy as np
 import pytest
+
+from weave_ladder.schematic import gaincell
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "gaincell_post.py"
@@ -289,7 +297,8 @@ def test_no_signoff_folder_and_no_file_fails(capsys):
 
 
 def test_an_unknown_bench_fails(capsys):
-    assert post.main(["thd"], {}) == 1
+    assert post.main(["noise", "none.txt"], {}) == 1
+    assert "usage" in capsys.readouterr().err
 
 
 def test_a_nodeset_on_a_missing_node_fails(tmp_path, capsys):
@@ -305,3 +314,165 @@ def test_the_signoff_folder_needs_its_log(tmp_path, capsys):
     (tmp_path / "run.log").write_text("Note: Simulation executed from .control section\n")
     assert post.main(["idd"], {"SIGNOFF_DIR": str(tmp_path)}) == 0
     assert "idd_ua = 41" in capsys.readouterr().out
+
+
+# -- thd ----------------------------------------------------------------------------------------
+
+PEAKS = {32: (0.30e-6, -0.37e-6, 0.425, 0.477), 13: (28.4e-6, -28.5e-6, 0.420, 0.480),
+         50: (7.30e-6, -7.48e-6, 0.430, 0.470)}
+BENCH_THD = {b["name"]: b for b in tomllib.loads(
+    (ROOT / "signoff/gaincell.toml").read_text())["bench"]}["thd"]
+
+
+def peaks_lines(peaks=PEAKS, codes=(32, 13, 50)):
+    """The thd deck's peaks file: per code (vref_in_max_a, vref_in_min_a, fb_min_v, fb_max_v)."""
+    lines = ["* gaincell thd peaks data: synthetic"]
+    for d1 in codes:
+        lines.append(f"code = {d1:.12e}")
+        lines += [f"{name} = {value:.12e}" for name, value in zip(post.PEAK_RECORD, peaks[d1])]
+    return lines
+
+
+def test_thd_peaks_give_fb_at_32_and_the_vref_currents_per_code(tmp_path, capsys):
+    rc, figs, _ = run(tmp_path, "thd", peaks_lines(), capsys)
+    assert rc == 0
+    assert figs["fb_min_v"] == pytest.approx(0.425) and figs["fb_max_v"] == pytest.approx(0.477)
+    for d1, (high, low, _, _) in PEAKS.items():
+        assert figs[f"vref_source_ua_d{d1}"] == pytest.approx(1e6 * high)
+        assert figs[f"vref_sink_ua_d{d1}"] == pytest.approx(-1e6 * low)
+    assert len(figs) == 2 + 2 * len(PEAKS)
+
+
+@pytest.mark.parametrize("codes", [(32, 13, 50), (50, 13, 32)])
+def test_fb_is_read_at_d1_32_in_either_order(tmp_path, capsys, codes):
+    """The other codes' fb swings wider; the figures are d1 = 32's wherever its record is."""
+    rc, figs, _ = run(tmp_path, "thd", peaks_lines(codes=codes), capsys)
+    assert rc == 0
+    assert (figs["fb_min_v"], figs["fb_max_v"]) == pytest.approx((0.425, 0.477))
+
+
+def test_a_vref_current_of_one_sign_gives_a_negative_sink(tmp_path, capsys):
+    peaks = {**PEAKS, 50: (7.3e-6, 0.2e-6, 0.43, 0.47)}
+    rc, figs, _ = run(tmp_path, "thd", peaks_lines(peaks), capsys)
+    assert rc == 0 and figs["vref_sink_ua_d50"] == pytest.approx(-0.2)
+
+
+def _peaks_ok():
+    return peaks_lines()
+
+
+BAD_PEAKS = {
+    "missing_code": lambda: _peaks_ok()[:-5],
+    "garbled_line": lambda: _peaks_ok()[:3] + ["fb_min_v 0.4"] + _peaks_ok()[3:],
+    "nan": lambda: _peaks_ok()[:2] + ["vref_in_max_a = nan"] + _peaks_ok()[3:],
+    "repeated_name": lambda: _peaks_ok() + ["fb_max_v = 0.5"],
+    "unknown_name": lambda: _peaks_ok() + ["fb_mid_v = 0.45"],
+    "least_above_greatest": lambda: peaks_lines({**PEAKS, 32: (0.3e-6, -0.37e-6, 0.48, 0.42)}),
+    "empty": lambda: [],
+}
+
+
+@pytest.mark.parametrize("case", sorted(BAD_PEAKS))
+def test_missing_or_garbled_peaks_fail(tmp_path, capsys, case):
+    rc, figs, err = run(tmp_path, "thd", BAD_PEAKS[case](), capsys)
+    assert rc == 1 and figs == {}
+    assert err.startswith("gaincell_post thd:") and len(err.strip().splitlines()) == 1
+
+
+def test_the_bench_and_its_post_agree_on_files_codes_and_frequency():
+    args = shlex.split(BENCH_THD["post"])
+    assert args[:2] == ["python3", "benches/thd.py"]
+    assert args[args.index("--data") + 1] == gaincell.THD_DATA
+    assert float(args[args.index("--freq-hz") + 1]) == gaincell.THD_F_HZ
+    assert args[args.index("--signal") + 1] == "iout"
+    assert args[-3:] == ["python3", "benches/gaincell_post.py", "thd"]
+    assert post.DATA["thd"] == gaincell.PEAKS_DATA
+    assert post.PEAK_CODES == gaincell.PEAK_CODES and post.FB_CODE == gaincell.THD_CODE
+    gc = gaincell.load(ROOT)
+    assert gaincell.thd_input_pk_a(gc, 32) == pytest.approx(10e-6 * 31 / 32)
+    assert gaincell.thd_input_pk_a(gc, 13) * 13 / 50 == pytest.approx(10e-6)
+
+
+def thd_record(h3_pct, n=None, a1=10e-6, dc=8e-8):
+    """The thd deck's record: time and iout over 4 periods of 100 kHz at 10 ns from 20 us, a
+    10 uA fundamental with a third harmonic h3_pct % of it; n samples (default 4000)."""
+    step = 1 / (gaincell.THD_F_HZ * gaincell.THD_SAMPLES_PER_PERIOD)
+    n = gaincell.THD_RECORD_PERIODS * gaincell.THD_SAMPLES_PER_PERIOD if n is None else n
+    t = 20e-6 + step * np.arange(n)
+    w = 2 * math.pi * gaincell.THD_F_HZ * (t - 20e-6)
+    x = dc - a1 * np.sin(w) + h3_pct / 100 * a1 * np.sin(3 * w + 0.7)
+    lines = ["* gaincell thd data: synthetic", " time                iout               "]
+    return lines + [f" {a:.12e}  {b:.12e} " for a, b in zip(t, x)]
+
+
+def run_post(folder, record=None, peaks=None, log="Note: Simulation executed\n"):
+    """The thd bench's post command as signoff runs it (bash -e -o pipefail, from the project
+    root, SIGNOFF_DIR the run folder): (exit status, {figure: value}, stderr)."""
+    for name, lines in ((gaincell.THD_DATA, record), (gaincell.PEAKS_DATA, peaks)):
+        if lines is not None:
+            (folder / name).write_text("\n".join(lines) + "\n")
+    (folder / "run.log").write_text(log)
+    done = subprocess.run(["bash", "-e", "-o", "pipefail", "-c", BENCH_THD["post"]], cwd=ROOT,
+                          env=dict(os.environ, SIGNOFF_DIR=str(folder)), capture_output=True,
+                          text=True)
+    figs = {}
+    for line in done.stdout.splitlines():
+        if " = " in line and not line.startswith("*"):
+            name, value = line.split(" = ")
+            figs[name] = float(value)
+    return done.returncode, figs, done.stderr
+
+
+@pytest.mark.parametrize("row, h3_pct, passes", [("thd", 0.2999, True), ("thd", 0.3001, False),
+                                                 ("thd_stretch", 0.0999, True),
+                                                 ("thd_stretch", 0.1001, False)])
+def test_thd_just_either_side_of_its_limits(tmp_path, row, h3_pct, passes):
+    rc, figs, err = run_post(tmp_path, thd_record(h3_pct), _peaks_ok())
+    assert rc == 0, err
+    assert figs["thd_pct"] == pytest.approx(h3_pct, abs=1e-6)
+    assert figs["fund_ua"] == pytest.approx(10, rel=1e-6)
+    assert (figs["thd_pct"] <= ROWS[row]["max"]) is passes
+    assert figs["vref_source_ua_d13"] == pytest.approx(28.4)
+
+
+BAD_RUNS = {
+    "no_record": lambda: (None, _peaks_ok()),
+    "no_peaks": lambda: (thd_record(0.1), None),
+    "record_cut_short": lambda: (thd_record(0.1, n=3990), _peaks_ok()),
+    "record_garbled": lambda: (thd_record(0.1)[:100] + [" 2.1e-05 abc "] + thd_record(0.1)[100:],
+                               _peaks_ok()),
+    "peaks_missing_code": lambda: (thd_record(0.1), _peaks_ok()[:-5]),
+}
+
+
+@pytest.mark.parametrize("case", sorted(BAD_RUNS))
+def test_a_missing_or_garbled_record_fails_the_bench(tmp_path, case):
+    record, peaks = BAD_RUNS[case]()
+    rc, _, err = run_post(tmp_path, record, peaks)
+    assert rc != 0 and err.strip()
+
+
+def test_a_nodeset_on_a_missing_node_fails_the_thd_bench(tmp_path):
+    log = "Warning : Nodeset on non-existent node - xdut.xota.zz, ignored\n"
+    rc, _, err = run_post(tmp_path, thd_record(0.1), _peaks_ok(), log=log)
+    assert rc != 0 and "non-existent" in err
+
+
+def test_the_thd_sheet_holds_the_vref_ammeter_the_timing_and_the_codes():
+    """The generated sheet (no xschem needed): Vrefin from vref into the cell's vref pin, the
+    input's amplitude a parameter at d1 = 32's value, 4 whole periods after 2 at 10 ns, the
+    record written at d1 = 32 only, each code's peaks written."""
+    gc = gaincell.load(ROOT)
+    sheet = gaincell.bench_thd_sch(gc, [])
+    assert "name=Vrefin" in sheet and "lab=vref_pin" in sheet
+    assert f".param iin_pk_a = {10e-6 * 31 / 32:.9g}" in sheet
+    step_s, tstart_s, tstop_s, max_step_s = gaincell.thd_timing()
+    assert (step_s, tstart_s, max_step_s) == pytest.approx((10e-9, 20e-6, 2.5e-9))
+    assert (tstop_s + step_s - tstart_s) * gaincell.THD_F_HZ == pytest.approx(4)
+    assert sheet.count(f"tran {step_s:.6g} {tstop_s:.6g} {tstart_s:.6g} {max_step_s:.6g}") == 3
+    codes = [int(line.split("=")[1]) for line in sheet.splitlines()
+             if line.startswith("alterparam d1_code =")]
+    assert codes == [32, 13, 50]
+    assert sheet.count("wrdata gaincell_thd.txt iout") == 1
+    assert sheet.index("wrdata gaincell_thd.txt") < sheet.index("alterparam d1_code = 13")
+    assert sheet.count(">> gaincell_thd_peaks.txt") == 3

@@ -1,4 +1,4 @@
-"""Write the xschem cell wl_gaincell, its symbol and its benches gain, ac and idd, from
+"""Write the xschem cell wl_gaincell, its symbol and its benches gain, ac, idd and thd, from
 designs/gaincell/sizes.toml and the divider's sizes it names (designs/dac6/sizes.toml).
 
 The cell is the gain cell of "Low Voltage Low Power CMOS AGC Circuit for Wireless
@@ -54,6 +54,20 @@ GAIN_DATA = "gaincell_gain.txt"
 AC_DATA = "gaincell_ac.txt"
 AC_END = "* end of code {}: {} points"
 IDD_DATA = "gaincell_idd.txt"
+# the thd bench (rows thd, thd_stretch): d1 = 32, 10 uA peak (20 uA pp) out at 100 kHz, no DC;
+# the same record at d1 = 13 and 50 (at the same output) for the current into the vref pin
+THD_CODE = 32
+THD_F_HZ = 100e3
+THD_OUT_PK_UA = 10.0           # the output's amplitude: the input is this times d2 / d1
+THD_SETTLE_PERIODS = 2         # run and dropped before the record
+THD_RECORD_PERIODS = 4         # recorded: a whole number of periods
+THD_SAMPLES_PER_PERIOD = 1000  # the record's fixed step: 10 ns
+THD_STEPS_PER_SAMPLE = 4       # the transient's largest step: a quarter of the record's step
+PEAK_CODES = (32, 13, 50)      # the codes whose record gives the peaks (d1 = THD_CODE first)
+THD_AMP_PARAM = "iin_pk_a"     # the deck's parameter of the input's amplitude (A)
+THD_DATA = "gaincell_thd.txt"
+PEAKS_DATA = "gaincell_thd_peaks.txt"
+VREF_PIN_NET = "vref_pin"      # the bench's net on the cell's vref pin, behind the ammeter Vrefin
 
 
 def _env():
@@ -355,8 +369,9 @@ def bench_sources(gc, iin_value):
     return src
 
 
-def dut_labels(gc):
-    nets = {"vss": "GND"}
+def dut_labels(gc, nets=None):
+    """Labels on the cell's pins: each pin's own net (vss on GND), or the net `nets` names."""
+    nets = {"vss": "GND", **(nets or {})}
     return [{"x": p["x"], "y": p["y"], "net": nets.get(p["name"], p["name"]),
              "flip": 1 if p["x"] > 0 else 0} for p in symbol_pins(gc)]
 
@@ -367,15 +382,18 @@ def _braces(line):
     return line.replace("{", r"\{").replace("}", r"\}")
 
 
-def _bench(gc, template, name, about, iin_value, first_code, nodes, **extra):
+def _bench(gc, template, name, about, iin_value, first_code, nodes, sources=None,
+           labels=None, more_params=(), **extra):
     return _env().get_template(template).render(
         command=COMMAND, made_from=SOURCES, cell=CELL, bench=name, about=about,
         title=f"{DESIGN} {name} bench: {about[0]}", subtitle=(
             f"iin an ideal current source (DC 0), iout at vref = {_g(gc['vref_v'])} V through a "
             f"0 V ammeter, {_g(gc['ibias_ua'])} uA from vdd into ibias; d1 = {CODE_PARAM} on Vd"
             f"{gc['bits'] - 1}..Vd0, each at 0 or vdd"),
-        dut_labels=dut_labels(gc), sources=bench_sources(gc, iin_value),
-        params=[_braces(l) for l in param_lines(gc, first_code)], code_param=CODE_PARAM,
+        dut_labels=labels or dut_labels(gc),
+        sources=sources or bench_sources(gc, iin_value),
+        params=[_braces(l) for l in param_lines(gc, first_code) + list(more_params)],
+        code_param=CODE_PARAM,
         start_params=start_lines(nodes)[0],
         nodesets=[_braces(l) for l in start_lines(nodes)[1]
                   + nodeset_lines(digital_nodesets(gc))],
@@ -422,13 +440,71 @@ def bench_idd_sch(gc, nodes):
                   codes=list(IDD_CODES), datafile=IDD_DATA)
 
 
+def d2_of(gc, d1):
+    """CD2's code: the bitwise complement of d1."""
+    return 2 ** gc["bits"] - 1 - d1
+
+
+def thd_input_pk_a(gc, d1):
+    """The input's amplitude (A) at code d1 that gives THD_OUT_PK_UA out: Iout / Iin = d1 / d2."""
+    return THD_OUT_PK_UA * 1e-6 * d2_of(gc, d1) / d1
+
+
+def thd_timing():
+    """(step_s, tstart_s, tstop_s, max_step_s) of the thd bench's transient, as the dac6 lin
+    bench's: the record's samples tstart + k step, k = 0 .. record x samples - 1, span exactly
+    THD_RECORD_PERIODS periods."""
+    return xschem.lin_timing(THD_F_HZ, THD_SETTLE_PERIODS, THD_RECORD_PERIODS,
+                             THD_SAMPLES_PER_PERIOD, THD_STEPS_PER_SAMPLE)
+
+
+def thd_sources(gc):
+    """The benches' sources with the input a sine of amplitude THD_AMP_PARAM at THD_F_HZ (no
+    DC) and the 0 V ammeter Vrefin from vref into the cell's vref pin (its current, i(vrefin),
+    is the current into the pin)."""
+    iin = rf'"dc 0 sin(0 \{{{THD_AMP_PARAM}\}} {_g(THD_F_HZ / 1e3)}k)"'
+    return bench_sources(gc, iin) + [
+        _source("ammeter.sym", "Vrefin", "savecurrent=false", 400, 100, "vref", VREF_PIN_NET)]
+
+
+def bench_thd_sch(gc, nodes):
+    if PEAK_CODES[0] != THD_CODE:
+        raise SizesError(f"the thd bench records d1 = {THD_CODE} first, not {PEAK_CODES[0]}")
+    step_s, tstart_s, tstop_s, max_step_s = thd_timing()
+    f_khz = _g(THD_F_HZ / 1e3)
+    codes = ", ".join(str(c) for c in PEAK_CODES)
+    about = [f"the THD of Iout of {CELL} at d1 = {THD_CODE}, {_g(THD_OUT_PK_UA)} uA peak "
+             f"({_g(2 * THD_OUT_PK_UA)} uA pp) out at {f_khz} kHz, by coherent FFT",
+             f"per code d1 = {codes} a transient, {_g(THD_OUT_PK_UA)} uA x d2 / d1 into iin (no "
+             f"DC), {THD_RECORD_PERIODS} periods recorded after {THD_SETTLE_PERIODS} at "
+             f"{_g(step_s * 1e9)} ns; i(Vout) at d1 = {THD_CODE} to {THD_DATA}, the extremes of "
+             f"v(xdut.fb) and i(Vrefin) to {PEAKS_DATA}",
+             f"benches/thd.py prints thd_pct (%) and fund_ua; benches/gaincell_post.py thd "
+             f"prints fb_min_v, fb_max_v (V, d1 = {THD_CODE}) and per code vref_source_ua_dN, "
+             f"vref_sink_ua_dN (uA)"]
+    runs = [{"code": c, "amp": f"{thd_input_pk_a(gc, c):.9g}", "record": c == THD_CODE}
+            for c in PEAK_CODES]
+    labels = dut_labels(gc, {"vref": VREF_PIN_NET})
+    return _bench(gc, "gaincell_thd.sch.j2", "thd", about, None, THD_CODE, nodes,
+                  sources=thd_sources(gc), labels=labels,
+                  more_params=[f".param {THD_AMP_PARAM} = {runs[0]['amp']}"],
+                  runs=runs, amp_param=THD_AMP_PARAM, f_khz=f_khz,
+                  out_pk_ua=_g(THD_OUT_PK_UA), settle=THD_SETTLE_PERIODS,
+                  record=THD_RECORD_PERIODS, nsamples=THD_RECORD_PERIODS * THD_SAMPLES_PER_PERIOD,
+                  step=f"{step_s:.6g}", tstart=f"{tstart_s:.6g}", tstop=f"{tstop_s:.6g}",
+                  max_step=f"{max_step_s:.6g}", step_ns=_g(step_s * 1e9),
+                  max_step_ns=_g(max_step_s * 1e9), tstart_us=_g(tstart_s * 1e6),
+                  datafile=THD_DATA, peaksfile=PEAKS_DATA)
+
+
 def files(gc, nodes):
-    """{file name: xschem text} of the cell, its symbol and its three benches; nodes the
+    """{file name: xschem text} of the cell, its symbol and its four benches; nodes the
     benches' nodesets (nodesets())."""
     return {f"{CELL}.sch": cell_sch(gc), f"{CELL}.sym": cell_sym(gc),
             "gaincell_gain.sch": bench_gain_sch(gc, nodes),
             "gaincell_ac.sch": bench_ac_sch(gc, nodes),
-            "gaincell_idd.sch": bench_idd_sch(gc, nodes)}
+            "gaincell_idd.sch": bench_idd_sch(gc, nodes),
+            "gaincell_thd.sch": bench_thd_sch(gc, nodes)}
 
 
 def all_files(root="."):
@@ -440,7 +516,7 @@ def all_files(root="."):
     return out
 
 
-BENCHES = ("gain", "ac", "idd")
+BENCHES = ("gain", "ac", "idd", "thd")
 
 
 def netlist_views(work, root="."):

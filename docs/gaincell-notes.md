@@ -162,6 +162,25 @@ sigma(gm)/gm through the loop's sensitivity to it), the ladders' part is 0.026 d
 step's sigma is the ladders' alone (design review DR-02). Their Monte Carlo comparison is the
 gain cell's prediction test (its part 1, not built yet).
 
+## vref must sink and source
+
+The signal current into vref is iin (1 - d1 / d2) (the second review of the plan, case 3). The
+gain cell's `thd` bench (the cell's schematic, 10 uA peak at the output, 100 kHz; `signoff sim
+signoff/gaincell.toml thd --schematic` at each corner, 2026-12-23) prints the peak current into
+the vref pin, source / sink, in uA:
+
+| corner | d1 = 13 | d1 = 32 | d1 = 50 |
+|---|---|---|---|
+| tt | 28.43 / 28.50 | 0.30 / 0.37 | 7.30 / 7.48 |
+| ss_cold | 28.42 / 28.49 | 0.29 / 0.39 | 7.25 / 7.52 |
+| ss_hot | 28.45 / 28.49 | 0.31 / 0.36 | 7.34 / 7.43 |
+| ff_cold | 28.41 / 28.52 | 0.29 / 0.39 | 7.28 / 7.50 |
+| ff_hot | 28.39 / 28.53 | 0.30 / 0.36 | 7.47 / 7.31 |
+
+vref must sink and source 28.5 uA at d1 = 13 (the case gives 28.5 uA); at d1 = 32 the two dumps
+nearly cancel. The same runs give CD2's input between 0.408 and 0.496 V at d1 = 32 (ss 125 C,
+design review DR-09) and the thd row's 0.08 to 0.22 % (worst ss -40 C).
+
 ## Supply current (E2)
 
 36.3 (ss -40 C) to 48.6 uA (ff 125 C), the 1 uA reference included; the output fingers are the

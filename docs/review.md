@@ -14,7 +14,7 @@ project's own findings, and the cases of the second review of the plan.
 | DR-06 | ladder RC breaks the loop's phase margin | the engine models each unit as an RC line and bounds L_u by the lag at f_mhz (specs/dac6.toml); weave_ladder/points.py compares the lag with ngspice .ac (tests/test_engine_points.py); the engine's part 2 puts both dividers into the loop as RC lines (weave_ladder/comp.py) and the loop bench runs the real wl_dac6 netlists (weave_ladder/otabench.py); the prediction test holds the two within 20 % on T(10 kHz) and crossover, 10 deg on phase margin, every code and corner (weave_ladder/checks/loop_predict.py) | handled for the transconductor's loop; the cell's `ac` rows come with its schematic |
 | DR-07 | the largest loop gain is at d1 = 15 to 16 | the engine sizes the cap at every code of a set that holds 15 and 16 and predicts every code 13..50 (designs/gaincell/predictions.csv: the largest crossover is at d1 = 15 at every corner); the loop bench loops every code in one ngspice run; the gaincell `ac` bench prints the worst peaking over every code d1 = 13..50 (0.63 dB at ff 125 C on the schematic, `make gaincell-spec`, 2026-12-23) | handled on the schematic; after extraction with the layout |
 | DR-08 | common centroid impossible with single-unit elements | tests/test_sizes.py::test_units_per_element_even_and_at_least_two (sizes refuse an element under 2 units); tests/test_layout.py::test_placement_point_symmetric; `make check-placement` (weave_ladder/checks/placement.py reads the GDS: every element's centroid within a tenth of the pitch of the array centre) with the fault swapped_units; `make check-layout-rules` with the faults no_end_dummy and no_guard_ring | handled |
-| DR-09 | no headroom budget for 20 uA pp | the engine solves the transconductor at +-10 uA with CD2's input where the ladder puts it (weave_ladder/comp.py swing_check) and refuses a swing that takes a copy out of saturation (tests/test_gaincell_engine.py::test_a_swing_that_saturates_a_copy_is_refused: 10 uA holds, 20 uA is refused); the margins per corner are in designs/gaincell/corners.csv; both copies cascoded | handled in the engine; the `thd` bench's node extremes come with the cell |
+| DR-09 | no headroom budget for 20 uA pp | the engine solves the transconductor at +-10 uA with CD2's input where the ladder puts it (weave_ladder/comp.py swing_check) and refuses a swing that takes a copy out of saturation (tests/test_gaincell_engine.py::test_a_swing_that_saturates_a_copy_is_refused: 10 uA holds, 20 uA is refused); the margins per corner are in designs/gaincell/corners.csv; both copies cascoded; the gain cell's `thd` bench prints CD2's node extremes (0.408 to 0.496 V at ss 125 C on the schematic, `signoff sim signoff/gaincell.toml thd --schematic`, 2026-12-23) | handled in the engine and on the schematic; after extraction with the layout |
 | DR-10 | a trim range of 3 sigma_pred fails the 40-sample row half the time | the engine's trim sizing; gaincell `trim` bench | not built yet |
 | DR-11 | gate tunnelling current reads as ratio error | dac6 `dc` bench: incremental ratio from 0 and 10 uA, `offset_na` printed (tests/test_dac6_dc.py; `signoff run signoff/dac6.toml`); gate current per gate area in every characterisation table (data/char, docs/char.md) | handled in the dac6 bench and the characterisation; the trim that must reach the offset is not built yet |
 | DR-12 | CI budget was written for 8 cores | docs/ci-budget.md: `make test` stages timed on two cores; the 200-sample Monte Carlo of the mismatch fit (data/char/mismatch*) and of the prediction test (data/mc) committed as data with seeds, CI re-running three seeds of each and re-fitting from the data (tests/test_mismatch.py, tests/test_montecarlo.py, `make check-predict`) | dac6 flow and the ladder's Monte Carlo handled; the gain cell open |
@@ -57,4 +57,4 @@ on signoff/pending as a `weave-ladder:miss:` row until the part that it tests is
 |---|---|---|---|---|
 | 1 | one trim code nulls the offset at one gain only: the transconductor's input offset drives a current through CD1 and CD2, whose out-to-dump conductance changes with the code | ngspice op of the dac6 schematic at tt, out 1 mV above dump, input open: CD1 + CD2 = 1.66 / 2R at d1 = 32 and 2.56 / 2R at d1 = 50 (the case gives 1.64 and 2.52) | yes | not built yet; pending row `weave-ladder:miss:review2_trim_one_code` |
 | 2 | the trim ladder's own out-to-dump conductance changes between neighbouring codes by as much as a trim step | nodal model of an ideal 5-bit R-2R with its input open: 1.197, 0.625 and 1.135 / 2R at t = 23, 24, 25 (the case gives 1.20, 0.63, 1.13); the same model gives the dac6 transistor figures of case 1 within 1.3 % | yes | not built yet; pending row `weave-ladder:miss:review2_trim_step` |
-| 3 | vref must source current as well as sink it | KCL at vx: the signal current into vref is iin (1 - d1/d2), bipolar; 28.5 uA peak at d1 = 13 for 10 uA peak out | yes | not built yet; pending row `weave-ladder:miss:review2_vref_source` |
+| 3 | vref must source current as well as sink it | KCL at vx: the signal current into vref is iin (1 - d1/d2), bipolar; 28.5 uA peak at d1 = 13 for 10 uA peak out | yes | measured: the gain cell's `thd` bench prints the peak current into vref both ways at d1 = 13, 32, 50 at every corner (28.5 uA both ways at d1 = 13); the figure is in the gain cell's design notes, part 1, section vref must sink and source; the datasheet will state it; the pending row left the list |

@@ -180,32 +180,10 @@ def dc_deck(corner, netlist_text):
 
 
 def parse_values(lines, names, source="data"):
-    """{name: value} of 'name = value' lines ('*' lines are comments); a line of another
-    form, a value that is not finite, a name not asked for or given twice, or one missing
-    raises."""
-    out = {}
-    for n, line in enumerate(lines, 1):
-        where = f"{source}:{n}"
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        parts = line.split("=")
-        if len(parts) != 2 or not NAME_RE.fullmatch(parts[0].strip()):
-            raise BenchError(f"{where}: not a 'name = value' line: {line.strip()!r}")
-        name = parts[0].strip()
-        try:
-            value = float(parts[1])
-        except ValueError:
-            raise BenchError(f"{where}: bad number in {line.strip()!r}") from None
-        if not math.isfinite(value):
-            raise BenchError(f"{where}: value is not finite: {line.strip()!r}")
-        if name not in names or name in out:
-            raise BenchError(f"{where}: {name} is not asked for, or given twice")
-        out[name] = value
-    missing = [n for n in names if n not in out]
-    if missing:
-        raise BenchError(f"{source}: missing {', '.join(missing)}")
-    return out
-
+    """{name: value} of 'name = value' lines (weave_ladder.points.parse_data, raising
+    BenchError)."""
+    from weave_ladder import points
+    return points.parse_data(lines, names, source, error=BenchError)
 
 def _rows(lines, ncols, source, start=1):
     """Rows of numbers, each of ncols finite fields."""

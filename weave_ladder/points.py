@@ -190,10 +190,12 @@ def deck(title, corner, netlist, vref_v, vdd_v, code, sources, control):
     return "\n".join(lines)
 
 
-def parse_data(lines, names, source="data"):
+def parse_data(lines, names, source="data", error=None):
     """{name: value} of a bench's 'name = value' lines ('*' lines are comments); a line of
     another form, a value that is not finite, a name not asked for or given twice, or a name
-    missing fails."""
+    missing fails (raising `error`, PointError where not given: the transconductor's benches
+    read their data with this too)."""
+    PointError = error or globals()["PointError"]
     out = {}
     for n, line in enumerate(lines, 1):
         where = f"{source}:{n}"

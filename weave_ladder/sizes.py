@@ -131,13 +131,17 @@ def check_sizes(data, source="sizes", kit_params=None):
     return data
 
 
-def load_sizes(path):
-    """Parse and check a sizes.toml; a missing or unreadable file is an error too."""
+def read_toml(path):
+    """The table of a sizes file; a missing or unreadable file raises SizesError."""
     path = Path(path)
     if not path.is_file():
         raise SizesError(f"sizes: no file {path}")
     try:
-        data = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as err:
         raise SizesError(f"{path}: not valid TOML: {err}") from err
-    return check_sizes(data, str(path))
+
+
+def load_sizes(path):
+    """Parse and check a sizes.toml; a missing or unreadable file is an error too."""
+    return check_sizes(read_toml(path), str(path))

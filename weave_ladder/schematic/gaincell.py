@@ -522,42 +522,11 @@ BENCHES = ("gain", "ac", "idd", "thd")
 def netlist_views(work, root="."):
     """Write the gain cell's views (all_files) and the divider's cell and symbol into WORK/cells
     and netlist wl_gaincell (as a subcircuit, wl_dac6 and wl_ota after it) and its benches (as
-    decks) with xschem as the Makefile does; returns {'cell': path, BENCH: path}. Each netlist
-    passes weave_ladder.checks.netlist (the cell's with its .subckt) or RuntimeError is raised,
-    as it is where xschem is missing, fails or writes no netlist."""
-    import os
-    import shutil
-    import subprocess
-    from weave_ladder.checks import netlist as check
-    if shutil.which("xschem") is None:
-        raise RuntimeError("xschem is not on PATH; the netlist can't be made")
-    work = Path(work).resolve()
-    cells = work / "cells"
-    cells.mkdir(parents=True, exist_ok=True)
+    decks) with xschem as the Makefile does (weave_ladder.schematic.ota.netlist_tops); returns
+    {'cell': path, BENCH: path}."""
     gc = load(root)
     views = dict(all_files(root))
     views.update({f"{DAC}.sch": xschem.cell_sch(gc["dac"], "dac6"),
                   f"{DAC}.sym": xschem.cell_sym(gc["dac"], "dac6")})
-    for name, text in views.items():
-        (cells / name).write_text(text)
-    home = work / "home"
-    (home / ".xschem").mkdir(parents=True, exist_ok=True)
-    rcfile = Path(__file__).resolve().parents[2] / "xschem" / "xschemrc"
-    env = dict(os.environ, HOME=str(home), PDK="ihp-sg13g2", WL_XSCHEM_CELLS=str(cells))
-    out = {}
     tops = [("cell", CELL, 1)] + [(b, f"{DESIGN}_{b}", 0) for b in BENCHES]
-    for key, top, subckt in tops:
-        folder = work / "netlist" / top
-        folder.mkdir(parents=True, exist_ok=True)
-        run = subprocess.run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(rcfile),
-                              "--tcl", f"set top_is_subckt {subckt}; set undo_type memory",
-                              "-o", str(folder), str(cells / f"{top}.sch")], cwd=work, env=env,
-                             capture_output=True, text=True)
-        path = folder / f"{top}.spice"
-        if run.returncode != 0 or not path.is_file():
-            raise RuntimeError(f"xschem wrote no netlist {path}: {run.stderr.strip()[:500]}")
-        found = check.check_file(path, cell=CELL)
-        if found:
-            raise RuntimeError(f"netlist {path}: {found[0]}")
-        out[key] = path
-    return out
+    return ota.netlist_tops(views, tops, work, CELL)

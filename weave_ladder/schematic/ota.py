@@ -14,13 +14,12 @@ import os
 import re
 import shutil
 import subprocess
-import tomllib
 from pathlib import Path
 
 import jinja2
 
 from weave_ladder.schematic.xschem import NMOS_PINS, PMOS_PINS, TEMPLATES, _um
-from weave_ladder.sizes import GRID_UM, SizesError, device_limits_um
+from weave_ladder.sizes import GRID_UM, SizesError, device_limits_um, read_toml
 
 DESIGN = "gaincell"
 CELL = "wl_ota"
@@ -179,14 +178,7 @@ def check_ota(data, source="sizes", kit_params=None):
 
 def load(path, kit_params=None):
     """check_ota of a gain cell sizes.toml; a missing or unreadable file is an error too."""
-    path = Path(path)
-    if not path.is_file():
-        raise SizesError(f"sizes: no file {path}")
-    try:
-        data = tomllib.loads(path.read_text())
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as err:
-        raise SizesError(f"{path}: not valid TOML: {err}") from err
-    return check_ota(data, str(path), kit_params)
+    return check_ota(read_toml(path), str(path), kit_params)
 
 
 # -- the cell and its symbol -------------------------------------------------------------------
@@ -368,11 +360,11 @@ def netlist_cell(ota, work, design=DESIGN):
     return netlist_views(ota, work, design)["cell"]
 
 
-def netlist_views(ota, work, design=DESIGN):
-    """Write the cell, its symbol and the ota_dc bench into WORK/cells and netlist the cell
-    (as a subcircuit) and the bench (as a deck) with xschem as the Makefile does; returns
-    {'cell': path, 'dc': path}. Each netlist passes weave_ladder.checks.netlist (the cell's
-    with its .subckt) or RuntimeError is raised, as it is where xschem is missing, fails or
+def netlist_tops(views, tops, work, cell):
+    """Write the xschem views {file name: text} into WORK/cells and netlist each of `tops`
+    [(key, top, as subcircuit 1 or 0)] with xschem as the Makefile does (the project's
+    xschemrc); returns {key: path}. Each netlist passes weave_ladder.checks.netlist with
+    `cell`'s .subckt, or RuntimeError is raised, as it is where xschem is missing, fails or
     writes no netlist."""
     from weave_ladder.checks import netlist as check
     if shutil.which("xschem") is None:
@@ -380,14 +372,14 @@ def netlist_views(ota, work, design=DESIGN):
     work = Path(work).resolve()
     cells = work / "cells"
     cells.mkdir(parents=True, exist_ok=True)
-    for name, text in files(ota, design).items():
+    for name, text in views.items():
         (cells / name).write_text(text)
     home = work / "home"
     (home / ".xschem").mkdir(parents=True, exist_ok=True)
     rcfile = Path(__file__).resolve().parents[2] / "xschem" / "xschemrc"
     env = dict(os.environ, HOME=str(home), PDK="ihp-sg13g2", WL_XSCHEM_CELLS=str(cells))
     out = {}
-    for key, top, subckt in (("cell", CELL, 1), ("dc", "ota_dc", 0)):
+    for key, top, subckt in tops:
         folder = work / "netlist" / top
         folder.mkdir(parents=True, exist_ok=True)
         run = subprocess.run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(rcfile),
@@ -397,8 +389,16 @@ def netlist_views(ota, work, design=DESIGN):
         path = folder / f"{top}.spice"
         if run.returncode != 0 or not path.is_file():
             raise RuntimeError(f"xschem wrote no netlist {path}: {run.stderr.strip()[:500]}")
-        found = check.check_file(path, cell=CELL)
+        found = check.check_file(path, cell=cell)
         if found:
             raise RuntimeError(f"netlist {path}: {found[0]}")
         out[key] = path
     return out
+
+
+def netlist_views(ota, work, design=DESIGN):
+    """Write the cell, its symbol and the ota_dc bench into WORK/cells and netlist the cell
+    (as a subcircuit) and the bench (as a deck) with xschem as the Makefile does (netlist_tops);
+    returns {'cell': path, 'dc': path}."""
+    return netlist_tops(files(ota, design), (("cell", CELL, 1), ("dc", "ota_dc", 0)), work,
+                        CELL)

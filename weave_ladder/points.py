@@ -195,7 +195,7 @@ def parse_data(lines, names, source="data", error=None):
     another form, a value that is not finite, a name not asked for or given twice, or a name
     missing fails (raising `error`, PointError where not given: the transconductor's benches
     read their data with this too)."""
-    PointError = error or globals()["PointError"]
+    error = error or PointError
     out = {}
     for n, line in enumerate(lines, 1):
         where = f"{source}:{n}"
@@ -203,20 +203,20 @@ def parse_data(lines, names, source="data", error=None):
             continue
         parts = line.split("=")
         if len(parts) != 2 or not NAME_RE.fullmatch(parts[0].strip()):
-            raise PointError(f"{where}: not a 'name = value' line: {line.strip()!r}")
+            raise error(f"{where}: not a 'name = value' line: {line.strip()!r}")
         name = parts[0].strip()
         try:
             value = float(parts[1])
         except ValueError:
-            raise PointError(f"{where}: bad number in {line.strip()!r}") from None
+            raise error(f"{where}: bad number in {line.strip()!r}") from None
         if not math.isfinite(value):
-            raise PointError(f"{where}: value is not finite: {line.strip()!r}")
+            raise error(f"{where}: value is not finite: {line.strip()!r}")
         if name not in names or name in out:
-            raise PointError(f"{where}: {name} is not asked for, or given twice")
+            raise error(f"{where}: {name} is not asked for, or given twice")
         out[name] = value
     missing = [n for n in names if n not in out]
     if missing:
-        raise PointError(f"{source}: missing {', '.join(missing)}")
+        raise error(f"{source}: missing {', '.join(missing)}")
     return out
 
 

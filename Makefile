@@ -56,10 +56,10 @@ build/netlist/%.spice: build/xschem/dac6.stamp | xschem-home kit
 build/netlist/wl_ota.spice build/netlist/ota_dc.spice: build/xschem/gaincell.stamp
 
 # the gain cell wl_gaincell (two wl_dac6 and wl_ota: its netlist holds their subcircuits after
-# its own, as signoff reads a hierarchical schematic) and its benches gain, ac, idd and thd; the
+# its own, as signoff reads a hierarchical schematic) and its benches gain, ac, idd, thd and noise; the
 # benches' nodesets are the sizing engine's op at tt, so the views follow specs/gaincell.toml
 # and the divider's sizes too (weave_ladder/schematic/gaincell.py)
-GAINCELL_BENCHES := gaincell_gain gaincell_ac gaincell_idd gaincell_thd
+GAINCELL_BENCHES := gaincell_gain gaincell_ac gaincell_idd gaincell_thd gaincell_noise
 build/xschem/gaincell.stamp: designs/dac6/sizes.toml specs/gaincell.toml \
 	$(wildcard data/char/*.csv data/char/*.json)
 build/netlist/wl_gaincell.spice $(GAINCELL_BENCHES:%=build/netlist/%.spice): build/xschem/gaincell.stamp
@@ -67,12 +67,13 @@ build/netlist/wl_gaincell.spice $(GAINCELL_BENCHES:%=build/netlist/%.spice): bui
 .PHONY: gaincell-netlists gaincell-spec
 gaincell-netlists: build/netlist/wl_gaincell.spice $(GAINCELL_BENCHES:%=build/netlist/%.spice)
 
-# The gain cell's spec rows on its schematic while it has no layout (signoff/gaincell.toml with
-# -D gds=, no layout: each row's item ROW/schematic); outside `make signoff` and `make test`.
-# The benches gain, ac, idd and thd at the five corners and the step row's 40 samples: 55 runs
-# of 2 to 12 s each and the five thd runs of 94 to 102 s (three transients each): 160 s on 8 cores.
+# The gain cell's spec rows alone, every item printed, while designing (`make signoff` runs
+# signoff/gaincell.toml whole). With no layout yet the rows run on the schematic (each row's item
+# ROW/schematic): the benches gain, ac, idd, thd and noise at the five corners and the step row's
+# 40 samples: 60 runs of 2 to 12 s each and the five thd runs of 94 to 102 s (three transients
+# each): 160 s on 8 cores.
 gaincell-spec: gaincell-netlists | kit
-	$(SIGNOFF) run signoff/gaincell.toml --only spec -D gds= -v
+	$(SIGNOFF) run signoff/gaincell.toml --only spec -v
 
 netlists: build/netlist/wl_dac6.spice build/netlist/dac6_dc.spice \
 	build/netlist/dac6_lin.spice build/netlist/wl_ota.spice build/netlist/ota_dc.spice \
@@ -109,10 +110,17 @@ sh -c 'trap "kill \$$s 2>/dev/null; exit 0" TERM; d=build/signoff/$(1); \
   done'
 endef
 
+# Both designs whole, one after the other; signoff fails when either fails. The gain cell has no
+# layout yet: its drc, lvs and pex have nothing to judge and its spec rows run on the schematic,
+# open until the layout exists (signoff/gaincell.toml).
 signoff: all
 	@echo "signoff run signoff/dac6.toml: drc, lvs, pex, then the spec stage (every bench at 5 corners and 40 samples) and the faults stage; each stage is printed when it ends"
 	@$(call watch_signoff,dac6) & w=$$!; $(SIGNOFF) run signoff/dac6.toml; s=$$?; \
-	kill $$w 2>/dev/null; wait $$w 2>/dev/null; exit $$s
+	kill $$w 2>/dev/null; wait $$w 2>/dev/null; \
+	echo "signoff run signoff/gaincell.toml: the spec stage on the schematic (every bench at 5 corners and 40 samples), then its faults"; \
+	$(call watch_signoff,gaincell) & w=$$!; $(SIGNOFF) run signoff/gaincell.toml; g=$$?; \
+	kill $$w 2>/dev/null; wait $$w 2>/dev/null; \
+	if [ $$s -ne 0 ] || [ $$g -ne 0 ]; then exit 1; fi
 
 test: all pytest check-pending check-placement check-layout-rules check-predict signoff
 
@@ -164,14 +172,15 @@ update-views: schematics
 	  build/xschem/ota_dc.sch build/xschem/wl_gaincell.sch build/xschem/wl_gaincell.sym \
 	  $(GAINCELL_BENCHES:%=build/xschem/%.sch) xschem/
 
-# The fixed-seed Monte Carlo of dac6 and of the gain cell's pair of ladders in an ideal loop:
-# the data of the sizing engine's prediction test (data/mc, committed; outside `make all` and CI,
-# whose short form re-runs three seeds in the tests). 200 samples of each deck on 4 workers:
-# about 4 minutes (4 min 12 s with the netlist rebuilt, this machine shared with other work).
-# Run it again whenever designs/dac6/sizes.toml changes: the netlist is rebuilt first, and the
-# tables record its hash, unit and vref, so that data of other sizes fail when read.
+# The fixed-seed Monte Carlo of dac6, of the gain cell's pair of ladders in an ideal loop and of
+# the whole gain cell (its gain bench's deck at tt): the data of the sizing engine's prediction
+# test (data/mc, committed; outside `make all` and CI, whose short form re-runs three seeds in
+# the tests). 200 samples of each deck on 4 workers: about 4 minutes for dac6 and the pair (4 min
+# 12 s with the netlist rebuilt, this machine shared with other work) and 8 minutes (486 s, 2026-12-23) for the
+# cell. Run it again whenever the sizes change: the netlists are rebuilt first, and the tables
+# record their hash, unit and vref, so that data of other sizes fail when read.
 .PHONY: mc-long
-mc-long: build/netlist/wl_dac6.spice | kit
+mc-long: build/netlist/wl_dac6.spice build/netlist/gaincell_gain.spice | kit
 	$(PYTHON) -m weave_ladder.montecarlo all --samples 200 --workers 4 --out data/mc
 
 # The transconductor's benches (weave_ladder/otabench.py) at one corner (OTA_CORNER, default tt)

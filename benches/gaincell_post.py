@@ -1,4 +1,4 @@
-"""The gain cell's benches gain, ac, idd and thd: figures from the data their decks wrote.
+"""The gain cell's benches gain, ac, idd, thd and noise: figures from the data their decks wrote.
 
 Prints, in the units of the specification rows (the gain cell's locked limits):
 
@@ -19,6 +19,9 @@ Prints, in the units of the specification rows (the gain cell's locked limits):
                         vref must source
            vref_sink_ua_dN    minus the most negative one: the peak current that vref must sink
                         (either negative where the current never flows that way)
+    noise  noise_na     the output noise current, rms from 1 kHz to 1 MHz (ngspice's
+                        onoise_total of 1 ohm x i(Vout)), at d1 = 50, nA (stretch row noise)
+           noise_na_dN  the same at d1 = N (32, 13), for information
 
 and, as '*' lines, the code where each figure is set (gain: and the range of the output's DC
 current at zero input over the codes, for information). The thd bench's figures here are for
@@ -29,7 +32,7 @@ on a node that does not exist (ngspice only warns) fails the bench: the op would
 guess that is not the design's. `python3 benches/gaincell_post.py BENCH PATH [--log LOG]`
 reads PATH (and LOG).
 
-The data files: gain, idd and thd hold 'name = value' lines (ngspice print; '*' lines are
+The data files: gain, idd, thd and noise hold 'name = value' lines (ngspice print; '*' lines are
 comments), a record per code that starts with `code`; ac holds per code a header `frequency
 iout_re iout_im`, rows of three numbers and the end line `* end of code D1: N points`. A
 missing file, a line of any other form, a value that is not finite, a missing, repeated or
@@ -50,11 +53,13 @@ BW_CODE = 50
 IDD_CODES = (32, 13, 50)
 FB_CODE = 32                        # the code of fb's extremes (the thd row's)
 PEAK_CODES = (32, 13, 50)           # the codes of the current into the vref pin
+NOISE_CODES = (50, 32, 13)          # the row's code first
 DATA = {"gain": "gaincell_gain.txt", "ac": "gaincell_ac.txt", "idd": "gaincell_idd.txt",
-        "thd": "gaincell_thd_peaks.txt"}
+        "thd": "gaincell_thd_peaks.txt", "noise": "gaincell_noise.txt"}
 GAIN_HEADER = ("iin_ac",)
 GAIN_RECORD = ("vx_v", "fb_v", "iout_dc", "iout_re", "iout_im")
 IDD_RECORD = ("idd",)
+NOISE_RECORD = ("onoise_total_a",)
 PEAK_RECORD = ("vref_in_max_a", "vref_in_min_a", "fb_min_v", "fb_max_v")
 AC_COLUMNS = ("frequency", "iout_re", "iout_im")
 AC_END_RE = re.compile(r"\* end of code (\S+): (\S+) points")
@@ -310,6 +315,18 @@ def peak_figures(records):
     return out
 
 
+def noise_figures(records):
+    """{noise_na} at NOISE_CODES[0] and {noise_na_dN} at the others from the noise file's
+    records; a noise that is not positive raises (a noise analysis of a dead output)."""
+    out = {}
+    for k, code in enumerate(NOISE_CODES):
+        na = 1e9 * records[code]["onoise_total_a"]
+        if not na > 0:
+            raise DataError(f"code {code}: the output noise {na:g} nA is not positive")
+        out["noise_na" if k == 0 else f"noise_na_d{code}"] = na
+    return out
+
+
 # -- the command -------------------------------------------------------------------------------
 
 def figures(bench, lines, source):
@@ -325,6 +342,9 @@ def figures(bench, lines, source):
     if bench == "thd":
         _, records = read_records(lines, (), PEAK_RECORD, PEAK_CODES, source)
         return peak_figures(records)
+    if bench == "noise":
+        _, records = read_records(lines, (), NOISE_RECORD, NOISE_CODES, source)
+        return noise_figures(records)
     _, records = read_records(lines, (), IDD_RECORD, IDD_CODES, source)
     return idd_figures(records)
 
@@ -345,7 +365,7 @@ def report(fig):
 def main(argv=None, env=None):
     argv = sys.argv[1:] if argv is None else argv
     env = os.environ if env is None else env
-    usage = "usage: python3 benches/gaincell_post.py gain|ac|idd|thd [DATA] [--log LOG]"
+    usage = "usage: python3 benches/gaincell_post.py gain|ac|idd|thd|noise [DATA] [--log LOG]"
     args, log = list(argv), None
     if "--log" in args:
         k = args.index("--log")

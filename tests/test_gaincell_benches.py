@@ -1,8 +1,11 @@
-"""The gain cell's benches gain, ac, idd and thd: the figures of benches/gaincell_post.py on
-synthetic data (a case just past each limit, the worst or least of unequal values in both
+"""The gain cell's benches gain, ac, idd, thd and noise: the figures of benches/gaincell_post.py
+on synthetic data (a case just past each limit, the worst or least of unequal values in both
 orders, the signed step of a reversed-d2 table), and its refusals of missing or garbled data;
 the thd bench's post command of signoff/gaincell.toml, run as signoff runs it, on synthetic
-records just either side of the thd and thd_stretch limits, and its refusals."""
+records just either side of the thd and thd_stretch limits, and its refusals. The noise bench's
+method (ngspice's noise analysis of 1 ohm x i(Vout) through a current-controlled source, its
+onoise_total over 1 kHz to 1 MHz) against a hand calculation: a 1 Mohm resistor's thermal
+noise current at 27 C, sqrt(4 k T / R x 999 kHz) = 0.1287 nA rms."""
 import importlib.util
 import math
 import os
@@ -297,7 +300,7 @@ def test_no_signoff_folder_and_no_file_fails(capsys):
 
 
 def test_an_unknown_bench_fails(capsys):
-    assert post.main(["noise", "none.txt"], {}) == 1
+    assert post.main(["va", "none.txt"], {}) == 1
     assert "usage" in capsys.readouterr().err
 
 
@@ -476,3 +479,78 @@ def test_the_thd_sheet_holds_the_vref_ammeter_the_timing_and_the_codes():
     assert sheet.count("wrdata gaincell_thd.txt iout") == 1
     assert sheet.index("wrdata gaincell_thd.txt") < sheet.index("alterparam d1_code = 13")
     assert sheet.count(">> gaincell_thd_peaks.txt") == 3
+
+
+# -- noise --------------------------------------------------------------------------------------
+
+def noise_lines(noise_na, codes=(50, 32, 13)):
+    lines = ["* gaincell noise data: synthetic"]
+    for d1 in codes:
+        lines += [f"code = {d1:.12e}", f"onoise_total_a = {noise_na[d1] * 1e-9:.12e}"]
+    return lines
+
+
+@pytest.mark.parametrize("noise_na, passes", [(6.99, True), (7.01, False)])
+def test_noise_just_either_side_of_its_limit(tmp_path, capsys, noise_na, passes):
+    rc, figs, _ = run(tmp_path, "noise", noise_lines({50: noise_na, 32: 30.0, 13: 3.0}), capsys)
+    assert rc == 0
+    assert figs["noise_na"] == pytest.approx(noise_na, rel=1e-9)
+    assert figs["noise_na_d32"] == pytest.approx(30.0) and figs["noise_na_d13"] == pytest.approx(3)
+    assert (figs["noise_na"] <= ROWS["noise"]["max"]) is passes
+
+
+@pytest.mark.parametrize("codes", [(50, 32, 13), (13, 32, 50)])
+def test_noise_is_read_at_d1_50_in_either_order(tmp_path, capsys, codes):
+    rc, figs, _ = run(tmp_path, "noise", noise_lines({50: 100.0, 32: 30.0, 13: 25.0}, codes),
+                      capsys)
+    assert rc == 0 and figs["noise_na"] == pytest.approx(100.0)
+
+
+BAD_NOISE = {
+    "missing_code": lambda: noise_lines({50: 100.0, 32: 30.0, 13: 25.0})[:-2],
+    "zero": lambda: noise_lines({50: 0.0, 32: 30.0, 13: 25.0}),
+    "negative": lambda: noise_lines({50: 100.0, 32: -30.0, 13: 25.0}),
+    "garbled": lambda: noise_lines({50: 100.0, 32: 30.0, 13: 25.0})[:2] + ["onoise_total_a 1e-7"],
+    "unknown_name": lambda: noise_lines({50: 100.0, 32: 30.0, 13: 25.0}) + ["inoise_total = 1"],
+    "empty": lambda: [],
+}
+
+
+@pytest.mark.parametrize("case", sorted(BAD_NOISE))
+def test_missing_or_garbled_noise_fails(tmp_path, capsys, case):
+    rc, figs, err = run(tmp_path, "noise", BAD_NOISE[case](), capsys)
+    assert rc == 1 and figs == {}
+    assert err.startswith("gaincell_post noise:") and len(err.strip().splitlines()) == 1
+
+
+def test_the_noise_bench_and_its_post_agree_on_file_and_codes():
+    assert post.NOISE_CODES == gaincell.NOISE_CODES and post.NOISE_CODES[0] == 50
+    assert post.DATA["noise"] == gaincell.NOISE_DATA
+    assert (gaincell.NOISE_F_START_HZ, gaincell.NOISE_F_STOP_HZ) == (1e3, 1e6)
+
+
+def test_the_noise_method_against_a_hand_calculation(tmp_path, capsys):
+    """The bench's form on a 1 Mohm resistor from the output node to ground behind the 0 V
+    ammeter Vout: its thermal noise current, integrated over 1 kHz to 1 MHz, against
+    sqrt(4 k T / R x (1 MHz - 1 kHz)) at 27 C, within 1 %."""
+    from weave_ladder import spice
+    sheet = (ROOT / "xschem" / "gaincell_noise.sch").read_text()
+    assert "noise v(inoise) iin dec 50 1000 1e+06" in sheet
+    assert "name=Hnoise vnam=Vout value=1" in sheet
+    records = []
+    for d1 in post.NOISE_CODES:
+        records += ["noise v(inoise) iin dec 50 1000 1e+06", f"let code = {d1}",
+                    "let onoise_total_a = onoise_total",
+                    f"print code onoise_total_a >> {gaincell.NOISE_DATA}", "destroy all"]
+    deck = "\n".join(["* the noise bench's method on a resistor", ".temp 27",
+                      "Iin 0 n dc 0 ac 1", "R1 n 0 1meg", "Vout n vref 0", "Vref vref 0 0.45",
+                      "Hnoise inoise 0 Vout 1", ".control", "set num_threads = 1",
+                      f"echo * noise data > {gaincell.NOISE_DATA}"] + records
+                     + [".endc", ".end", ""])
+    spice.run(deck, tmp_path, name="noise")
+    (tmp_path / "post").mkdir()
+    rc, figs, _ = run(tmp_path / "post", "noise",
+                      (tmp_path / gaincell.NOISE_DATA).read_text().splitlines(), capsys)
+    hand_na = math.sqrt(4 * 1.380649e-23 * 300.15 / 1e6 * (1e6 - 1e3)) * 1e9
+    assert hand_na == pytest.approx(0.1287, rel=1e-3)
+    assert rc == 0 and figs["noise_na"] == pytest.approx(hand_na, rel=0.01)

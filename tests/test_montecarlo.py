@@ -1,12 +1,17 @@
-"""Monte Carlo of dac6 and of the gain cell's pair of ladders (weave_ladder/montecarlo.py), the
-data of the sizing engine's prediction test.
+"""Monte Carlo of dac6, of the gain cell's pair of ladders and of the whole gain cell
+(weave_ladder/montecarlo.py), the data of the sizing engine's prediction test.
 
-The CI short form: three committed seeds of both decks run again match the committed tables
+The CI short form: three committed seeds of the three decks run again match the committed tables
 within 0.1 %; the comparison fails just past 0.1 % (and past its floor near zero) and passes
 just inside, in both directions. The reader refuses a missing, cut-short or garbled table, and
 one made from another netlist or vref. The nominal decks (no mismatch): dac6 gives F(d) = d / 64
 within 1e-3 and the pair d1 / d2 within 1e-3, its loop residual tiny. The loop's checks (gain
-not positive, residual past its limit), the data parser and the worst-DNL pick.
+not positive, residual past its limit), the data parser and the worst-DNL pick. The cell deck
+(the gain bench's own deck under a header at tt): nominal, its gain is d1 / d2 within 0.05 dB
+at every code; its data's header (iin_ac) is required once, before the first code; a zero
+iin_ac or output fails; a deck of other codes, or a netlist without wl_gaincell, is refused.
+The kit's mismatch with `.option seed` is kept across alterparam and reset (a transistor's
+current at a fixed bias is the same after a reset, and differs under another seed).
 """
 import os
 import re
@@ -25,6 +30,7 @@ ROOT = Path(__file__).resolve().parents[1]
 DATA = ROOT / "data" / "mc"
 NETLIST = ROOT / mc.DEFAULT_NETLIST
 SIZES = ROOT / mc.DEFAULT_SIZES
+CELL_NETLIST = ROOT / mc.CELL_NETLIST
 
 
 def vref_v():
@@ -39,7 +45,7 @@ def test_short_form_passes_on_the_committed_data(tmp_path):
 
 @pytest.mark.parametrize("kind", mc.KINDS)
 def test_committed_tables_read_back_whole(kind):
-    frame, header = mc.read_table(DATA / mc.FILES[kind], kind, NETLIST, SIZES)
+    frame, header = mc.read_table(DATA / mc.FILES[kind], kind, ROOT / mc.netlist_of(kind), SIZES)
     assert sorted(frame.seed.unique()) == list(range(1, mc.N_SAMPLES + 1))
     assert len(frame) == mc.N_SAMPLES * len(mc.CODES[kind])
     assert header["seeds"] == f"1-{mc.N_SAMPLES}"
@@ -59,15 +65,24 @@ def pair_frame(seeds=(1,)):
                          for s in seeds for d in mc.PAIR_D1])
 
 
+def cell_frame(seeds=(1,)):
+    return pd.DataFrame([{"seed": s, "d1": d, "gain": d / (63 - d), "offset_a": -3e-7 * d}
+                         for s in seeds for d in mc.PAIR_D1])
+
+
+FRAMES = {"dac6": dac6_frame, "pair": pair_frame, "cell": cell_frame}
+
+
 CASES = [("dac6", "code", 13, "f", 13 / 64), ("dac6", "code", 40, "offset_a", 5e-9),
-         ("pair", "d1", 31, "gain", 31 / 32)]
+         ("pair", "d1", 31, "gain", 31 / 32), ("cell", "d1", 20, "gain", 20 / 43),
+         ("cell", "d1", 50, "offset_a", -1.5e-5)]
 
 
 @pytest.mark.parametrize("kind,key,code,col,value", CASES)
 @pytest.mark.parametrize("sign", [1, -1])
 @pytest.mark.parametrize("by,fails", [(1.01e-3, True), (0.99e-3, False)])
 def test_comparison_limit_is_0p1_percent(kind, key, code, col, value, sign, by, fails):
-    committed = dac6_frame() if kind == "dac6" else pair_frame()
+    committed = FRAMES[kind]()
     fresh = committed.copy()
     fresh.loc[fresh[key] == code, col] = value * (1 + sign * by)
     msgs = mc.compare(kind, fresh, committed)
@@ -106,7 +121,8 @@ def test_short_form_fails_on_a_seed_the_table_lacks(tmp_path):
 
 # -- the reader --------------------------------------------------------------------------------
 
-def write_table(folder, kind, frame, netlist=NETLIST):
+def write_table(folder, kind, frame, netlist=None):
+    netlist = ROOT / mc.netlist_of(kind) if netlist is None else netlist
     seeds = sorted(frame.seed.unique())
     header = mc.header_lines(kind, "test", netlist, SIZES, mc.design_values(SIZES), seeds)
     path = Path(folder) / mc.FILES[kind]
@@ -116,10 +132,17 @@ def write_table(folder, kind, frame, netlist=NETLIST):
 
 @pytest.mark.parametrize("kind", mc.KINDS)
 def test_a_good_table_reads_back(tmp_path, kind):
-    frame = dac6_frame(seeds=(1, 2)) if kind == "dac6" else pair_frame(seeds=(1, 2))
-    got, header = mc.read_table(write_table(tmp_path, kind, frame), kind, NETLIST, SIZES)
+    frame = FRAMES[kind](seeds=(1, 2))
+    netlist = ROOT / mc.netlist_of(kind)
+    got, header = mc.read_table(write_table(tmp_path, kind, frame), kind, netlist, SIZES)
     assert np.allclose(got.to_numpy(dtype=float), frame.to_numpy(dtype=float), rtol=1e-9)
-    assert header["netlist_sha256"] == mc.netlist_hash(NETLIST.read_text())
+    assert header["netlist_sha256"] == mc.netlist_hash(netlist.read_text())
+
+
+def test_the_cell_table_refuses_the_dividers_netlist(tmp_path):
+    path = write_table(tmp_path, "cell", cell_frame())
+    with pytest.raises(mc.McError, match="no `.subckt wl_gaincell`"):
+        mc.read_table(path, "cell", NETLIST, SIZES)
 
 
 def edit(path, change):
@@ -339,3 +362,96 @@ def test_short_form_fails_on_a_committed_value_moved_past_the_limit(tmp_path):
                            for l in ls])
     with pytest.raises(mc.McError, match="1 values differ.*\n  dac6 seed 1 code 13 f: "):
         mc.short_form(tmp_path, tmp_path / "work", NETLIST, SIZES, seeds=(1,), workers=2)
+
+
+# -- the cell deck -----------------------------------------------------------------------------
+
+def test_cell_nominal_gives_d1_over_d2_within_0p05_db(tmp_path):
+    frame = mc.monte_carlo("cell", [1], tmp_path, CELL_NETLIST, vref_v(), workers=1,
+                           mismatch=False, progress=False)
+    assert list(frame.d1) == list(mc.PAIR_D1)
+    err_db = 20 * np.log10(frame.gain / (frame.d1 / (63 - frame.d1)))
+    assert np.abs(err_db).max() < 0.05
+
+
+def test_cell_deck_runs_the_bench_codes_only():
+    with pytest.raises(mc.McError, match="the gain bench's codes 13-50 only"):
+        mc.cell_deck(CELL_NETLIST, 1, vref_v(), codes=(13, 32))
+
+
+def test_cell_deck_has_the_seed_and_the_mismatch_section():
+    deck = mc.cell_deck(CELL_NETLIST, 7, vref_v()).splitlines()
+    assert deck[1].endswith("mos_tt_mismatch") and ".option seed=7 " in deck[3]
+    nominal = mc.cell_deck(CELL_NETLIST, 7, vref_v(), mismatch=False).splitlines()
+    assert nominal[1].endswith("mos_tt") and "seed" not in nominal[3]
+
+
+def test_cell_netlist_without_the_cell_is_refused(tmp_path):
+    with pytest.raises(mc.McError, match="holds no `.subckt wl_gaincell`"):
+        mc.netlist_text(NETLIST, "cell")
+
+
+def cell_lines(codes=(13, 14), iin_ac="1"):
+    lines = ["* gaincell gain data", f"iin_ac = {iin_ac}"]
+    for d in codes:
+        lines += [f"code = {d}", "vx_v = 0.45", "fb_v = 0.45", "iout_dc = -1e-7",
+                  f"iout_re = {d / (63 - d):.9g}", "iout_im = -1e-3"]
+    return lines
+
+
+def test_cell_data_read_back():
+    records = mc.read_data(cell_lines(), "cell", (13, 14))
+    rows = mc.cell_rows(records, 3)
+    assert [r["d1"] for r in rows] == [13, 14]
+    assert rows[0]["gain"] == pytest.approx(abs(complex(13 / 50, -1e-3)), rel=1e-9)
+    assert rows[1]["offset_a"] == -1e-7
+
+
+@pytest.mark.parametrize("change,says", [
+    (lambda ls: [l for l in ls if not l.startswith("iin_ac")], "no iin_ac before the first code"),
+    (lambda ls: ls[:2] + ls[2:8] + ["iin_ac = 1"] + ls[8:], "iin_ac out of place"),
+    (lambda ls: ls[:2] + ["iin_ac = 1"] + ls[2:], "iin_ac out of place"),
+    (lambda ls: ls[:-1], "code 14 lacks iout_im"),
+])
+def test_cell_data_parser_refuses_bad_lines(change, says):
+    with pytest.raises(mc.McError, match=says):
+        mc.read_data(change(cell_lines()), "cell", (13, 14))
+
+
+def test_cell_rows_refuse_a_zero_input_or_output():
+    with pytest.raises(mc.McError, match="seed 3: iin_ac is 0"):
+        mc.cell_rows(mc.read_data(cell_lines(iin_ac="0"), "cell", (13, 14)), 3)
+    lines = [l.replace("iout_re = 0.26", "iout_re = 0").replace("iout_im = -1e-3", "iout_im = 0")
+             for l in cell_lines(codes=(13,))]
+    with pytest.raises(mc.McError, match="seed 3 d1 13: no output"):
+        mc.cell_rows(mc.read_data(lines, "cell", (13,)), 3)
+
+
+def reset_deck(seed):
+    """One NMOS of the kit at a fixed bias with the kit's mismatch and `.option seed`: its
+    drain current, then again after alterparam and reset at the same bias."""
+    from weave_ladder import spice
+    return "\n".join([
+        f"* mismatch kept across reset, seed {seed}",
+        f"{spice.corner_lib_line('tt')}_mismatch", f".option seed={seed}", ".temp 27",
+        ".param vg = 0.6", "Vd d 0 0.6", "Vg g 0 {vg}",
+        "XM1 d g 0 0 sg13_lv_nmos w=0.5u l=0.5u ng=1 m=1",
+        ".control", "set num_threads = 1", "set numdgt = 12",
+        "op", "let i1 = -i(vd)", "print i1 > ids.txt",
+        "alterparam vg = 0.7", "reset", "op", "let i2 = -i(vd)", "print i2 >> ids.txt",
+        "alterparam vg = 0.6", "reset", "op", "let i3 = -i(vd)", "print i3 >> ids.txt",
+        ".endc", ".end", ""])
+
+
+def test_mismatch_is_kept_across_alterparam_and_reset(tmp_path):
+    from weave_ladder import spice
+    got = {}
+    for seed in (1, 2):
+        spice.run(reset_deck(seed), tmp_path / f"s{seed}", name="reset")
+        text = (tmp_path / f"s{seed}" / "ids.txt").read_text()
+        got[seed] = {m.group(1): float(m.group(2))
+                     for m in re.finditer(r"(i[123]) = (\S+)", text)}
+    for seed in (1, 2):
+        assert got[seed]["i1"] == got[seed]["i3"]          # the same draw after two resets
+        assert abs(got[seed]["i2"] / got[seed]["i1"] - 1) > 0.1   # the bias did change
+    assert abs(got[1]["i1"] / got[2]["i1"] - 1) > 1e-4     # another seed, another draw

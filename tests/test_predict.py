@@ -1,6 +1,9 @@
 """The prediction test (weave_ladder/checks/predict.py): it passes on the committed design and
 Monte Carlo, its comparison fails just past 20 % in both senses, it picks the smallest and the
-largest geometry in either order, and missing or foreign inputs fail."""
+largest geometry in either order, and missing or foreign inputs fail. The whole cell's part: a
+copy-mismatch sigma in the predictions twice too large fails; a cell comparison that misses
+fails unless the pending list names it, a listed one that holds is reported; a missing, garbled
+or column-less prediction file fails."""
 import shutil
 import subprocess
 import sys
@@ -94,3 +97,65 @@ def test_a_sigma_law_twice_too_large_fails():
         rec["fit"]["nmos"]["beta"]["terms"][t]["value"] *= 2
     b = engine.predict_codes(spec, rec, design).sigma_f[32]
     assert predict.compare("sigma_f 32", b, a) is not None
+
+
+# -- the whole cell ----------------------------------------------------------------------------
+
+def cell_copy(tmp_path, change):
+    """A copy of the engine's cell predictions with `change` applied to its frame, written as
+    the table module writes it."""
+    from weave_ladder import tables
+    frame, lines = tables.read_csv(ROOT / predict.CELL_PREDICTIONS, predict.PredictError)
+    header = [l[2:] for l in lines if l.startswith("# ") and not l.startswith("# end of table")]
+    path = tmp_path / "predictions_cell.csv"
+    path.write_text(tables.csv_text(change(frame), header, 6))
+    return path
+
+
+def test_a_cell_sigma_twice_too_large_fails(tmp_path):
+    """One comparison kind at one point: the gain sigma (the copies' mismatch in it) doubled."""
+    def double(frame):
+        frame.loc[frame.d1 == 32, "sigma_gain_db"] *= 2
+        return frame
+    r = run(["--cell-predictions", str(cell_copy(tmp_path, double))])
+    assert r.returncode == 1, r.stdout + r.stderr
+    fails = [l for l in r.stdout.splitlines() if l.startswith("FAIL predict: cell")]
+    assert len(fails) == 1 and "cell sigma_gain_db d1 32" in fails[0]
+
+
+def test_a_listed_cell_miss_fails_nothing_and_a_holding_one_is_reported(tmp_path):
+    def double(frame):
+        frame.loc[frame.d1 == 32, "sigma_gain_db"] *= 2
+        return frame
+    pending = tmp_path / "pending"
+    pending.write_text((ROOT / "signoff" / "pending").read_text()
+                       + "weave-ladder:miss:predict_cell_sigma_gain_db_d32  test row\n"
+                       + "weave-ladder:miss:predict_cell_step_db_d20  test row\n")
+    r = run(["--cell-predictions", str(cell_copy(tmp_path, double)), "--pending", str(pending)])
+    assert r.returncode == 0 and "PASS predict" in r.stdout, r.stdout + r.stderr
+    assert "listed miss: cell sigma_gain_db d1 32: predicted" in r.stdout
+    assert "predict_cell_step_db_d20 can leave the list" in r.stdout
+
+
+def test_cell_miss_keys():
+    assert predict.cell_miss_key("cell sigma_gain_db d1 13") == "predict_cell_sigma_gain_db_d13"
+    assert predict.cell_miss_key("cell step_db d1 13->14") == "predict_cell_step_db_d13"
+
+
+@pytest.mark.parametrize("change,says", [
+    (lambda f: f.drop(columns="sigma_step_db"), "no column sigma_step_db"),
+    (lambda f: f.assign(gain=f.gain.where(f.d1 != 20)), "missing or not finite"),
+    (lambda f: f.iloc[0:0], "no row"),
+])
+def test_bad_cell_predictions_fail(tmp_path, change, says):
+    with pytest.raises(predict.PredictError, match=says):
+        predict.read_cell_predictions(cell_copy(tmp_path, change))
+
+
+def test_missing_or_cut_cell_predictions_fail(tmp_path):
+    r = run(["--cell-predictions", str(tmp_path / "none.csv")])
+    assert r.returncode == 2 and "no table" in r.stderr, r.stderr
+    path = cell_copy(tmp_path, lambda f: f)
+    path.write_text("".join(path.read_text().splitlines(keepends=True)[:-1]))
+    r = run(["--cell-predictions", str(path)])
+    assert r.returncode == 2 and "cut short" in r.stderr, r.stderr

@@ -623,15 +623,89 @@ def copy_sensitivities(net, devs, f_gain=1e4):
     return out
 
 
+def gm_vt_slope(dev, v, corner, vdd, h=2e-3):
+    """d ln gm / d V_GS (1/V) of a device at the op, by central differences of its table gm:
+    the weight of a V_T mismatch in its gm at a fixed gate voltage (gm / ID in weak inversion,
+    about half of it in strong inversion, where gm = beta V_ov)."""
+    vgs, vds, vsb, _ = ota.terminal_v(dev, v, vdd)
+    mdl = ota.model_of(dev, corner)
+
+    def gm(a):
+        return (mdl.id_a_per_um(a + 1e-4, vds, max(vsb, 0.0))
+                - mdl.id_a_per_um(a - 1e-4, vds, max(vsb, 0.0))) / 2e-4
+    return (math.log(gm(vgs + h)) - math.log(gm(vgs - h))) / (2 * h)
+
+
+COPY_DI_A = 0.5e-6          # the DC current step into the copies for the ratio's slope
+
+
+def copy_gm_sigma(record, dev, v, vdd):
+    """The relative gm mismatch of a copy device at its fixed gate voltage: sigma beta and
+    sigma V_T times d ln gm / d V_GS (gm_vt_slope), in quadrature."""
+    s_vt, s_b = device_sigmas(record, dev)
+    return math.hypot(gm_vt_slope(dev, v, "tt", vdd) * s_vt, s_b)
+
+
+def copy_slope(spec, divider, devs, op, side, record, d1=32, di=COPY_DI_A):
+    """(mean, sigma) of d ln|Iout / Iin| / d I_dc (per A) at tt: how the copies' small-signal
+    ratio moves with the DC current that both copies carry (the feedback copy's DC current into
+    CD2's input, which the untrimmed offset sets and which changes with d1). The class-AB copies
+    split the signal between their NMOS and PMOS halves by gm; a DC current shifts that split,
+    so each sample's NMOS-PMOS mismatch moves the ratio with it. By the gain's sensitivities to
+    each output device's gm (copy_sensitivities) at the ops with +-di pushed into fb."""
+    unit = unit_of(divider, "tt", spec["vdd_v"])
+    sens, slopes, mags = [], [], []
+    for i_a in (di, -di):
+        op_i = ota.solve(devs, "tt", op_spec(spec, divider), guess=op.v, i_fb_a=i_a)
+        net = Network(devs, op_i, "tt", unit, side, d1)
+        mags.append(abs(closed_loop(net, np.array([spec["f_gain_hz"]]))[0]))
+        sens.append(copy_sensitivities(net, devs, spec["f_gain_hz"]))
+        slopes.append({n: gm_vt_slope(devs[n], op_i.v, "tt", spec["vdd_v"]) for n in sens[-1]})
+    var = 0.0
+    for n in sens[0]:
+        s_vt, s_b = device_sigmas(record, devs[n])
+        # a V_T step moves ln gm by d ln gm / d V_GS, which itself moves with the current
+        vt = (sens[0][n] * slopes[0][n] - sens[1][n] * slopes[1][n]) / (2 * di) * s_vt
+        beta = (sens[0][n] - sens[1][n]) / (2 * di) * s_b
+        var += vt ** 2 + beta ** 2
+    return math.log(mags[0] / mags[1]) / (2 * di), math.sqrt(var)
+
+
+def offset_steps(spec, divider, devs, op, side, record):
+    """{d1: (mean, sigma) of the change of the output's DC current from d1 to d1 + 1 (A)} at
+    tt: the code-dependent part of the untrimmed offset (the input offset through the dividers'
+    conductance at vx, times 64 / d2; the copies' own quiescent mismatch is the same at every
+    code and drops out), from every device's response (mismatch_responses)."""
+    unit = unit_of(divider, "tt", spec["vdd_v"])
+    sig = {n: device_sigmas(record, d) for n, d in devs.items()}
+    first, last = spec["codes"]
+    resp = {d1: mismatch_responses(Network(devs, op, "tt", unit, side, d1), devs, op, "tt")
+            for d1 in range(first, last + 1)}
+    out = {}
+    for d1 in range(first, last):
+        a, b = resp[d1], resp[d1 + 1]
+        var = sum(((b[n][0] - a[n][0]) * sig[n][0]) ** 2 + ((b[n][1] - a[n][1]) * sig[n][1]) ** 2
+                  for n in a)
+        mean = op.offset_v * (b["M2"][0] - a["M2"][0])
+        out[d1] = (mean, math.sqrt(var))
+    return out
+
+
 def cell_predictions(spec, divider, devs, op, side, record, pair):
     """One row a d1 at tt: the gain |Iout / Iin| (linear) of the engine's closed loop at 10 kHz
     times the ladders' own ratio F(d1) / F(d2) over d1 / d2 (pair), the step to d1 + 1 (dB),
     the sigma of the gain (dB): the ladders' (pair) and the copies' mismatch in quadrature
-    (design review DR-02: the same at every code), the sigma of the step (dB): the ladders'."""
+    (design review DR-02: the same at every code), and the sigma of the step (dB): the
+    ladders', and the copies' ratio moved by the untrimmed offset's change from d1 to d1 + 1
+    (copy_slope times offset_steps: the product of two independent draws, var = s_k^2 (m_I^2 +
+    s_I^2) + m_k^2 s_I^2). A copy device's gm mismatch at its fixed gate voltage is
+    copy_gm_sigma, weighted by the gain's sensitivity to that gm."""
     unit = unit_of(divider, "tt", spec["vdd_v"])
     db = 20 / math.log(10)
     first, last = spec["codes"]
     by_d1 = {int(r.d1): r for r in pair.itertuples()}
+    m_k, s_k = copy_slope(spec, divider, devs, op, side, record)
+    steps = offset_steps(spec, divider, devs, op, side, record)
     rows, gains = [], {}
     for d1 in range(first, last + 1):
         net = Network(devs, op, "tt", unit, side, d1)
@@ -639,17 +713,19 @@ def cell_predictions(spec, divider, devs, op, side, record, pair):
         ladders = by_d1[d1].gain / (d1 / (63 - d1))
         gains[d1] = h * ladders
         sens = copy_sensitivities(net, devs, spec["f_gain_hz"])
-        var = 0.0
-        for name, k in sens.items():
-            s_vt, s_b = device_sigmas(record, devs[name])
-            gm = ota.linearise(devs[name], op.v, "tt", spec["vdd_v"])[0]
-            s_gm = math.hypot(gm / abs(op.i[name]) * s_vt, s_b)
-            var += (k * s_gm) ** 2
+        var = sum((k * copy_gm_sigma(record, devs[name], op.v, spec["vdd_v"])) ** 2
+                  for name, k in sens.items())
+        step_copies = float("nan")
+        if d1 < last:
+            m_i, s_i = steps[d1]
+            step_copies = db * math.sqrt(s_k ** 2 * (m_i ** 2 + s_i ** 2) + (m_k * s_i) ** 2)
         rows.append({"d1": d1, "d2": 63 - d1, "gain": gains[d1],
                      "gain_err_db": db * math.log(gains[d1] / (d1 / (63 - d1))),
                      "sigma_copies_db": db * math.sqrt(var),
                      "sigma_gain_db": math.hypot(by_d1[d1].sigma_gain_db, db * math.sqrt(var)),
-                     "sigma_step_db": by_d1[d1].sigma_step_db})
+                     "sigma_step_copies_db": step_copies,
+                     "sigma_step_db": math.hypot(by_d1[d1].sigma_step_db, step_copies)
+                     if d1 < last else float("nan")})
     for r in rows:
         d1 = r["d1"]
         r["step_db"] = db * math.log(gains[d1 + 1] / gains[d1]) if d1 < last else float("nan")
@@ -767,7 +843,8 @@ def main_cell(spec_path, out=None, command=None):
             "Per d1 at tt: the whole cell's gain |Iout / Iin| (linear) at 10 kHz, its error "
             "(dB), the step to d1 + 1 (dB), the sigma of the gain (dB): the ladders' and the "
             "output copies' mismatch in quadrature (the copies' alone too), and the sigma of the "
-            "step (dB, the ladders' alone: design review DR-02)."], DIGITS),
+            "step (dB): the ladders' and the copies' (their ratio moved by the untrimmed "
+            "offset's change from d1 to d1 + 1; alone too) in quadrature."], DIGITS),
         out / "corners.csv": tables.csv_text(table_rows(d["corners"]), head + [
             "Per corner: the input offset (mean and sigma, uV), the copies' quiescent mismatch "
             "(sigma, nA), supply and branch currents (uA), the least saturation margin and its "

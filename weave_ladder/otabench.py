@@ -119,15 +119,10 @@ def corner_lines(corner, kit_name=kit.KIT):
         raise BenchError(f"no corner '{corner}': one of {', '.join(CORNERS)}")
     process, temp_c, cap = CORNERS[corner]
     try:
-        mos = spice.corner_lib_line(process, kit_name)
-        lib = kit.kit_root(kit_name) / "libs.tech" / "ngspice" / "models" / "cornerCAP.lib"
+        return [spice.corner_lib_line(process, kit_name), spice.cap_lib_line(cap, kit_name),
+                f".temp {temp_c}"]
     except (spice.SpiceError, kit.KitError) as err:
         raise BenchError(str(err)) from None
-    if not lib.is_file():
-        raise BenchError(f"no cap corner library {lib}")
-    if not re.search(rf"^\s*\.lib\s+{cap}\s*$", lib.read_text(errors="replace"), re.I | re.M):
-        raise BenchError(f"the kit's {lib.name} has no section {cap}")
-    return [mos, f".lib {lib} {cap}", f".temp {temp_c}"]
 
 
 def netlist(path, cell=None):

@@ -36,6 +36,18 @@ def corner_lib_line(corner, kit_name=kit.KIT):
     return f".lib {lib} mos_{corner}"
 
 
+def cap_lib_line(section, kit_name=kit.KIT):
+    """The .lib line of the kit's MIM cap corner library (cornerCAP.lib) at `section`
+    (cap_typ, cap_wcs, cap_bcs); a missing library or section raises."""
+    lib = kit.kit_root(kit_name) / "libs.tech" / "ngspice" / "models" / "cornerCAP.lib"
+    if not lib.is_file():
+        raise SpiceError(f"no cap corner library {lib}")
+    if not re.search(rf"^\s*\.lib\s+{re.escape(section)}\s*$", lib.read_text(errors="replace"),
+                     re.I | re.M):
+        raise SpiceError(f"the kit's {lib.name} has no section {section}")
+    return f".lib {lib} {section}"
+
+
 def environment():
     env = dict(os.environ)
     env["PDK"] = kit.KIT

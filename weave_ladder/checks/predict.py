@@ -14,6 +14,17 @@ montecarlo.py), which must belong to the current netlist and sizes. Each compari
     law    the fitted law against the measured sigma of the smallest and the largest geometry
            of the law's range (100 x or more apart in area), V_T and beta, NMOS (design review
            DR-04: a root inverted in the law can't hide where the unit's area is the grid's mean)
+    cell   every d1 of the code range, the whole gain cell (data/mc/cell_mc.csv: the gain
+           bench's deck at tt, 200 samples) against designs/gaincell/predictions_cell.csv (the
+           engine's part 2, with the loop's finite gain and the output copies' ratio and
+           mismatch; the tests hold the committed file equal to a fresh `weave-ladder size
+           specs/gaincell.toml`): the gain (linear, mean), the step to d1 + 1 (dB, mean), the
+           sigma of gain (ladders and copies) and of step (ladders alone; DR-02) in dB
+
+A cell comparison that misses is a failure unless signoff/pending lists it as the row
+weave-ladder:miss:predict_cell_<figure>_d<d1> (figure gain, step_db, sigma_gain_db or
+sigma_step_db; a listed miss is printed and fails nothing, and one that now holds is printed for
+its row to leave the list).
 
 Code 0 has F = 0 in every sample (all switches to dump), so it has no sigma to compare.
 Prints one line a failed comparison and 'PASS predict: N comparisons' or 'FAIL predict: M of N
@@ -22,16 +33,21 @@ sizes, fails (exit 2) with one line.
 """
 import argparse
 import math
+import re
 import sys
 import tomllib
 from pathlib import Path
 
 import numpy as np
 
-from weave_ladder import engine, mismatch, montecarlo, project
+from weave_ladder import engine, mismatch, montecarlo, project, tables
 
 TOL = 0.20
 LAW_QUANTITIES = ("vt", "beta")
+CELL_PREDICTIONS = "designs/gaincell/predictions_cell.csv"
+CELL_COLUMNS = ("d1", "gain", "step_db", "sigma_gain_db", "sigma_step_db")
+PENDING = "signoff/pending"
+CELL_MISS_RE = re.compile(r"^weave-ladder:miss:(predict_cell_[a-z_]+_d\d+)\s")
 
 
 class PredictError(RuntimeError):
@@ -63,25 +79,65 @@ def dac6_comparisons(codes, frame):
     return out
 
 
-def pair_comparisons(pair, frame):
-    """[(name, predicted, measured)] of the pair: gain, step, and their sigmas per d1."""
+def pair_comparisons(pair, frame, what="pair"):
+    """[(name, predicted, measured)] of the pair (or the whole cell, what="cell"): gain, step,
+    and their sigmas per d1; each name is 'WHAT FIGURE d1 D1' (a step's 'D1->D1+1')."""
     table = frame.pivot(index="seed", columns="d1", values="gain").sort_index()
     out = []
     for r in pair.itertuples(index=False):
         if r.d1 not in table.columns:
-            raise PredictError(f"pair Monte Carlo has no d1 = {r.d1}")
+            raise PredictError(f"{what} Monte Carlo has no d1 = {r.d1}")
         g = table[r.d1].to_numpy()
         g_db = 20 * np.log10(g)
-        out.append((f"pair gain d1 {r.d1}", r.gain, float(np.mean(g))))
-        out.append((f"pair sigma_gain_db d1 {r.d1}", r.sigma_gain_db, float(np.std(g_db, ddof=1))))
+        out.append((f"{what} gain d1 {r.d1}", r.gain, float(np.mean(g))))
+        out.append((f"{what} sigma_gain_db d1 {r.d1}", r.sigma_gain_db,
+                    float(np.std(g_db, ddof=1))))
         if math.isfinite(r.step_db):
             if r.d1 + 1 not in table.columns:
-                raise PredictError(f"pair Monte Carlo has no d1 = {r.d1 + 1}")
+                raise PredictError(f"{what} Monte Carlo has no d1 = {r.d1 + 1}")
             step = 20 * np.log10(table[r.d1 + 1].to_numpy()) - g_db
-            out.append((f"pair step_db d1 {r.d1}->{r.d1 + 1}", r.step_db, float(np.mean(step))))
-            out.append((f"pair sigma_step_db d1 {r.d1}->{r.d1 + 1}", r.sigma_step_db,
+            out.append((f"{what} step_db d1 {r.d1}->{r.d1 + 1}", r.step_db,
+                        float(np.mean(step))))
+            out.append((f"{what} sigma_step_db d1 {r.d1}->{r.d1 + 1}", r.sigma_step_db,
                         float(np.std(step, ddof=1))))
     return out
+
+
+def read_cell_predictions(path):
+    """The engine's per-d1 predictions of the whole cell (a DataFrame with CELL_COLUMNS); a
+    missing, cut-short or garbled file, or one without a column, raises PredictError."""
+    frame, _ = tables.read_csv(path, PredictError, " (run `weave-ladder size specs/gaincell.toml`)")
+    lack = [c for c in CELL_COLUMNS if c not in frame]
+    if lack:
+        raise PredictError(f"{path} has no column {', '.join(lack)}")
+    if frame.empty:
+        raise PredictError(f"{path} has no row")
+    frame = frame[list(CELL_COLUMNS)]
+    try:
+        nums = frame.astype(float)
+    except (TypeError, ValueError):
+        raise PredictError(f"{path}: a value is not a number") from None
+    firm = nums.drop(columns="step_db").drop(columns="sigma_step_db")
+    if not np.isfinite(firm.to_numpy()).all():
+        raise PredictError(f"{path}: a d1, gain or gain sigma is missing or not finite")
+    out = nums.astype({"d1": int})
+    return out
+
+
+def cell_miss_key(name):
+    """The listed-miss key of a cell comparison's name: 'cell sigma_gain_db d1 13' ->
+    predict_cell_sigma_gain_db_d13 (a step's by its first code)."""
+    parts = name.split()
+    return f"predict_cell_{parts[1]}_d{parts[3].split('->')[0]}"
+
+
+def listed_misses(pending_path):
+    """The cell comparisons that signoff/pending lists as misses (keys of cell_miss_key); a
+    missing pending list raises."""
+    path = Path(pending_path)
+    if not path.is_file():
+        raise PredictError(f"no pending list {path}")
+    return {m.group(1) for m in map(CELL_MISS_RE.match, path.read_text().splitlines()) if m}
 
 
 def law_comparisons(record, sigmas, device="nmos"):
@@ -116,8 +172,22 @@ def design_of(sizes_path):
         raise PredictError(f"{path}: no unit W, L or vref: {err!r}") from None
 
 
-def run(spec_path, sizes_path, mc_dir, netlist, char_dir):
-    """(comparisons, failure messages)."""
+def split_cell_misses(comps, fails, listed):
+    """(failures, listed misses that missed, listed misses that now hold) of the cell
+    comparisons; `fails` maps a comparison's name to its message."""
+    failures, missed, holds = [], [], []
+    for name, *_ in comps:
+        key = cell_miss_key(name)
+        if name in fails:
+            (missed if key in listed else failures).append(fails[name])
+        elif key in listed:
+            holds.append(f"{name}: holds now; the row weave-ladder:miss:{key} can leave the list")
+    return failures, missed, holds
+
+
+def run(spec_path, sizes_path, mc_dir, netlist, char_dir, cell_predictions=CELL_PREDICTIONS,
+        cell_netlist=montecarlo.CELL_NETLIST, pending=PENDING):
+    """(comparisons, failure messages, listed misses that missed, listed misses that hold)."""
     spec = engine.load_spec(spec_path)
     record = mismatch.read_record(Path(char_dir) / "mismatch.json")
     sigmas = mismatch.sigma_table(mismatch.read_samples(Path(char_dir) / "mismatch_samples.csv"))
@@ -128,10 +198,15 @@ def run(spec_path, sizes_path, mc_dir, netlist, char_dir):
                                        sizes_path)
     pair_mc, _ = montecarlo.read_table(Path(mc_dir) / montecarlo.FILES["pair"], "pair", netlist,
                                        sizes_path)
+    cell_mc, _ = montecarlo.read_table(Path(mc_dir) / montecarlo.FILES["cell"], "cell",
+                                       cell_netlist, sizes_path)
+    cell = pair_comparisons(read_cell_predictions(cell_predictions), cell_mc, "cell")
     comps = (dac6_comparisons(codes, dac6_mc) + pair_comparisons(pair, pair_mc)
              + law_comparisons(record, sigmas))
     fails = [m for m in (compare(*c) for c in comps) if m]
-    return comps, fails
+    cell_fails = {c[0]: m for c in cell for m in [compare(*c)] if m}
+    failures, missed, holds = split_cell_misses(cell, cell_fails, listed_misses(pending))
+    return comps + cell, fails + failures, missed, holds
 
 
 def main(argv=None):
@@ -142,20 +217,30 @@ def main(argv=None):
     p.add_argument("--mc", default="data/mc")
     p.add_argument("--netlist", default=montecarlo.DEFAULT_NETLIST)
     p.add_argument("--char", default=None, help="default: data/char of the project root")
+    p.add_argument("--cell-predictions", default=CELL_PREDICTIONS)
+    p.add_argument("--cell-netlist", default=montecarlo.CELL_NETLIST)
+    p.add_argument("--pending", default=PENDING)
     args = p.parse_args(argv)
     try:
         char_dir = args.char or project.char_dir()
-        comps, fails = run(args.spec, args.sizes, args.mc, args.netlist, char_dir)
+        comps, fails, missed, holds = run(args.spec, args.sizes, args.mc, args.netlist, char_dir,
+                                          args.cell_predictions, args.cell_netlist,
+                                          args.pending)
     except (PredictError, engine.SpecError, mismatch.MismatchError, montecarlo.McError,
             project.ProjectError, LookupError, RuntimeError, ValueError) as err:
         print(f"FAIL predict: {err}", file=sys.stderr)     # one line, never a pass
         return 2
+    for m in missed:
+        print(f"listed miss: {m}")
+    for m in holds:
+        print(f"listed miss: {m}")
     for m in fails:
         print(f"FAIL predict: {m}")
     if fails:
         print(f"FAIL predict: {len(fails)} of {len(comps)} comparisons outside 20 %")
         return 1
-    print(f"PASS predict: {len(comps)} comparisons within 20 %")
+    print(f"PASS predict: {len(comps) - len(missed)} of {len(comps)} comparisons within 20 %, "
+          f"{len(missed)} listed misses")
     return 0
 
 

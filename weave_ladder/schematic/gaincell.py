@@ -1,4 +1,4 @@
-"""Write the xschem cell wl_gaincell, its symbol and its benches gain, ac, idd and thd, from
+"""Write the xschem cell wl_gaincell, its symbol and its benches gain, ac, idd, thd and noise, from
 designs/gaincell/sizes.toml and the divider's sizes it names (designs/dac6/sizes.toml).
 
 The cell is the gain cell of "Low Voltage Low Power CMOS AGC Circuit for Wireless
@@ -68,6 +68,12 @@ THD_AMP_PARAM = "iin_pk_a"     # the deck's parameter of the input's amplitude (
 THD_DATA = "gaincell_thd.txt"
 PEAKS_DATA = "gaincell_thd_peaks.txt"
 VREF_PIN_NET = "vref_pin"      # the bench's net on the cell's vref pin, behind the ammeter Vrefin
+# the noise bench (stretch row noise): the output noise current, rms from 1 kHz to 1 MHz, at
+# d1 = 50 (the row's code, first) and, for information, 32 and 13
+NOISE_CODES = (50, 32, 13)
+NOISE_F_START_HZ, NOISE_F_STOP_HZ, NOISE_PPD = 1e3, 1e6, 50
+NOISE_NODE = "inoise"          # v(inoise) = 1 ohm x i(Vout): the output current as a voltage
+NOISE_DATA = "gaincell_noise.txt"
 
 
 def _env():
@@ -497,14 +503,39 @@ def bench_thd_sch(gc, nodes):
                   datafile=THD_DATA, peaksfile=PEAKS_DATA)
 
 
+def noise_sources(gc):
+    """The benches' sources with the input "dc 0 ac 1" (the noise analysis' input source) and
+    the current-controlled voltage source Hnoise, 1 V per A of i(Vout), on the node NOISE_NODE:
+    ngspice's noise analysis takes a voltage, so the output current's noise is read there (an
+    H element adds no noise)."""
+    return bench_sources(gc, f'"dc 0 ac {_g(IIN_AC_A)}"') + [
+        _source("ccvs.sym", "Hnoise", "vnam=Vout value=1", 540, -200, NOISE_NODE, "GND")]
+
+
+def bench_noise_sch(gc, nodes):
+    codes = ", ".join(str(c) for c in NOISE_CODES)
+    span = f"{_g(NOISE_F_START_HZ / 1e3)} kHz to {_g(NOISE_F_STOP_HZ / 1e6)} MHz"
+    about = [f"the output noise current of {CELL}, rms from {span}, at d1 = {codes}",
+             f"per code an op and a noise analysis ({NOISE_PPD} points a decade) of v({NOISE_NODE})"
+             f" = 1 ohm x i(Vout) (Hnoise), its integral over the band onoise_total; data to "
+             f"{NOISE_DATA}",
+             f"benches/gaincell_post.py noise prints noise_na (nA rms at d1 = {NOISE_CODES[0]}) "
+             f"and, for information, noise_na_dN at the other codes"]
+    return _bench(gc, "gaincell_noise.sch.j2", "noise", about, None, NOISE_CODES[0], nodes,
+                  sources=noise_sources(gc), codes=list(NOISE_CODES), out_node=NOISE_NODE,
+                  ppd=NOISE_PPD, f_start=_g(NOISE_F_START_HZ), f_stop=_g(NOISE_F_STOP_HZ),
+                  datafile=NOISE_DATA)
+
+
 def files(gc, nodes):
-    """{file name: xschem text} of the cell, its symbol and its four benches; nodes the
+    """{file name: xschem text} of the cell, its symbol and its five benches; nodes the
     benches' nodesets (nodesets())."""
     return {f"{CELL}.sch": cell_sch(gc), f"{CELL}.sym": cell_sym(gc),
             "gaincell_gain.sch": bench_gain_sch(gc, nodes),
             "gaincell_ac.sch": bench_ac_sch(gc, nodes),
             "gaincell_idd.sch": bench_idd_sch(gc, nodes),
-            "gaincell_thd.sch": bench_thd_sch(gc, nodes)}
+            "gaincell_thd.sch": bench_thd_sch(gc, nodes),
+            "gaincell_noise.sch": bench_noise_sch(gc, nodes)}
 
 
 def all_files(root="."):
@@ -516,7 +547,7 @@ def all_files(root="."):
     return out
 
 
-BENCHES = ("gain", "ac", "idd", "thd")
+BENCHES = ("gain", "ac", "idd", "thd", "noise")
 
 
 def netlist_views(work, root="."):

@@ -1,4 +1,4 @@
-# gaincell: design notes, part 1: the transconductor and its compensation
+# gaincell: design notes, part 1: the transconductor, its compensation and the whole cell on its schematic
 
 The gain cell of "Low Voltage Low Power CMOS AGC Circuit for Wireless Communication" (Elwan and
 Ismail), section 3, figure 4: CD1 at d1 into the virtual ground vx, CD2 at d2 = 63 - d1 fed
@@ -7,7 +7,11 @@ the transconductor (cell wl_ota) and its one cap_cmim, sized by the engine's par
 (`weave-ladder size specs/gaincell.toml`, weave_ladder/ota.py and comp.py). Figures name their
 run: **E2** is that command of 2026-12-23 (designs/gaincell/sizes.toml, predictions.csv,
 corners.csv); **LB** the loop bench at the five corners (`python3 -m weave_ladder.otabench
-all`, the same day).
+all`, the same day). Later runs of the same day: **E3** the engine again, with the copies' gm
+mismatch and the step's copies' share as the cell's prediction test showed them (predictions_cell.csv;
+the sizes did not change); **S2** `signoff run signoff/gaincell.toml`, whole, on the schematic
+(the layout is not drawn yet); **MC200** `python3 -m weave_ladder.montecarlo cell --samples 200`
+(data/mc/cell_mc.csv: the gain bench's own deck at tt, seeds 1 to 200).
 
 ## Why the paper's OTA does not fit, and what does
 
@@ -153,14 +157,71 @@ taken, and the datasheet states the figure.
   tables). It is the input-referred noise times G_vx x 64 / 13; the stretch noise row (7 nA)
   is out of reach of this architecture at 60 uA (weave-ladder:stretch:gaincell_noise).
 
-## The whole cell at tt, predicted (E2)
+## The whole cell on its schematic (S2)
 
-designs/gaincell/predictions_cell.csv gives, per d1, the cell's gain at 10 kHz (the closed loop
-of the engine's model times the ladders' own ratio), its step, and their sigmas: the output
-copies' mismatch adds 0.212 dB to the gain's sigma at every code (from each output device's
-sigma(gm)/gm through the loop's sensitivity to it), the ladders' part is 0.026 dB or less; the
-step's sigma is the ladders' alone (design review DR-02). Their Monte Carlo comparison is the
-gain cell's prediction test (its part 1, not built yet).
+Every binding row holds at every corner and over the 40 samples; docs/gaincell-rows.md gives each
+row's worst figure per corner, its code, its margin and the engine's figure beside it. The
+binding figures:
+
+| row | limit | worst (S2) | corner, code | engine (E3) |
+|---|---|---|---|---|
+| gain_err | <= 0.3 dB | 0.019 dB | ss_hot, d1 = 16 | 0.018 dB (d1 = 15) |
+| step | >= 0.3 dB | 0.551 dB | ff_hot, 32 -> 33 | 0.551 dB |
+| step_mc | >= 0.3 dB | 0.489 dB | tt sample 28, 31 -> 32 | sigma 0.035 dB at 31 -> 32 |
+| idd | <= 60 uA | 48.3 uA | ff_hot, d1 = 13 | 48.6 uA |
+| bw | >= 1 MHz | 1.37 MHz | ss_cold, d1 = 50 | 1.30 MHz |
+| peaking | <= 1 dB | 0.63 dB | ff_hot, d1 = 16 | 0.38 dB |
+| thd | <= 0.3 % | 0.222 % | ss_cold, d1 = 32 | not predicted |
+
+The engine under-predicts the peaking at 125 C (0.38 against 0.63 dB at ff_hot, 0.18 against
+0.39 at ss_hot): its phase margin there is 6.7 deg above the loop bench's (LB), which the loop
+prediction test holds within 10 deg. The faults that the schematic carries are caught (S2):
+the MSB units at half width fail gain_err, d2 with its bits reversed fails step.
+
+Noise, the stretch row (S2, the `noise` bench: ngspice's noise analysis of the output current
+through a 1 ohm current-controlled source, checked against a resistor's 4kT/R in the tests):
+85 (ss_hot) to 131 nA rms (ff_cold) at d1 = 50 against 7 nA; 25 to 37 nA at d1 = 32 and 24 to
+36 nA at d1 = 13. The engine's 57 to 93 nA is the transconductor's channel noise alone; the
+difference is its flicker noise, which the tables do not hold, and the ladders' 14 nA. The row
+is out of reach of this architecture at this current: the transconductor's input noise reaches
+the output times G_vx x 64 / 13.
+
+## The whole cell's prediction test (MC200 against E3)
+
+The engine predicts, per d1 at tt, the gain (its closed loop times the ladders' own ratio), the
+step, and their sigmas; `make check-predict` holds each within 20 % of MC200 (the cell's part
+of weave_ladder/checks/predict.py):
+
+- Gain: the mean within 0.20 to 0.23 % at every code (predicted low).
+- Gain sigma: measured 0.150 to 0.155 dB at every code (the output copies' mismatch, the same at
+  every code: design review DR-02), predicted 0.168 dB. A copy device's gm mismatch at its
+  fixed gate voltage is sigma beta and sigma V_T times d ln gm / d V_GS: about half of gm / ID
+  in the output devices' moderate inversion. The first engine (E2) took gm / ID, the weight of a
+  V_T step in the current, and predicted 0.213 dB (1.41 x).
+- Step: the mean within 0.5 % at every code.
+- Step sigma: DR-02 takes the ladders' alone. MC200 shows more at the codes where the ladders'
+  is small: 0.0072 dB at 48 -> 49 against the ladders' 0.0023 (the pair deck, same seeds). Within a
+  sample the copies' ratio (the cell's gain over the pair's) is linear in the output's DC current
+  (R^2 0.97 median over the samples): the untrimmed offset's current through the class-AB copies
+  shifts their NMOS-PMOS split of the signal, and each sample's NMOS-PMOS mismatch then moves the
+  ratio. The offset's current changes from code to code (the input offset times G_vx x 64 / d2),
+  so the ratio does too. Three attempts, recorded:
+  1. the ladders alone (E2): measured up to 3.1 x the prediction (48 -> 49);
+  2. plus the copies' ratio slope per A of DC current (each output device's gm sensitivity at
+     +-0.5 uA, its relative gm mismatch held) times the sigma of the offset's change from d1 to
+     d1 + 1: predicted up to 1.6 x the measured;
+  3. plus the V_T weight d ln gm / d V_GS moving with the current (E3): 1.20 to 1.33 x the
+     measured at 8 codes (24, 32, 38, 40, 44, 46, 48, 49), within 20 % at the others.
+
+  The 8 codes stay listed (weave-ladder:miss:predict_cell_sigma_step_db_dN); the prediction errs
+  on the safe side, and the step row is far from binding (least 0.489 dB over 40 samples against
+  0.3). The offset change itself is predicted within 5 % (337 against 320 nA sigma at 32 -> 33,
+  695 against 660 nA at 48 -> 49). Once the trim holds the offset near zero at a code, the
+  copies' share shrinks there (the gain cell's part 2).
+- Output offset at zero input: mean -32, -38 and -88 nA, sigma 829, 857 and 2841 nA at d1 = 13,
+  32, 50 (MC200); predicted sigma 900, 930 and 3023 nA (E2, predictions.csv). The copies' own
+  quiescent mismatch sets about 0.8 uA at every code; the input offset adds times G_vx x 64 / d2.
+  The trim is sized from these.
 
 ## vref must sink and source
 

@@ -7,10 +7,10 @@ project's own findings, and the cases of the second review of the plan.
 | id | finding | covered by | state |
 |---|---|---|---|
 | DR-01 | xschem cell netlists are plain decks | Makefile netlists cells with `top_is_subckt 1` into build/netlist; tests/test_netlist.py::test_subckt_line_and_pin_order | handled for dac6 |
-| DR-02 | prediction test fails a correct cell | the prediction test (weave_ladder/checks/predict.py, `make check-predict`): the gain as the linear ratio, sigmas of gain and step per d1 of two ladders in an ideal loop against data/mc; tests/test_predict.py | handled for the ladders; the output copy's mismatch joins with the transconductor |
+| DR-02 | prediction test fails a correct cell | the prediction test (weave_ladder/checks/predict.py, `make check-predict`): the gain as the linear ratio, sigmas of gain and step per d1 of two ladders in an ideal loop against data/mc, and of the whole cell (data/mc/cell_mc.csv, the gain bench's deck, 200 samples; the copies' mismatch in the gain sigma at every code) against designs/gaincell/predictions_cell.csv; tests/test_predict.py | handled; the whole cell's step sigma, which the untrimmed offset's current moves through the copies (the gain cell's design notes, the cell's prediction test), is over-predicted by 1.20 to 1.33 x at 8 codes, listed |
 | DR-03 | a 1/sqrt(WL) law cannot fit this kit | weave_ladder/mismatch.py: 4 W x 5 L grid, pairs / sqrt 2, sigma_beta^2 = A^2/(WL) + S_W^2/W^2 + S_L^2/L^2 with intervals (characterisation notes, section Mismatch); tests/test_mismatch.py | handled |
 | DR-04 | inverted-square-root fault can pass | the prediction test holds the law against the smallest and largest geometries of its range (0.5 / 0.5 and 10 / 10 um, 400 x in area); fault sqrt_inverted (`make check-predict`, signoff/dac6.toml) | handled |
-| DR-05 | step as a magnitude misses the reversed-d2 fault | the gaincell `gain` bench prints `step_min_db`, the signed least step (benches/gaincell_post.py); tests/test_gaincell_benches.py::test_the_signed_step_catches_a_reversed_d2_table feeds gains of d2 = bitreverse(63 - d1) and expects a negative figure | handled in the bench; the fault d2_reversed comes with the cell's faults |
+| DR-05 | step as a magnitude misses the reversed-d2 fault | the gaincell `gain` bench prints `step_min_db`, the signed least step (benches/gaincell_post.py); tests/test_gaincell_benches.py::test_the_signed_step_catches_a_reversed_d2_table feeds gains of d2 = bitreverse(63 - d1) and expects a negative figure | handled in the bench; the fault d2_reversed (tests/faults/d2_reversed.patch, CD2's bits wired e[0:5]) fails the step row on the schematic in `signoff run signoff/gaincell.toml` |
 | DR-06 | ladder RC breaks the loop's phase margin | the engine models each unit as an RC line and bounds L_u by the lag at f_mhz (specs/dac6.toml); weave_ladder/points.py compares the lag with ngspice .ac (tests/test_engine_points.py); the engine's part 2 puts both dividers into the loop as RC lines (weave_ladder/comp.py) and the loop bench runs the real wl_dac6 netlists (weave_ladder/otabench.py); the prediction test holds the two within 20 % on T(10 kHz) and crossover, 10 deg on phase margin, every code and corner (weave_ladder/checks/loop_predict.py) | handled for the transconductor's loop; the cell's `ac` rows come with its schematic |
 | DR-07 | the largest loop gain is at d1 = 15 to 16 | the engine sizes the cap at every code of a set that holds 15 and 16 and predicts every code 13..50 (designs/gaincell/predictions.csv: the largest crossover is at d1 = 15 at every corner); the loop bench loops every code in one ngspice run; the gaincell `ac` bench prints the worst peaking over every code d1 = 13..50 (0.63 dB at ff 125 C on the schematic, `make gaincell-spec`, 2026-12-23) | handled on the schematic; after extraction with the layout |
 | DR-08 | common centroid impossible with single-unit elements | tests/test_sizes.py::test_units_per_element_even_and_at_least_two (sizes refuse an element under 2 units); tests/test_layout.py::test_placement_point_symmetric; `make check-placement` (weave_ladder/checks/placement.py reads the GDS: every element's centroid within a tenth of the pitch of the array centre) with the fault swapped_units; `make check-layout-rules` with the faults no_end_dummy and no_guard_ring | handled |

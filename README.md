@@ -38,11 +38,11 @@ signoff is the project's sign-off. The last line of each run is its verdict, and
 PASS is signed off. SIGNOFF OPEN means that every check that failed stands on the pending list
 (signoff/pending, which CI prints); the gain cell reads OPEN until its trim and layout exist.
 
-How long: the whole `.ci/run` took 6.1 minutes on two cores (the CI budget, docs/ci-budget.md,
-run W) and
-6 min 42 s on this machine's 8 cores while other work loaded it (a clean clone, 2026-12-23).
-Nearly all of it is signoff: its spec stage runs the dc bench at 5 corners and 40 mismatch
-samples on the extracted netlist, then its faults stage builds and judges five fault copies.
+How long: the whole `.ci/run` took 30.5 minutes on two cores (the CI budget, docs/ci-budget.md,
+run W4, 2026-12-23) and about 14 minutes on this machine's 8 cores.
+Most of it is signoff: for dac6 its spec stage runs the dc and lin benches at 5 corners and the
+dc bench over 40 mismatch samples on the extracted netlist, then its faults stage builds and
+judges six fault copies; then the gain cell's benches on its schematic and its two faults.
 Signoff prints a stage only when the stage ends, so for several minutes it prints nothing of its
 own; the Makefile prints, once a minute, how many of signoff's bench runs have finished and how
 many fault copies have started.

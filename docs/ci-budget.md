@@ -16,6 +16,11 @@ Two runs:
   transconductor, its benches and the loop's prediction test; dac6 at vref 0.45 V), on
   2026-12-23: 21.6 minutes wall (1296 s), exit 0, `SIGNOFF PASS dac6`; pytest and signoff's
   stages are timed by their own output, the rest is what the whole leaves.
+- run W4: the whole `.ci/run` at commit db10065 (the gain cell's schematic with its five benches,
+  its faults msb_half_width and d2_reversed, `signoff run signoff/gaincell.toml` whole, the whole
+  cell's Monte Carlo short form and prediction test), on 2026-12-23: 30.5 minutes wall (1831 s),
+  exit 0, `SIGNOFF PASS dac6`, `SIGNOFF OPEN gaincell` (open: its spec rows, on the trim and the
+  layout); pytest and signoff's stages timed by their own output.
 
 | stage | command | minutes (wall, 2 cores) | core-minutes | budget (core-min) | run |
 |---|---|---|---|---|---|
@@ -33,6 +38,11 @@ Two runs:
 | prediction test and own checks | `make check-predict` (the ladders' 280 comparisons and the loop's 570: the loop bench at 5 corners, every code), `check-pending`, `check-placement`, `check-layout-rules`, with install and build | under 1.5 (what the whole leaves after pytest and signoff) | under 3 | (in the 10) | W3 |
 | signoff dac6 | `signoff run signoff/dac6.toml`: spec 721 s, faults 130 s (six) | about 14.5 | 29 | 15 | W3 |
 | total | `.ci/run` | 21.6 | 43 | 120 | W3 |
+| unit tests | `python3 -m pytest -q` (1039 tests: W3's, the gain cell's benches' post scripts, the noise method's hand check, the whole cell's Monte Carlo nominal run and short form, the cell's prediction test and the rows table) | 6.3 | 12.5 | 5 + 10 | W4 |
+| prediction test and own checks | `make check-predict` (the ladders' and the whole cell's 430 comparisons, the loop's 570), `check-pending`, `check-placement`, `check-layout-rules`, with install and build | under 2 (what the whole leaves) | under 4 | (in the 10) | W4 |
+| signoff dac6 | `signoff run signoff/dac6.toml`: spec 635 s, faults 117 s (six) | about 13.5 | 27 | 15 | W4 |
+| signoff gaincell | `signoff run signoff/gaincell.toml` on the schematic: spec 521 s (gain, ac, idd, thd, noise at 5 corners, gain over 40 samples), faults 98 s (two) | about 10.5 | 21 | 60 | W4 |
+| total | `.ci/run` | 30.5 | 61 | 120 | W4 |
 
 Inside signoff dac6 (its report, run W): drc 8 s, lvs 1 s, pex 5 s, spec 280 s (the dc bench at
 5 corners and 40 mismatch samples on the netlist with wire R and C), faults 66 s (metal1_link,
@@ -50,3 +60,7 @@ download the Python packages in the install stage (not timed here).
 
 In run W3 the total is 43 of 120 core-minutes; signoff dac6 (29) is still over its 15, and
 the gain cell's signoff (60) is not in the run yet: 43 + 60 leaves 17 core-minutes.
+
+In run W4 the total is 61 of 120 core-minutes. The gain cell's signoff on its schematic takes 21
+of its 60; its layout (extraction with wire resistance, about three times slower a run) and the
+trim's benches come on top of that.

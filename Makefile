@@ -9,7 +9,7 @@ export PYTHONPYCACHEPREFIX ?= $(CURDIR)/build/pycache
 DESIGNS := dac6 gaincell
 CELL_dac6 := wl_dac6
 # cells netlisted as a subcircuit (the LVS schematic), not as a deck
-SUBCKT_CELLS := $(CELL_dac6) wl_ota wl_gaincell
+SUBCKT_CELLS := $(CELL_dac6) wl_ota wl_trim wl_gaincell
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 WL := $(PYTHON) -m weave_ladder.cli
 
@@ -52,8 +52,9 @@ build/netlist/%.spice: build/xschem/dac6.stamp | xschem-home kit
 	  $(if $(filter $*,$(SUBCKT_CELLS)),--cell $*)
 	mv build/netlist.new/$*/$*.spice $@
 
-# the gain cell's transconductor and its dc bench, from designs/gaincell/sizes.toml
-build/netlist/wl_ota.spice build/netlist/ota_dc.spice: build/xschem/gaincell.stamp
+# the gain cell's transconductor, its offset trim's divider wl_trim and the dc bench, from
+# designs/gaincell/sizes.toml
+build/netlist/wl_ota.spice build/netlist/wl_trim.spice build/netlist/ota_dc.spice: build/xschem/gaincell.stamp
 
 # the gain cell wl_gaincell (two wl_dac6 and wl_ota: its netlist holds their subcircuits after
 # its own, as signoff reads a hierarchical schematic) and its benches gain, ac, idd, thd and noise; the
@@ -76,7 +77,8 @@ gaincell-spec: gaincell-netlists | kit
 	$(SIGNOFF) run signoff/gaincell.toml --only spec -v
 
 netlists: build/netlist/wl_dac6.spice build/netlist/dac6_dc.spice \
-	build/netlist/dac6_lin.spice build/netlist/wl_ota.spice build/netlist/ota_dc.spice \
+	build/netlist/dac6_lin.spice build/netlist/wl_ota.spice build/netlist/wl_trim.spice \
+	build/netlist/ota_dc.spice \
 	gaincell-netlists
 
 build/gds/wl_dac6.gds: designs/dac6/sizes.toml $(wildcard weave_ladder/*.py weave_ladder/layout/*.py) | kit
@@ -140,7 +142,7 @@ char-benchmark:
 # Carlo of `make mc-long` (weave_ladder/checks/predict.py; it reads the netlist's hash), and the
 # engine's loop predictions against the loop bench at every corner and code
 # (weave_ladder/checks/loop_predict.py)
-check-predict: build/netlist/wl_dac6.spice build/netlist/wl_ota.spice
+check-predict: build/netlist/wl_dac6.spice build/netlist/wl_ota.spice build/netlist/wl_trim.spice
 	$(PYTHON) -m weave_ladder.checks.predict
 	$(PYTHON) -m weave_ladder.checks.loop_predict
 
@@ -169,6 +171,7 @@ clean:
 update-views: schematics
 	cp build/xschem/wl_dac6.sch build/xschem/wl_dac6.sym build/xschem/dac6_dc.sch \
 	  build/xschem/dac6_lin.sch build/xschem/wl_ota.sch build/xschem/wl_ota.sym \
+	  build/xschem/wl_trim.sch build/xschem/wl_trim.sym \
 	  build/xschem/ota_dc.sch build/xschem/wl_gaincell.sch build/xschem/wl_gaincell.sym \
 	  $(GAINCELL_BENCHES:%=build/xschem/%.sch) xschem/
 
@@ -190,8 +193,8 @@ OTA_CORNER ?= tt
 ota-dc: build/netlist/ota_dc.spice | kit
 	$(PYTHON) -m weave_ladder.otabench dc --corner $(OTA_CORNER)
 
-ota-loop: build/netlist/wl_ota.spice build/netlist/wl_dac6.spice | kit
+ota-loop: build/netlist/wl_ota.spice build/netlist/wl_trim.spice build/netlist/wl_dac6.spice | kit
 	$(PYTHON) -m weave_ladder.otabench loop --corner $(OTA_CORNER)
 
-ota-all: build/netlist/wl_ota.spice build/netlist/ota_dc.spice build/netlist/wl_dac6.spice | kit
+ota-all: build/netlist/wl_ota.spice build/netlist/wl_trim.spice build/netlist/ota_dc.spice build/netlist/wl_dac6.spice | kit
 	$(PYTHON) -m weave_ladder.otabench all

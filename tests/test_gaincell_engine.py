@@ -34,9 +34,12 @@ def checked(data):
 
 @pytest.fixture(scope="module")
 def spec():
+    """The design input with the trim's feed sized for the design's trim current."""
     s = comp.load_spec(SPEC)
     s["source"] = "specs/gaincell.toml"
-    return s
+    i_t = 1e-6 * tomllib.loads((ROOT / "designs" / "gaincell" / "sizes.toml").read_text()
+                               )["trim"]["i_ua_tt"]
+    return comp.spec_with_trim(s, i_t)
 
 
 @pytest.fixture(scope="module")

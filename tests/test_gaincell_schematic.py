@@ -14,7 +14,7 @@ from weave_ladder import ladder
 from weave_ladder.schematic import gaincell, ota
 
 ROOT = Path(__file__).resolve().parents[1]
-PINS = "vdd vss vref ibias iin iout d[5] d[4] d[3] d[2] d[1] d[0]".split()
+PINS = "vdd vss vref ibias iin iout d[5] d[4] d[3] d[2] d[1] d[0] t[4] t[3] t[2] t[1] t[0]".split()
 DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim"}
 
 
@@ -85,10 +85,11 @@ def test_subckt_line_and_pin_order(made):
 def test_the_netlist_holds_its_subcircuits_after_the_cell(made):
     paths, _ = made
     found = subckts(paths["cell"].read_text())
-    assert list(found) == ["wl_gaincell", "wl_dac6", "wl_ota"]
+    assert list(found) == ["wl_gaincell", "wl_dac6", "wl_ota", "wl_trim"]
     assert found["wl_ota"][0] == list(ota.PINS)
     gc = gaincell.load(ROOT)
     assert found["wl_dac6"][0] == ladder.pins(gc["dac"])
+    assert found["wl_trim"][0] == ladder.pins(gc["trim"])
 
 
 def test_cd2_bits_are_the_complement_of_d_through_six_inverters(made):
@@ -99,8 +100,8 @@ def test_cd2_bits_are_the_complement_of_d_through_six_inverters(made):
     bits_e = [f"e[{k}]" for k in range(5, -1, -1)]
     assert inst["xcd1"] == (["vdd", "vss", "iin", "vx", "vref"] + bits_d, "wl_dac6")
     assert inst["xcd2"] == (["vdd", "vss", "fb", "vx", "vref"] + bits_e, "wl_dac6")
-    assert inst["xota"] == (["vdd", "vss", "vref", "vx", "fb", "iout", "ibias", "f1", "f2"],
-                            "wl_ota")
+    assert inst["xota"] == (["vdd", "vss", "vref", "vx", "fb", "iout", "ibias", "f1", "f2",
+                             "itrim"], "wl_ota")
     mos = {n: v for n, v in inst.items() if v[1] in ("sg13_lv_nmos", "sg13_lv_pmos")}
     assert len(mos) == 12
     for k in range(6):
@@ -125,11 +126,30 @@ def test_inverters_take_the_divider_driver_sizes(made):
             assert params["l"] == f"{drv[kind + '_l_um']:g}u"
 
 
-def test_trim_port_is_on_nets_of_its_own(made):
+def test_the_trim_takes_itrim_into_the_fold_nodes_from_the_t_pins(made):
+    """wl_trim's in on the transconductor's itrim, its out on f1 and dump on f2, its bits on
+    t[4:0]; those nets reach the transconductor and the trim only."""
     paths, _ = made
     _, elements = subckts(paths["cell"].read_text())["wl_gaincell"]
-    for net in ("f1", "f2"):
-        assert sum(line.split().count(net) for line in elements) == 1
+    inst = instances(elements)
+    bits_t = [f"t[{k}]" for k in range(4, -1, -1)]
+    assert inst["xtrim"] == (["vdd", "vss", "itrim", "f1", "f2"] + bits_t, "wl_trim")
+    for net in ("f1", "f2", "itrim"):
+        assert sorted(n for n, v in inst.items() if net in v[0]) == ["xota", "xtrim"]
+
+
+def test_the_trim_divider_is_pmos_on_at_vss(made):
+    """Every unit of wl_trim an sg13_lv_pmos in the n-well at vdd; the series and termination
+    units on at vss; the out switch of bit k on gb<k> (low when the bit is 1)."""
+    paths, _ = made
+    _, elements = subckts(paths["cell"].read_text())["wl_trim"]
+    inst = instances(elements)
+    units = {n: v for n, v in inst.items() if not n.startswith(("xmn", "xmp"))}
+    assert len(units) == 15 and all(v[1] == "sg13_lv_pmos" and v[0][3] == "vdd"
+                                    for v in units.values())
+    assert inst["xms4"][0][1] == "vss" and inst["xmt"][0][1] == "vss"
+    assert inst["xm4o"][0][:3] == ["out", "gb4", "in"]
+    assert inst["xm4d"][0][:3] == ["dump", "g4", "in"]
 
 
 def test_no_ideal_element_in_the_cell(made):

@@ -169,7 +169,9 @@ def test_loop_deck_alters_both_ladders_and_runs_one_ac_a_code(tmp_path):
     assert [l.split()[0] for l in loop.splitlines()].count("ac") == 2   # one, and psr at 50
     assert "alter vb2_0 dc = const.vdd_v * (1 - const.bit0)" in loop
     assert "xcd2_v vdd 0 fb_v vxr_v vref b2_5 b2_4 b2_3 b2_2 b2_1 b2_0 wl_dac6" in deck
-    assert "xota_i vdd 0 vref vxf_i fb_i out_i ibias_i f1_i f2_i wl_ota" in deck
+    assert "xota_i vdd 0 vref vxf_i fb_i out_i ibias_i f1_i f2_i itrim_i wl_ota" in deck
+    assert "xtrim_i vdd 0 itrim_i f1_i f2_i vdd 0 0 0 0 wl_trim" in deck    # at its mid code 16
+    assert "xtrim_c vdd_c 0 itrim_c f1_c f2_c vdd_c 0 0 0 0 wl_trim" in deck
     assert "Vlg_inj vxf_v vxr_v DC 0 AC 1" in deck
     assert "Iin_c 0 iin_c DC 0 AC 1" in deck
     op = otabench.loop_deck("tt", otabench.CODES, dac, amp, sizes, op_only=True)

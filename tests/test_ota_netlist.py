@@ -91,7 +91,10 @@ def test_dc_bench_holds_the_cell_and_its_servo(views):
     text = made["dc"].read_text()
     assert ".subckt wl_ota" in text.lower()
     x = [l for l in text.splitlines() if l.startswith("xdut ")]
-    assert x == ["xdut vdd GND vref vx fb out ibias f1 f2 wl_ota"]
+    assert x == ["xdut vdd GND vref vx fb out ibias f1 f2 itrim wl_ota"]
+    trim = [l for l in text.splitlines() if l.startswith("xtrim ")]
+    assert trim == ["xtrim vdd GND itrim f1 f2 t[4] t[3] t[2] t[1] t[0] wl_trim"]
+    assert "Vt4 t[4] GND {vdd}" in text and "Vt0 t[0] GND 0" in text
     assert "Hservo vx vref Vfb {kservo}" in text
     assert "Itgt fb nfb dc 0 ac 1" in text
 

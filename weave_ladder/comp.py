@@ -208,6 +208,7 @@ SEARCH_CODES = (13, 15, 16, 20, 24, 32, 40, 50)
 F_HZ = np.logspace(0, 9, 181)      # 1 Hz .. 1 GHz, 20 points a decade
 OUT_DEVICES = ("MOPF", "MCPF", "MONF", "MCNF", "MOPO", "MCPO", "MONO", "MCNO")
 DIGITS = 6
+TRIM_CELL = "wl_trim"
 
 
 class CellSpecError(ValueError):
@@ -286,6 +287,15 @@ def check_spec(data, source):
             and 1 <= rng[0] <= rng[1] <= 64):
         raise CellSpecError(f"{source}: ota.out_m.range must be [from, to] fingers in 1..64")
     s["out_m_range"] = rng
+    s["trim"] = {"bits": _num(data, "trim.bits", source, 3, 8, True),
+                 "w_um": _num(data, "trim.unit_w_um", source, 0.15, 100),
+                 "l_um": _num(data, "trim.unit_l_um", source, 0.13, 100),
+                 "switch_units": _num(data, "trim.switch_units", source, 2, 64, True),
+                 "series_units": _num(data, "trim.series_units", source, 2, 64, True),
+                 "term_units": _num(data, "trim.term_units", source, 2, 64, True),
+                 "range_sigmas": _num(data, "trim.range_sigmas", source, 1, 10),
+                 "i_start_a": 1e-6 * _num(data, "trim.i_start_ua", source, 0.01, 10),
+                 "dnl_sigma_max": _num(data, "trim.dnl_sigma_max_steps", source, 0.01, 0.5)}
     return s
 
 
@@ -317,9 +327,12 @@ def divider_of(spec):
     d = tomllib.loads(path.read_text())
     try:
         return {"w_um": float(d["unit"]["w_um"]), "l_um": float(d["unit"]["l_um"]),
-                "vref_v": float(d["vref"]["v"]), "path": spec["divider"]}
+                "vref_v": float(d["vref"]["v"]), "path": spec["divider"],
+                "driver": {k: float(d["driver"][k]) for k in
+                           ("nmos_w_um", "nmos_l_um", "pmos_w_um", "pmos_l_um")}}
     except (KeyError, TypeError, ValueError):
-        raise CellSpecError(f"{spec['divider']}: no [unit] w_um, l_um or [vref] v") from None
+        raise CellSpecError(f"{spec['divider']}: no [unit] w_um, l_um, [vref] v or [driver] "
+                            f"sizes") from None
 
 
 def unit_of(divider, corner, vdd):
@@ -336,7 +349,133 @@ def with_out_m(spec, m):
 
 
 def op_spec(spec, divider):
-    return {"vdd_v": spec["vdd_v"], "vref_v": divider["vref_v"], "ibias_a": spec["ibias_a"]}
+    """The DC solve's inputs, with the trim divider's equivalent device at its mid code (the
+    one of with_trim, or of the spec's [trim])."""
+    out = {"vdd_v": spec["vdd_v"], "vref_v": divider["vref_v"], "ibias_a": spec["ibias_a"]}
+    if "trim_op" in spec:
+        out["trim"] = spec["trim_op"]
+    elif "trim" in spec:
+        out["trim"] = trim_op(spec["trim"])
+    return out
+
+
+# -- the offset trim: a PMOS current divider fed by MTF into the fold nodes ---------------------
+
+def trim_elements(trim):
+    return ladder.elements_of(trim["bits"], trim["switch_units"], trim["series_units"],
+                              trim["term_units"])
+
+
+def trim_w_eq_um(trim):
+    """W of the one device that the trim divider acts as (its input conductance in units)."""
+    g_in = ladder.input_conductance(trim["bits"], 2 ** (trim["bits"] - 1), 1.0,
+                                    trim_elements(trim))
+    return round(trim["w_um"] * g_in / 0.005) * 0.005
+
+
+def mid_code(trim):
+    """The trim code that moves no current: half of the divider's current into each fold node."""
+    return 2 ** (trim["bits"] - 1)
+
+
+def _grid_up(w_um):
+    return max(ota.GRID_UM * 3, math.ceil(w_um / ota.GRID_UM - 1e-9) * ota.GRID_UM)
+
+
+def with_trim(spec, i_t_a, w_mbp1_um, i_mbp1_a, w_mbn2_um=1.0):
+    """The spec with MTF sized for the trim current i_t_a (W scaled from the PMOS rail's diode
+    MBP1, which carries i_mbp1_a, on the engine's grid, rounded up), the trim's return sinks
+    MTS1, MTS2 for half of it each (W scaled from the reference diode MBN2, which carries
+    ibias; MTS2 replicates MTS1), and the trim divider's equivalent device at its mid code in
+    the DC solve."""
+    s = dict(spec)
+    s["devices"] = {n: dict(d) for n, d in spec["devices"].items()}
+    s["devices"]["MTF"]["w_um"] = _grid_up(w_mbp1_um * i_t_a / i_mbp1_a)
+    s["devices"]["MTS1"]["w_um"] = _grid_up(w_mbn2_um * i_t_a / 2 / spec["ibias_a"])
+    s["trim_i_a"] = i_t_a
+    s["trim_op"] = trim_op(spec["trim"])
+    return s
+
+
+def trim_op(trim, code=None):
+    """The trim divider in the DC solve: its equivalent device and the share of its current
+    into f1 at `code` (the mid code where not given)."""
+    code = mid_code(trim) if code is None else code
+    return {"w_eq_um": trim_w_eq_um(trim), "l_um": trim["l_um"], "frac": code / 2 ** trim["bits"]}
+
+
+def trim_response(net):
+    """The current into the out node (held) per A moved from the fold node f2 to f1 (the trim
+    code one step up moves its step this way), at DC."""
+    y = net.matrix(1e-3)
+    full = net.g.astype(complex)
+    return out_response(net, np.linalg.inv(y), full, "f2", "f1").real
+
+
+def trim_current(spec, op):
+    """The trim divider's input current (A) at an op (MTF's current)."""
+    return abs(op.i["MTF"])
+
+
+def trim_need_a(spec, rows):
+    """The current the trim must move from one fold node to the other on its shorter side (A):
+    at every d1, the predicted untrimmed output offset at tt, |mean| + range_sigmas x sigma
+    (3 sigma, times 1.25 for the prediction's 20 % and 1.18 for the 95 % bound of a 40-sample
+    sigma: design review DR-10), over the trim's output per A at tt, plus the dividers'
+    gate-current offset at ff_hot over the trim's output per A there; rows: {(corner, d1): row}
+    with out_offset_mean_na, out_offset_sigma_na, leak_offset_na and trim_a_per_a."""
+    k = spec["trim"]["range_sigmas"]
+    first, last = spec["codes"]
+    need, at = 0.0, None
+    for d1 in range(first, last + 1):
+        tt, ff = rows[("tt", d1)], rows.get(("ff_hot", d1), rows[("tt", d1)])
+        n = (1e-9 * (abs(tt["out_offset_mean_na"]) + k * tt["out_offset_sigma_na"])
+             / abs(tt["trim_a_per_a"])
+             + 1e-9 * abs(ff["leak_offset_na"]) / abs(ff["trim_a_per_a"]))
+        if n > need:
+            need, at = n, d1
+    return need, at
+
+
+def trim_short_steps(trim):
+    """The steps from the mid code to the nearer end (2^(bits-1) - 1: the top end)."""
+    return 2 ** (trim["bits"] - 1) - 1
+
+
+def trim_i_for(trim, need_a):
+    """The divider's input current whose shorter side moves need_a: need x 2^bits / short."""
+    return need_a * 2 ** trim["bits"] / trim_short_steps(trim)
+
+
+def trim_dnl_sigma_steps(trim, record, op, corner, vdd):
+    """The predicted sigma of the trim's worst step, in average steps (its DNL): every element's
+    relative mismatch (sigma V_T times the units' gm / ID at the MSB node's bias, and sigma beta,
+    over the root of its units) through the divider's sensitivities (weave_ladder.ladder)."""
+    bits = trim["bits"]
+    unit = {"type": "p", "w_um": trim["w_um"], "l_um": trim["l_um"], "m": 1,
+            "d": "f1", "g": "vss", "s": "itrim"}
+    s_vt, s_b = device_sigmas(record, unit)
+    vgs, vds, vsb, _ = ota.terminal_v(unit, op.v, vdd)
+    gm_id = ota.model_of(unit, corner).point(vgs, vds, max(vsb, 0.0))["gm_id_per_v"]
+    s_unit = math.hypot(gm_id * s_vt, s_b)
+    elements = trim_elements(trim)
+    sens = ladder.sensitivities(bits, elements)
+    worst = 0.0
+    for t in range(2 ** bits - 1):
+        var = sum(((sens[t + 1][(kind, k)] - sens[t][(kind, k)]) * s_unit / math.sqrt(units))
+                  ** 2 for kind, k, units in elements)
+        worst = max(worst, 2 ** bits * math.sqrt(var))
+    return worst
+
+
+def trim_margin_v(spec, op, corner):
+    """The trim divider's least saturation margin: its equivalent device's V_SD - V_SDsat,
+    itrim to the higher fold node (its MSB switch's)."""
+    dev = ota.trim_device(spec["trim_op"])
+    v = dict(op.v)
+    v["f1"] = max(op.v["f1"], op.v["f2"])
+    vgs, vds, vsb, _ = ota.terminal_v(dev, v, spec["vdd_v"])
+    return vds - ota.vdsat(dev, v, corner, spec["vdd_v"])
 
 
 def solve_all(spec, divider, devs):
@@ -351,6 +490,7 @@ def worst_idd(ops):
 def choose_out_m(spec, divider):
     """The output devices' fingers: the most within the budget (the idd row less the trim's
     reserve and the margin) at the worst corner; none fitting refuses with the bound."""
+    # the trim's feed is in the solve's supply current and inside the reserve as well
     allowed = spec["idd_max_a"] - spec["trim_reserve_a"] - spec["margin_a"]
     lo, hi = spec["out_m_range"]
     for m in range(hi, lo - 1, -1):
@@ -567,6 +707,7 @@ def offsets(spec, divider, devs, ops, record):
             leak = engine.offset_na(dspec, divider, d1, c) + \
                 engine.offset_na(dspec, divider, 63 - d1, c)
             rows.append({"corner": c, "d1": d1, "d2": 63 - d1,
+                         "trim_a_per_a": trim_response(net),
                          "out_offset_mean_na": 1e9 * op.offset_v * per_v,
                          "out_offset_sigma_na": 1e9 * math.sqrt(var),
                          "g_vx_us": 1e6 * (g1 + g2),
@@ -735,9 +876,55 @@ def cell_predictions(spec, divider, devs, op, side, record, pair):
 # -- the design and its files ------------------------------------------------------------------
 
 def design(spec, record):
-    """The sized transconductor, its cap, and every prediction (dicts and row lists)."""
+    """The sized transconductor, its cap, its offset trim and every prediction (dicts and row
+    lists). The trim's current is sized from the predicted untrimmed offsets, which depend a
+    little on it (it flows into the fold nodes): from trim.i_start_ua, passes until the current
+    at tt covers the need (at most four); then the trim's step sigma and its saturation margin
+    must hold, or the engine refuses naming the key."""
     divider = divider_of(spec)
-    out_m, s, devs, ops = choose_out_m(spec, divider)
+    trim = spec["trim"]
+    i_t = trim["i_start_a"]
+    for _ in range(4):
+        d = design_pass(spec, record, divider, i_t)
+        want = trim_i_for(trim, d["trim"]["need_a"])
+        if d["trim"]["i_tt_a"] >= want:
+            break
+        i_t = want * max(1.02, want / d["trim"]["i_tt_a"])
+    else:
+        raise CellSpecError(f"{spec['source']}: trim.i_start_ua: the trim's current did not "
+                            f"settle on its need in four passes")
+    check_trim_design(spec, d)
+    return d
+
+
+def check_trim_design(spec, d):
+    """Refuse a trim whose worst step's predicted sigma passes trim.dnl_sigma_max_steps, or
+    whose divider leaves saturation at a corner (its least margin below 0)."""
+    trim = spec["trim"]
+    if d["trim"]["dnl_sigma_steps"] > trim["dnl_sigma_max"]:
+        raise CellSpecError(
+            f"{spec['source']}: trim.unit_w_um, trim.unit_l_um = {trim['w_um']:g}, "
+            f"{trim['l_um']:g} um: the trim's worst step sigma is "
+            f"{d['trim']['dnl_sigma_steps']:.3f} steps, above trim.dnl_sigma_max_steps = "
+            f"{trim['dnl_sigma_max']:g}")
+    low = min(d["corners"], key=lambda cr: cr["trim_margin_mv"])
+    if low["trim_margin_mv"] < 0:
+        raise CellSpecError(
+            f"{spec['source']}: trim.unit_l_um = {trim['l_um']:g} um: the trim divider leaves "
+            f"saturation at {low['corner']} ({low['trim_margin_mv']:.0f} mV)")
+
+
+def spec_with_trim(spec, i_t):
+    """with_trim for the trim current i_t (A), MTF and MTS1 scaled from the rail devices as
+    the spec sizes them."""
+    base = ota.size(with_out_m(with_trim(spec, i_t, 1.0, 1.0), spec["out_m_range"][0]))
+    return with_trim(spec, i_t, base["MBP1"]["w_um"], ota.finger_current_a("MBP1", spec),
+                     base["MBN2"]["w_um"])
+
+
+def design_pass(spec, record, divider, i_t):
+    """One pass of the design with the trim's feed sized for i_t (A)."""
+    out_m, s, devs, ops = choose_out_m(spec_with_trim(spec, i_t), divider)
     swings = swing_check(s, divider, devs)
     side, t_low = choose_cap(s, divider, devs, ops)
     rows = loop_table(s, divider, devs, ops, side)
@@ -767,9 +954,23 @@ def design(spec, record):
             for n, m in marg.items():
                 cr[f"margin_{n.lower()}_{tag}_mv"] = 1e3 * m
         cr["noise_out_na_d50"] = noise_out_na(s, divider, devs, op, c, last)
+        cr["trim_i_ua"] = 1e6 * trim_current(s, op)
+        cr["trim_margin_mv"] = 1e3 * trim_margin_v(s, op, c)
+    trim = s["trim"]
+    i_at = {cr["corner"]: 1e-6 * cr["trim_i_ua"] for cr in corner_rows}
+    for r in rows:
+        step_a = i_at[r["corner"]] / 2 ** trim["bits"] * abs(r["trim_a_per_a"])
+        r["trim_step_na"] = 1e9 * step_a
+        r["trim_half_range_na"] = 1e9 * step_a * trim_short_steps(trim)
+    need, need_at = trim_need_a(s, {(r["corner"], r["d1"]): r for r in rows})
+    trim_out = {"i_tt_a": i_at.get("tt", min(i_at.values())), "need_a": need,
+                "need_at": need_at, "w_eq_um": s["trim_op"]["w_eq_um"],
+                "mtf_w_um": devs["MTF"]["w_um"],
+                "dnl_sigma_steps": trim_dnl_sigma_steps(trim, record, ops["tt"], "tt",
+                                                        s["vdd_v"])}
     return {"spec": s, "divider": divider, "out_m": out_m, "devs": devs, "ops": ops,
             "side": side, "t_low": t_low, "rows": rows, "corners": corner_rows,
-            "cell": cell_rows}
+            "cell": cell_rows, "trim": trim_out}
 
 
 def sizes_text(d, command):
@@ -800,6 +1001,31 @@ def sizes_text(d, command):
               'reason = "into the fold node f2 (the cascode M6 carries it into n1): a Miller '
               'capacitor around the second stage; the outputs drive low-impedance divider '
               'inputs, so a capacitor at the outputs would split no pole"', ""]
+    trim, tr = s["trim"], d["trim"]
+    lines += ["[trim]                # the offset trim: a PMOS current divider (cell wl_trim) fed "
+              "by MTF, out into f1, dump into f2",
+              f'name = "{TRIM_CELL}"', f"bits = {trim['bits']}",
+              f"mid_code = {mid_code(trim)}          # moves no current: the untrimmed state",
+              f"unit_w_um = {trim['w_um']:.3f}       # sg13_lv_pmos, ng = 1, gates at vss (on) "
+              f"or vdd (off)",
+              f"unit_l_um = {trim['l_um']:.3f}",
+              f"switch_units = {trim['switch_units']}",
+              f"series_units = {trim['series_units']}",
+              f"term_units = {trim['term_units']}",
+              f"i_ua_tt = {tr['i_tt_a'] * 1e6:.4f}    # MTF's current at tt",
+              f"need_ua = {tr['need_a'] * 1e6:.4f}     # to move on the shorter side (at d1 = "
+              f"{tr['need_at']}); 15 steps of i / 32 cover it",
+              f"w_eq_um = {tr['w_eq_um']:.3f}      # the divider as one device (the DC solve)",
+              f"dnl_sigma_steps = {tr['dnl_sigma_steps']:.4f}   # the worst step's sigma at tt",
+              f"driver_nmos_w_um = {div['driver']['nmos_w_um']:g}   # its bit drivers: the "
+              f"dividers' ({div['path']})",
+              f"driver_nmos_l_um = {div['driver']['nmos_l_um']:g}",
+              f"driver_pmos_w_um = {div['driver']['pmos_w_um']:g}",
+              f"driver_pmos_l_um = {div['driver']['pmos_l_um']:g}",
+              f'reason = "range: |mean| + {trim["range_sigmas"]:g} sigma of the predicted '
+              f'untrimmed offset at tt plus the dividers\' gate-current offset at ff_hot, at '
+              f'every d1 (design review DR-10); saturated PMOS switches keep the steps monotone '
+              f'whatever the fold nodes\' offset (second review, case 2)"', ""]
     lines += ["[engine]              # the engine's figures (predictions.csv has every code)",
               f"out_m = {d['out_m']}",
               f"cap_pf_tt = {cap_f(d['side'], d['side'], 'tt') * 1e12:.4f}",
@@ -838,7 +1064,9 @@ def main_cell(spec_path, out=None, command=None):
             "(MHz), phase margin (deg), closed-loop -3 dB bandwidth (MHz) and peaking over the "
             "10 kHz gain (dB), the loop's and copies' share of the gain error at 10 kHz (dB), "
             "the output offset from the transconductor (mean and sigma, nA), the dividers' "
-            "conductance at vx (uS) and their gate-current offset at the output (nA)."], DIGITS),
+            "conductance at vx (uS) and their gate-current offset at the output (nA), the "
+            "output per A moved by the trim from f2 to f1, the trim's step and its half range "
+            "on the shorter side at the output (nA)."], DIGITS),
         out / "predictions_cell.csv": tables.csv_text(table_rows(d["cell"]), head + [
             "Per d1 at tt: the whole cell's gain |Iout / Iin| (linear) at 10 kHz, its error "
             "(dB), the step to d1 + 1 (dB), the sigma of the gain (dB): the ladders' and the "
@@ -849,7 +1077,8 @@ def main_cell(spec_path, out=None, command=None):
             "Per corner: the input offset (mean and sigma, uV), the copies' quiescent mismatch "
             "(sigma, nA), supply and branch currents (uA), the least saturation margin and its "
             "device, CD2's input and the feedback copy's margins at the swing peaks (V, mV), "
-            "the transconductor's output noise at d1 = 50 (nA rms, 1 kHz .. 1 MHz)."], DIGITS),
+            "the transconductor's output noise at d1 = 50 (nA rms, 1 kHz .. 1 MHz), the "
+            "trim's current (uA) and its divider's least saturation margin (mV)."], DIGITS),
     })
     print(f"size: {spec['ota']}: output fingers {d['out_m']}, cap_cmim {d['side']} x "
           f"{d['side']} um ({cap_f(d['side'], d['side'], 'tt') * 1e12:.3f} pF at tt)")

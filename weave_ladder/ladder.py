@@ -14,6 +14,11 @@ with the gate at vdd. The fraction of the input current that leaves by `out` is 
 
 Each bit has two own CMOS inverters: b[k] -> gb<k> -> g<k>, so a switch that is on has its gate
 at vdd, like the series and termination units.
+
+A PMOS ladder (cell.polarity = "p"; the gain cell's offset trim) is the same network of
+sg13_lv_pmos units in an n-well at vdd: on is a gate at vss, so the out switch of bit k takes
+gb<k> (low when the bit is 1), the dump switch g<k>, and the series and termination units have
+their gates at vss.
 """
 from dataclasses import dataclass
 
@@ -38,23 +43,35 @@ def node_name(k, bits):
     return "in" if k == bits - 1 else f"n{k}"
 
 
+def polarity(sizes):
+    """'n' (the default: NMOS units, on at vdd) or 'p' (PMOS units, on at vss)."""
+    pol = sizes["cell"].get("polarity", "n")
+    if pol not in ("n", "p"):
+        raise ValueError(f"cell.polarity = {pol!r}: 'n' or 'p'")
+    return pol
+
+
 def ladder_elements(sizes):
     """The ladder's elements, MSB first; each is one schematic device of several units."""
     bits = sizes["cell"]["bits"]
     w_um = sizes["unit"]["w_um"]
     l_um = sizes["unit"]["l_um"]
     lad = sizes["ladder"]
+    if polarity(sizes) == "n":
+        model, bulk, on, out_gate, dump_gate = "sg13_lv_nmos", "vss", "vdd", "g{}", "gb{}"
+    else:
+        model, bulk, on, out_gate, dump_gate = "sg13_lv_pmos", "vdd", "vss", "gb{}", "g{}"
     out = []
     for k in range(bits - 1, -1, -1):
         node = node_name(k, bits)
-        out.append(Device(f"M{k}o", "sg13_lv_nmos", "out", f"g{k}", node, "vss",
+        out.append(Device(f"M{k}o", model, "out", out_gate.format(k), node, bulk,
                           w_um, l_um, lad["switch_units"], "out", k))
-        out.append(Device(f"M{k}d", "sg13_lv_nmos", "dump", f"gb{k}", node, "vss",
+        out.append(Device(f"M{k}d", model, "dump", dump_gate.format(k), node, bulk,
                           w_um, l_um, lad["switch_units"], "dump", k))
         if k > 0:
-            out.append(Device(f"MS{k}", "sg13_lv_nmos", node_name(k - 1, bits), "vdd", node,
-                              "vss", w_um, l_um, lad["series_units"], "series"))
-    out.append(Device("MT", "sg13_lv_nmos", "dump", "vdd", node_name(0, bits), "vss",
+            out.append(Device(f"MS{k}", model, node_name(k - 1, bits), on, node,
+                              bulk, w_um, l_um, lad["series_units"], "series"))
+    out.append(Device("MT", model, "dump", on, node_name(0, bits), bulk,
                       w_um, l_um, lad["term_units"], "term"))
     return out
 

@@ -10,7 +10,13 @@ and an NMOS (gate b) with their cascodes: `fb` into the feedback divider CD2, `o
 The compensation is one cap_cmim from a into the fold node f2 (the cascode M6 carries its
 current into n1). Bias from the ibias pin: an NMOS reference diode and a PMOS rail; cascode
 gates from a diode over a triode device of the same gate; class-AB gates from replica stacks of
-the output devices (with their cascodes) and the floating devices.
+the output devices (with their cascodes) and the floating devices. The offset trim (the gain
+cell's wl_trim, a PMOS current divider) takes its input current from MTF at the itrim pin and
+returns it into the fold nodes, t / 2^bits of it into f1 and the rest into f2; two NMOS sinks on
+the ibias gate (MTS1, MTS2) take half of it back out of each fold node, so that the trim moves
+current between the fold nodes without changing the first stage's bias. The DC solve holds the
+divider as one equivalent PMOS (Bult and Geelen: the divider's units with one gate voltage act as
+one device of the divider's input conductance) from itrim to the fold nodes, its gate at vss.
 
     size(spec)                       -> {name: device} with W, L, m (the sizes.toml list)
     solve(devs, corner, spec, cap)   -> Op: node voltages, currents, margins at zero signal
@@ -74,8 +80,11 @@ TOPOLOGY = [
     ("MCPO", "p", "out", "vcp", "poo", "output copy, PMOS cascode"),
     ("MONO", "n", "noo", "b", "vss", "output copy, NMOS"),
     ("MCNO", "n", "out", "vcn2", "noo", "output copy, NMOS cascode"),
+    ("MTF", "p", "itrim", "vbp", "vdd", "trim feed: the offset trim divider's input current"),
+    ("MTS1", "n", "f1", "ibias", "vss", "trim return: half the trim's current out of f1"),
+    ("MTS2", "n", "f2", "ibias", "vss", "trim return: half the trim's current out of f2"),
 ]
-PINS = ["vdd", "vss", "vref", "vx", "fb", "out", "ibias", "f1", "f2"]
+PINS = ["vdd", "vss", "vref", "vx", "fb", "out", "ibias", "f1", "f2", "itrim"]
 CAP = {"name": "CC", "plus": "a", "minus": "f2"}
 FIXED = ("vdd", "vss", "vref", "fb", "out")        # held in the DC solve (fb, out at vref)
 NODES = sorted({n for t in TOPOLOGY for n in t[2:5]} - set(FIXED))
@@ -83,7 +92,7 @@ TRIODE = ("MNC0", "MNC4", "MPC0")                  # by design below saturation
 DIODES = {t[0] for t in TOPOLOGY if t[2] == t[3]} | {"MNA1", "MPA3"}   # through a cascode
 FAMILY_N = ("MBN2", "MBN3", "MNC2", "MNA3", "M3", "M4", "M12")   # gates on the ibias node
 FAMILY_P = ("MBP1", "MPC1", "MPC3", "MPA1", "MT")                 # gates on vbp
-REPLICA = {"MNA1": "MONF", "MNA4": "MCNF", "MPA3": "MOPF", "MPA4": "MCPF", "MNA2": "MABN",
+REPLICA = {"MTS2": "MTS1", "MNA1": "MONF", "MNA4": "MCNF", "MPA3": "MOPF", "MPA4": "MCPF", "MNA2": "MABN",
            "MPA2": "MABP", "MONO": "MONF", "MCNO": "MCNF", "MOPO": "MOPF", "MCPO": "MCPF",
            "M4": "M3", "M6": "M5", "M8": "M7", "M10": "M9", "M2": "M1"}
 
@@ -199,9 +208,26 @@ def current_a(dev, v, corner, vdd):
     return sign * dev["w_um"] * dev["m"] * mdl.id_a_per_um(vgs, vds, max(vsb, 0.0))
 
 
-def kcl(devs, v, corner, vdd, ibias_a):
-    """{node: current into it from the devices and the ibias source} (A)."""
+def trim_device(trim):
+    """The trim divider as one equivalent PMOS from itrim to f1 (its gate at vss)."""
+    return {"type": "p", "d": "f1", "g": "vss", "s": "itrim", "w_um": trim["w_eq_um"],
+            "l_um": trim["l_um"], "m": 1}
+
+
+def trim_current_a(trim, v, corner, vdd):
+    """The trim divider's input current (A) at node voltages v."""
+    return current_a(trim_device(trim), v, corner, vdd)
+
+
+def kcl(devs, v, corner, vdd, ibias_a, trim=None):
+    """{node: current into it from the devices, the ibias source and the trim divider (trim:
+    {'w_eq_um', 'l_um', 'frac'}: frac of its current into f1, the rest into f2)} (A)."""
     into = dict.fromkeys(list(v), 0.0)
+    if trim is not None:
+        i = trim_current_a(trim, v, corner, vdd)
+        into["itrim"] -= i
+        into["f1"] += i * trim["frac"]
+        into["f2"] += i * (1 - trim["frac"])
     for dev in devs.values():
         i = current_a(dev, v, corner, vdd)        # NMOS: drain -> source; PMOS: source -> drain
         if dev["type"] == "n":
@@ -218,7 +244,7 @@ GUESS = {"ibias": 0.25, "vbp": 0.7, "vcn": 0.48, "nc1": 0.16, "vcn2": 0.46, "nc3
          "vcp": 0.6, "pc1": 1.02, "vabn": 0.64, "na": 0.28, "nd": 0.17, "vabp": 0.35,
          "na3": 0.2, "pa": 0.85, "pd": 0.97, "tail": 0.9, "f1": 0.18, "f2": 0.18, "d1": 0.7,
          "s1": 1.02, "s2": 1.02, "n1": 0.73, "a": 0.84, "b": 0.29, "pof": 0.98, "nof": 0.17,
-         "poo": 0.98, "noo": 0.17, "vx": 0.45}
+         "poo": 0.98, "noo": 0.17, "vx": 0.45, "itrim": 0.75}
 
 
 def solve(devs, corner, spec, guess=None, max_iter=80, v_fb=None, i_fb_a=0.0):
@@ -236,7 +262,7 @@ def solve(devs, corner, spec, guess=None, max_iter=80, v_fb=None, i_fb_a=0.0):
     def residual(xv):
         v = dict(zip(nodes, xv))
         v.update(vdd=vdd, vss=0.0, vref=vref, fb=v_fb, out=vref)
-        into = kcl(devs, v, corner, vdd, ib)
+        into = kcl(devs, v, corner, vdd, ib, spec.get("trim"))
         r = np.array([into[n] if n != "vx" else into["fb"] - i_fb_a for n in nodes])
         return r / 1e-6
 

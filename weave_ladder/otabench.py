@@ -79,7 +79,7 @@ OPTIONS = "reltol=1e-6 abstol=1e-15 vntol=1e-9"
 LOOP_OPTIONS = "reltol=1e-4 abstol=1e-15 vntol=1e-7"
 SIZES = "designs/gaincell/sizes.toml"
 NETLISTS = {"dac": "build/netlist/wl_dac6.spice", "ota": "build/netlist/wl_ota.spice",
-            "dc": "build/netlist/ota_dc.spice"}
+            "trim": "build/netlist/wl_trim.spice", "dc": "build/netlist/ota_dc.spice"}
 DEFAULT_WORK = "build/ota"
 DAC = "wl_dac6"
 BITS = 6
@@ -368,12 +368,26 @@ def _copy_lines(copy, dac_pins, ota_pins, ibias_ua):
     cd1 = {"vdd": vdd, "vss": "0", "in": f"iin{s}", "out": vx_ladders, "dump": "vref", **bits1}
     cd2 = {"vdd": vdd, "vss": "0", "in": f"fb{s}", "out": vx_ladders, "dump": "vref", **bits2}
     amp = {"vdd": vdd, "vss": "0", "vref": "vref", "vx": vx_ota, "fb": f"fb{s}",
-           "out": f"out{s}", "ibias": f"ibias{s}", "f1": f"f1{s}", "f2": f"f2{s}"}
+           "out": f"out{s}", "ibias": f"ibias{s}", "f1": f"f1{s}", "f2": f"f2{s}",
+           "itrim": f"itrim{s}"}
     iin_ac = " AC 1" if copy == "c" else ""
     return [instance(f"xcd1{s}", DAC, dac_pins, cd1), instance(f"xcd2{s}", DAC, dac_pins, cd2),
             instance(f"xota{s}", ota.CELL, ota_pins, amp),
             f"Iin{s} 0 iin{s} DC 0{iin_ac}", f"Ibias{s} {vdd} ibias{s} {ibias_ua:g}u",
             f"Vout{s} out{s} vref 0"]
+
+
+def trim_line(copy, trim_pins, sizes):
+    """The X line of a copy's trim divider at its mid code: in from itrim, out into f1, dump
+    into f2, each bit on the copy's supply or ground."""
+    s = f"_{copy}"
+    vdd = "vdd_c" if copy == "c" else "vdd"
+    trim = sizes["trim"]
+    mid = trim["mid_code"]
+    nets = {"vdd": vdd, "vss": "0", "in": f"itrim{s}", "out": f"f1{s}", "dump": f"f2{s}"}
+    nets.update({f"b[{k}]": vdd if mid >> k & 1 else "0"
+                 for k in range(trim["cell"]["bits"])})
+    return instance(f"xtrim{s}", ota.TRIM_CELL, trim_pins, nets)
 
 
 COPIES = {"v": "loop gain, the series voltage source at the break",
@@ -386,9 +400,11 @@ def op_code(codes):
     return codes[len(codes) // 2]
 
 
-def loop_deck(corner, codes, dac_netlist, ota_netlist, sizes, op_only=False):
+def loop_deck(corner, codes, dac_netlist, ota_netlist, sizes, op_only=False,
+              trim_netlist=NETLISTS["trim"]):
     """The loop bench's deck (templates/ota_loop.sp.j2) for a corner and consecutive codes;
-    op_only: the deck of the first op (every copy at op_code) that writes NODES_FILE."""
+    op_only: the deck of the first op (every copy at op_code) that writes NODES_FILE. Each
+    copy's transconductor has its offset trim wl_trim at the mid code, as in the gain cell."""
     codes = check_codes(codes)
     first = op_code(codes) if op_only else codes[0]
     bit1 = {k: f"{VDD_V:g}" if first >> k & 1 else "0" for k in range(BITS)}
@@ -397,8 +413,11 @@ def loop_deck(corner, codes, dac_netlist, ota_netlist, sizes, op_only=False):
     ota_path, ota_text = netlist(ota_netlist, ota.CELL)
     dac_pins = subckt_pins(dac_text, DAC, dac_path)
     ota_pins = subckt_pins(ota_text, ota.CELL, ota_path)
+    trim_path, trim_text = netlist(trim_netlist, ota.TRIM_CELL)
+    trim_pins = subckt_pins(trim_text, ota.TRIM_CELL, trim_path)
     copies = [{"name": c, "about": about,
-               "lines": _copy_lines(c, dac_pins, ota_pins, sizes["ibias_ua"])}
+               "lines": _copy_lines(c, dac_pins, ota_pins, sizes["ibias_ua"])
+               + [trim_line(c, trim_pins, sizes)]}
               for c, about in COPIES.items()]
     elements = loopgain.element_lines("vxf_v", "vxr_v", "vxf_i", "vxr_i")
     write = loopgain.write_lines("vxf_v", "vxr_v", LG_FILE.format("{$&c}"))
@@ -410,7 +429,8 @@ def loop_deck(corner, codes, dac_netlist, ota_netlist, sizes, op_only=False):
         f_start=f"{F_START_HZ:g}", f_stop=f"{F_STOP_HZ:g}", ppd=POINTS_PER_DECADE,
         vref=f"{sizes['vref_v']:g}", ibias_ua=f"{sizes['ibias_ua']:g}", vdd=f"{VDD_V:g}",
         corner_lines=corner_lines(corner), options=LOOP_OPTIONS, dac_netlist=dac_path,
-        ota_netlist=ota_path, bits=list(range(BITS - 1, -1, -1)), copies=copies,
+        ota_netlist=ota_path, trim_netlist=trim_path, bits=list(range(BITS - 1, -1, -1)),
+        copies=copies,
         lg_elements=elements, saves=saves,
         ac_line=loopgain.ac_line(F_START_HZ, F_STOP_HZ, POINTS_PER_DECADE), lg_write=write,
         cl_file=CL_FILE.format("{$&c}"), cl_end=CL_END.format("$&lg_n"), op_only=op_only,
@@ -569,15 +589,17 @@ def loop_figures(data, supply):
 
 
 def run_loop(corner, work, codes=CODES, dac_netlist=NETLISTS["dac"],
-             ota_netlist=NETLISTS["ota"], sizes=None, timing=None):
+             ota_netlist=NETLISTS["ota"], sizes=None, timing=None,
+             trim_netlist=NETLISTS["trim"]):
     """The loop bench at a corner in its own folder WORK/loop_<corner>: the first op (a run of
     its own, for the nodesets), then every code in one run; returns its figures (and appends
     each run's seconds to `timing`)."""
     sizes = sizes or load_sizes()
     codes = check_codes(codes)
     folder = Path(work) / f"loop_{corner}"
-    op_deck = loop_deck(corner, codes, dac_netlist, ota_netlist, sizes, op_only=True)
-    deck = loop_deck(corner, codes, dac_netlist, ota_netlist, sizes)
+    op_deck = loop_deck(corner, codes, dac_netlist, ota_netlist, sizes, op_only=True,
+                        trim_netlist=trim_netlist)
+    deck = loop_deck(corner, codes, dac_netlist, ota_netlist, sizes, trim_netlist=trim_netlist)
     _clean(folder, [p.name for p in folder.glob("*_d*.txt")] + [NODES_FILE, NODESET_FILE])
     _run(op_deck, folder, "ota_loop_op", timing)
     lines = nodeset_lines(folder / NODES_FILE)
@@ -625,7 +647,7 @@ def views(sizes_path, work):
         made = ota.netlist_views(sizes, Path(work) / "views")
     except RuntimeError as err:
         raise BenchError(str(err)) from None
-    return {"ota": made["cell"], "dc": made["dc"]}
+    return {"ota": made["cell"], "trim": made["trim"], "dc": made["dc"]}
 
 
 def inputs(sizes_path=None, work=DEFAULT_WORK):
@@ -649,7 +671,8 @@ def run_bench(bench, corner, work=DEFAULT_WORK, sizes=None, netlists=None):
     if bench == "dc":
         fig = run_dc(corner, work, netlists["dc"], sizes, timing)
     else:
-        fig = run_loop(corner, work, CODES, netlists["dac"], netlists["ota"], sizes, timing)
+        fig = run_loop(corner, work, CODES, netlists["dac"], netlists["ota"], sizes, timing,
+                       netlists["trim"])
     return fig, timing
 
 

@@ -36,11 +36,14 @@ COMMAND = "weave-ladder schematic gaincell"
 SOURCES = "designs/gaincell/sizes.toml and designs/dac6/sizes.toml"
 HEAD_PINS = ("vdd", "vss", "vref", "ibias", "iin", "iout")
 PIN_DIR = {"vdd": "inout", "vss": "inout", "vref": "inout", "ibias": "in", "iin": "in",
-           "iout": "out", "d": "in"}
-# the instances of the cell: CD1, CD2 and the transconductor
-CD1, CD2, OTA = "xcd1", "xcd2", "xota"
-# nets of the cell that are no pin: the virtual ground, the feedback node, the trim port
-VX, FB, TRIM = "vx", "fb", ("f1", "f2")
+           "iout": "out", "d": "in", "t": "in"}
+# the instances of the cell: CD1, CD2, the transconductor and the offset trim's divider
+CD1, CD2, OTA, TRIM_INST = "xcd1", "xcd2", "xota", "xtrim"
+TRIM_CELL = ota.TRIM_CELL
+# nets of the cell that are no pin: the virtual ground, the feedback node, the trim port (the
+# fold nodes and the trim's feed)
+VX, FB, TRIM = "vx", "fb", ("f1", "f2", "itrim")
+TRIM_PARAM = "t_code"          # the decks' parameter of the trim code t
 
 # the benches (each deck's first lines say what it measures)
 CODES = range(13, 51)          # d1 of the gain cell's range
@@ -111,7 +114,8 @@ def load(root="."):
         raise SizesError(f"{path}: key 'vref.v' = {amp['vref_v']:g} V is not the divider's "
                          f"{dac['vref']['v']:g} V ({divider})")
     return {"ota": amp, "dac": dac, "bits": dac["cell"]["bits"], "vref_v": amp["vref_v"],
-            "ibias_ua": amp["ibias_ua"], "divider": divider}
+            "ibias_ua": amp["ibias_ua"], "divider": divider, "trim": amp["trim"],
+            "tbits": amp["trim"]["cell"]["bits"]}
 
 
 def bit_pins(bits, bus="d"):
@@ -119,8 +123,9 @@ def bit_pins(bits, bus="d"):
 
 
 def pins(gc):
-    """The cell's pins in the .subckt order: vdd vss vref ibias iin iout d[n-1] .. d[0]."""
-    return list(HEAD_PINS) + bit_pins(gc["bits"])
+    """The cell's pins in the .subckt order: vdd vss vref ibias iin iout d[n-1] .. d[0]
+    t[m-1] .. t[0]."""
+    return list(HEAD_PINS) + bit_pins(gc["bits"]) + bit_pins(gc["tbits"], "t")
 
 
 def inverters(gc):
@@ -144,7 +149,9 @@ def instance_nets(gc):
         CD1: {**cd, "in": "iin", f"b{bus}": f"d{bus}"},
         CD2: {**cd, "in": FB, f"b{bus}": f"e{bus}"},
         OTA: {"vdd": "vdd", "vss": "vss", "vref": "vref", "vx": VX, "fb": FB, "out": "iout",
-              "ibias": "ibias", "f1": TRIM[0], "f2": TRIM[1]},
+              "ibias": "ibias", "f1": TRIM[0], "f2": TRIM[1], "itrim": TRIM[2]},
+        TRIM_INST: {"vdd": "vdd", "vss": "vss", "in": TRIM[2], "out": TRIM[0], "dump": TRIM[1],
+                    f"b[{gc['tbits'] - 1}:0]": f"t[{gc['tbits'] - 1}:0]"},
     }
 
 
@@ -160,14 +167,16 @@ def sym_pins(sym_text):
 
 
 def _symbols(gc):
-    return {DAC: xschem.cell_sym(gc["dac"], "dac6"), ota.CELL: ota.cell_sym(gc["ota"])}
+    return {DAC: xschem.cell_sym(gc["dac"], "dac6"), ota.CELL: ota.cell_sym(gc["ota"]),
+            TRIM_CELL: xschem.cell_sym(gc["trim"], DESIGN)}
 
 
 def _instances(gc):
     """The three instances with a label on each pin of their symbols."""
     syms = _symbols(gc)
     nets = instance_nets(gc)
-    places = {CD1: (DAC, 0, 0), CD2: (DAC, 600, 0), OTA: (ota.CELL, 1200, 0)}
+    places = {CD1: (DAC, 0, 0), CD2: (DAC, 600, 0), OTA: (ota.CELL, 1200, 0),
+              TRIM_INST: (TRIM_CELL, 1800, 0)}
     out = []
     for name, (sym, x, y) in places.items():
         labels = []
@@ -197,7 +206,7 @@ def _inverter_places(gc):
 
 def _pin_places(gc):
     syms = {"in": "ipin.sym", "out": "opin.sym", "inout": "iopin.sym"}
-    names = list(HEAD_PINS) + [f"d[{gc['bits'] - 1}:0]"]
+    names = list(HEAD_PINS) + [f"d[{gc['bits'] - 1}:0]", f"t[{gc['tbits'] - 1}:0]"]
     return [{"sym": syms[PIN_DIR[re.sub(r"\[.*", "", p)]], "lab": p, "x": -400,
              "y": -300 + 40 * i} for i, p in enumerate(names)]
 
@@ -208,7 +217,8 @@ def cell_sch(gc):
     sub = (f"CD1 ({CD1}, {DAC}) iin -> vx at d1 = d[{gc['bits'] - 1}:0]; CD2 ({CD2}, {DAC}) fb "
            f"-> vx at d2 = e[{gc['bits'] - 1}:0], e[k] = not d[k] (MNE/MPE); dumps on vref "
            f"({gc['vref_v']:g} V); {OTA} ({ota.CELL}) senses vx against vref, fb into CD2, its "
-           f"copy out on iout; trim port f1 f2 not connected yet")
+           f"copy out on iout; the offset trim {TRIM_INST} ({TRIM_CELL}) from itrim into f1 (t / "
+           f"{2 ** gc['tbits']}) and f2 (the rest), code t[{gc['tbits'] - 1}:0]")
     return _env().get_template("wl_gaincell.sch.j2").render(
         command=COMMAND, made_from=SOURCES, title=title, subtitle=sub, pins=_pin_places(gc),
         instances=_instances(gc), devices=_inverter_places(gc))
@@ -217,16 +227,16 @@ def cell_sch(gc):
 def symbol_pins(gc):
     """The symbol's pins in the cell's order (d as one bus pin): vdd on top, vss below, the
     inputs left, iout right; each with its pin end (x, y), box end and text place."""
-    left = ["vref", "ibias", "iin", f"d[{gc['bits'] - 1}:0]"]
+    left = ["vref", "ibias", "iin", f"d[{gc['bits'] - 1}:0]", f"t[{gc['tbits'] - 1}:0]"]
     out = []
-    for name in list(HEAD_PINS) + [left[-1]]:
+    for name in list(HEAD_PINS) + left[-2:]:
         d = {"name": name, "dir": PIN_DIR[re.sub(r"\[.*", "", name)]}
         if name == "vdd":
             d.update(x=0, y=-180, ex=0, ey=-140, tx=5, ty=-175, tflip=0)
         elif name == "vss":
             d.update(x=0, y=180, ex=0, ey=140, tx=5, ty=155, tflip=0)
         elif name in left:
-            y = -90 + 60 * left.index(name)
+            y = -110 + 50 * left.index(name)
             d.update(x=-160, y=y, ex=-120, ey=y, tx=-115, ty=y - 10, tflip=0)
         else:
             d.update(x=160, y=-30, ex=120, ey=-30, tx=115, ty=-40, tflip=1)
@@ -256,11 +266,13 @@ def engine_op(gc, root="."):
     return {n: float(v) for n, v in op.v.items()}
 
 
-def ladder_nodes(gc):
-    """The divider's inner nodes (the ladder's, no pin, no gate): n0 .. n(bits-2)."""
-    pin_set = set(ladder.pins(gc["dac"])) | {"vdd", "vss"}
+def ladder_nodes(gc, sizes=None):
+    """A divider's inner nodes (the ladder's, no pin, no gate): n0 .. n(bits-2); the gain
+    cell's dividers' unless sizes (the trim's) are given."""
+    sizes = gc["dac"] if sizes is None else sizes
+    pin_set = set(ladder.pins(sizes)) | {"vdd", "vss"}
     nodes = []
-    for dev in ladder.ladder_elements(gc["dac"]):
+    for dev in ladder.ladder_elements(sizes):
         for net in (dev.drain, dev.source):
             if net not in pin_set and net not in nodes:
                 nodes.append(net)
@@ -269,8 +281,9 @@ def ladder_nodes(gc):
 
 def nodesets(gc, op_v):
     """[(node path in the bench, V)]: the transconductor's inner nodes (xdut.xota.NODE) and
-    its pins' nets that no source holds (vx, fb, f1, f2 of the cell, the bench's ibias) at the
-    engine's op; iin and the ladders' inner nodes at vref."""
+    its pins' nets that no source holds (vx, fb, f1, f2, itrim of the cell, the bench's ibias)
+    at the engine's op; iin and the ladders' inner nodes at vref; the trim divider's inner
+    nodes at the engine's itrim."""
     amp_pins = set(ota.PINS)
     nets = instance_nets(gc)[OTA]
     held = {"vdd", "vss", "vref", "iout"}      # sources and the output's ammeter hold these
@@ -293,6 +306,7 @@ def nodesets(gc, op_v):
     out.append(("iin", gc["vref_v"]))
     for inst in (CD1, CD2):
         out += [(f"xdut.{inst}.{n}", gc["vref_v"]) for n in ladder_nodes(gc)]
+    out += [(f"xdut.{TRIM_INST}.{n}", op_v["itrim"]) for n in ladder_nodes(gc, gc["trim"])]
     return out
 
 
@@ -301,25 +315,39 @@ def bit_param(k):
     return f"{CODE_PARAM}_b{k}"
 
 
-def param_lines(gc, first):
-    """The deck's code parameter at `first` and one parameter a bit, derived from it."""
-    out = [f".param {CODE_PARAM} = {first}"]
-    for k in range(gc["bits"] - 1, -1, -1):
-        out.append(f".param {bit_param(k)} = {{floor({CODE_PARAM} / {2 ** k}) - 2 * "
-                   f"floor({CODE_PARAM} / {2 ** (k + 1)})}}")
+def trim_bit_param(k):
+    """The deck's parameter of bit k of the trim code t (0 or 1), from TRIM_PARAM."""
+    return f"{TRIM_PARAM}_b{k}"
+
+
+def param_lines(gc, first, t_first=None):
+    """The deck's code parameters, d1 at `first` and t at t_first (the trim's mid code where
+    not given), and one parameter a bit of each, derived from them."""
+    t_first = gc["trim"]["mid_code"] if t_first is None else t_first
+    out = []
+    for param, value, bits, name in ((CODE_PARAM, first, gc["bits"], bit_param),
+                                     (TRIM_PARAM, t_first, gc["tbits"], trim_bit_param)):
+        out.append(f".param {param} = {value}")
+        for k in range(bits - 1, -1, -1):
+            out.append(f".param {name(k)} = {{floor({param} / {2 ** k}) - 2 * "
+                       f"floor({param} / {2 ** (k + 1)})}}")
     return out
 
 
 def digital_nodesets(gc):
     """[(node path, expression)]: the gate nodes of the code, from the bit parameters, so that
     every op starts with each inverter on its side: e[k] = not d[k], and in each divider the
-    drivers' gb<k> (the complement of its bit) and g<k> (the bit)."""
+    drivers' gb<k> (the complement of its bit) and g<k> (the bit); the trim's drivers likewise
+    from the bits of t."""
     out = []
     for k in range(gc["bits"] - 1, -1, -1):
         on, off = f"{{vdd * {bit_param(k)}}}", f"{{vdd * (1 - {bit_param(k)})}}"
         out += [(f"xdut.e[{k}]", off),
                 (f"xdut.{CD1}.gb{k}", off), (f"xdut.{CD1}.g{k}", on),
                 (f"xdut.{CD2}.gb{k}", on), (f"xdut.{CD2}.g{k}", off)]
+    for k in range(gc["tbits"] - 1, -1, -1):
+        on, off = f"{{vdd * {trim_bit_param(k)}}}", f"{{vdd * (1 - {trim_bit_param(k)})}}"
+        out += [(f"xdut.{TRIM_INST}.gb{k}", off), (f"xdut.{TRIM_INST}.g{k}", on)]
     return out
 
 
@@ -357,8 +385,8 @@ def _source(sym, name, attrs, x, y, top, bottom, rot=0):
 def bench_sources(gc, iin_value):
     """Supply, vref, the bias reference (from vdd into ibias, so the supply's current holds
     it), the input current (drawn turned: its second pin, where the current leaves, on top
-    at iin), the output's 0 V ammeter from iout to vref and the bit sources, each at vdd times
-    its bit parameter."""
+    at iin), the output's 0 V ammeter from iout to vref and the bit sources of d1 and of the
+    trim code t, each at vdd times its bit parameter."""
     src = [_source("vsource.sym", "Vdd", r"value=\{vdd\} savecurrent=false", -900, -300,
                    "vdd", "GND"),
            _source("vsource.sym", "Vref", f"value={_g(gc['vref_v'])} savecurrent=false", -760,
@@ -372,6 +400,10 @@ def bench_sources(gc, iin_value):
         src.append(_source("vsource.sym", f"Vd{k}",
                            rf"value=\{{vdd*{bit_param(k)}\}} savecurrent=false",
                            -900 + 120 * i, 300, f"d[{k}]", "GND"))
+    for i, k in enumerate(range(gc["tbits"] - 1, -1, -1)):
+        src.append(_source("vsource.sym", f"Vt{k}",
+                           rf"value=\{{vdd*{trim_bit_param(k)}\}} savecurrent=false",
+                           -900 + 120 * i, 420, f"t[{k}]", "GND"))
     return src
 
 
@@ -395,7 +427,9 @@ def _bench(gc, template, name, about, iin_value, first_code, nodes, sources=None
         title=f"{DESIGN} {name} bench: {about[0]}", subtitle=(
             f"iin an ideal current source (DC 0), iout at vref = {_g(gc['vref_v'])} V through a "
             f"0 V ammeter, {_g(gc['ibias_ua'])} uA from vdd into ibias; d1 = {CODE_PARAM} on Vd"
-            f"{gc['bits'] - 1}..Vd0, each at 0 or vdd"),
+            f"{gc['bits'] - 1}..Vd0 and the trim code t = {TRIM_PARAM} (mid code "
+            f"{gc['trim']['mid_code']}: no current moved) on Vt{gc['tbits'] - 1}..Vt0, each at "
+            f"0 or vdd"),
         dut_labels=labels or dut_labels(gc),
         sources=sources or bench_sources(gc, iin_value),
         params=[_braces(l) for l in param_lines(gc, first_code) + list(more_params)],

@@ -23,9 +23,10 @@ from weave_ladder.sizes import GRID_UM, SizesError, device_limits_um, read_toml
 
 DESIGN = "gaincell"
 CELL = "wl_ota"
-PINS = ("vdd", "vss", "vref", "vx", "fb", "out", "ibias", "f1", "f2")
+PINS = ("vdd", "vss", "vref", "vx", "fb", "out", "ibias", "f1", "f2", "itrim")
 PIN_DIR = {"vdd": "inout", "vss": "inout", "vref": "in", "vx": "in", "ibias": "in",
-           "fb": "out", "out": "out", "f1": "inout", "f2": "inout"}
+           "fb": "out", "out": "out", "f1": "inout", "f2": "inout", "itrim": "out"}
+TRIM_CELL = "wl_trim"
 MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 CAP_MODEL = "cap_cmim"
 CAP_PINS = {"plus": (0, -30), "minus": (0, 30)}    # the kit's cap_cmim.sym: c0 (PLUS) on top
@@ -173,7 +174,39 @@ def check_ota(data, source="sizes", kit_params=None):
         if n < 2 and net not in PINS:
             raise SizesError(f"{source}: net {net} connects to one device pin only")
     return {"cell": CELL, "pins": list(PINS), "devices": devices, "cap": cap,
-            "ibias_ua": ibias_ua, "vref_v": vref_v}
+            "ibias_ua": ibias_ua, "vref_v": vref_v,
+            "trim": check_trim(_need(data, "trim", source, ""), source, limits)}
+
+
+def check_trim(t, source, limits):
+    """The offset trim's divider as a sizes dict of weave_ladder.ladder (a PMOS ladder, cell
+    wl_trim) and its mid code; a missing or bad key raises SizesError naming it."""
+    def integer(key, lo, hi, even=False):
+        v = _need(t, key, source, "trim.")
+        if isinstance(v, bool) or not isinstance(v, int) or not lo <= v <= hi or (even and v % 2):
+            raise SizesError(f"{source}: key 'trim.{key}' = {v!r} must be "
+                             f"{'an even' if even else 'an'} integer from {lo} to {hi}")
+        return v
+    name = _need(t, "name", source, "trim.")
+    if name != TRIM_CELL:
+        raise SizesError(f"{source}: key 'trim.name' = {name!r}; the generator makes {TRIM_CELL}")
+    bits = integer("bits", 3, 8)
+    mid = integer("mid_code", 1, 2 ** bits - 1)
+    w_min, w_max, l_min, l_max = limits["pmos"]
+    unit = {"w_um": _length(_need(t, "unit_w_um", source, "trim."), "trim.unit_w_um", source,
+                            w_min, w_max),
+            "l_um": _length(_need(t, "unit_l_um", source, "trim."), "trim.unit_l_um", source,
+                            l_min, l_max)}
+    driver = {}
+    for kind, (lo_w, hi_w, lo_l, hi_l) in limits.items():
+        driver[f"{kind}_w_um"] = _length(_need(t, f"driver_{kind}_w_um", source, "trim."),
+                                         f"trim.driver_{kind}_w_um", source, lo_w, hi_w)
+        driver[f"{kind}_l_um"] = _length(_need(t, f"driver_{kind}_l_um", source, "trim."),
+                                         f"trim.driver_{kind}_l_um", source, lo_l, hi_l)
+    return {"cell": {"name": TRIM_CELL, "bits": bits, "polarity": "p"}, "unit": unit,
+            "ladder": {k: integer(k, 2, MAX_M, True)
+                       for k in ("switch_units", "series_units", "term_units")},
+            "driver": driver, "mid_code": mid}
 
 
 def load(path, kit_params=None):
@@ -228,8 +261,8 @@ def cell_sch(ota, design=DESIGN):
     title = (f"{CELL}: class-AB transconductor of the gain cell, PMOS input pair, two equal "
              f"cascoded output copies fb and out")
     sub = (f"vx sensed against vref ({ota['vref_v']:g} V); raising vx makes fb and out sink "
-           f"more; bias {ota['ibias_ua']:g} uA into ibias from vdd; f1 f2 the fold nodes "
-           f"(trim port); {len(ota['devices'])} MOS and {ota['cap']['name']} "
+           f"more; bias {ota['ibias_ua']:g} uA into ibias from vdd; f1 f2 the fold nodes and "
+           f"itrim the trim's feed (trim port); {len(ota['devices'])} MOS and {ota['cap']['name']} "
            f"{ota['cap']['plus']} to {ota['cap']['minus']}")
     return _env().get_template("wl_ota.sch.j2").render(
         design=design, cell=CELL, title=title, subtitle=sub, pins=_pin_places(ota),
@@ -328,12 +361,51 @@ def bench_dc_sch(ota, design=DESIGN):
         nchunks=round(DC_RANGE_MAX_UA / DC_RANGE_CHUNK_UA), rangefile=DC_RANGE_DATA,
         datafile=DC_DATA, sweepfile=DC_SWEEP_DATA,
         iq=quiescent_vectors(ota),
-        dut_labels=dut_labels(ota), sources=dc_sources(ota))
+        dut_labels=dut_labels(ota), sources=dc_sources(ota) + trim_mid_sources(ota, -900, -420),
+        instances=[trim_instance(ota, 700, 200, {"vdd": "vdd", "vss": "GND", "in": "itrim",
+                                                 "out": "f1", "dump": "f2",
+                                                 "b": trim_bus(ota)})])
+
+
+# the pins of the divider's symbol (weave_ladder/schematic/xschem.py cell_sym)
+TRIM_SYM_PINS = {"vdd": (0, -180), "vss": (0, 180), "in": (-160, -60), "b": (-160, 20),
+                 "out": (160, -60), "dump": (160, 20)}
+
+
+def trim_bits(ota, code):
+    """{k: 0 or 1} of a trim code."""
+    return {k: code >> k & 1 for k in range(ota["trim"]["cell"]["bits"])}
+
+
+def trim_instance(ota, x, y, nets, name="xtrim"):
+    """The trim divider's instance with a label on each pin of its symbol; nets maps vdd,
+    vss, in, out, dump and b (the bit bus) to nets."""
+    labels = [{"x": x + dx, "y": y + dy, "net": nets[p], "flip": 1 if dx > 0 else 0}
+              for p, (dx, dy) in TRIM_SYM_PINS.items()]
+    return {"name": name, "sym": TRIM_CELL, "x": x, "y": y, "labels": labels}
+
+
+def trim_bus(ota, base="t"):
+    return f"{base}[{ota['trim']['cell']['bits'] - 1}:0]"
+
+
+def trim_mid_sources(ota, x0, y, base="t"):
+    """Sources holding the trim's bits at its mid code (vdd or 0 on each t[k])."""
+    bits = trim_bits(ota, ota["trim"]["mid_code"])
+    out = []
+    for i, k in enumerate(range(ota["trim"]["cell"]["bits"] - 1, -1, -1)):
+        value = r"\{vdd\}" if bits[k] else "0"
+        out.append(_source("vsource.sym", f"Vt{k}", f"value={value} savecurrent=false",
+                           x0 + 120 * i, y, f"{base}[{k}]", "GND"))
+    return out
 
 
 def files(ota, design=DESIGN):
     """{file name: xschem text} of the cell, its symbol and its bench."""
+    from weave_ladder.schematic import xschem
     return {f"{CELL}.sch": cell_sch(ota, design), f"{CELL}.sym": cell_sym(ota, design),
+            f"{TRIM_CELL}.sch": xschem.cell_sch(ota["trim"], design),
+            f"{TRIM_CELL}.sym": xschem.cell_sym(ota["trim"], design),
             "ota_dc.sch": bench_dc_sch(ota, design)}
 
 
@@ -362,9 +434,9 @@ def netlist_cell(ota, work, design=DESIGN):
 
 def netlist_tops(views, tops, work, cell):
     """Write the xschem views {file name: text} into WORK/cells and netlist each of `tops`
-    [(key, top, as subcircuit 1 or 0)] with xschem as the Makefile does (the project's
-    xschemrc); returns {key: path}. Each netlist passes weave_ladder.checks.netlist with
-    `cell`'s .subckt, or RuntimeError is raised, as it is where xschem is missing, fails or
+    [(key, top, as subcircuit 1 or 0[, the cell it must hold])] with xschem as the Makefile
+    does (the project's xschemrc); returns {key: path}. Each netlist passes
+    weave_ladder.checks.netlist with `cell`'s .subckt (or its own), or RuntimeError is raised, as it is where xschem is missing, fails or
     writes no netlist."""
     from weave_ladder.checks import netlist as check
     if shutil.which("xschem") is None:
@@ -379,7 +451,7 @@ def netlist_tops(views, tops, work, cell):
     rcfile = Path(__file__).resolve().parents[2] / "xschem" / "xschemrc"
     env = dict(os.environ, HOME=str(home), PDK="ihp-sg13g2", WL_XSCHEM_CELLS=str(cells))
     out = {}
-    for key, top, subckt in tops:
+    for key, top, subckt, *own in tops:
         folder = work / "netlist" / top
         folder.mkdir(parents=True, exist_ok=True)
         run = subprocess.run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(rcfile),
@@ -389,7 +461,7 @@ def netlist_tops(views, tops, work, cell):
         path = folder / f"{top}.spice"
         if run.returncode != 0 or not path.is_file():
             raise RuntimeError(f"xschem wrote no netlist {path}: {run.stderr.strip()[:500]}")
-        found = check.check_file(path, cell=cell)
+        found = check.check_file(path, cell=own[0] if own else cell)
         if found:
             raise RuntimeError(f"netlist {path}: {found[0]}")
         out[key] = path
@@ -397,8 +469,8 @@ def netlist_tops(views, tops, work, cell):
 
 
 def netlist_views(ota, work, design=DESIGN):
-    """Write the cell, its symbol and the ota_dc bench into WORK/cells and netlist the cell
-    (as a subcircuit) and the bench (as a deck) with xschem as the Makefile does (netlist_tops);
-    returns {'cell': path, 'dc': path}."""
-    return netlist_tops(files(ota, design), (("cell", CELL, 1), ("dc", "ota_dc", 0)), work,
-                        CELL)
+    """Write the cell, its symbol, the trim's divider and the ota_dc bench into WORK/cells and
+    netlist the cell and the divider (as subcircuits) and the bench (as a deck) with xschem as
+    the Makefile does (netlist_tops); returns {'cell': path, 'trim': path, 'dc': path}."""
+    return netlist_tops(files(ota, design), (("cell", CELL, 1), ("trim", TRIM_CELL, 1, TRIM_CELL),
+                                             ("dc", "ota_dc", 0)), work, CELL)

@@ -75,8 +75,13 @@ def cell_sch(sizes, design):
     cell = sizes["cell"]["name"]
     bits = sizes["cell"]["bits"]
     title = f"{cell}: {bits}-bit MOS-only R-2R current divider with its bit drivers"
-    sub = (f"unit sg13_lv_nmos {_um(sizes['unit']['w_um'])} / {_um(sizes['unit']['l_um'])}; "
-           f"out = in x d / {2 ** bits}; out and dump at one voltage (vref)")
+    if ladder.polarity(sizes) == "n":
+        sub = (f"unit sg13_lv_nmos {_um(sizes['unit']['w_um'])} / {_um(sizes['unit']['l_um'])}; "
+               f"out = in x d / {2 ** bits}; out and dump at one voltage (vref)")
+    else:
+        sub = (f"unit sg13_lv_pmos {_um(sizes['unit']['w_um'])} / {_um(sizes['unit']['l_um'])}, "
+               f"on at vss; out = in x d / {2 ** bits}; its switches saturated (out and dump "
+               f"well below in)")
     return _env().get_template("cell.sch.j2").render(
         design=design, title=title, subtitle=sub, pins=_pin_places(sizes),
         devices=_device_places(sizes))

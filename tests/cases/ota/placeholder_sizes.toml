@@ -1,13 +1,14 @@
 # The placeholder sizes of wl_ota from the first iteration of the gain cell's topology, before
 # the sizing engine sized it (the schema of designs/gaincell/sizes.toml): the tests' and the
-# benches' fixed case (`python3 -m weave_ladder.otabench loop --sizes tests/cases/ota/placeholder_sizes.toml`).
+# benches' fixed case; the trim's feed MTF, its return sinks MTS1, MTS2 and its divider [trim] were
+# added with the offset trim, at the engine's sizes of that day (`python3 -m weave_ladder.otabench loop --sizes tests/cases/ota/placeholder_sizes.toml`).
 
 [cell]
 name = "wl_gaincell"
 ota = "wl_ota"
 
 [ota]
-pins = ["vdd", "vss", "vref", "vx", "fb", "out", "ibias", "f1", "f2"]
+pins = ["vdd", "vss", "vref", "vx", "fb", "out", "ibias", "f1", "f2", "itrim"]
 
 [vref]
 v = 0.45
@@ -499,6 +500,39 @@ w_um = 3.2
 l_um = 0.5
 m = 6
 
+[[device]]
+name = "MTF"
+model = "sg13_lv_pmos"
+d = "itrim"
+g = "vbp"
+s = "vdd"
+b = "vdd"
+w_um = 1.1
+l_um = 2
+m = 1
+
+[[device]]
+name = "MTS1"
+model = "sg13_lv_nmos"
+d = "f1"
+g = "ibias"
+s = "vss"
+b = "vss"
+w_um = 1.35
+l_um = 4
+m = 1
+
+[[device]]
+name = "MTS2"
+model = "sg13_lv_nmos"
+d = "f2"
+g = "ibias"
+s = "vss"
+b = "vss"
+w_um = 1.35
+l_um = 4
+m = 1
+
 [cap]
 name = "CC"
 model = "cap_cmim"
@@ -506,3 +540,17 @@ plus = "a"
 minus = "f2"
 w_um = 26
 l_um = 26
+
+[trim]
+name = "wl_trim"
+bits = 5
+mid_code = 16
+unit_w_um = 0.5
+unit_l_um = 10.0
+switch_units = 2
+series_units = 4
+term_units = 2
+driver_nmos_w_um = 1.0
+driver_nmos_l_um = 0.13
+driver_pmos_w_um = 2.0
+driver_pmos_l_um = 0.13

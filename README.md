@@ -5,8 +5,9 @@ unit, after Bult and Geelen) in IHP SG13G2 at 1.2 V, and proves itself on a trim
 current-mode gain cell whose gain is d1/d2, d2 the bitwise complement of the 6-bit word d1
 (Elwan and Ismail, "Low Voltage Low Power CMOS AGC Circuit for Wireless Communication",
 section 3). The release is the Python tool plus two signed-off blocks: the 6-bit DAC `dac6`
-(top cell `wl_dac6`) and the gain cell `gaincell` (top cell `wl_gaincell`: its schematic is
-built and its rows hold on it; its trim and layout are not built yet, so it is not signed off).
+(top cell `wl_dac6`) and the gain cell `gaincell` (top cell `wl_gaincell`: its schematic, with
+its offset trim's divider, is built and its rows hold on it; the trim's bench and routine and the
+layout are not built yet, so it is not signed off).
 
 ## Install
 
@@ -39,7 +40,8 @@ PASS is signed off. SIGNOFF OPEN means that every check that failed stands on th
 (signoff/pending, which CI prints); the gain cell reads OPEN until its trim and layout exist.
 
 How long: the whole `.ci/run` took 30.5 minutes on two cores (the CI budget, docs/ci-budget.md,
-run W4, 2026-12-23) and about 14 minutes on this machine's 8 cores.
+run W4, 2026-12-23) and 15.2 minutes on this machine's 8 cores (a clean clone at e4aeae0,
+the same day).
 Most of it is signoff: for dac6 its spec stage runs the dc and lin benches at 5 corners and the
 dc bench over 40 mismatch samples on the extracted netlist, then its faults stage builds and
 judges six fault copies; then the gain cell's benches on its schematic and its two faults.

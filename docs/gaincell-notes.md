@@ -11,7 +11,10 @@ all`, the same day). Later runs of the same day: **E3** the engine again, with t
 mismatch and the step's copies' share as the cell's prediction test showed them (predictions_cell.csv;
 the sizes did not change); **S2** `signoff run signoff/gaincell.toml`, whole, on the schematic
 (the layout is not drawn yet); **MC200** `python3 -m weave_ladder.montecarlo cell --samples 200`
-(data/mc/cell_mc.csv: the gain bench's own deck at tt, seeds 1 to 200).
+(data/mc/cell_mc.csv: the gain bench's own deck at tt, seeds 1 to 200). With the offset trim
+in the cell (at its mid code, which moves no current; the gain cell's part 2, begun): **E4** the
+engine again, **S3** signoff again and **MC200b** the cell's Monte Carlo again, the same day; the
+tables below give S3, E4 and MC200b.
 
 ## Why the paper's OTA does not fit, and what does
 
@@ -157,36 +160,38 @@ taken, and the datasheet states the figure.
   tables). It is the input-referred noise times G_vx x 64 / 13; the stretch noise row (7 nA)
   is out of reach of this architecture at 60 uA (weave-ladder:stretch:gaincell_noise).
 
-## The whole cell on its schematic (S2)
+## The whole cell on its schematic (S3)
 
 Every binding row holds at every corner and over the 40 samples; docs/gaincell-rows.md gives each
 row's worst figure per corner, its code, its margin and the engine's figure beside it. The
 binding figures:
 
-| row | limit | worst (S2) | corner, code | engine (E3) |
+| row | limit | worst (S3) | corner, code | engine (E4) |
 |---|---|---|---|---|
 | gain_err | <= 0.3 dB | 0.019 dB | ss_hot, d1 = 16 | 0.018 dB (d1 = 15) |
 | step | >= 0.3 dB | 0.551 dB | ff_hot, 32 -> 33 | 0.551 dB |
 | step_mc | >= 0.3 dB | 0.489 dB | tt sample 28, 31 -> 32 | sigma 0.035 dB at 31 -> 32 |
-| idd | <= 60 uA | 48.3 uA | ff_hot, d1 = 13 | 48.6 uA |
-| bw | >= 1 MHz | 1.37 MHz | ss_cold, d1 = 50 | 1.30 MHz |
-| peaking | <= 1 dB | 0.63 dB | ff_hot, d1 = 16 | 0.38 dB |
-| thd | <= 0.3 % | 0.222 % | ss_cold, d1 = 32 | not predicted |
+| idd | <= 60 uA | 49.0 uA | ff_hot, d1 = 13 | 49.2 uA |
+| bw | >= 1 MHz | 1.37 MHz | ss_cold, d1 = 50 | 1.31 MHz |
+| peaking | <= 1 dB | 0.61 dB | ff_hot, d1 = 16 | 0.33 dB |
+| thd | <= 0.3 % | 0.220 % | ss_cold, d1 = 32 | not predicted |
 
-The engine under-predicts the peaking at 125 C (0.38 against 0.63 dB at ff_hot, 0.18 against
-0.39 at ss_hot): its phase margin there is 6.7 deg above the loop bench's (LB), which the loop
+Before the trim (S2) the figures were within 0.03 of these (idd 48.3 uA, peaking 0.63 dB, thd
+0.222 %).
+The engine under-predicts the peaking at 125 C (0.33 against 0.61 dB at ff_hot, 0.14 against
+0.37 at ss_hot): its phase margin there is 6.7 deg above the loop bench's (LB), which the loop
 prediction test holds within 10 deg. The faults that the schematic carries are caught (S2):
 the MSB units at half width fail gain_err, d2 with its bits reversed fails step.
 
-Noise, the stretch row (S2, the `noise` bench: ngspice's noise analysis of the output current
+Noise, the stretch row (S3, the `noise` bench: ngspice's noise analysis of the output current
 through a 1 ohm current-controlled source, checked against a resistor's 4kT/R in the tests):
-85 (ss_hot) to 131 nA rms (ff_cold) at d1 = 50 against 7 nA; 25 to 37 nA at d1 = 32 and 24 to
+86 (ss_hot) to 131 nA rms (ff_cold) at d1 = 50 against 7 nA; 25 to 37 nA at d1 = 32 and 24 to
 36 nA at d1 = 13. The engine's 57 to 93 nA is the transconductor's channel noise alone; the
 difference is its flicker noise, which the tables do not hold, and the ladders' 14 nA. The row
 is out of reach of this architecture at this current: the transconductor's input noise reaches
 the output times G_vx x 64 / 13.
 
-## The whole cell's prediction test (MC200 against E3)
+## The whole cell's prediction test (MC200 against E3; MC200b against E4)
 
 The engine predicts, per d1 at tt, the gain (its closed loop times the ladders' own ratio), the
 step, and their sigmas; `make check-predict` holds each within 20 % of MC200 (the cell's part
@@ -213,7 +218,10 @@ of weave_ladder/checks/predict.py):
   3. plus the V_T weight d ln gm / d V_GS moving with the current (E3): 1.20 to 1.33 x the
      measured at 8 codes (24, 32, 38, 40, 44, 46, 48, 49), within 20 % at the others.
 
-  The 8 codes stay listed (weave-ladder:miss:predict_cell_sigma_step_db_dN); the prediction errs
+  With the trim at its mid code (MC200b against E4) the gain sigma is 0.142 to 0.144 dB against
+  0.166 predicted, and the step sigma misses at 6 codes (26, 30, 38, 46, 48, 49) by 1.21 to
+  1.24 x, the others within 20 %. The codes that miss stay listed
+  (weave-ladder:miss:predict_cell_sigma_step_db_dN); the prediction errs
   on the safe side, and the step row is far from binding (least 0.489 dB over 40 samples against
   0.3). The offset change itself is predicted within 5 % (337 against 320 nA sigma at 32 -> 33,
   695 against 660 nA at 48 -> 49). Once the trim holds the offset near zero at a code, the
@@ -247,3 +255,32 @@ design review DR-09) and the thd row's 0.08 to 0.22 % (worst ss -40 C).
 36.3 (ss -40 C) to 48.6 uA (ff 125 C), the 1 uA reference included; the output fingers are the
 engine's choice, the most within 60 uA less 5 uA held for the trim and 3 uA margin (6 fingers,
 quiescent 5.9 to 10.6 uA a device).
+
+## The offset trim (the gain cell's part 2, begun; E4, S3)
+
+The paper (section 3) adds a trim current at the transconductor's inputs. Here a 5-bit PMOS
+current divider, wl_trim, does it. It is the project's R-2R ladder of one unit
+(0.5 / 10 um sg13_lv_pmos, 2 / 4 / 2 units), on at vss, with two inverters a bit.
+- **Feed and outputs.** It is fed from the PMOS rail by MTF (its itrim pin). Its out goes into
+  the fold node f1 and its dump into f2. Two NMOS sinks on the ibias gate, MTS1 and MTS2, take half
+  its current back out of each fold node, so the first stage's bias does not move.
+- **Code.** The code t moves t / 32 of the current into f1. The mid code 16 moves none: that is
+  the untrimmed cell, at which every bench above runs.
+- **Why monotone.** The switches' drains sit at the fold nodes (about 0.18 V) with their gates at
+  0 V, so each switch is saturated for any V_T above 0.18 V. A step then depends on the fold
+  nodes' offset only through the output conductance. This answers the second review's case 2:
+  a divider in triode between two unequal nodes loads them with a conductance that jumps between
+  codes.
+- **How big (E4).** The engine sizes the current so that its shorter side, 15 steps, moves:
+  - at every d1, |mean| + 4.4 sigma of the predicted untrimmed output offset at tt, over the
+    trim's output per A there (design review DR-10);
+  - plus the dividers' gate-current offset at ff_hot, over the trim's output per A there.
+
+  The need is 0.248 uA, set at d1 = 15. The current is 0.572 uA at tt (MTF 1.10 / 2 um), and
+  0.55 to 0.61 uA over the corners.
+- **Predicted steps (E4).** The worst step's sigma is 0.092 steps at tt, against 0.125 allowed.
+  predictions.csv gives the trim's step and half range at every code and corner.
+- **Saturation.** The divider's least margin is 49 mV at ff_hot.
+
+Not built yet: the trim bench, the binary-search routine and its Monte Carlo, and the check of the
+31 steps; the rows trim_residual, trim_residual_mc and trim_range stay pending.

@@ -116,3 +116,39 @@ def test_a_bad_trim_section_is_refused(key, value, says):
         data["trim"][key] = value
     with pytest.raises(SizesError, match=says):
         ota_sch.check_ota(data, "sizes")
+
+
+def test_the_trims_step_against_ngspice_at_one_code(tmp_path):
+    """The engine's trim step at tt, d1 = 32 (predictions.csv) against ngspice's op of the whole
+    cell's netlist at t = 15, 16 and 17 (the output's DC current at zero input): the mean of
+    the two steps within 20 %, tight enough to catch a factor of 2; a step up in t lowers the
+    output (the trim moves current into f1, the vref side of the pair)."""
+    import csv
+    from weave_ladder import spice
+    netlist = ROOT / "build" / "netlist" / "wl_gaincell.spice"
+    d1, codes = 32, (16, 15, 17)
+    lines = ["* the trim's step at tt, d1 = 32", spice.corner_lib_line("tt"),
+             spice.cap_lib_line("cap_typ"), f".include {netlist}", ".temp 27",
+             ".option reltol=1e-6 abstol=1e-15 gmin=1e-15", "Vdd vdd 0 1.2", "Vref vref 0 0.45",
+             "Ibias vdd ibias 1u", "Iin 0 iin 0", "Vout iout vref 0",
+             "xdut vdd 0 vref ibias iin iout d5 d4 d3 d2 d1 d0 t4 t3 t2 t1 t0 wl_gaincell"]
+    lines += [f"Vd{k} d{k} 0 {1.2 if d1 >> k & 1 else 0}" for k in range(6)]
+    lines += [f"Vt{k} t{k} 0 {1.2 if 16 >> k & 1 else 0}" for k in range(5)]
+    lines += [".control", "set num_threads = 1", "set numdgt = 10", "echo * trim > trim.txt"]
+    for t in codes:
+        lines += [f"alter vt{k} dc = {1.2 if t >> k & 1 else 0}" for k in range(5)]
+        lines += ["op", f"let t_{t} = i(vout)", f"print t_{t} >> trim.txt"]
+    lines += [".endc", ".end", ""]
+    spice.run("\n".join(lines), tmp_path, name="trim")
+    got = {}
+    for line in (tmp_path / "trim.txt").read_text().splitlines():
+        if "=" in line:
+            name, value = line.split("=")
+            got[int(name.strip()[2:])] = float(value)
+    assert sorted(got) == sorted(codes)
+    down, up = got[15] - got[16], got[16] - got[17]
+    assert down > 0 and up > 0
+    rows = [l for l in (ROOT / "designs" / "gaincell" / "predictions.csv").read_text()
+            .splitlines() if not l.startswith("#")]
+    pred = {(r["corner"], int(r["d1"])): float(r["trim_step_na"]) for r in csv.DictReader(rows)}
+    assert 1e9 * (down + up) / 2 / pred[("tt", d1)] == pytest.approx(1, abs=0.2)

@@ -281,6 +281,13 @@ current divider, wl_trim, does it. It is the project's R-2R ladder of one unit
 - **Predicted steps (E4).** The worst step's sigma is 0.092 steps at tt, against 0.125 allowed.
   predictions.csv gives the trim's step and half range at every code and corner.
 - **Saturation.** The divider's least margin is 49 mV at ff_hot.
+- **Step against ngspice.** An op of the whole cell at tt, d1 = 32, zero input
+  (tests/test_trim_engine.py; a run of 2026-12-23) was compared with E4:
+  - t = 16 -> 15 moves the output by +307 nA and 16 -> 17 by -355 nA; E4 predicts 338 nA a step;
+  - t = 16 -> 31 moves it by -5.31 uA, against E4's half range of 5.07 uA (15 steps);
+  - t = 16 -> 0 moves it by +5.51 uA.
+
+  A step up in t lowers the output.
 
 Not built yet: the trim bench, the binary-search routine and its Monte Carlo, and the check of the
 31 steps; the rows trim_residual, trim_residual_mc and trim_range stay pending.

@@ -60,7 +60,7 @@ build/netlist/wl_ota.spice build/netlist/wl_trim.spice build/netlist/ota_dc.spic
 # its own, as signoff reads a hierarchical schematic) and its benches gain, ac, idd, thd and noise; the
 # benches' nodesets are the sizing engine's op at tt, so the views follow specs/gaincell.toml
 # and the divider's sizes too (weave_ladder/schematic/gaincell.py)
-GAINCELL_BENCHES := gaincell_gain gaincell_ac gaincell_idd gaincell_thd gaincell_noise
+GAINCELL_BENCHES := gaincell_gain gaincell_ac gaincell_idd gaincell_thd gaincell_noise gaincell_trim
 build/xschem/gaincell.stamp: designs/dac6/sizes.toml specs/gaincell.toml \
 	$(wildcard data/char/*.csv data/char/*.json)
 build/netlist/wl_gaincell.spice $(GAINCELL_BENCHES:%=build/netlist/%.spice): build/xschem/gaincell.stamp
@@ -70,7 +70,7 @@ gaincell-netlists: build/netlist/wl_gaincell.spice $(GAINCELL_BENCHES:%=build/ne
 
 # The gain cell's spec rows alone, every item printed, while designing (`make signoff` runs
 # signoff/gaincell.toml whole). With no layout yet the rows run on the schematic (each row's item
-# ROW/schematic): the benches gain, ac, idd, thd and noise at the five corners and the step row's
+# ROW/schematic): the benches gain, ac, idd, thd, noise and trim at the five corners and the step row's
 # 40 samples: 60 runs of 2 to 12 s each and the five thd runs of 94 to 102 s (three transients
 # each): 160 s on 8 cores.
 gaincell-spec: gaincell-netlists | kit

@@ -1,4 +1,5 @@
-"""The gain cell's benches gain, ac, idd, thd and noise: figures from the data their decks wrote.
+"""The gain cell's benches gain, ac, idd, thd, noise and trim: figures from the data their decks
+wrote.
 
 Prints, in the units of the specification rows (the gain cell's locked limits):
 
@@ -22,6 +23,17 @@ Prints, in the units of the specification rows (the gain cell's locked limits):
     noise  noise_na     the output noise current, rms from 1 kHz to 1 MHz (ngspice's
                         onoise_total of 1 ohm x i(Vout)), at d1 = 50, nA (stretch row noise)
            noise_na_dN  the same at d1 = N (32, 13), for information
+    trim   residual_steps  after the routine (successive approximation on t, then the code found
+                        or the one above, whichever leaves less), |residual| over the trim step
+                        measured there: the gap between the two codes that bracket zero, t and
+                        t + 1 (rows trim_residual, trim_residual_mc; design review DR-16)
+           offset_over_halfrange  the untrimmed output offset (t at the mid code) over the trim's
+                        reach on the side that cancels it (the output at t = 0 or at the top
+                        code less the untrimmed one), signed as the offset (row trim_range)
+           offset_na, trim_code, residual_na, trim_step_na  for information
+           No bracket (the output does not change sign between t and t + 1 in the trim's own
+           sense: an offset beyond the range, or steps that are not monotone there) fails the
+           bench after offset_over_halfrange is printed.
 
 and, as '*' lines, the code where each figure is set (gain: and the range of the output's DC
 current at zero input over the codes, for information). The thd bench's figures here are for
@@ -55,11 +67,13 @@ FB_CODE = 32                        # the code of fb's extremes (the thd row's)
 PEAK_CODES = (32, 13, 50)           # the codes of the current into the vref pin
 NOISE_CODES = (50, 32, 13)          # the row's code first
 DATA = {"gain": "gaincell_gain.txt", "ac": "gaincell_ac.txt", "idd": "gaincell_idd.txt",
-        "thd": "gaincell_thd_peaks.txt", "noise": "gaincell_noise.txt"}
+        "thd": "gaincell_thd_peaks.txt", "noise": "gaincell_noise.txt",
+        "trim": "gaincell_trim.txt"}
 GAIN_HEADER = ("iin_ac",)
 GAIN_RECORD = ("vx_v", "fb_v", "iout_dc", "iout_re", "iout_im")
 IDD_RECORD = ("idd",)
 NOISE_RECORD = ("onoise_total_a",)
+TRIM_RECORD = ("i_mid", "i_lo", "i_hi", "t_sar", "i_t", "t_next", "i_next")
 PEAK_RECORD = ("vref_in_max_a", "vref_in_min_a", "fb_min_v", "fb_max_v")
 AC_COLUMNS = ("frequency", "iout_re", "iout_im")
 AC_END_RE = re.compile(r"\* end of code (\S+): (\S+) points")
@@ -327,6 +341,32 @@ def noise_figures(records):
     return out
 
 
+def trim_figures(r):
+    """The trim routine's figures from its record (TRIM_RECORD, A); a bracket missing raises
+    (after offset_over_halfrange, which the caller prints first, is in the message's dict)."""
+    sense = (r["i_hi"] > r["i_lo"]) - (r["i_hi"] < r["i_lo"])
+    if sense == 0:
+        raise DataError("the output does not move between t = 0 and the top code: no trim")
+    move = -r["i_mid"]
+    toward_hi = r["i_hi"] - r["i_mid"]
+    reach = abs(toward_hi) if move * toward_hi > 0 else abs(r["i_lo"] - r["i_mid"])
+    if reach == 0:
+        raise DataError("the trim's reach on the offset's side is 0")
+    out = {"offset_over_halfrange": r["i_mid"] / reach, "offset_na": 1e9 * r["i_mid"]}
+    t, tn = round(r["t_sar"]), round(r["t_next"])
+    if not (tn == t + 1 and r["i_t"] * sense <= 0 < r["i_next"] * sense):
+        out["error"] = (f"no bracket at t = {t} ({1e9 * r['i_t']:.4g} nA) and {tn} "
+                        f"({1e9 * r['i_next']:.4g} nA): the untrimmed offset "
+                        f"{1e9 * r['i_mid']:.4g} nA lies beyond the trim's range or its steps "
+                        f"are not monotone there")
+        return out
+    step = abs(r["i_next"] - r["i_t"])
+    code, resid = (t, r["i_t"]) if abs(r["i_t"]) <= abs(r["i_next"]) else (tn, r["i_next"])
+    out.update({"residual_steps": abs(resid) / step, "trim_code": code,
+                "residual_na": 1e9 * resid, "trim_step_na": 1e9 * step})
+    return out
+
+
 # -- the command -------------------------------------------------------------------------------
 
 def figures(bench, lines, source):
@@ -345,6 +385,9 @@ def figures(bench, lines, source):
     if bench == "noise":
         _, records = read_records(lines, (), NOISE_RECORD, NOISE_CODES, source)
         return noise_figures(records)
+    if bench == "trim":
+        header, _ = read_records(lines, TRIM_RECORD, (), (), source)
+        return trim_figures(header)
     _, records = read_records(lines, (), IDD_RECORD, IDD_CODES, source)
     return idd_figures(records)
 
@@ -365,7 +408,7 @@ def report(fig):
 def main(argv=None, env=None):
     argv = sys.argv[1:] if argv is None else argv
     env = os.environ if env is None else env
-    usage = "usage: python3 benches/gaincell_post.py gain|ac|idd|thd|noise [DATA] [--log LOG]"
+    usage = "usage: python3 benches/gaincell_post.py gain|ac|idd|thd|noise|trim [DATA] [--log LOG]"
     args, log = list(argv), None
     if "--log" in args:
         k = args.index("--log")
@@ -395,7 +438,11 @@ def main(argv=None, env=None):
     except DataError as err:
         print(f"gaincell_post {bench}: {err}", file=sys.stderr)
         return 1
+    error = fig.pop("error", None)
     print("\n".join(report(fig)))
+    if error:
+        print(f"gaincell_post {bench}: {error}", file=sys.stderr)
+        return 1
     return 0
 
 

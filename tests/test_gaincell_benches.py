@@ -554,3 +554,69 @@ def test_the_noise_method_against_a_hand_calculation(tmp_path, capsys):
     hand_na = math.sqrt(4 * 1.380649e-23 * 300.15 / 1e6 * (1e6 - 1e3)) * 1e9
     assert hand_na == pytest.approx(0.1287, rel=1e-3)
     assert rc == 0 and figs["noise_na"] == pytest.approx(hand_na, rel=0.01)
+
+
+# -- trim -----------------------------------------------------------------------------------------
+
+def trim_lines(i_mid=300e-9, i_lo=5.8e-6, i_hi=-5.0e-6, t_sar=17, i_t=40e-9, t_next=18,
+               i_next=-300e-9):
+    """A routine's record (the output falls as t rises, as in the cell)."""
+    vals = {"i_mid": i_mid, "i_lo": i_lo, "i_hi": i_hi, "t_sar": t_sar, "i_t": i_t,
+            "t_next": t_next, "i_next": i_next}
+    return ["* gaincell trim data: synthetic"] + [f"{k} = {v:.12e}" for k, v in vals.items()]
+
+
+def test_trim_residual_over_the_bracketing_gap(tmp_path, capsys):
+    rc, figs, _ = run(tmp_path, "trim", trim_lines(), capsys)
+    assert rc == 0
+    assert figs["trim_step_na"] == pytest.approx(340.0)
+    assert figs["residual_steps"] == pytest.approx(40.0 / 340.0)
+    assert figs["trim_code"] == 17
+    # the output falls as t rises: +300 nA is cancelled toward the top code, 5.3 uA away
+    assert figs["offset_over_halfrange"] == pytest.approx(300.0 / 5300.0)
+
+
+@pytest.mark.parametrize("i_t, i_next, code", [(40e-9, -300e-9, 17), (250e-9, -90e-9, 18)])
+def test_trim_keeps_the_smaller_residual_in_either_order(tmp_path, capsys, i_t, i_next, code):
+    rc, figs, _ = run(tmp_path, "trim", trim_lines(i_t=i_t, i_next=i_next), capsys)
+    assert rc == 0 and figs["trim_code"] == code
+    assert figs["residual_na"] == pytest.approx(1e9 * min(i_t, i_next, key=abs))
+
+
+@pytest.mark.parametrize("above_na, code, steps", [(169.9, 17, 169.9 / 340), (170.1, 18, 169.9 / 340)])
+def test_trim_residual_is_at_most_half_the_gap_either_side_of_the_middle(tmp_path, capsys,
+                                                                        above_na, code, steps):
+    """A gap of 340 nA with zero just below and just above its middle: the nearer code is taken
+    and the residual is at most half a step (the trim_residual row's 0.5)."""
+    i_t = above_na * 1e-9
+    rc, figs, _ = run(tmp_path, "trim", trim_lines(i_t=i_t, i_next=i_t - 340e-9), capsys)
+    assert rc == 0 and figs["trim_code"] == code
+    assert figs["residual_steps"] == pytest.approx(steps)
+    assert figs["residual_steps"] <= ROWS["trim_residual"]["max"]
+
+
+@pytest.mark.parametrize("i_mid, side", [(300e-9, 5300.0), (-300e-9, 6100.0)])
+def test_trim_reach_is_the_side_that_cancels_the_offset(tmp_path, capsys, i_mid, side):
+    rc, figs, _ = run(tmp_path, "trim", trim_lines(i_mid=i_mid), capsys)
+    assert figs["offset_over_halfrange"] == pytest.approx(1e9 * i_mid / side)
+
+
+@pytest.mark.parametrize("change, says", [
+    ({"i_lo": -6e-6, "t_sar": 0, "i_t": -6e-6, "t_next": 1, "i_next": -6.3e-6,
+      "i_mid": -6.5e-6}, "no bracket"),
+    ({"t_sar": 31, "t_next": 31, "i_t": 100e-9, "i_next": 100e-9}, "no bracket"),
+    ({"i_t": -40e-9, "i_next": 300e-9}, "no bracket"),           # steps the wrong way there
+    ({"i_hi": 5.8e-6}, "does not move"),
+])
+def test_trim_without_a_bracket_fails(tmp_path, capsys, change, says):
+    rc, figs, err = run(tmp_path, "trim", trim_lines(**change), capsys)
+    assert rc == 1 and says in err and "residual_steps" not in figs
+
+
+@pytest.mark.parametrize("case", ["missing", "garbled", "extra"])
+def test_a_missing_or_garbled_trim_record_fails(tmp_path, capsys, case):
+    lines = trim_lines()
+    lines = {"missing": lines[:-1], "garbled": lines[:3] + ["i_hi 1e-6"] + lines[4:],
+             "extra": lines + ["code = 13"]}[case]
+    rc, figs, err = run(tmp_path, "trim", lines, capsys)
+    assert rc == 1 and figs == {} and err.startswith("gaincell_post trim:")

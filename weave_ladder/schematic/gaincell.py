@@ -437,7 +437,8 @@ def _bench(gc, template, name, about, iin_value, first_code, nodes, sources=None
         start_params=start_lines(nodes)[0],
         nodesets=[_braces(l) for l in start_lines(nodes)[1]
                   + nodeset_lines(digital_nodesets(gc))],
-        refresh=[(nodeset_param(path), path) for path, _ in nodes], first_code=first_code,
+        refresh=[(nodeset_param(path), path) for path, _ in nodes],
+        first_code=_braces(str(first_code)),
         vref=_g(gc["vref_v"]),
         **extra)
 
@@ -561,6 +562,30 @@ def bench_noise_sch(gc, nodes):
                   datafile=NOISE_DATA)
 
 
+TRIM_DATA = "gaincell_trim.txt"
+TRIM_D1_PARAM = "d1"           # signoff sets it from the rows' at = {d1 = [13, 32, 50]}
+
+
+def bench_trim_sch(gc, nodes):
+    """The trim bench: at d1 = the parameter d1 (signoff's `at`), the routine of the gain
+    cell's part 2 as an ngspice control block (untrimmed offset, the range's ends, successive
+    approximation on the bits of t, the code found and the next); data to TRIM_DATA for
+    benches/gaincell_post.py trim."""
+    tbits = gc["tbits"]
+    about = [f"the offset trim of {CELL} at d1 = the parameter {TRIM_D1_PARAM} (signoff sets it) by "
+             f"its binary-search routine",
+             f"ops at zero input: t = {gc['trim']['mid_code']} (untrimmed), 0 and {2 ** tbits - 1}, "
+             f"{tbits} successive-approximation steps on t, the code found and the one above; data "
+             f"to {TRIM_DATA}",
+             "benches/gaincell_post.py trim prints residual_steps (the residual over the gap of "
+             "the two codes that bracket zero) and offset_over_halfrange (the untrimmed offset "
+             "over the trim's reach on its side)"]
+    return _bench(gc, "gaincell_trim.sch.j2", "trim", about, "0", f"{{{TRIM_D1_PARAM}}}",
+                  nodes, trim_param=TRIM_PARAM, mid=gc["trim"]["mid_code"],
+                  tmax=2 ** tbits - 1, msb_weight=2 ** (tbits - 1), tbits=tbits,
+                  d1_text=f"the parameter {TRIM_D1_PARAM}", datafile=TRIM_DATA)
+
+
 def files(gc, nodes):
     """{file name: xschem text} of the cell, its symbol and its five benches; nodes the
     benches' nodesets (nodesets())."""
@@ -569,7 +594,8 @@ def files(gc, nodes):
             "gaincell_ac.sch": bench_ac_sch(gc, nodes),
             "gaincell_idd.sch": bench_idd_sch(gc, nodes),
             "gaincell_thd.sch": bench_thd_sch(gc, nodes),
-            "gaincell_noise.sch": bench_noise_sch(gc, nodes)}
+            "gaincell_noise.sch": bench_noise_sch(gc, nodes),
+            "gaincell_trim.sch": bench_trim_sch(gc, nodes)}
 
 
 def all_files(root="."):
@@ -581,7 +607,7 @@ def all_files(root="."):
     return out
 
 
-BENCHES = ("gain", "ac", "idd", "thd", "noise")
+BENCHES = ("gain", "ac", "idd", "thd", "noise", "trim")
 
 
 def netlist_views(work, root="."):

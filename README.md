@@ -6,8 +6,8 @@ current-mode gain cell whose gain is d1/d2, d2 the bitwise complement of the 6-b
 (Elwan and Ismail, "Low Voltage Low Power CMOS AGC Circuit for Wireless Communication",
 section 3). The release is the Python tool plus two signed-off blocks: the 6-bit DAC `dac6`
 (top cell `wl_dac6`) and the gain cell `gaincell` (top cell `wl_gaincell`: its schematic, with
-its offset trim's divider, is built and its rows hold on it; the trim's bench and routine and the
-layout are not built yet, so it is not signed off).
+its 5-bit offset trim and the trim's routine, is built and its rows hold on it; its layout is not
+built yet, so it is not signed off).
 
 ## Install
 
@@ -142,7 +142,8 @@ by double injection, every code in one ngspice run; about 40 s on 8 cores), and
 (the gain cell's design notes, part 1).
 
 The gain cell's schematic (`make netlists` builds `build/netlist/wl_gaincell.spice` and its
-benches gain, ac, idd, thd and noise from designs/gaincell/sizes.toml and the divider's sizes):
+benches gain, ac, idd, thd, noise and trim from designs/gaincell/sizes.toml and the divider's
+sizes):
 `make gaincell-spec` runs its spec rows alone (about 3 minutes on 8 cores), `make signoff` the
 whole configuration with its faults msb_half_width and d2_reversed. On the schematic, run S2 of
 2026-12-23: gain_err 0.019 dB (ss 125 C), step 0.551 dB (ff 125 C) and 0.489 dB over 40
@@ -189,7 +190,7 @@ and `--out`.
     benches/char_*.py         the characterisation's plots and benchmark
     benches/mismatch_*.py     the mismatch fit's plot and figures, and its benchmark
     benches/thd.py            coherent FFT of a bench's record (the lin bench; the gain cell's thd)
-    benches/gaincell_post.py  the gain cell's benches' post script (gain, ac, idd, thd, noise)
+    benches/gaincell_post.py  the gain cell's benches' post script (gain, ac, idd, thd, noise, trim)
     benches/gaincell_table.py the gain cell's rows per corner beside the engine (docs/gaincell-rows.md)
     benches/size_benchmark.py the sizing engine on one core
     signoff/                  dac6.toml, gaincell.toml, the locked limits, pending

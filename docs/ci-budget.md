@@ -64,3 +64,8 @@ the gain cell's signoff (60) is not in the run yet: 43 + 60 leaves 17 core-minut
 In run W4 the total is 61 of 120 core-minutes. The gain cell's signoff on its schematic takes 21
 of its 60; its layout (extraction with wire resistance, about three times slower a run) and the
 trim's benches come on top of that.
+
+After run W4 the gain cell gained its offset trim and the `trim` bench (its routine at d1 = 13,
+32 and 50, at 5 corners and over 40 samples: 135 runs of about 12 ops each). On 8 cores the gain
+cell's spec stage went from 158 s to 264 s (`signoff run signoff/gaincell.toml`, 2026-12-23); it
+was not timed on two cores yet.

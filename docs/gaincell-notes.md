@@ -289,5 +289,33 @@ current divider, wl_trim, does it. It is the project's R-2R ladder of one unit
 
   A step up in t lowers the output.
 
-Not built yet: the trim bench, the binary-search routine and its Monte Carlo, and the check of the
-31 steps; the rows trim_residual, trim_residual_mc and trim_range stay pending.
+The routine is the `trim` bench's ngspice control block (signoff sets d1 = 13, 32, 50). It runs
+as follows:
+1. The untrimmed output offset at the mid code, and the outputs at t = 0 and t = 31, which give
+   the trim's own sense and its reach on each side.
+2. Five successive-approximation steps on the bits of t, MSB first. A bit is kept where the output
+   has not yet crossed zero in the trim's sense.
+3. The code found and the one above it: the two codes that bracket zero. The one with the smaller
+   residual is taken.
+
+benches/gaincell_post.py trim prints residual_steps, the residual over that bracketing gap
+(design review DR-16), and offset_over_halfrange. An offset with no bracket fails the bench. On the
+schematic (S4: `signoff run signoff/gaincell.toml`, 2026-12-23):
+
+| row | limit | worst | where |
+|---|---|---|---|
+| trim_residual | <= 0.5 steps | 0.192 | ff_hot, d1 = 32 |
+| trim_residual_mc | <= 0.5 steps | 0.493 | tt, d1 = 50, sample 8 |
+| trim_range | mean -/+ 3 sigma within +-1 half range | -0.545 | tt, d1 = 13 (40 samples) |
+
+Over the 40 samples the untrimmed offset has a sigma of 921, 954 and 3180 nA at d1 = 13, 32 and
+50. The trim's step measured at tt is 339, 355 and 1304 nA at those codes, against E4's 324, 338
+and 1244 nA (predictions.csv). The trim acts at the input, so its output step scales with
+G_vx x 64 / d2.
+
+With a bracket, the residual is at most half the gap by construction. The row checks that a
+bracket exists and is found. The width of each gap is for the own check of the 31 steps, which is
+not built yet, nor are these:
+- `weave-ladder trim`, over the tool's own Monte Carlo;
+- the one-t residual over every d1;
+- the drift over corners.

@@ -15,7 +15,7 @@ project's own findings, and the cases of the second review of the plan.
 | DR-07 | the largest loop gain is at d1 = 15 to 16 | the engine sizes the cap at every code of a set that holds 15 and 16 and predicts every code 13..50 (designs/gaincell/predictions.csv: the largest crossover is at d1 = 15 at every corner); the loop bench loops every code in one ngspice run; the gaincell `ac` bench prints the worst peaking over every code d1 = 13..50 (0.63 dB at ff 125 C on the schematic, `make gaincell-spec`, 2026-12-23) | handled on the schematic; after extraction with the layout |
 | DR-08 | common centroid impossible with single-unit elements | tests/test_sizes.py::test_units_per_element_even_and_at_least_two (sizes refuse an element under 2 units); tests/test_layout.py::test_placement_point_symmetric; `make check-placement` (weave_ladder/checks/placement.py reads the GDS: every element's centroid within a tenth of the pitch of the array centre) with the fault swapped_units; `make check-layout-rules` with the faults no_end_dummy and no_guard_ring | handled |
 | DR-09 | no headroom budget for 20 uA pp | the engine solves the transconductor at +-10 uA with CD2's input where the ladder puts it (weave_ladder/comp.py swing_check) and refuses a swing that takes a copy out of saturation (tests/test_gaincell_engine.py::test_a_swing_that_saturates_a_copy_is_refused: 10 uA holds, 20 uA is refused); the margins per corner are in designs/gaincell/corners.csv; both copies cascoded; the gain cell's `thd` bench prints CD2's node extremes (0.408 to 0.496 V at ss 125 C on the schematic, `signoff sim signoff/gaincell.toml thd --schematic`, 2026-12-23) | handled in the engine and on the schematic; after extraction with the layout |
-| DR-10 | a trim range of 3 sigma_pred fails the 40-sample row half the time | the engine's trim sizing (weave_ladder/comp.py trim_need_a): the shorter side moves \|mean\| + 4.4 sigma of the predicted untrimmed offset at every d1 plus the gate-current offset at ff_hot (specs/gaincell.toml trim.range_sigmas; tests/test_trim_engine.py); gaincell `trim` bench | sizing built (E4: 0.248 uA to move, 0.572 uA at tt); the bench and the 40-sample row not yet |
+| DR-10 | a trim range of 3 sigma_pred fails the 40-sample row half the time | the engine's trim sizing (weave_ladder/comp.py trim_need_a): the shorter side moves \|mean\| + 4.4 sigma of the predicted untrimmed offset at every d1 plus the gate-current offset at ff_hot (specs/gaincell.toml trim.range_sigmas; tests/test_trim_engine.py); gaincell `trim` bench | built: the `trim` bench's trim_range row, mean -/+ 3 sigma at -0.545 half ranges at worst over 40 samples (S4, on the schematic) |
 | DR-11 | gate tunnelling current reads as ratio error | dac6 `dc` bench: incremental ratio from 0 and 10 uA, `offset_na` printed (tests/test_dac6_dc.py; `signoff run signoff/dac6.toml`); gate current per gate area in every characterisation table (data/char, docs/char.md) | handled in the dac6 bench and the characterisation; the trim that must reach the offset is not built yet |
 | DR-12 | CI budget was written for 8 cores | docs/ci-budget.md: `make test` stages timed on two cores; the 200-sample Monte Carlo of the mismatch fit (data/char/mismatch*) and of the prediction test (data/mc) committed as data with seeds, CI re-running three seeds of each and re-fitting from the data (tests/test_mismatch.py, tests/test_montecarlo.py, `make check-predict`) | dac6 flow and the ladder's Monte Carlo handled; the gain cell open |
 | DR-13 | a met row can come back | weave_ladder/checks/pending_history.py, run by `make check-pending` in `make test`; tests/test_pending_history.py | handled |

@@ -342,8 +342,10 @@ def noise_figures(records):
 
 
 def trim_figures(r):
-    """The trim routine's figures from its record (TRIM_RECORD, A); a bracket missing raises
-    (after offset_over_halfrange, which the caller prints first, is in the message's dict)."""
+    """The trim routine's figures from its record (TRIM_RECORD, A). Where no bracket is found
+    the figures hold offset_over_halfrange and offset_na only, and the key 'error' with the
+    reason, which main prints after them and then fails; an output that does not move with t,
+    or a reach of 0, raises DataError."""
     sense = (r["i_hi"] > r["i_lo"]) - (r["i_hi"] < r["i_lo"])
     if sense == 0:
         raise DataError("the output does not move between t = 0 and the top code: no trim")

@@ -208,7 +208,6 @@ SEARCH_CODES = (13, 15, 16, 20, 24, 32, 40, 50)
 F_HZ = np.logspace(0, 9, 181)      # 1 Hz .. 1 GHz, 20 points a decade
 OUT_DEVICES = ("MOPF", "MCPF", "MONF", "MCNF", "MOPO", "MCPO", "MONO", "MCNO")
 DIGITS = 6
-TRIM_CELL = "wl_trim"
 
 
 class CellSpecError(ValueError):
@@ -412,7 +411,7 @@ def trim_response(net):
     return out_response(net, np.linalg.inv(y), full, "f2", "f1").real
 
 
-def trim_current(spec, op):
+def trim_current(op):
     """The trim divider's input current (A) at an op (MTF's current)."""
     return abs(op.i["MTF"])
 
@@ -954,7 +953,7 @@ def design_pass(spec, record, divider, i_t):
             for n, m in marg.items():
                 cr[f"margin_{n.lower()}_{tag}_mv"] = 1e3 * m
         cr["noise_out_na_d50"] = noise_out_na(s, divider, devs, op, c, last)
-        cr["trim_i_ua"] = 1e6 * trim_current(s, op)
+        cr["trim_i_ua"] = 1e6 * trim_current(op)
         cr["trim_margin_mv"] = 1e3 * trim_margin_v(s, op, c)
     trim = s["trim"]
     i_at = {cr["corner"]: 1e-6 * cr["trim_i_ua"] for cr in corner_rows}
@@ -1004,7 +1003,7 @@ def sizes_text(d, command):
     trim, tr = s["trim"], d["trim"]
     lines += ["[trim]                # the offset trim: a PMOS current divider (cell wl_trim) fed "
               "by MTF, out into f1, dump into f2",
-              f'name = "{TRIM_CELL}"', f"bits = {trim['bits']}",
+              f'name = "{ota.TRIM_CELL}"', f"bits = {trim['bits']}",
               f"mid_code = {mid_code(trim)}          # moves no current: the untrimmed state",
               f"unit_w_um = {trim['w_um']:.3f}       # sg13_lv_pmos, ng = 1, gates at vss (on) "
               f"or vdd (off)",

@@ -85,6 +85,7 @@ TOPOLOGY = [
     ("MTS2", "n", "f2", "ibias", "vss", "trim return: half the trim's current out of f2"),
 ]
 PINS = ["vdd", "vss", "vref", "vx", "fb", "out", "ibias", "f1", "f2", "itrim"]
+TRIM_CELL = "wl_trim"     # the offset trim's divider, between itrim and the fold nodes
 CAP = {"name": "CC", "plus": "a", "minus": "f2"}
 FIXED = ("vdd", "vss", "vref", "fb", "out")        # held in the DC solve (fb, out at vref)
 NODES = sorted({n for t in TOPOLOGY for n in t[2:5]} - set(FIXED))

@@ -18,6 +18,7 @@ from pathlib import Path
 
 import jinja2
 
+from weave_ladder.ota import TRIM_CELL
 from weave_ladder.schematic.xschem import NMOS_PINS, PMOS_PINS, TEMPLATES, _um
 from weave_ladder.sizes import GRID_UM, SizesError, device_limits_um, read_toml
 
@@ -26,7 +27,6 @@ CELL = "wl_ota"
 PINS = ("vdd", "vss", "vref", "vx", "fb", "out", "ibias", "f1", "f2", "itrim")
 PIN_DIR = {"vdd": "inout", "vss": "inout", "vref": "in", "vx": "in", "ibias": "in",
            "fb": "out", "out": "out", "f1": "inout", "f2": "inout", "itrim": "out"}
-TRIM_CELL = "wl_trim"
 MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 CAP_MODEL = "cap_cmim"
 CAP_PINS = {"plus": (0, -30), "minus": (0, 30)}    # the kit's cap_cmim.sym: c0 (PLUS) on top

@@ -15,7 +15,7 @@ WL := $(PYTHON) -m weave_ladder.cli
 
 .PHONY: all schematics netlists layout test pytest signoff check-pending check-placement \
 	check-layout-rules clean xschem-home update-views char char-plots char-benchmark kit \
-	mismatch mismatch-plots mismatch-benchmark size check-predict
+	mismatch mismatch-plots mismatch-benchmark size check-predict check-trim-steps trim-mc
 .DELETE_ON_ERROR:
 
 all: netlists layout
@@ -60,7 +60,7 @@ build/netlist/wl_ota.spice build/netlist/wl_trim.spice build/netlist/ota_dc.spic
 # its own, as signoff reads a hierarchical schematic) and its benches gain, ac, idd, thd and noise; the
 # benches' nodesets are the sizing engine's op at tt, so the views follow specs/gaincell.toml
 # and the divider's sizes too (weave_ladder/schematic/gaincell.py)
-GAINCELL_BENCHES := gaincell_gain gaincell_ac gaincell_idd gaincell_thd gaincell_noise gaincell_trim
+GAINCELL_BENCHES := gaincell_gain gaincell_ac gaincell_idd gaincell_thd gaincell_noise gaincell_trim gaincell_trimscan
 build/xschem/gaincell.stamp: designs/dac6/sizes.toml specs/gaincell.toml \
 	$(wildcard data/char/*.csv data/char/*.json)
 build/netlist/wl_gaincell.spice $(GAINCELL_BENCHES:%=build/netlist/%.spice): build/xschem/gaincell.stamp
@@ -124,7 +124,23 @@ signoff: all
 	kill $$w 2>/dev/null; wait $$w 2>/dev/null; \
 	if [ $$s -ne 0 ] || [ $$g -ne 0 ]; then exit 1; fi
 
-test: all pytest check-pending check-placement check-layout-rules check-predict signoff
+test: all pytest check-pending check-placement check-layout-rules check-predict check-trim-steps signoff
+
+# The trim scan (python3 -m weave_ladder.trim scan): the nominal gain cell's output at every trim
+# code t, every d1 = 13..50 and every corner of the specification (build/trim/scan.csv), and the
+# own check of its 31 steps at each, with the engine's predicted step against it at tt
+# (weave_ladder/checks/trim_steps.py)
+build/trim/scan.csv: build/netlist/gaincell_trimscan.spice signoff/gaincell.limits.toml | kit
+	$(PYTHON) -m weave_ladder.trim scan --out $@
+
+check-trim-steps: build/trim/scan.csv
+	$(PYTHON) -m weave_ladder.checks.trim_steps
+
+# The trim routine over the tool's own 200-sample Monte Carlo at tt, its drift at the extreme
+# corners over samples 1..40 and its cross-check (`weave-ladder trim`: data/mc/trim_mc.csv,
+# trim_drift.csv, docs/trim_mc.png; committed; outside `make all` and CI)
+trim-mc: build/netlist/gaincell_trim.spice build/netlist/gaincell_trimscan.spice | kit
+	$(WL) trim --samples 200
 
 # the characterisation tables (committed under data/char; outside `make all`, since they change
 # only with the kit)

@@ -31,6 +31,15 @@ Prints, in the units of the specification rows (the gain cell's locked limits):
                         reach on the side that cancels it (the output at t = 0 or at the top
                         code less the untrimmed one), signed as the offset (row trim_range)
            offset_na, trim_code, residual_na, trim_step_na  for information
+           residual_vdd_1p1_steps, residual_vdd_1p3_steps  the code found, at vdd 1.1 and 1.3 V:
+                        |output| over the gap to the other code of the bracketing pair there
+                        (the supply's drift of a trim made at the run's vdd), for information
+           one_t_residual_steps  at d1 = 32 only: the worst over d1 = 13..50 of |output| over
+                        the gap to the pair's other code, with the code found at d1 = 32
+                        (design review DR-17), with one_t_codes_over_half, the count of d1
+                        where it exceeds half a step; for information
+           The mid code is set again after the bench's resets: an output other than the first
+           (the run lost its sample's mismatch) fails the bench after the figures are printed.
            No bracket (the output does not change sign between t and t + 1 in the trim's own
            sense: an offset beyond the range, or steps that are not monotone there) fails the
            bench after offset_over_halfrange is printed.
@@ -73,7 +82,14 @@ GAIN_HEADER = ("iin_ac",)
 GAIN_RECORD = ("vx_v", "fb_v", "iout_dc", "iout_re", "iout_im")
 IDD_RECORD = ("idd",)
 NOISE_RECORD = ("onoise_total_a",)
-TRIM_RECORD = ("i_mid", "i_lo", "i_hi", "t_sar", "i_t", "t_next", "i_next")
+TRIM_RECORD = ("d1", "i_mid", "i_lo", "i_hi", "t_sar", "i_t", "t_next", "i_next", "t_best",
+               "t_pair", "vdd_v", "i_vdd_lo", "i_pair_vdd_lo", "i_vdd_hi", "i_pair_vdd_hi",
+               "i_mid_again")
+TRIM_ONE_T = ("i_one", "i_one_pair")
+ONE_T_D1 = 32                       # the d1 whose t the bench holds over every d1
+TRIM_VDD = (("vdd_lo", "1p1"), ("vdd_hi", "1p3"))   # the bench's 1.1 and 1.3 V
+REPEAT_REL = 1e-4                   # the mid code again: within this of the step
+REPEAT_FLOOR_A = 1e-12
 PEAK_RECORD = ("vref_in_max_a", "vref_in_min_a", "fb_min_v", "fb_max_v")
 AC_COLUMNS = ("frequency", "iout_re", "iout_im")
 AC_END_RE = re.compile(r"\* end of code (\S+): (\S+) points")
@@ -341,11 +357,22 @@ def noise_figures(records):
     return out
 
 
-def trim_figures(r):
-    """The trim routine's figures from its record (TRIM_RECORD, A). Where no bracket is found
-    the figures hold offset_over_halfrange and offset_na only, and the key 'error' with the
-    reason, which main prints after them and then fails; an output that does not move with t,
-    or a reach of 0, raises DataError."""
+def _residual(i_a, i_pair_a, what):
+    """|i| over the gap to the pair's other code, in steps; a gap of 0 raises DataError."""
+    gap = abs(i_pair_a - i_a)
+    if gap == 0:
+        raise DataError(f"{what}: the two codes give the same output: no step")
+    return abs(i_a) / gap
+
+
+def trim_figures(r, one_t=None):
+    """The trim routine's figures from its record (TRIM_RECORD, A) and, at d1 = ONE_T_D1, the
+    one-t records {d1: {i_one, i_one_pair}}. Where no bracket is found the figures hold
+    offset_over_halfrange and offset_na only, and the key 'error' with the reason, which main
+    prints after them and then fails; so does a mid code that, repeated after the resets,
+    gives another output (the sample lost its mismatch). An output that does not move with t,
+    a reach of 0, or a t_best and t_pair that are not the pair this script chooses raise
+    DataError."""
     sense = (r["i_hi"] > r["i_lo"]) - (r["i_hi"] < r["i_lo"])
     if sense == 0:
         raise DataError("the output does not move between t = 0 and the top code: no trim")
@@ -364,9 +391,43 @@ def trim_figures(r):
         return out
     step = abs(r["i_next"] - r["i_t"])
     code, resid = (t, r["i_t"]) if abs(r["i_t"]) <= abs(r["i_next"]) else (tn, r["i_next"])
+    pair = tn if code == t else t
+    if (round(r["t_best"]), round(r["t_pair"])) != (code, pair):
+        raise DataError(f"the deck held t_best {r['t_best']:g} and t_pair {r['t_pair']:g}, "
+                        f"the bracket gives {code} and {pair}")
     out.update({"residual_steps": abs(resid) / step, "trim_code": code,
                 "residual_na": 1e9 * resid, "trim_step_na": 1e9 * step})
+    for key, tag in TRIM_VDD:
+        out[f"residual_vdd_{tag}_steps"] = _residual(r[f"i_{key}"], r[f"i_pair_{key}"],
+                                                     f"vdd {tag}")
+    if one_t:
+        res = {d: _residual(v["i_one"], v["i_one_pair"], f"one t at d1 = {d}")
+               for d, v in one_t.items()}
+        worst = max(res, key=res.get)
+        out.update({"one_t_residual_steps": res[worst], "one_t_residual_at": worst,
+                    "one_t_codes_over_half": sum(v > 0.5 for v in res.values())})
+    if not abs(r["i_mid_again"] - r["i_mid"]) <= max(REPEAT_REL * step, REPEAT_FLOOR_A):
+        out["error"] = (f"the mid code gave {1e9 * r['i_mid']:.6g} nA first and "
+                        f"{1e9 * r['i_mid_again']:.6g} nA after the resets: the run did not "
+                        f"keep its sample's mismatch")
     return out
+
+
+def read_trim(lines, source="data"):
+    """(record, {d1: one-t record} or None) of the trim bench's file: the one-t records at
+    every d1 of CODES where the record's d1 is ONE_T_D1, none elsewhere."""
+    d1 = None
+    for n, line in enumerate(lines, 1):
+        if line.strip() and not line.lstrip().startswith("*"):
+            name, value = parse_line(line, f"{source}:{n}")
+            if name == "d1":
+                d1 = _code(value, f"{source}:{n}")
+                break
+    if d1 is None:
+        raise DataError(f"{source}: no d1")
+    header, records = read_records(lines, TRIM_RECORD, TRIM_ONE_T,
+                                   CODES if d1 == ONE_T_D1 else (), source)
+    return header, (records or None)
 
 
 # -- the command -------------------------------------------------------------------------------
@@ -388,8 +449,7 @@ def figures(bench, lines, source):
         _, records = read_records(lines, (), NOISE_RECORD, NOISE_CODES, source)
         return noise_figures(records)
     if bench == "trim":
-        header, _ = read_records(lines, TRIM_RECORD, (), (), source)
-        return trim_figures(header)
+        return trim_figures(*read_trim(lines, source))
     _, records = read_records(lines, (), IDD_RECORD, IDD_CODES, source)
     return idd_figures(records)
 

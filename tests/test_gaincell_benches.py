@@ -559,11 +559,28 @@ def test_the_noise_method_against_a_hand_calculation(tmp_path, capsys):
 # -- trim -----------------------------------------------------------------------------------------
 
 def trim_lines(i_mid=300e-9, i_lo=5.8e-6, i_hi=-5.0e-6, t_sar=17, i_t=40e-9, t_next=18,
-               i_next=-300e-9):
-    """A routine's record (the output falls as t rises, as in the cell)."""
-    vals = {"i_mid": i_mid, "i_lo": i_lo, "i_hi": i_hi, "t_sar": t_sar, "i_t": i_t,
-            "t_next": t_next, "i_next": i_next}
-    return ["* gaincell trim data: synthetic"] + [f"{k} = {v:.12e}" for k, v in vals.items()]
+               i_next=-300e-9, d1=13, one_t=None, **more):
+    """A routine's record (the output falls as t rises, as in the cell): t_best and t_pair as
+    the deck chooses them, the drift pair at 1.1 and 1.3 V, the mid code again; one_t
+    {d1: (i_one, i_one_pair)} as the deck prints them at d1 = 32."""
+    best, pair = (t_sar, t_next) if abs(i_t) <= abs(i_next) else (t_next, t_sar)
+    vals = {"d1": d1, "i_mid": i_mid, "i_lo": i_lo, "i_hi": i_hi, "t_sar": t_sar, "i_t": i_t,
+            "t_next": t_next, "i_next": i_next, "t_best": best, "t_pair": pair, "vdd_v": 1.2,
+            "i_vdd_lo": 30e-9, "i_pair_vdd_lo": -250e-9, "i_vdd_hi": 50e-9,
+            "i_pair_vdd_hi": -350e-9, "i_mid_again": i_mid}
+    vals.update(more)
+    lines = ["* gaincell trim data: synthetic"] + [f"{k} = {v:.12e}" for k, v in vals.items()]
+    for code, (a, b) in (one_t or {}).items():
+        lines += [f"code = {code:.12e}", f"i_one = {a:.12e}", f"i_one_pair = {b:.12e}"]
+    return lines
+
+
+def one_t_flat(**special):
+    """One-t records at every d1 = 13..50: 34 nA over a 340 nA gap (0.1 step), but those
+    named d{D} = (i_one, i_one_pair)."""
+    out = {d: (34e-9, -306e-9) for d in range(13, 51)}
+    out.update({int(k[1:]): v for k, v in special.items()})
+    return out
 
 
 def test_trim_residual_over_the_bracketing_gap(tmp_path, capsys):
@@ -620,3 +637,56 @@ def test_a_missing_or_garbled_trim_record_fails(tmp_path, capsys, case):
              "extra": lines + ["code = 13"]}[case]
     rc, figs, err = run(tmp_path, "trim", lines, capsys)
     assert rc == 1 and figs == {} and err.startswith("gaincell_post trim:")
+
+
+def test_trim_drift_over_the_supply_is_over_the_pair_there(tmp_path, capsys):
+    rc, figs, _ = run(tmp_path, "trim", trim_lines(), capsys)
+    assert rc == 0
+    assert figs["residual_vdd_1p1_steps"] == pytest.approx(30.0 / 280.0, rel=1e-5)
+    assert figs["residual_vdd_1p3_steps"] == pytest.approx(50.0 / 400.0, rel=1e-5)
+    assert "one_t_residual_steps" not in figs       # d1 = 13: no one-t records
+
+
+@pytest.mark.parametrize("special, worst, at", [
+    ({"d20": (100e-9, -240e-9), "d45": (200e-9, -1000e-9)}, 100 / 340, 20),
+    ({"d20": (200e-9, -1000e-9), "d45": (100e-9, -240e-9)}, 100 / 340, 45),
+])
+def test_one_t_residual_is_the_worst_d1_in_either_order(tmp_path, capsys, special, worst, at):
+    lines = trim_lines(d1=32, one_t=one_t_flat(**special))
+    figs = post.trim_figures(*post.read_trim(lines))
+    assert "error" not in figs
+    assert figs["one_t_residual_steps"] == pytest.approx(worst)
+    assert figs["one_t_residual_at"] == at
+
+
+@pytest.mark.parametrize("i_one, over", [(170.05e-9, 1), (169.95e-9, 0)])
+def test_one_t_counts_the_codes_just_past_half_a_step(tmp_path, capsys, i_one, over):
+    special = {"d30": (i_one, i_one - 340e-9)}
+    lines = trim_lines(d1=32, one_t=one_t_flat(**special))
+    rc, figs, _ = run(tmp_path, "trim", lines, capsys)
+    assert rc == 0 and figs["one_t_codes_over_half"] == over
+
+
+@pytest.mark.parametrize("d1, one_t, says", [
+    (32, None, "codes missing"),                            # d1 = 32 without its sweep
+    (13, {13: (1e-9, -3e-7)}, "not asked for"),             # a sweep at another d1
+    (32, {d: (1e-9, -3e-7) for d in range(13, 50)}, "codes missing"),   # cut short
+    (32, {**{d: (1e-9, -3e-7) for d in range(13, 51)}, 40: (1e-9, 1e-9)}, "no step"),
+])
+def test_a_missing_or_broken_one_t_sweep_fails(tmp_path, capsys, d1, one_t, says):
+    rc, figs, err = run(tmp_path, "trim", trim_lines(d1=d1, one_t=one_t), capsys)
+    assert rc == 1 and says in err
+
+
+@pytest.mark.parametrize("again_na, ok", [(300.03, True), (300.05, False), (299.95, False)])
+def test_the_mid_code_again_must_give_the_same_output(tmp_path, capsys, again_na, ok):
+    """The step is 340 nA: 1e-4 of it is 34 pA."""
+    rc, figs, err = run(tmp_path, "trim", trim_lines(i_mid_again=again_na * 1e-9), capsys)
+    assert (rc == 0) == ok
+    if not ok:
+        assert "mismatch" in err and "residual_steps" in figs
+
+
+def test_a_deck_choice_other_than_the_bracket_fails(tmp_path, capsys):
+    rc, figs, err = run(tmp_path, "trim", trim_lines(t_best=18, t_pair=17), capsys)
+    assert rc == 1 and "t_best" in err

@@ -176,7 +176,21 @@ def test_each_deck_says_first_what_it_measures(made, bench):
     paths, _ = made
     lines = paths[bench].read_text().splitlines()
     assert lines[2].startswith(f"* gaincell {bench} bench: ")
-    assert "benches/gaincell_post.py " + bench in "\n".join(lines[:6])
+    reader = "weave_ladder/trim.py" if bench == "trimscan" else "benches/gaincell_post.py " + bench
+    assert reader in "\n".join(lines[:6])
+
+
+@pytest.mark.parametrize("bench", gaincell.BENCHES)
+def test_only_the_benches_that_set_codes_by_alter_drop_the_gate_nodesets(made, bench):
+    """The trim and scan benches set codes by alter without reset: a gate nodeset would hold
+    the old code, so they have none and carry the shunt; every other bench has both the code's
+    gate nodesets and no shunt."""
+    paths, _ = made
+    text = paths[bench].read_text()
+    by_alter = bench in ("trim", "trimscan")
+    assert (".nodeset v(xdut.xtrim.g0)" in text) != by_alter
+    assert (".nodeset v(xdut.xcd1.g0)" in text) != by_alter
+    assert (f".option rshunt={gaincell._g(gaincell.RSHUNT_OHM)}" in text) == by_alter
 
 
 @pytest.mark.parametrize("bench", gaincell.BENCHES)

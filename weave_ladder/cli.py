@@ -7,6 +7,8 @@
     weave-ladder [--root DIR] mismatch [--samples N] [--workers N]
                                                              mismatch Monte Carlo and its fit
     weave-ladder [--root DIR] size SPEC [--out DIR]          the ladder unit from a specification
+    weave-ladder [--root DIR] trim [--samples N] [--workers N]
+                                                             the gain cell's trim over Monte Carlo
 
 DESIGN names the folder designs/DESIGN of the project root (--root, default: here), whose
 sizes.toml is the one source of sizes; --out is the folder the files are written to, relative
@@ -86,6 +88,17 @@ def cmd_mismatch(args):
     return mismatch.main(argv)
 
 
+def cmd_trim(args):
+    from weave_ladder import trim
+    argv = ["mc", "--samples", str(args.samples), "--work", args.work,
+            "--out", str(Path(args.root) / "data" / "mc") if args.out is None else args.out,
+            "--png", str(Path(args.root) / "docs" / "trim_mc.png") if args.png is None
+            else args.png]
+    if args.workers is not None:
+        argv += ["--workers", str(args.workers)]
+    return trim.main(argv)
+
+
 def cmd_size(args):
     from weave_ladder import engine
     argv = [args.spec, "--root", args.root] + (["--out", args.out] if args.out else [])
@@ -136,6 +149,21 @@ def parser():
     s.add_argument("--out", default=None, help="default: ROOT/data/char")
     s.add_argument("--work", default="build/mismatch/run", help="the runs' folders")
     s.set_defaults(func=cmd_mismatch)
+    from weave_ladder.trim import N_SAMPLES as TRIM_SAMPLES
+    s = sub.add_parser("trim", help="the gain cell's trim routine over the tool's own Monte "
+                       "Carlo (data/mc/trim_*.csv, docs/trim_mc.png)",
+                       description="Run the trim bench's routine over fixed seeds 1..N at tt "
+                       "at d1 = 13, 32 and 50, the drift of the code found at the extreme "
+                       "corners over seeds 1..40, the exhaustive cross-check at seed 1, and "
+                       "write the tables and the histogram.")
+    s.add_argument("--samples", type=positive_int, default=TRIM_SAMPLES,
+                   help=f"seeds 1..N (default {TRIM_SAMPLES})")
+    s.add_argument("--workers", type=positive_int, default=None,
+                   help="parallel ngspice runs (default: the cores, at most 4)")
+    s.add_argument("--out", default=None, help="the tables' folder (default: ROOT/data/mc)")
+    s.add_argument("--png", default=None, help="default: ROOT/docs/trim_mc.png")
+    s.add_argument("--work", default="build/trim/run", help="the runs' folders")
+    s.set_defaults(func=cmd_trim)
     s = sub.add_parser("size", help="size the ladder unit from a specification (specs/NAME.toml)",
                        description="Size the unit of the MOS R-2R divider from specs/NAME.toml "
                        "and the project's data (data/char), and write designs/NAME/sizes.toml, "

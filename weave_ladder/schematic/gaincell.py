@@ -421,7 +421,7 @@ def _braces(line):
 
 
 def _bench(gc, template, name, about, iin_value, first_code, nodes, sources=None,
-           labels=None, more_params=(), **extra):
+           labels=None, more_params=(), gate_nodesets=True, **extra):
     return _env().get_template(template).render(
         command=COMMAND, made_from=SOURCES, cell=CELL, bench=name, about=about,
         title=f"{DESIGN} {name} bench: {about[0]}", subtitle=(
@@ -436,7 +436,8 @@ def _bench(gc, template, name, about, iin_value, first_code, nodes, sources=None
         code_param=CODE_PARAM,
         start_params=start_lines(nodes)[0],
         nodesets=[_braces(l) for l in start_lines(nodes)[1]
-                  + nodeset_lines(digital_nodesets(gc))],
+                  + (nodeset_lines(digital_nodesets(gc)) if gate_nodesets else [])],
+        gate_nodesets=gate_nodesets, rshunt=_g(RSHUNT_OHM), rshunt_effect=RSHUNT_EFFECT,
         refresh=[(nodeset_param(path), path) for path, _ in nodes],
         first_code=_braces(str(first_code)),
         vref=_g(gc["vref_v"]),
@@ -562,28 +563,62 @@ def bench_noise_sch(gc, nodes):
                   datafile=NOISE_DATA)
 
 
+RSHUNT_OHM = 1e11              # the shunt of the benches that set codes by alter
+RSHUNT_EFFECT = ("2 pA and the trim's step by 60 pA (0.02 %) at\n* tt, d1 = 32: the output at t = 16 from 44.4510 to 44.4490 nA, the step t = 16 to 17 from\n* 354.527 to 354.467 nA (the trim bench with and without it, 2026-12-23)")
 TRIM_DATA = "gaincell_trim.txt"
 TRIM_D1_PARAM = "d1"           # signoff sets it from the rows' at = {d1 = [13, 32, 50]}
+ONE_T_D1 = 32                  # the d1 whose t the bench holds over every d1 (DR-17)
+TRIM_VDD_V = (1.1, 1.3)        # the supplies of the trim's drift
 
 
 def bench_trim_sch(gc, nodes):
     """The trim bench: at d1 = the parameter d1 (signoff's `at`), the routine of the gain
     cell's part 2 as an ngspice control block (untrimmed offset, the range's ends, successive
-    approximation on the bits of t, the code found and the next); data to TRIM_DATA for
-    benches/gaincell_post.py trim."""
+    approximation on the bits of t, the code found and the next), then the code found at
+    TRIM_VDD_V, the mid code again after those resets, and at d1 = ONE_T_D1 the code found
+    there at every d1 of CODES; every code by alter on the bit sources, so the deck holds no
+    gate nodeset; data to TRIM_DATA for benches/gaincell_post.py trim."""
     tbits = gc["tbits"]
     about = [f"the offset trim of {CELL} at d1 = the parameter {TRIM_D1_PARAM} (signoff sets it) by "
              f"its binary-search routine",
              f"ops at zero input: t = {gc['trim']['mid_code']} (untrimmed), 0 and {2 ** tbits - 1}, "
-             f"{tbits} successive-approximation steps on t, the code found and the one above; data "
-             f"to {TRIM_DATA}",
+             f"{tbits} successive-approximation steps on t, the code found and the one above; the "
+             f"code found at vdd {_g(TRIM_VDD_V[0])} and {_g(TRIM_VDD_V[1])} V, the mid code again, and at "
+             f"d1 = {ONE_T_D1} that code at every d1; data to {TRIM_DATA}",
              "benches/gaincell_post.py trim prints residual_steps (the residual over the gap of "
              "the two codes that bracket zero) and offset_over_halfrange (the untrimmed offset "
              "over the trim's reach on its side)"]
     return _bench(gc, "gaincell_trim.sch.j2", "trim", about, "0", f"{{{TRIM_D1_PARAM}}}",
-                  nodes, trim_param=TRIM_PARAM, mid=gc["trim"]["mid_code"],
-                  tmax=2 ** tbits - 1, msb_weight=2 ** (tbits - 1), tbits=tbits,
+                  nodes, gate_nodesets=False, trim_param=TRIM_PARAM,
+                  mid=gc["trim"]["mid_code"], tmax=2 ** tbits - 1, msb_weight=2 ** (tbits - 1),
+                  tbits=tbits, bits=gc["bits"], codes=list(CODES), one_t_d1=ONE_T_D1,
+                  vdd_lo=_g(TRIM_VDD_V[0]), vdd_hi=_g(TRIM_VDD_V[1]),
                   d1_text=f"the parameter {TRIM_D1_PARAM}", datafile=TRIM_DATA)
+
+
+SCAN_DATA = "gaincell_trimscan.txt"
+SCAN_STOP_PARAM = "scan_stop"  # the last d1 of the scan; the tool's decks set it and d1
+
+
+def bench_trimscan_sch(gc, nodes):
+    """The trim scan bench: the output at every trim code at each d1 from the parameter d1 to
+    the parameter scan_stop (a probe source holds it for the control block), each code by
+    alter; data to SCAN_DATA for weave_ladder/trim.py (the own check of the trim's steps and
+    the drift over corners). Not a signoff bench: the tool sets its parameters."""
+    tbits = gc["tbits"]
+    about = [f"the output of {CELL} at every trim code t = 0..{2 ** tbits - 1}, at each d1 from the "
+             f"parameter {TRIM_D1_PARAM} to the parameter {SCAN_STOP_PARAM}",
+             f"ops at zero input, each code set by alter on the bit sources; data to {SCAN_DATA}",
+             "weave_ladder/trim.py reads it: the trim's 31 steps (its own check) and its drift "
+             "over corners"]
+    sources = bench_sources(gc, "0") + [
+        _source("vsource.sym", f"V{SCAN_STOP_PARAM}",
+                rf"value=\{{{SCAN_STOP_PARAM}\}} savecurrent=false", -340, -300,
+                SCAN_STOP_PARAM, "GND")]
+    return _bench(gc, "gaincell_trimscan.sch.j2", "trimscan", about, "0",
+                  f"{{{TRIM_D1_PARAM}}}", nodes, sources=sources, gate_nodesets=False,
+                  tmax=2 ** tbits - 1, tbits=tbits, bits=gc["bits"], d1_param=TRIM_D1_PARAM,
+                  stop_param=SCAN_STOP_PARAM, datafile=SCAN_DATA)
 
 
 def files(gc, nodes):
@@ -595,7 +630,8 @@ def files(gc, nodes):
             "gaincell_idd.sch": bench_idd_sch(gc, nodes),
             "gaincell_thd.sch": bench_thd_sch(gc, nodes),
             "gaincell_noise.sch": bench_noise_sch(gc, nodes),
-            "gaincell_trim.sch": bench_trim_sch(gc, nodes)}
+            "gaincell_trim.sch": bench_trim_sch(gc, nodes),
+            "gaincell_trimscan.sch": bench_trimscan_sch(gc, nodes)}
 
 
 def all_files(root="."):
@@ -607,7 +643,7 @@ def all_files(root="."):
     return out
 
 
-BENCHES = ("gain", "ac", "idd", "thd", "noise", "trim")
+BENCHES = ("gain", "ac", "idd", "thd", "noise", "trim", "trimscan")
 
 
 def netlist_views(work, root="."):

@@ -184,21 +184,30 @@ against 0.1 %.
 
 ## Gain cell: rules set before it is built
 
-The gain cell (`wl_gaincell`) is not built yet. The second review of the plan (docs/review.md)
-sets these rules for it; each stands as a row on signoff/pending until its part is built.
+The second review of the plan (docs/review.md) set these rules for the gain cell
+(`wl_gaincell`); each stands as a row on signoff/pending until its part is built and met. The
+gain cell's own design notes give the figures.
 
-1. Trim over all gains (case 1): the offset that a transconductor input offset makes at vx
-   depends on the code, since CD1 and CD2 together load vx with 1.66 / 2R at d1 = 32 and
-   2.56 / 2R at d1 = 50. The trim acts on the input offset itself (for example by unbalancing
-   the transconductor's first stage) or the datasheet tells the user to store a trim code for
-   every d1. The trim bench finds one t at one d1 and holds the residual with that same t at
-   every d1 = 13..50; it does not trim afresh at each code.
-2. Trim step (case 2): a trim made as a 5-bit R-2R divider from vx to vref loads vx with a
-   conductance that jumps between neighbouring codes (1.20, 0.63, 1.13 / 2R at t = 23, 24,
-   25), so its steps are not monotone under an input offset. The trim is a set of
-   binary-weighted high-impedance current sources steered to vx or vref, or another form with
-   a monotone step; the bench takes the trim step as the output change from t = 0 to t = 31
-   over 31, not the gap around the chosen code.
+1. Trim over all gains (case 1; design review DR-17): the offset that the transconductor's
+   input offset makes at the output is that offset times G_vx(d1) x 64 / d2, where CD1 and CD2
+   together load vx with 1.66 / 2R at d1 = 32 and 2.56 / 2R at d1 = 50; the dividers' gate
+   current reaches it times 64 / d2 and the output copies' quiescent mismatch times 1. The trim
+   acts where the first of these arises, at the transconductor's fold nodes (wl_trim into f1,
+   f2), so its step follows G_vx x 64 / d2; the other two do not scale with it, so one t can't
+   null every source at every d1. The rows trim at their own d1, as the locked rows are written.
+   The trim bench prints, not as a row, the residual at every d1 = 13..50 with the one t found
+   at d1 = 32 (one_t_residual_steps); the datasheet tells the user to store a t per d1 unless
+   one t holds within half a step, and the row weave-ladder:miss:review2_trim_one_code stays on
+   signoff/pending with the best figure reached.
+2. Trim step (case 2; DR-16): a trim made as a 5-bit R-2R divider in triode from vx to vref
+   loads vx with a conductance that jumps between neighbouring codes (1.20, 0.63, 1.13 / 2R at
+   t = 23, 24, 25), so its steps are not monotone under an input offset. wl_trim's switches are
+   saturated into the fold nodes instead. The rows' step is the gap between the two codes that
+   bracket zero at that d1 (the row's "trim step measured at that code"); neither the gap around
+   the chosen code (a trim with a 3-step gap passes) nor the average step from t = 0 to 31 (a
+   good trim fails whenever the offset lands in a wide gap) serves. An own check
+   (weave_ladder/checks/trim_steps.py, `make check-trim-steps`) holds all 31 steps monotone,
+   each gap within 0.5 to 1.5 average steps, at every d1 and corner.
 3. vref (case 3): vref sinks and sources. The signal current into vref is iin (1 - d1/d2),
    bipolar: 28.5 uA peak at d1 = 13 for 10 uA peak out. The datasheet states the peak current
    in both directions over d1 = 13..50 at full output, trim current included.

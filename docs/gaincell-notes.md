@@ -14,7 +14,12 @@ the sizes did not change); **S2** `signoff run signoff/gaincell.toml`, whole, on
 (data/mc/cell_mc.csv: the gain bench's own deck at tt, seeds 1 to 200). With the offset trim
 in the cell (at its mid code, which moves no current; the gain cell's part 2, begun): **E4** the
 engine again, **S3** signoff again and **MC200b** the cell's Monte Carlo again, the same day; the
-tables below give S3, E4 and MC200b.
+tables below give S3, E4 and MC200b. The trim's runs, the same day: **S4** `signoff run
+signoff/gaincell.toml` with the trim bench's first form (codes by alterparam and reset); **T1**
+`signoff sim signoff/gaincell.toml trim --schematic`, the trim bench as it stands (codes by
+alter); **SC1** `python3 -m weave_ladder.trim scan` (build/trim/scan.csv, judged by `make
+check-trim-steps`); **TM1** `weave-ladder trim --samples 200` (data/mc/trim_mc.csv and
+trim_drift.csv, docs/trim_mc.png).
 
 ## Why the paper's OTA does not fit, and what does
 
@@ -256,7 +261,7 @@ design review DR-09) and the thd row's 0.08 to 0.22 % (worst ss -40 C).
 engine's choice, the most within 60 uA less 5 uA held for the trim and 3 uA margin (6 fingers,
 quiescent 5.9 to 10.6 uA a device).
 
-## The offset trim (the gain cell's part 2, begun; E4, S3)
+## The offset trim (the gain cell's part 2; E4, T1, SC1, TM1)
 
 The paper (section 3) adds a trim current at the transconductor's inputs. Here a 5-bit PMOS
 current divider, wl_trim, does it. It is the project's R-2R ladder of one unit
@@ -289,18 +294,29 @@ current divider, wl_trim, does it. It is the project's R-2R ladder of one unit
 
   A step up in t lowers the output.
 
-The routine is the `trim` bench's ngspice control block (signoff sets d1 = 13, 32, 50). It runs
-as follows:
+The routine is the `trim` bench's ngspice control block; signoff sets d1 = 13, 32 and 50 and
+runs each at the five corners and over 40 samples at tt. Every code is set by `alter` on the
+bit sources, without reset, so the deck holds no nodeset on a gate node: a nodeset there would
+hold the old code. A 100 Gohm shunt from every node to ground (ngspice's rshunt) keeps the
+direct Newton from failing at ss 125 C; it moves the output by 2 pA and the step by 60 pA at tt,
+d1 = 32 (the bench with and without it). The routine:
 1. The untrimmed output offset at the mid code, and the outputs at t = 0 and t = 31, which give
    the trim's own sense and its reach on each side.
 2. Five successive-approximation steps on the bits of t, MSB first. A bit is kept where the output
    has not yet crossed zero in the trim's sense.
 3. The code found and the one above it: the two codes that bracket zero. The one with the smaller
-   residual is taken.
+   residual is taken (t_best; the other is t_pair).
+4. Not for the rows: t_best and t_pair at vdd 1.1 and 1.3 V (alterparam vdd, reset); the mid
+   code again at the first vdd after those resets, which must give the first output (the run
+   kept its sample's mismatch: the post fails otherwise); and in the d1 = 32 runs, t_best and
+   t_pair at every d1 = 13..50.
 
 benches/gaincell_post.py trim prints residual_steps, the residual over that bracketing gap
-(design review DR-16), and offset_over_halfrange. An offset with no bracket fails the bench. On the
-schematic (S4: `signoff run signoff/gaincell.toml`, 2026-12-23):
+(design review DR-16), and offset_over_halfrange; an offset with no bracket fails the bench.
+With a bracket, the residual is at most half the gap by construction: the row checks that a
+bracket exists and is found.
+
+### The rows (T1)
 
 | row | limit | worst | where |
 |---|---|---|---|
@@ -308,14 +324,86 @@ schematic (S4: `signoff run signoff/gaincell.toml`, 2026-12-23):
 | trim_residual_mc | <= 0.5 steps | 0.493 | tt, d1 = 50, sample 8 |
 | trim_range | mean -/+ 3 sigma within +-1 half range | -0.545 | tt, d1 = 13 (40 samples) |
 
-Over the 40 samples the untrimmed offset has a sigma of 921, 954 and 3180 nA at d1 = 13, 32 and
-50. The trim's step measured at tt is 339, 355 and 1304 nA at those codes, against E4's 324, 338
-and 1244 nA (predictions.csv). The trim acts at the input, so its output step scales with
-G_vx x 64 / d2.
+At every corner the nominal cell trims to the mid code 16:
 
-With a bracket, the residual is at most half the gap by construction. The row checks that a
-bracket exists and is found. The width of each gap is for the own check of the 31 steps, which is
-not built yet, nor are these:
-- `weave-ladder trim`, over the tool's own Monte Carlo;
-- the one-t residual over every d1;
-- the drift over corners.
+| corner | residual, d1 = 13 / 32 / 50 (steps) | step, d1 = 13 / 32 / 50 (nA) |
+|---|---|---|
+| tt | 0.140 / 0.125 / 0.140 | 339 / 354 / 1304 |
+| ss_cold | 0.190 / 0.188 / 0.190 | 343 / 359 / 1319 |
+| ss_hot | 0.184 / 0.175 / 0.184 | 249 / 260 / 957 |
+| ff_cold | 0.112 / 0.088 / 0.112 | 462 / 483 / 1776 |
+| ff_hot | 0.035 / 0.192 / 0.035 | 237 / 247 / 909 |
+
+Over signoff's 40 samples at tt the untrimmed offset has a sigma of 921, 954 and 3180 nA at
+d1 = 13, 32 and 50, the codes found run from 9 to 23 (10 to 24 at d1 = 50), and the bracketing
+gap from 270 to 359, 216 to 373 and 793 to 1374 nA. The trim acts at the input, so its output
+step scales with G_vx x 64 / d2.
+
+### The 31 steps (SC1, `make check-trim-steps`)
+
+The scan bench `trimscan` sets every t = 0..31 at every d1 = 13..50 by alter; `python3 -m
+weave_ladder.trim scan` runs the nominal cell at the five corners (4 runs a corner, 146 s on
+two workers). The own check (weave_ladder/checks/trim_steps.py) holds every gap in the trim's
+sense and within 0.5 to 1.5 of the average step at each corner and d1. All 190 scans pass:
+the gaps lie between 0.778 (ff_hot, d1 = 50, t = 15 -> 16) and 1.063 (ss_hot, d1 = 50,
+t = 30 -> 31) of the average. The pending row of the second review's case 2 leaves the list.
+
+| d1 at tt | 13 | 32 | 50 |
+|---|---|---|---|
+| average step, measured (nA) | 334.2 | 349.2 | 1285.7 |
+| step, E4 (nA) | 323.7 | 338.2 | 1243.8 |
+| reach from t = 16 to t = 0 / t = 31 (uA) | +5.28 / -5.08 | +5.51 / -5.31 | +20.28 / -19.58 |
+
+E4's step is 0.967 to 0.969 of the measured one at every d1 = 13..50, inside the check's 20 %.
+
+### One t over every d1 (design review DR-17)
+
+The transconductor's offset reaches the output times G_vx(d1) x 64 / d2, as the trim does; the
+gate current reaches it times 64 / d2 and the copies' mismatch times 1. So one t holds where
+the transconductor's offset dominates:
+- The nominal cell: the code found at d1 = 32 (16 at every corner) holds within 0.19 step at
+  every d1 and corner (SC1: 0.143 at tt, 0.190 ss_cold, 0.186 ss_hot, 0.118 ff_cold, 0.192
+  ff_hot; T1 prints the same, one_t_residual_steps).
+- A mismatch sample does not: over signoff's 40 samples, 0.145 to 1.93 steps at worst over
+  d1 (T1); over the tool's 200 samples, up to 2.81 steps, and only 47 of 200 samples hold one t
+  within half a step at every d1 (TM1).
+
+The rows trim at their own d1. The datasheet will tell the user to store a t per d1: one t
+holds within half a step in about a quarter of the samples. The row
+weave-ladder:miss:review2_trim_one_code stays with 2.81 steps (TM1).
+
+### Drift of a trim made once (T1, TM1)
+
+The code found at tt and 1.2 V, held while the supply or the corner moves, in steps of the
+bracketing gap there:
+
+| d1 | vdd 1.1 V | vdd 1.3 V | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| 13 | 1.07 | 1.01 | 2.22 | 1.35 | 1.23 | 2.05 |
+| 32 | 1.43 | 0.98 | 2.24 | 1.33 | 1.23 | 2.16 |
+| 50 | 0.80 | 0.60 | 1.66 | 1.68 | 1.02 | 2.36 |
+
+Worst over the 200 samples (supply) and samples 1 to 40 (corners, the same seeds at each). The
+nominal cell drifts much less (0.46 step at worst, ff_hot at 1.3 V; T1). A trim set once drifts
+by up to 1.4 steps over the supply and 2.4 steps over the corners, so the receiver sets t again
+as it tracks the DC level, as the paper's DSP does (section 3).
+
+### `weave-ladder trim` (TM1)
+
+The same bench deck over the tool's own Monte Carlo: the kit's mos_tt_mismatch section with
+`.option seed=SEED`, seeds 1 to 200, at d1 = 13, 32 and 50 (1190 s on 6 workers; a first run
+of the same command made the same tables, row for row). The tool's
+seeds are not signoff's samples: signoff's header also draws the other device libraries'
+mismatch, so sample N differs between the two.
+
+| d1 | offset mean (nA) | offset sigma (nA) | mean step (nA) | codes | worst residual (steps) |
+|---|---|---|---|---|---|
+| 13 | 36.0 | 840 | 333 | 9 to 24 | 0.493 |
+| 32 | 33.1 | 870 | 348 | 9 to 23 | 0.500 |
+| 50 | 187 | 2917 | 1282 | 10 to 24 | 0.498 |
+
+Mean -/+ 3 sigma of the offset lies within -0.48 to +0.50 of the reach at every d1. At seed 1 a
+scan of all 32 codes finds the routine's code at each d1 (the cross-check; the command fails
+otherwise). The histogram is docs/trim_mc.png.
+
+![trim Monte Carlo](trim_mc.png)

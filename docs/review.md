@@ -16,12 +16,14 @@ project's own findings, and the cases of the second review of the plan.
 | DR-08 | common centroid impossible with single-unit elements | tests/test_sizes.py::test_units_per_element_even_and_at_least_two (sizes refuse an element under 2 units); tests/test_layout.py::test_placement_point_symmetric; `make check-placement` (weave_ladder/checks/placement.py reads the GDS: every element's centroid within a tenth of the pitch of the array centre) with the fault swapped_units; `make check-layout-rules` with the faults no_end_dummy and no_guard_ring | handled |
 | DR-09 | no headroom budget for 20 uA pp | the engine solves the transconductor at +-10 uA with CD2's input where the ladder puts it (weave_ladder/comp.py swing_check) and refuses a swing that takes a copy out of saturation (tests/test_gaincell_engine.py::test_a_swing_that_saturates_a_copy_is_refused: 10 uA holds, 20 uA is refused); the margins per corner are in designs/gaincell/corners.csv; both copies cascoded; the gain cell's `thd` bench prints CD2's node extremes (0.408 to 0.496 V at ss 125 C on the schematic, `signoff sim signoff/gaincell.toml thd --schematic`, 2026-12-23) | handled in the engine and on the schematic; after extraction with the layout |
 | DR-10 | a trim range of 3 sigma_pred fails the 40-sample row half the time | the engine's trim sizing (weave_ladder/comp.py trim_need_a): the shorter side moves \|mean\| + 4.4 sigma of the predicted untrimmed offset at every d1 plus the gate-current offset at ff_hot (specs/gaincell.toml trim.range_sigmas; tests/test_trim_engine.py); gaincell `trim` bench | built: the `trim` bench's trim_range row, mean -/+ 3 sigma at -0.545 half ranges at worst over 40 samples (S4, on the schematic) |
-| DR-11 | gate tunnelling current reads as ratio error | dac6 `dc` bench: incremental ratio from 0 and 10 uA, `offset_na` printed (tests/test_dac6_dc.py; `signoff run signoff/dac6.toml`); gate current per gate area in every characterisation table (data/char, docs/char.md) | handled in the dac6 bench and the characterisation; the trim that must reach the offset is not built yet |
+| DR-11 | gate tunnelling current reads as ratio error | dac6 `dc` bench: incremental ratio from 0 and 10 uA, `offset_na` printed (tests/test_dac6_dc.py; `signoff run signoff/dac6.toml`); gate current per gate area in every characterisation table (data/char, docs/char.md) | handled in the dac6 bench and the characterisation; the trim's range holds the gate-current offset at ff 125 C (the engine adds it to the range; the trim bench at ff_hot finds a bracket at every row d1, residual at most 0.192 step, run T1) |
 | DR-12 | CI budget was written for 8 cores | docs/ci-budget.md: `make test` stages timed on two cores; the 200-sample Monte Carlo of the mismatch fit (data/char/mismatch*) and of the prediction test (data/mc) committed as data with seeds, CI re-running three seeds of each and re-fitting from the data (tests/test_mismatch.py, tests/test_montecarlo.py, `make check-predict`) | dac6 flow and the ladder's Monte Carlo handled; the gain cell open |
 | DR-13 | a met row can come back | weave_ladder/checks/pending_history.py, run by `make check-pending` in `make test`; tests/test_pending_history.py | handled |
 | DR-14 | a loop gain of 40 at d1 = 50 misses the gain row | the engine computes the loop's share of the gain error from the complex T of its loop model (designs/gaincell/predictions.csv, loop_err_db: at most 0.019 dB) and holds |T(10 kHz)| >= 100 at d1 = 50 at every corner (loop.t_min; the lowest 123 at ss -40 C); both copies cascoded on both sides for the copy ratio; the loop bench measures T per code and corner | handled in the engine and the loop bench; the cell's gain row comes with its schematic |
 | DR-15 | the window, headroom, T, phase margin and bandwidth at every corner | the ladder's input window: the engine checks it at all five corners and names the binding one (designs/dac6/sizes.toml); tests/test_engine_points.py::test_window; the transconductor: the engine's DC solve, swing check, loop gain, phase margin and closed-loop bandwidth at all five corners, the binding ones named (`weave-ladder size specs/gaincell.toml`; the gain cell's design notes, part 1, sections Headroom and The loop); the loop bench at all five corners against them (the prediction test) | handled for the ladder and the transconductor |
-| DR-18 | the trim needs figures and a port that no earlier order builds | wl_ota has the trim port f1, f2 (its fold nodes) and itrim (the trim's feed MTF), all pins of the cell, where wl_trim connects (tests/test_gaincell_schematic.py::test_the_trim_takes_itrim_into_the_fold_nodes_from_the_t_pins); the engine reserves 5 uA of the 60 uA for the trim (budget.trim_reserve_ua) and predicts the input offset (mean, sigma per corner: designs/gaincell/corners.csv), the output offset per d1 and corner from every device's mismatch through the closed loop, the dividers' gate-current offset and the copies' quiescent mismatch (predictions.csv), from which it sizes the trim | handled; the trim's bench and routine are the rest of the gain cell's part 2 |
+| DR-16 | neither definition of the trim step works | benches/gaincell_post.py trim: the residual over the gap of the two codes that bracket zero at that d1, and no bracket fails (tests/test_gaincell_benches.py::test_trim_residual_over_the_bracketing_gap, test_trim_without_a_bracket_fails); the own check of all 31 steps, monotone and each gap within 0.5 to 1.5 average steps at every d1 and corner (weave_ladder/checks/trim_steps.py, `make check-trim-steps`, on the scan of every code; tests/test_trim_steps.py) | handled on the schematic: gaps 0.778 to 1.063 of the average over 5 corners x 38 d1 (run SC1 of the gain cell's design notes) |
+| DR-17 | one t cannot null every offset source at every d1 | the rows trim at their own d1; the trim bench's d1 = 32 runs print the residual at every d1 = 13..50 with the code found there (one_t_residual_steps) and every run the code found at vdd 1.1 and 1.3 V (tests/test_gaincell_benches.py::test_one_t_residual_is_the_worst_d1_in_either_order, test_trim_drift_over_the_supply_is_over_the_pair_there); `weave-ladder trim` holds the code found at tt at the four extreme corners (data/mc/trim_drift.csv) | measured: the nominal cell holds one t within 0.19 step at every d1 and corner (runs T1, SC1); a mismatch sample does not (ONE_T_FIGURE): the row `weave-ladder:miss:review2_trim_one_code` stays with that figure, and the datasheet will tell the user to store a t per d1 |
+| DR-18 | the trim needs figures and a port that no earlier order builds | wl_ota has the trim port f1, f2 (its fold nodes) and itrim (the trim's feed MTF), all pins of the cell, where wl_trim connects (tests/test_gaincell_schematic.py::test_the_trim_takes_itrim_into_the_fold_nodes_from_the_t_pins); the engine reserves 5 uA of the 60 uA for the trim (budget.trim_reserve_ua) and predicts the input offset (mean, sigma per corner: designs/gaincell/corners.csv), the output offset per d1 and corner from every device's mismatch through the closed loop, the dividers' gate-current offset and the copies' quiescent mismatch (predictions.csv), from which it sizes the trim; its predicted step per d1 against the measured average step at tt, every d1 (`make check-trim-steps`: 0.967 to 0.969 of the measured, run SC1) | handled: the trim, its bench and routine are built (the gain cell's design notes, section The offset trim) |
 
 ## Findings of this project
 

@@ -22,6 +22,12 @@ Two runs:
   exit 0, `SIGNOFF PASS dac6`, `SIGNOFF OPEN gaincell` (open: its spec rows, on the trim and the
   layout); pytest and signoff's stages timed by their own output.
 
+- run W5: the whole `.ci/run` at commit a1d27bd (the gain cell's offset trim whole: the trim
+  bench with the one-t sweep and the supply's drift, the scan and `make check-trim-steps`, the
+  trim's Monte Carlo short form), on 2026-12-23: 47.5 minutes wall (2851 s; 82.7 core-minutes of
+  user time), exit 0, `SIGNOFF PASS dac6`, `SIGNOFF OPEN gaincell` (open: its spec rows, on the
+  layout and the Verilog-A model); pytest and signoff's stages timed by their own output.
+
 | stage | command | minutes (wall, 2 cores) | core-minutes | budget (core-min) | run |
 |---|---|---|---|---|---|
 | install | `python3 -m pip install -e .` (packages already in this machine's pip cache) | 0.24 | 0.5 | 3 | S |
@@ -43,6 +49,12 @@ Two runs:
 | signoff dac6 | `signoff run signoff/dac6.toml`: spec 635 s, faults 117 s (six) | about 13.5 | 27 | 15 | W4 |
 | signoff gaincell | `signoff run signoff/gaincell.toml` on the schematic: spec 521 s (gain, ac, idd, thd, noise at 5 corners, gain over 40 samples), faults 98 s (two) | about 10.5 | 21 | 60 | W4 |
 | total | `.ci/run` | 30.5 | 61 | 120 | W4 |
+| unit tests | `python3 -m pytest -q` (1142 tests: W4's, the trim bench's post, the trim scan's reader, the scan against the routine at tt, d1 = 13, and the trim Monte Carlo's short form at seed 1) | 8.2 | 16.4 | 5 + 10 | W5 |
+| trim step check | `make check-trim-steps`: the scan of every code, d1 and corner (103 s) and its check | 1.8 | 3.5 | (in the 10) | W5 |
+| prediction test and own checks | `make check-predict`, `check-pending`, `check-placement`, `check-layout-rules`, with install and build | under 2 (what the whole leaves) | under 4 | (in the 10) | W5 |
+| signoff dac6 | `signoff run signoff/dac6.toml`: spec 654 s, faults 137 s (six) | about 13.5 | 27 | 15 | W5 |
+| signoff gaincell | `signoff run signoff/gaincell.toml` on the schematic: spec 1223 s (W4's benches and the trim bench at 5 corners and d1 = 13, 32, 50, over 40 samples), faults 128 s (two) | about 22.5 | 45 | 60 | W5 |
+| total | `.ci/run` | 47.5 | 95 | 120 | W5 |
 
 Inside signoff dac6 (its report, run W): drc 8 s, lvs 1 s, pex 5 s, spec 280 s (the dc bench at
 5 corners and 40 mismatch samples on the netlist with wire R and C), faults 66 s (metal1_link,
@@ -69,3 +81,10 @@ After run W4 the gain cell gained its offset trim and the `trim` bench (its rout
 32 and 50, at 5 corners and over 40 samples: 135 runs of about 12 ops each). On 8 cores the gain
 cell's spec stage went from 158 s to 264 s (`signoff run signoff/gaincell.toml`, 2026-12-23); it
 was not timed on two cores yet.
+
+In run W5 the trim bench takes about 700 s of signoff gaincell's spec stage on two cores: 123
+runs, of which the 41 at d1 = 32 sweep one code over every d1 (76 ops each), and some mismatch
+samples fall back to gmin stepping there when d1 moves (the gain cell's design notes, section
+The offset trim). The total leaves 12.5 minutes of the 60: the gain cell's layout (drc, lvs,
+extraction and its rows on the extracted netlist) must fit in it, or the benches be cut.
+

@@ -57,7 +57,8 @@ build/netlist/%.spice: build/xschem/dac6.stamp | xschem-home kit
 build/netlist/wl_ota.spice build/netlist/wl_trim.spice build/netlist/ota_dc.spice: build/xschem/gaincell.stamp
 
 # the gain cell wl_gaincell (two wl_dac6 and wl_ota: its netlist holds their subcircuits after
-# its own, as signoff reads a hierarchical schematic) and its benches gain, ac, idd, thd and noise; the
+# its own, as signoff reads a hierarchical schematic) and its benches gain, ac, idd, thd, noise, trim
+# and trimscan; the
 # benches' nodesets are the sizing engine's op at tt, so the views follow specs/gaincell.toml
 # and the divider's sizes too (weave_ladder/schematic/gaincell.py)
 GAINCELL_BENCHES := gaincell_gain gaincell_ac gaincell_idd gaincell_thd gaincell_noise gaincell_trim gaincell_trimscan

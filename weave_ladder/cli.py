@@ -159,7 +159,8 @@ def parser():
     s.add_argument("--samples", type=positive_int, default=TRIM_SAMPLES,
                    help=f"seeds 1..N (default {TRIM_SAMPLES})")
     s.add_argument("--workers", type=positive_int, default=None,
-                   help="parallel ngspice runs (default: the cores, at most 4)")
+                   help="parallel ngspice runs (default: the cores, at most 4; never more "
+                   "than the cores)")
     s.add_argument("--out", default=None, help="the tables' folder (default: ROOT/data/mc)")
     s.add_argument("--png", default=None, help="default: ROOT/docs/trim_mc.png")
     s.add_argument("--work", default="build/trim/run", help="the runs' folders")

@@ -30,7 +30,6 @@ post refuses (no bracket, a lost mismatch) ends the command with one line and ex
 """
 import argparse
 import importlib.util
-import math
 import os
 import re
 import sys
@@ -44,7 +43,7 @@ import pandas as pd
 
 from weave_ladder import kit, spice, tables
 from weave_ladder.files import write_all
-from weave_ladder.montecarlo import CELL_OPTIONS, netlist_hash
+from weave_ladder.montecarlo import CELL_OPTIONS, McError, netlist_hash, parse_line
 from weave_ladder.tables import seeds_text
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -153,16 +152,10 @@ def read_scan(lines, first, last, source="scan"):
         s = line.strip()
         if not s or s.startswith("*"):
             continue
-        parts = s.split("=")
-        if len(parts) != 2:
-            raise TrimError(f"{source}:{n}: not a 'name = value' line: {s!r}")
-        name = parts[0].strip()
         try:
-            value = float(parts[1])
-        except ValueError:
-            raise TrimError(f"{source}:{n}: bad number in {s!r}") from None
-        if not math.isfinite(value):
-            raise TrimError(f"{source}:{n}: value is not finite")
+            name, value = parse_line(s, f"{source}:{n}")
+        except McError as err:
+            raise TrimError(str(err)) from None
         if name != ("code", "t", "i_scan")[len(triple)]:
             raise TrimError(f"{source}:{n}: {name} out of place")
         triple.append(value)
@@ -207,13 +200,13 @@ def run_routine(job):
     post = _post()
     try:
         post.check_log(Path(folder) / "trim.log")
-        fig = post.trim_figures(*post.read_trim(lines, source))
+        rec, one_t = post.read_trim(lines, source)
+        fig = post.trim_figures(rec, one_t)
     except post.DataError as err:
         raise TrimError(f"seed {seed} d1 {d1}: {err}") from None
     if "error" in fig:
         raise TrimError(f"seed {seed} d1 {d1}: {fig['error']}")
     step = 1e-9 * fig["trim_step_na"]
-    rec = post.read_trim(lines, source)[0]
     return {"seed": seed, "d1": d1, "offset_a": rec["i_mid"], "trim_code": fig["trim_code"],
             "trim_pair": round(rec["t_pair"]), "residual_steps": fig["residual_steps"],
             "step_a": step, "offset_over_halfrange": fig["offset_over_halfrange"],
@@ -291,6 +284,8 @@ def mc(seeds, out=DEFAULT_OUT, png=DEFAULT_PNG, work=DEFAULT_WORK, routine=ROUTI
        command="weave-ladder trim"):
     """The routine over `seeds` at tt, the drift of the t found at tt over drift_seeds at the
     extreme corners, the cross-check at CROSS_SEED; writes the two tables and the histogram."""
+    if CROSS_SEED not in seeds:
+        raise TrimError(f"the cross-check's seed {CROSS_SEED} is not among the seeds")
     cs = corners(limits)
     drift_seeds = [s for s in seeds if s <= DRIFT_SAMPLES] if drift_seeds is None else drift_seeds
     jobs = [(s, d, str(routine), str(Path(work) / f"routine_s{s}_d{d}"), cs[TYPICAL])
@@ -301,8 +296,6 @@ def mc(seeds, out=DEFAULT_OUT, png=DEFAULT_PNG, work=DEFAULT_WORK, routine=ROUTI
     # the cross-check: every code at one sample
     cross = [(TYPICAL, CROSS_SEED, d, d, str(scan_netlist),
               str(Path(work) / f"cross_s{CROSS_SEED}_d{d}"), cs[TYPICAL]) for d in ROW_D1]
-    if CROSS_SEED not in seeds:
-        raise TrimError(f"the cross-check's seed {CROSS_SEED} is not among the seeds")
     for job, data in _pool(run_scan, cross, workers, "cross-check"):
         d = job[2]
         found, routine_code = best_code(data[d]), code[(CROSS_SEED, d)][0]

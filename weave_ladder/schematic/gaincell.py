@@ -437,7 +437,7 @@ def _bench(gc, template, name, about, iin_value, first_code, nodes, sources=None
         start_params=start_lines(nodes)[0],
         nodesets=[_braces(l) for l in start_lines(nodes)[1]
                   + (nodeset_lines(digital_nodesets(gc)) if gate_nodesets else [])],
-        gate_nodesets=gate_nodesets, rshunt=_g(RSHUNT_OHM), rshunt_effect=RSHUNT_EFFECT,
+        gate_nodesets=gate_nodesets, rshunt=_g(RSHUNT_OHM),
         refresh=[(nodeset_param(path), path) for path, _ in nodes],
         first_code=_braces(str(first_code)),
         vref=_g(gc["vref_v"]),
@@ -564,7 +564,6 @@ def bench_noise_sch(gc, nodes):
 
 
 RSHUNT_OHM = 1e11              # the shunt of the benches that set codes by alter
-RSHUNT_EFFECT = ("2 pA and the trim's step by 60 pA (0.02 %) at\n* tt, d1 = 32: the output at t = 16 from 44.4510 to 44.4490 nA, the step t = 16 to 17 from\n* 354.527 to 354.467 nA (the trim bench with and without it, 2026-12-23)")
 TRIM_DATA = "gaincell_trim.txt"
 TRIM_D1_PARAM = "d1"           # signoff sets it from the rows' at = {d1 = [13, 32, 50]}
 ONE_T_D1 = 32                  # the d1 whose t the bench holds over every d1 (DR-17)
@@ -622,7 +621,7 @@ def bench_trimscan_sch(gc, nodes):
 
 
 def files(gc, nodes):
-    """{file name: xschem text} of the cell, its symbol and its five benches; nodes the
+    """{file name: xschem text} of the cell, its symbol and its benches (BENCHES); nodes the
     benches' nodesets (nodesets())."""
     return {f"{CELL}.sch": cell_sch(gc), f"{CELL}.sym": cell_sym(gc),
             "gaincell_gain.sch": bench_gain_sch(gc, nodes),

@@ -1,5 +1,5 @@
 {% extends "gaincell_bench.sch.j2" %}
-{% from "gaincell_codes.j2" import set_code -%}
+{% from "gaincell_codes.j2" import set_code, code_of -%}
 {% block control -%}
 * the routine: the untrimmed offset at the mid code {{ mid }}, both ends of the range, then
 * {{ tbits }} successive-approximation steps on the bits of t (MSB first: keep a bit where the output
@@ -21,7 +21,7 @@ reset
 op
 let const.vdd_v = v(vdd)
 let const.vdd_now = const.vdd_v
-let const.d1 = floor(({% for k in range(bits - 1, -1, -1) %}{{ 2 ** k }} * @vd{{ k }}[dc]{{ " + " if k else "" }}{% endfor %}) / @vdd[dc] + 0.5)
+let const.d1 = {{ code_of("vd", bits) }}
 let const.i_mid = i(vout)
 destroy all
 {{ set_code("vt", tbits, "0") -}}

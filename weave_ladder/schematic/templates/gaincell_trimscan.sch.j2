@@ -1,5 +1,5 @@
 {% extends "gaincell_bench.sch.j2" %}
-{% from "gaincell_codes.j2" import set_code -%}
+{% from "gaincell_codes.j2" import set_code, code_of -%}
 {% block control -%}
 * the scan: at every d1 from the parameter {{ d1_param }} to the parameter {{ stop_param }} (read off the
 * probe source V{{ stop_param }}), the output at every trim code t = 0..{{ tmax }}, each code set by alter on the
@@ -12,7 +12,7 @@ let {{ name }} = 0
 reset
 op
 let const.vdd_now = v(vdd)
-let const.code = floor(({% for k in range(bits - 1, -1, -1) %}{{ 2 ** k }} * @vd{{ k }}[dc]{{ " + " if k else "" }}{% endfor %}) / @vdd[dc] + 0.5)
+let const.code = {{ code_of("vd", bits) }}
 let const.stop = floor(@v{{ stop_param }}[dc] + 0.5)
 destroy all
 while const.code <= const.stop

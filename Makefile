@@ -57,11 +57,12 @@ build/netlist/%.spice: build/xschem/dac6.stamp | xschem-home kit
 build/netlist/wl_ota.spice build/netlist/wl_trim.spice build/netlist/ota_dc.spice: build/xschem/gaincell.stamp
 
 # the gain cell wl_gaincell (two wl_dac6 and wl_ota: its netlist holds their subcircuits after
-# its own, as signoff reads a hierarchical schematic) and its benches gain, ac, idd, thd, noise, trim
-# and trimscan; the
+# its own, as signoff reads a hierarchical schematic) and its benches gain, ac, idd, thd, noise, trim,
+# trimscan and startup; the
 # benches' nodesets are the sizing engine's op at tt, so the views follow specs/gaincell.toml
 # and the divider's sizes too (weave_ladder/schematic/gaincell.py)
-GAINCELL_BENCHES := gaincell_gain gaincell_ac gaincell_idd gaincell_thd gaincell_noise gaincell_trim gaincell_trimscan
+GAINCELL_BENCHES := gaincell_gain gaincell_ac gaincell_idd gaincell_thd gaincell_noise gaincell_trim \
+	gaincell_trimscan gaincell_startup
 build/xschem/gaincell.stamp: designs/dac6/sizes.toml specs/gaincell.toml \
 	$(wildcard data/char/*.csv data/char/*.json)
 build/netlist/wl_gaincell.spice $(GAINCELL_BENCHES:%=build/netlist/%.spice): build/xschem/gaincell.stamp
@@ -202,6 +203,15 @@ update-views: schematics
 .PHONY: mc-long
 mc-long: build/netlist/wl_dac6.spice build/netlist/gaincell_gain.spice | kit
 	$(PYTHON) -m weave_ladder.montecarlo all --samples 200 --workers 4 --out data/mc
+
+# The operating-range crossings: the short benches of both blocks at the cases outside the
+# specification's corners and the gain cell's start-up bench at its corners, through signoff sim
+# (benches/crossings.py: data/crossings/gaincell.csv, dac6.csv and table.md, committed; outside
+# `make all` and CI). CROSSINGS_WORKERS runs at once, one core each.
+CROSSINGS_WORKERS ?= 4
+.PHONY: crossings
+crossings: gaincell-netlists build/netlist/wl_dac6.spice build/netlist/dac6_dc.spice layout | kit
+	$(PYTHON) benches/crossings.py --workers $(CROSSINGS_WORKERS)
 
 # The transconductor's benches (weave_ladder/otabench.py) at one corner (OTA_CORNER, default tt)
 # or, `ota-all`, both benches at every corner on separate workers; outside `make all`.

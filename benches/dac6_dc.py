@@ -14,8 +14,10 @@ Run as the bench's post script from the project root, it reads $SIGNOFF_DIR/dac6
 `python3 benches/dac6_dc.py PATH` reads PATH. The data file holds 'name = value' lines
 (ngspice print): iin_i0 and iin_i1 first, then for each code `code` followed by iout_i0,
 idump_i0, iout_i1 and idump_i1 (A); lines starting with '*' are comments. A missing file, a
-line of any other form, a missing, repeated or incomplete code, or a ratio that is not
-positive stops the script with a message on stderr and exit status 1; it prints no figure then.
+line of any other form, a missing, repeated or incomplete code, a code where out and dump do
+not carry the input's step (KCL_REL: an operating point that did not settle), or a ratio that is
+not positive stops the script with a message on stderr and exit status 1; it prints no figure
+then.
 """
 import math
 import os
@@ -104,6 +106,22 @@ def read_data(lines, source="data"):
     return header["iin_i0"], header["iin_i1"], records
 
 
+KCL_REL = 1e-3                     # out + dump must carry the input's step within this
+
+
+def check_kcl(iin_i0_a, iin_i1_a, records):
+    """Out and dump together must carry the step of the input current at every code: a
+    difference beyond KCL_REL of the step is an op that did not settle (ngspice's transient
+    fallback can end with charge still moving), and raises DataError naming the code."""
+    step = iin_i1_a - iin_i0_a
+    for d in sorted(records):
+        r = records[d]
+        got = (r["iout_i1"] + r["idump_i1"]) - (r["iout_i0"] + r["idump_i0"])
+        if abs(got - step) > KCL_REL * abs(step):
+            raise DataError(f"code {d}: out and dump carry {got * 1e6:.4f} uA of the input's "
+                            f"{step * 1e6:.4f} uA step: an operating point did not settle")
+
+
 def incremental_ratio(iin_i0_a, iin_i1_a, iout_i0_a, iout_i1_a):
     """F = dIout / dIin between the two input currents."""
     return (iout_i1_a - iout_i0_a) / (iin_i1_a - iin_i0_a)
@@ -145,6 +163,7 @@ def offset_na(records):
 
 def figures(iin_i0_a, iin_i1_a, records):
     """[(name, value)] in the units of the specification rows."""
+    check_kcl(iin_i0_a, iin_i1_a, records)
     f = ratios(iin_i0_a, iin_i1_a, records)
     return [("ratio_err_db", ratio_err_db(f)), ("dnl_lsb", dnl_lsb(f)),
             ("inl_lsb", inl_lsb(f)), ("offset_na", offset_na(records))]

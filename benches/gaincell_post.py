@@ -1,5 +1,5 @@
-"""The gain cell's benches gain, ac, idd, thd, noise and trim: figures from the data their decks
-wrote.
+"""The gain cell's benches gain, ac, idd, thd, noise, trim and startup: figures from the data
+their decks wrote.
 
 Prints, in the units of the specification rows (the gain cell's locked limits):
 
@@ -20,6 +20,8 @@ Prints, in the units of the specification rows (the gain cell's locked limits):
                         vref must source
            vref_sink_ua_dN    minus the most negative one: the peak current that vref must sink
                         (either negative where the current never flows that way)
+           iin_min_v_dN, iin_max_v_dN  the least and the greatest v(iin), CD1's input node, at
+                        d1 = N (its window at d1 = 13, 38.5 uA peak in)
     noise  noise_na     the output noise current, rms from 1 kHz to 1 MHz (ngspice's
                         onoise_total of 1 ohm x i(Vout)), at d1 = 50, nA (stretch row noise)
            noise_na_dN  the same at d1 = N (32, 13), for information
@@ -43,6 +45,13 @@ Prints, in the units of the specification rows (the gain cell's locked limits):
            No bracket (the output does not change sign between t and t + 1 in the trim's own
            sense: an offset beyond the range, or steps that are not monotone there) fails the
            bench after offset_over_halfrange is printed.
+    startup up_dN       1 where the cell came up at d1 = N (13, 32, 50) after vdd rose from 0 in
+                        10 us: the output's DC current averaged over 30 to 40 us within 100 nA of
+                        the same code's op, and the supply current within 1 % of the op's; else 0
+           iout_err_na_dN  |output after the ramp - output at the op|, nA
+           iout_na_dN, iout_op_na_dN  the output's DC current after the ramp and at the op, nA
+           idd_ua_dN, idd_op_ua_dN  the supply current -i(Vdd) after the ramp and at the op, uA
+           codes_down   how many of the codes did not come up
 
 and, as '*' lines, the code where each figure is set (gain: and the range of the output's DC
 current at zero input over the codes, for information). The thd bench's figures here are for
@@ -77,7 +86,7 @@ PEAK_CODES = (32, 13, 50)           # the codes of the current into the vref pin
 NOISE_CODES = (50, 32, 13)          # the row's code first
 DATA = {"gain": "gaincell_gain.txt", "ac": "gaincell_ac.txt", "idd": "gaincell_idd.txt",
         "thd": "gaincell_thd_peaks.txt", "noise": "gaincell_noise.txt",
-        "trim": "gaincell_trim.txt"}
+        "trim": "gaincell_trim.txt", "startup": "gaincell_startup.txt"}
 GAIN_HEADER = ("iin_ac",)
 GAIN_RECORD = ("vx_v", "fb_v", "iout_dc", "iout_re", "iout_im")
 IDD_RECORD = ("idd",)
@@ -90,7 +99,13 @@ ONE_T_D1 = 32                       # the d1 whose t the bench holds over every 
 TRIM_VDD = (("vdd_lo", "1p1"), ("vdd_hi", "1p3"))   # the bench's 1.1 and 1.3 V
 REPEAT_REL = 1e-4                   # the mid code again: within this of the step
 REPEAT_FLOOR_A = 1e-12
-PEAK_RECORD = ("vref_in_max_a", "vref_in_min_a", "fb_min_v", "fb_max_v")
+STARTUP_CODES = (13, 32, 50)
+STARTUP_RECORD = ("iout_tran", "idd_tran", "iout_op", "idd_op")
+STARTUP_IOUT_TOL_A = 100e-9
+# At zero input the output holds only the offset (tens of nA), so a dead cell's output also lies
+# within 100 nA of the op; the supply current tells them apart.
+STARTUP_IDD_REL = 0.01
+PEAK_RECORD = ("vref_in_max_a", "vref_in_min_a", "fb_min_v", "fb_max_v", "iin_min_v", "iin_max_v")
 AC_COLUMNS = ("frequency", "iout_re", "iout_im")
 AC_END_RE = re.compile(r"\* end of code (\S+): (\S+) points")
 NODESET_WARNING = "Nodeset on non-existent node"
@@ -330,10 +345,11 @@ def idd_figures(records):
 
 def peak_figures(records):
     """{fb_min_v, fb_max_v} at FB_CODE and per code of PEAK_CODES {vref_source_ua_dN,
-    vref_sink_ua_dN} from the thd peaks file's records; a record whose greatest value is below
+    vref_sink_ua_dN, iin_min_v_dN, iin_max_v_dN} from the thd peaks file's records; a record whose greatest value is below
     its least raises."""
     for code, rec in records.items():
-        for low, high in (("vref_in_min_a", "vref_in_max_a"), ("fb_min_v", "fb_max_v")):
+        for low, high in (("vref_in_min_a", "vref_in_max_a"), ("fb_min_v", "fb_max_v"),
+                          ("iin_min_v", "iin_max_v")):
             if rec[low] > rec[high]:
                 raise DataError(f"code {code}: {low} = {rec[low]:g} is above {high} = "
                                 f"{rec[high]:g}")
@@ -342,6 +358,8 @@ def peak_figures(records):
     for code in sorted(records):
         out[f"vref_source_ua_d{code}"] = 1e6 * records[code]["vref_in_max_a"]
         out[f"vref_sink_ua_d{code}"] = -1e6 * records[code]["vref_in_min_a"]
+        out[f"iin_min_v_d{code}"] = records[code]["iin_min_v"]
+        out[f"iin_max_v_d{code}"] = records[code]["iin_max_v"]
     return out
 
 
@@ -354,6 +372,29 @@ def noise_figures(records):
         if not na > 0:
             raise DataError(f"code {code}: the output noise {na:g} nA is not positive")
         out["noise_na" if k == 0 else f"noise_na_d{code}"] = na
+    return out
+
+
+def startup_figures(records):
+    """Per code of STARTUP_CODES {up_dN, iout_err_na_dN, iout_na_dN, iout_op_na_dN, idd_ua_dN,
+    idd_op_ua_dN} and codes_down from the startup file's records; a supply current at the op
+    that is not positive raises (a source or a sign is wrong)."""
+    out, down = {}, 0
+    for code in STARTUP_CODES:
+        r = records[code]
+        if not r["idd_op"] > 0:
+            raise DataError(f"code {code}: the op's supply current {1e6 * r['idd_op']:g} uA is "
+                            f"not positive")
+        err_a = abs(r["iout_tran"] - r["iout_op"])
+        up = (err_a <= STARTUP_IOUT_TOL_A
+              and abs(r["idd_tran"] - r["idd_op"]) <= STARTUP_IDD_REL * r["idd_op"])
+        down += not up
+        out.update({f"up_d{code}": int(up), f"iout_err_na_d{code}": 1e9 * err_a,
+                    f"iout_na_d{code}": 1e9 * r["iout_tran"],
+                    f"iout_op_na_d{code}": 1e9 * r["iout_op"],
+                    f"idd_ua_d{code}": 1e6 * r["idd_tran"],
+                    f"idd_op_ua_d{code}": 1e6 * r["idd_op"]})
+    out["codes_down"] = down
     return out
 
 
@@ -450,6 +491,9 @@ def figures(bench, lines, source):
         return noise_figures(records)
     if bench == "trim":
         return trim_figures(*read_trim(lines, source))
+    if bench == "startup":
+        _, records = read_records(lines, (), STARTUP_RECORD, STARTUP_CODES, source)
+        return startup_figures(records)
     _, records = read_records(lines, (), IDD_RECORD, IDD_CODES, source)
     return idd_figures(records)
 
@@ -470,7 +514,8 @@ def report(fig):
 def main(argv=None, env=None):
     argv = sys.argv[1:] if argv is None else argv
     env = os.environ if env is None else env
-    usage = "usage: python3 benches/gaincell_post.py gain|ac|idd|thd|noise|trim [DATA] [--log LOG]"
+    usage = ("usage: python3 benches/gaincell_post.py gain|ac|idd|thd|noise|trim|startup [DATA] "
+             "[--log LOG]")
     args, log = list(argv), None
     if "--log" in args:
         k = args.index("--log")

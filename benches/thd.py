@@ -1,5 +1,5 @@
 """Total harmonic distortion of a sampled record by a coherent FFT; the post script of the dac6
-`lin` bench (and later of the gain cell's THD bench).
+`lin` bench and of the gain cell's thd bench.
 
 Measures, from a record of a periodic signal at a fundamental frequency f:
 
@@ -149,6 +149,7 @@ def _args(argv):
     p.add_argument("--freq-hz", type=float, required=True, help="the fundamental")
     p.add_argument("--time", default="time", help="the time column's name")
     p.add_argument("--signal", default="iout", help="the signal column's name")
+    p.add_argument("--thd-name", default="thd_pct", help="the THD's figure name")
     p.add_argument("--amp-name", default="fund_ua", help="the fundamental's figure name")
     p.add_argument("--amp-scale", type=float, default=1e6,
                    help="factor from the signal's unit to the figure's (A to uA: 1e6)")
@@ -175,7 +176,7 @@ def main(argv=None, environ=None):
     except (RecordError, OSError, UnicodeDecodeError) as err:
         print(f"thd: {err}", file=sys.stderr)
         return 1
-    print(f"thd_pct = {thd:.6g}")
+    print(f"{args.thd_name} = {thd:.6g}")
     print(f"{args.amp_name} = {fund * args.amp_scale:.6g}")
     return 0
 

@@ -67,6 +67,19 @@ def test_sweep_not_on_the_grid_fails(raw_file, monkeypatch):
         characterise.read_sweep(raw_file, "nmos")
 
 
+@pytest.mark.parametrize("corner, up", [("tt_27", False), ("ss_m40", False), ("sf_125", False),
+                                        ("fs_27", True), ("fs_125", True)])
+def test_the_sweep_runs_down_except_where_it_hangs(corner, up):
+    """Swept down, fs 27 and 125 C hang in ngspice's fallbacks at the long PMOS; swept up,
+    ss -40 C does: each corner's deck runs the way that finishes."""
+    sweeps = [l for l in characterise.deck("pmos", corner, 10.0).splitlines()
+              if l.startswith("dc vg ")]
+    assert sweeps and len(set(sweeps)) == 1
+    start, stop, _ = (abs(float(x)) for x in sweeps[0].split()[2:5])
+    assert (start, stop) == ((0.0, characterise.VGS_STOP_V) if up
+                             else (characterise.VGS_STOP_V, 0.0))
+
+
 def test_raw_file_with_too_few_points_fails(raw_file):
     with pytest.raises(spice.SpiceError, match="25 points expected|26 points expected"):
         spice.read_raw(raw_file, ["i(vd)"], 26)
@@ -87,7 +100,7 @@ def test_ngspice_exit_with_error_fails(tmp_path):
 
 # unknown corner, device and kit
 
-@pytest.mark.parametrize("corner", ["tt_30", "xx_27", "tt27", "sf_27"])
+@pytest.mark.parametrize("corner", ["tt_30", "xx_27", "tt27", "sx_27"])
 def test_unknown_corner_refused(corner):
     with pytest.raises(characterise.CharError, match="corner"):
         characterise.deck("nmos", corner, 1.0)
@@ -394,3 +407,11 @@ def test_short_form_fails_on_a_garbled_or_empty_table(short, tmp_path):
     p.write_text(head + "\n")
     with pytest.raises(characterise.CharError, match="no row"):
         crosscheck.table_differences(p, short / "nmos_tt_27.csv")
+
+
+def test_a_corner_swept_up_matches_its_committed_table(tmp_path):
+    """fs 27 C runs its sweeps up from 0 V: a fresh short run of pmos there, read the other way
+    round, gives the committed table's values."""
+    fresh = crosscheck.rerun_short(tmp_path, "pmos", "fs_27")
+    assert crosscheck.table_differences(NMOS.parent / "pmos_fs_27.csv",
+                                        fresh / "pmos_fs_27.csv") == []

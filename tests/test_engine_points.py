@@ -50,7 +50,8 @@ def test_noise(inputs, work, code):
 
 def test_lag_at_the_engines_worst_point(inputs, work):
     fig = points.lag(inputs, work)
-    corner, code = points.lag_point(inputs["lag"]["lag_at"])
+    corner, vdd, code = points.lag_point(inputs["lag"]["lag_at"])
+    assert vdd == 1.08              # the lowest supply of the ranges binds
     assert fig.name == f"lag_deg_{corner}_code{code}"
     assert fig.predicted == pytest.approx(inputs["lag"]["lag_deg"], rel=1e-9)
     points.check_figure(fig)
@@ -68,6 +69,18 @@ def test_window(inputs, work, corner):
         except points.PointError as err:
             failed.append(str(err))
     assert not failed, "\n".join(failed)
+
+
+@pytest.mark.parametrize("text, got", [("ss_hot, code 15", ("ss_hot", None, 15)),
+                                       ("ss_hot, 1.08 V, code 15", ("ss_hot", 1.08, 15))])
+def test_lag_point_with_and_without_a_supply(text, got):
+    assert points.lag_point(text) == got
+
+
+@pytest.mark.parametrize("text", ["sf_hot, code 15", "ss_hot, 1.08, code 15", "ss_hot"])
+def test_lag_point_garbled_or_unknown_fails(text):
+    with pytest.raises(points.PointError, match="lag_at"):
+        points.lag_point(text)
 
 
 # -- the comparisons ---------------------------------------------------------------------------

@@ -321,14 +321,16 @@ def test_the_signoff_folder_needs_its_log(tmp_path, capsys):
 
 # -- thd ----------------------------------------------------------------------------------------
 
-PEAKS = {32: (0.30e-6, -0.37e-6, 0.425, 0.477), 13: (28.4e-6, -28.5e-6, 0.420, 0.480),
-         50: (7.30e-6, -7.48e-6, 0.430, 0.470)}
+PEAKS = {32: (0.30e-6, -0.37e-6, 0.425, 0.477, 0.40, 0.50),
+         13: (28.4e-6, -28.5e-6, 0.420, 0.480, 0.36, 0.61),
+         50: (7.30e-6, -7.48e-6, 0.430, 0.470, 0.43, 0.47)}
 BENCH_THD = {b["name"]: b for b in tomllib.loads(
     (ROOT / "signoff/gaincell.toml").read_text())["bench"]}["thd"]
 
 
 def peaks_lines(peaks=PEAKS, codes=(32, 13, 50)):
-    """The thd deck's peaks file: per code (vref_in_max_a, vref_in_min_a, fb_min_v, fb_max_v)."""
+    """The thd deck's peaks file: per code (vref_in_max_a, vref_in_min_a, fb_min_v, fb_max_v,
+    iin_min_v, iin_max_v)."""
     lines = ["* gaincell thd peaks data: synthetic"]
     for d1 in codes:
         lines.append(f"code = {d1:.12e}")
@@ -340,10 +342,12 @@ def test_thd_peaks_give_fb_at_32_and_the_vref_currents_per_code(tmp_path, capsys
     rc, figs, _ = run(tmp_path, "thd", peaks_lines(), capsys)
     assert rc == 0
     assert figs["fb_min_v"] == pytest.approx(0.425) and figs["fb_max_v"] == pytest.approx(0.477)
-    for d1, (high, low, _, _) in PEAKS.items():
+    for d1, (high, low, _, _, iin_lo, iin_hi) in PEAKS.items():
         assert figs[f"vref_source_ua_d{d1}"] == pytest.approx(1e6 * high)
         assert figs[f"vref_sink_ua_d{d1}"] == pytest.approx(-1e6 * low)
-    assert len(figs) == 2 + 2 * len(PEAKS)
+        assert (figs[f"iin_min_v_d{d1}"], figs[f"iin_max_v_d{d1}"]) == pytest.approx(
+            (iin_lo, iin_hi))
+    assert len(figs) == 2 + 4 * len(PEAKS)
 
 
 @pytest.mark.parametrize("codes", [(32, 13, 50), (50, 13, 32)])
@@ -355,7 +359,7 @@ def test_fb_is_read_at_d1_32_in_either_order(tmp_path, capsys, codes):
 
 
 def test_a_vref_current_of_one_sign_gives_a_negative_sink(tmp_path, capsys):
-    peaks = {**PEAKS, 50: (7.3e-6, 0.2e-6, 0.43, 0.47)}
+    peaks = {**PEAKS, 50: (7.3e-6, 0.2e-6, 0.43, 0.47, 0.43, 0.47)}
     rc, figs, _ = run(tmp_path, "thd", peaks_lines(peaks), capsys)
     assert rc == 0 and figs["vref_sink_ua_d50"] == pytest.approx(-0.2)
 
@@ -365,12 +369,15 @@ def _peaks_ok():
 
 
 BAD_PEAKS = {
-    "missing_code": lambda: _peaks_ok()[:-5],
+    "missing_code": lambda: _peaks_ok()[:-7],
     "garbled_line": lambda: _peaks_ok()[:3] + ["fb_min_v 0.4"] + _peaks_ok()[3:],
     "nan": lambda: _peaks_ok()[:2] + ["vref_in_max_a = nan"] + _peaks_ok()[3:],
     "repeated_name": lambda: _peaks_ok() + ["fb_max_v = 0.5"],
     "unknown_name": lambda: _peaks_ok() + ["fb_mid_v = 0.45"],
-    "least_above_greatest": lambda: peaks_lines({**PEAKS, 32: (0.3e-6, -0.37e-6, 0.48, 0.42)}),
+    "least_above_greatest": lambda: peaks_lines({**PEAKS, 32: (0.3e-6, -0.37e-6, 0.48, 0.42,
+                                                               0.4, 0.5)}),
+    "iin_least_above_greatest": lambda: peaks_lines({**PEAKS, 13: (28.4e-6, -28.5e-6, 0.42,
+                                                                   0.48, 0.61, 0.36)}),
     "empty": lambda: [],
 }
 
@@ -388,6 +395,10 @@ def test_the_bench_and_its_post_agree_on_files_codes_and_frequency():
     assert args[args.index("--data") + 1] == gaincell.THD_DATA
     assert float(args[args.index("--freq-hz") + 1]) == gaincell.THD_F_HZ
     assert args[args.index("--signal") + 1] == "iout"
+    second = args[args.index("&&") + 1:]
+    assert second[:2] == ["python3", "benches/thd.py"]
+    assert second[second.index("--data") + 1] == gaincell.thd_datafile(13)
+    assert second[second.index("--thd-name") + 1] == "thd_d13_pct"
     assert args[-3:] == ["python3", "benches/gaincell_post.py", "thd"]
     assert post.DATA["thd"] == gaincell.PEAKS_DATA
     assert post.PEAK_CODES == gaincell.PEAK_CODES and post.FB_CODE == gaincell.THD_CODE
@@ -411,7 +422,8 @@ def thd_record(h3_pct, n=None, a1=10e-6, dc=8e-8):
 def run_post(folder, record=None, peaks=None, log="Note: Simulation executed\n"):
     """The thd bench's post command as signoff runs it (bash -e -o pipefail, from the project
     root, SIGNOFF_DIR the run folder): (exit status, {figure: value}, stderr)."""
-    for name, lines in ((gaincell.THD_DATA, record), (gaincell.PEAKS_DATA, peaks)):
+    for name, lines in ((gaincell.THD_DATA, record), (gaincell.thd_datafile(13), record),
+                        (gaincell.PEAKS_DATA, peaks)):
         if lines is not None:
             (folder / name).write_text("\n".join(lines) + "\n")
     (folder / "run.log").write_text(log)
@@ -464,7 +476,8 @@ def test_a_nodeset_on_a_missing_node_fails_the_thd_bench(tmp_path):
 def test_the_thd_sheet_holds_the_vref_ammeter_the_timing_and_the_codes():
     """The generated sheet (no xschem needed): Vrefin from vref into the cell's vref pin, the
     input's amplitude a parameter at d1 = 32's value, 4 whole periods after 2 at 10 ns, the
-    record written at d1 = 32 only, each code's peaks written."""
+    record written at d1 = 32 (the row's) and 13 (its THD for information), each code's peaks
+    written."""
     gc = gaincell.load(ROOT)
     sheet = gaincell.bench_thd_sch(gc, [])
     assert "name=Vrefin" in sheet and "lab=vref_pin" in sheet
@@ -478,6 +491,10 @@ def test_the_thd_sheet_holds_the_vref_ammeter_the_timing_and_the_codes():
     assert codes == [32, 13, 50]
     assert sheet.count("wrdata gaincell_thd.txt iout") == 1
     assert sheet.index("wrdata gaincell_thd.txt") < sheet.index("alterparam d1_code = 13")
+    assert sheet.count("wrdata gaincell_thd_d13.txt iout") == 1
+    assert sheet.index("alterparam d1_code = 13") < sheet.index("wrdata gaincell_thd_d13.txt") \
+        < sheet.index("alterparam d1_code = 50")
+    assert "gaincell_thd_d50" not in sheet
     assert sheet.count(">> gaincell_thd_peaks.txt") == 3
 
 
@@ -690,3 +707,54 @@ def test_the_mid_code_again_must_give_the_same_output(tmp_path, capsys, again_na
 def test_a_deck_choice_other_than_the_bracket_fails(tmp_path, capsys):
     rc, figs, err = run(tmp_path, "trim", trim_lines(t_best=18, t_pair=17), capsys)
     assert rc == 1 and "t_best" in err
+
+
+# -- startup ------------------------------------------------------------------------------------
+
+def startup_lines(records, codes=(13, 32, 50)):
+    """records {d1: (iout_tran, idd_tran, iout_op, idd_op)} in A."""
+    lines = ["* gaincell startup data: synthetic"]
+    for d1 in codes:
+        lines.append(f"code = {d1:.12e}")
+        lines += [f"{name} = {value:.12e}" for name, value in zip(post.STARTUP_RECORD, records[d1])]
+    return lines
+
+
+UP = (45e-9, 41.4e-6, 45e-9, 41.4e-6)
+
+
+@pytest.mark.parametrize("iout_na, up", [(144.9, 1), (145.1, 0), (-54.9, 1), (-55.1, 0)])
+def test_startup_output_just_either_side_of_100_na(tmp_path, capsys, iout_na, up):
+    records = {13: UP, 32: (iout_na * 1e-9, 41.4e-6, 45e-9, 41.4e-6), 50: UP}
+    rc, figs, _ = run(tmp_path, "startup", startup_lines(records), capsys)
+    assert rc == 0 and figs["up_d32"] == up and figs["up_d13"] == 1
+    assert figs["codes_down"] == 1 - up
+    assert figs["iout_err_na_d32"] == pytest.approx(abs(iout_na - 45), rel=1e-6)
+
+
+def test_a_dead_cell_whose_output_lies_near_the_offset_is_not_up(tmp_path, capsys):
+    """At zero input the op's output is only the offset: a cell that stayed off gives 0 nA,
+    within 100 nA of it, but draws only the bias reference."""
+    records = {13: UP, 32: UP, 50: (0.0, 1.0e-6, 45e-9, 41.4e-6)}
+    rc, figs, _ = run(tmp_path, "startup", startup_lines(records), capsys)
+    assert rc == 0 and figs["up_d50"] == 0 and figs["codes_down"] == 1
+    assert figs["idd_ua_d50"] == pytest.approx(1.0) and figs["idd_op_ua_d50"] == pytest.approx(41.4)
+
+
+@pytest.mark.parametrize("case", ["missing_code", "garbled", "negative_op_supply"])
+def test_missing_or_garbled_startup_data_fail(tmp_path, capsys, case):
+    lines = startup_lines({13: UP, 32: UP, 50: UP})
+    if case == "missing_code":
+        lines = lines[:-5]
+    elif case == "garbled":
+        lines[3] = "iout_tran = 4.5e-08.1"
+    else:
+        lines = startup_lines({13: UP, 32: UP, 50: (45e-9, 41.4e-6, 45e-9, -41.4e-6)})
+    rc, figs, err = run(tmp_path, "startup", lines, capsys)
+    assert rc == 1 and figs == {}
+    assert err.startswith("gaincell_post startup:")
+
+
+def test_the_startup_bench_and_its_post_agree_on_file_and_codes():
+    assert post.STARTUP_CODES == gaincell.STARTUP_CODES
+    assert post.DATA["startup"] == gaincell.STARTUP_DATA

@@ -234,7 +234,8 @@ def test_the_cap_value_follows_the_kits_corners():
 
 def test_committed_gaincell_sizes_equal_a_fresh_run(tmp_path):
     assert comp.main_cell(str(SPEC), out=tmp_path) == 0
-    for name in ("sizes.toml", "predictions.csv", "predictions_cell.csv", "corners.csv"):
+    for name in ("sizes.toml", "predictions.csv", "predictions_cell.csv", "ranges.csv",
+                 "corners.csv"):
         committed = (ROOT / "designs" / "gaincell" / name).read_text()
         assert (tmp_path / name).read_text() == committed, f"designs/gaincell/{name} is stale"
 

@@ -1,4 +1,4 @@
-"""Tests of the own check weave_ladder.checks.pending_history (design review DR-13).
+"""Tests of the own check weave_ladder.checks.pending_history (design reviews DR-13, DR-21).
 
 Each test builds a throwaway git repository under tmp_path, commits versions of
 signoff/pending and runs the check as the Makefile's check-pending target does.
@@ -133,6 +133,62 @@ def test_readded_with_reason_just_past_tool_fails(repo, env, reason):
     assert "gaincell:spec:bw" in out
 
 
+@pytest.mark.parametrize("key", ["weave-ladder:miss:case1", "weave-ladder:miss:*"])
+def test_miss_row_removed_then_readded_passes(repo, env, key):
+    rows = dict(ROWS_V1, **{key: "the case fails"})
+    commit(repo, env, rows, "v1 with a miss")
+    commit(repo, env, ROWS_V1, "the case passes")
+    commit(repo, env, rows, "the case fails again after a re-sizing")
+    code, out = run_check(repo, env)
+    assert code == 0, out
+    assert "1 weave-ladder:miss:* row(s) came back" in out
+
+
+def test_miss_row_back_twice_passes(repo, env):
+    rows = dict(ROWS_V1, **{"weave-ladder:miss:case1": "the case fails"})
+    commit(repo, env, rows, "v1 with a miss")
+    commit(repo, env, ROWS_V1, "passes")
+    commit(repo, env, rows, "fails again")
+    commit(repo, env, ROWS_V1, "passes again")
+    write(repo, pending_text(rows))
+    code, out = run_check(repo, env)
+    assert code == 0, out
+    assert "1 weave-ladder:miss:* row(s) came back" in out
+
+
+def test_non_miss_row_back_beside_miss_row_fails(repo, env):
+    rows = dict(ROWS_V1, **{"weave-ladder:miss:case1": "the case fails"})
+    commit(repo, env, rows, "v1 with a miss")
+    removing = commit(repo, env, without(rows, "gaincell:spec:bw", "weave-ladder:miss:case1"),
+                      "bw met and the case passes")
+    write(repo, pending_text(rows))
+    code, out = run_check(repo, env)
+    assert code == 1, out
+    assert f"row 'gaincell:spec:bw" in out and f"removed by commit {removing}" in out
+    assert out.count("comes back:") == 1 and "row 'weave-ladder:miss:case1" not in out
+    assert "1 weave-ladder:miss:* row(s) came back" in out
+
+
+@pytest.mark.parametrize("removed, readded", [
+    ("weave-ladder:missing:x", "weave-ladder:missing:x"),
+    ("gaincell:miss:x", "gaincell:miss:x"),
+    ("weave-ladder:miss", "weave-ladder:miss"),
+    ("Weave-ladder:miss:x", "Weave-ladder:miss:x"),
+    ("xweave-ladder:miss:x", "xweave-ladder:miss:x"),
+    ("weave-ladder:miss:x", "weave-ladder:*"),       # a wider wildcard is not a miss row
+    ("weave-ladder:miss:x", "weave-ladder:mis*"),
+])
+def test_look_alike_of_miss_key_back_fails(repo, env, removed, readded):
+    commit(repo, env, dict(ROWS_V1, **{removed: "open"}), "v1")
+    removing = commit(repo, env, ROWS_V1, "met")
+    write(repo, pending_text(dict(ROWS_V1, **{readded: "open again"})))
+    code, out = run_check(repo, env)
+    assert code == 1, out
+    assert f"row '{readded}" in out
+    assert f"key {removed} was removed by commit {removing}" in out
+    assert "0 weave-ladder:miss:* row(s) came back" in out
+
+
 def test_narrowing_wildcard_passes(repo, env):
     commit(repo, env, ROWS_V1, "v1")
     narrowed = dict(without(ROWS_V1, "dac6:faults:*"), **{"dac6:faults:x": "fault x open"})
@@ -247,6 +303,8 @@ def test_missing_file_fails(repo, env):
     ("dac6:  an empty check", "not of the shape NAME:CHECK"),
     (":spec:bw  no name", "not of the shape NAME:CHECK"),
     ("dac6:spec:dnl:sample:3  one part too many", "not of the shape NAME:CHECK"),
+    ("weave-ladder:miss:case1", "has no reason"),
+    ("weave-ladder:miss:case1:sample3  one part too many", "not of the shape NAME:CHECK"),
 ])
 def test_garbled_row_fails(repo, env, line, why):
     commit(repo, env, ROWS_V1, "v1")

@@ -56,9 +56,9 @@ def write(path, t, x, names=("time", "iout")):
     return path
 
 
-def run(path, capsys, freq_hz=F_HZ):
+def run(path, capsys, freq_hz=F_HZ, extra=()):
     """The post entry on a file: (exit status, {figure: value}, stderr)."""
-    rc = thd.main(["--data", str(path), "--freq-hz", str(freq_hz)], {})
+    rc = thd.main(["--data", str(path), "--freq-hz", str(freq_hz), *extra], {})
     out, err = capsys.readouterr()
     figs = {}
     for line in out.splitlines():
@@ -73,6 +73,14 @@ def thd_of(t, x):
 
 
 # --- known harmonics ------------------------------------------------------------------------
+
+def test_the_thd_figure_takes_its_name(tmp_path, capsys):
+    rc, figs, err = run(write(tmp_path / "r.txt", *record({3: 0.02})), capsys,
+                        extra=["--thd-name", "thd_d13_pct", "--amp-name", "fund_ua_d13"])
+    assert rc == 0, err
+    assert figs == {"thd_d13_pct": pytest.approx(2.0, abs=1e-6),
+                    "fund_ua_d13": pytest.approx(5.0, abs=1e-6)}
+
 
 @pytest.mark.parametrize("k", [2, 3])
 def test_one_percent_harmonic_reads_one_percent(tmp_path, capsys, k):

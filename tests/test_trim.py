@@ -156,7 +156,10 @@ def test_the_scan_and_the_routine_agree_at_one_point(tmp_path):
     assert trim.best_code(data) == t
     assert abs(data[pair] - data[t]) == pytest.approx(rec["step_a"], rel=1e-4)
     assert data[t] == pytest.approx(rec["offset_a"] if t == 16 else data[t], rel=1e-4)
-    assert 250e-9 < rec["step_a"] < 450e-9          # the bench's 339 nA at tt, d1 = 13
+    # the engine's step at tt, d1 = 13 (designs/gaincell/predictions.csv): within 20 %
+    pred = pd.read_csv(ROOT / "designs" / "gaincell" / "predictions.csv", comment="#")
+    step_na = float(pred[(pred.corner == "tt") & (pred.d1 == 13)].trim_step_na.iloc[0])
+    assert rec["step_a"] == pytest.approx(1e-9 * step_na, rel=0.2)
 
 
 @pytest.mark.parametrize("d1", [13, 50])

@@ -1,6 +1,6 @@
 """gm/ID and current-factor tables of the kit's lv MOS devices, per corner, from ngspice.
 
-Each device (sg13_lv_nmos, sg13_lv_pmos) at each corner (tt, ss, ff at -40, 27 and 125 C)
+Each device (sg13_lv_nmos, sg13_lv_pmos) at each corner (tt, ss, ff, sf, fs at -40, 27, 125 C)
 and each gate length L is one ngspice run of a single transistor of width W_UM, with the
 kit's .spiceinit and cornerMOSlv.lib: DC sweeps of V_GS from 1.2 V down to 0 at every V_DS
 and V_SB of the grid, each written to its own raw file, plus a sweep at V_DS = 10 mV for the
@@ -56,7 +56,7 @@ import pandas as pd
 from weave_ladder import kit, spice
 
 DEVICES = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
-PROCESSES = ("tt", "ss", "ff")
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 TEMPS_C = (-40, 27, 125)
 L_UM = (0.13, 0.25, 0.5, 1.0, 2.0, 4.0, 7.0, 10.0)
 W_UM = 5.0
@@ -68,6 +68,7 @@ VDS_V = (0.05, 0.06, 0.07, 0.08, 0.09, 0.1, 0.12, 0.14, 0.16, 0.18, 0.2, 0.23, 0
          0.4, 0.45, 0.5, 0.55, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2)
 VDS_TRIODE_V = 0.01
 VSB_V = (0.0, 0.3, 0.6)
+SWEEP_UP = ("fs_27", "fs_125")
 VOV_BETA_V = 0.3
 GM_GDS_SUSPECT = {"nmos": 1000.0, "pmos": 170.0}
 ID_FLOOR_A = 1e-13
@@ -125,15 +126,19 @@ def deck(device, corner, l_um, vds_list=VDS_V, vsb_list=VSB_V):
              ".control", "set num_threads = 1", f"set rndseed = {spice.SEED}",
              "set filetype = binary",
              "save " + " ".join(_save_name(v) for v in _vectors(device).values())]
-    # Each sweep runs from V_GS = VGS_STOP_V down to 0. Some points of the long PMOS (L = 7
-    # and 10 um) converge only through ngspice's fallbacks (gmin and source stepping, then its
-    # transient operating point); swept up from V_GS = 0, one such fallback (ss -40 C,
-    # L = 10 um, V_SD = 0.25 V) ran for more than 20 minutes, swept down it takes 0.2 s.
+    # Each sweep runs from V_GS = VGS_STOP_V down to 0, at fs 27 C and 125 C up from 0. Some
+    # points of the long PMOS (L = 7 and 10 um) converge only through ngspice's fallbacks (gmin
+    # and source stepping, then its transient operating point), and which start hangs depends
+    # on the corner: swept up, ss -40 C at L = 10 um, V_SD = 0.25 V ran for more than 20
+    # minutes (0.2 s swept down); swept down, fs 125 C at L = 10 um, V_SD = 0.9 V, V_BS = 0.3 V
+    # ran for more than 25 minutes (its whole deck takes 126 s swept up).
+    start, stop, step = (0, VGS_STOP_V, VGS_STEP_V) if corner in SWEEP_UP else \
+        (VGS_STOP_V, 0, -VGS_STEP_V)
     for i, vsb in enumerate(vsb_list):
         lines.append(f"alter vb dc = {-sign * vsb}")
         for j, vds in enumerate(tuple(vds_list) + (VDS_TRIODE_V,)):
             lines.append(f"alter vd dc = {sign * vds}")
-            lines.append(f"dc vg {sign * VGS_STOP_V} 0 {-sign * VGS_STEP_V}")
+            lines.append(f"dc vg {sign * start} {sign * stop} {sign * step}")
             lines.append(f"write r_{i}_{j}.raw")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
@@ -191,7 +196,9 @@ def read_sweep(path, device):
     vgs = np.array(vgs_points())
     names = _vectors(device)
     raw = spice.read_raw(path, list(names.values()), len(vgs))
-    d = {k: np.abs(raw[name])[::-1] for k, name in names.items()}   # swept from VGS_STOP_V
+    d = {k: np.abs(raw[name]) for k, name in names.items()}
+    if d["vg"][0] > d["vg"][-1]:                                     # swept from VGS_STOP_V
+        d = {k: v[::-1] for k, v in d.items()}
     if not np.allclose(d["vg"], vgs, rtol=0, atol=1e-9):
         raise CharError(f"{path}: V_GS swept {d['vg'][0]:.3f}..{d['vg'][-1]:.3f} V, not the grid "
                         f"0..{VGS_STOP_V:g} V in {VGS_STEP_V:g} V steps")

@@ -17,14 +17,17 @@ from weave_ladder import ladder, loopgain, ota
 
 CAP_AREA_F_PER_UM2 = 1.5e-15       # the kit's cmim: cap_carea (cornerCAP.lib, cap_typ)
 CAP_EDGE_F_PER_UM = 40e-18         # CJSW of its cmim_core model
-CAP_CORNER = {"tt": 1.0, "ss_cold": 1.1, "ss_hot": 1.1, "ff_cold": 0.9, "ff_hot": 0.9}
+CAP_K = {"typ": 1.0, "wcs": 1.1, "bcs": 0.9}
+CAP_OF = {"tt": "typ", "ss_cold": "wcs", "ss_hot": "wcs", "ff_cold": "bcs", "ff_hot": "bcs",
+          "sf_cold": "typ", "sf_hot": "typ", "fs_cold": "typ", "fs_hot": "typ"}
 BITS = 6
 
 
-def cap_f(w_um, l_um, corner):
-    """The cap_cmim's capacitance at a corner (the kit's cap_typ / cap_wcs / cap_bcs factor on
-    both its area and edge terms, as cornerCAP.lib scales them)."""
-    k = CAP_CORNER[corner]
+def cap_f(w_um, l_um, corner, cap=None):
+    """The cap_cmim's capacitance at a MOS corner with the cap's own corner (typ, wcs, bcs; the
+    one the specification pairs with the MOS corner where not given), on both the area and the
+    edge terms, as cornerCAP.lib scales them."""
+    k = CAP_K[cap or CAP_OF[corner]]
     return k * (CAP_AREA_F_PER_UM2 * w_um * l_um + CAP_EDGE_F_PER_UM * 2 * (w_um + l_um))
 
 
@@ -58,7 +61,7 @@ class Network:
     """The small-signal network at one corner and code: node list, the frequency-independent
     conductance stamps, the capacitance stamps, and the two dividers."""
 
-    def __init__(self, ota_devs, op, corner, unit, cap_w_um, d1):
+    def __init__(self, ota_devs, op, corner, unit, cap_w_um, d1, cap=None):
         self.corner, self.d1, self.d2 = corner, d1, 63 - d1
         self.unit = unit                            # {'g_u': S, 'c_u': F} of one ladder unit
         names = [n for n in ota.NODES if n != "vx"] + ["vxg", "vx", "fb", "in", "out"]
@@ -82,7 +85,7 @@ class Network:
             self._cap(g, d, cgd)
             self._cap(d, None, cdb)
             self._cap(s, None, csb)
-        self._cap(ota.CAP["plus"], ota.CAP["minus"], cap_f(cap_w_um, cap_w_um, corner))
+        self._cap(ota.CAP["plus"], ota.CAP["minus"], cap_f(cap_w_um, cap_w_um, corner, cap))
 
     def _i(self, node):
         return None if node in ("vdd", "vss", "vref") else self.idx[node]
@@ -197,6 +200,7 @@ def loop_gain(net, f_hz):
 import json
 import os
 import sys
+from concurrent.futures import ProcessPoolExecutor
 import tomllib
 from pathlib import Path
 
@@ -295,7 +299,42 @@ def check_spec(data, source):
                  "range_sigmas": _num(data, "trim.range_sigmas", source, 1, 10),
                  "i_start_a": 1e-6 * _num(data, "trim.i_start_ua", source, 0.01, 10),
                  "dnl_sigma_max": _num(data, "trim.dnl_sigma_max_steps", source, 0.01, 0.5)}
+    check_ranges(data, source, s)
+    copies = {}
+    for kind in ("nmos", "pmos"):
+        ls = _get(data, f"ota.copies.{kind}_l_um", source)
+        if not (isinstance(ls, list) and ls and all(isinstance(x, (int, float)) and
+                                                     not isinstance(x, bool) and 0.5 <= x <= 10
+                                                     for x in ls) and ls == sorted(ls)):
+            raise CellSpecError(f"{source}: ota.copies.{kind}_l_um must list lengths in 0.5 .. "
+                                f"10 um, shortest first")
+        copies[kind] = [float(x) for x in ls]
+    s["copy_l_um"] = copies
+    s["gain_err_max_db"] = _num(data, "ota.copies.gain_err_max_db", source, 0.01, 3)
+    s["gain_sigmas"] = _num(data, "ota.copies.sigmas", source, 0.5, 6)
     return s
+
+
+def check_ranges(data, source, s):
+    """The operating ranges: the supply's range, the ibias tolerance, the mixed MOS corners and
+    the corners whose cap_cmim also runs at its other extreme."""
+    lo_hi = _get(data, "ranges.vdd_v", source)
+    if not (isinstance(lo_hi, list) and len(lo_hi) == 2 and
+            all(isinstance(x, (int, float)) and not isinstance(x, bool) for x in lo_hi) and
+            1.0 <= lo_hi[0] <= s["vdd_v"] <= lo_hi[1] <= 1.5):
+        raise CellSpecError(f"{source}: ranges.vdd_v must be [low, high] in 1.0 .. 1.5 V around "
+                            f"supply.vdd_v = {s['vdd_v']}")
+    s["vdd_range_v"] = [float(x) for x in lo_hi]
+    s["ibias_tol"] = _num(data, "ranges.ibias_tolerance", source, 0, 0.5)
+    for key in ("mixed_corners", "cap_crossings"):
+        got = _get(data, f"ranges.{key}", source)
+        if not isinstance(got, list) or any(c not in ota.CORNER_TABLE for c in got):
+            raise CellSpecError(f"{source}: ranges.{key} must list corners of "
+                                f"{sorted(ota.CORNER_TABLE)}")
+        s[key] = list(got)
+    if any(CAP_OF[c] == "typ" for c in s["cap_crossings"]):
+        raise CellSpecError(f"{source}: ranges.cap_crossings: a corner whose cap is typ has no "
+                            f"other extreme")
 
 
 def load_spec(path):
@@ -630,6 +669,300 @@ def choose_cap(spec, divider, devs, ops):
                         f"no cap side in loop.cap_side_um holds it")
 
 
+# -- the operating ranges ----------------------------------------------------------------------
+
+OTHER_CAP = {"wcs": "bcs", "bcs": "wcs"}
+COPIES = {"n": ("MONF", "MONO", "MNA1"), "p": ("MOPF", "MOPO", "MPA3")}
+
+
+def case_name(corner, cap, vdd_v, ibias_k, spec):
+    name = corner
+    if cap != CAP_OF[corner]:
+        name += f"_cap{cap}"
+    if vdd_v != spec["vdd_v"]:
+        name += "_" + f"{vdd_v:.2f}".replace(".", "v")
+    if ibias_k != 1.0:
+        name += "_ib" + f"{ibias_k:g}".replace(".", "p")
+    return name
+
+
+def range_cases(spec):
+    """Every combination of the operating ranges: each MOS corner (the locked and the mixed
+    ones) with its own cap corner, and the cap crossings with the other extreme too, at the
+    supply's nominal and both ends, at ibias nominal and at both ends of its tolerance."""
+    lo, hi = spec["vdd_range_v"]
+    tol = spec["ibias_tol"]
+    out = []
+    for corner in spec["corners"] + [c for c in spec["mixed_corners"] if c not in spec["corners"]]:
+        caps = [CAP_OF[corner]]
+        if corner in spec["cap_crossings"]:
+            caps.append(OTHER_CAP[CAP_OF[corner]])
+        for cap in caps:
+            for vdd in dict.fromkeys((spec["vdd_v"], lo, hi)):
+                for k in dict.fromkeys((1.0, 1 - tol, 1 + tol)):
+                    out.append({"name": case_name(corner, cap, vdd, k, spec), "corner": corner,
+                                "cap": cap, "vdd_v": vdd, "ibias_k": k,
+                                "locked": corner in spec["corners"] and cap == CAP_OF[corner]
+                                and vdd == spec["vdd_v"] and k == 1.0})
+    return out
+
+
+def case_spec(spec, case):
+    s = dict(spec)
+    s["vdd_v"], s["ibias_a"] = case["vdd_v"], spec["ibias_a"] * case["ibias_k"]
+    s["corners"] = [case["corner"]]
+    return s
+
+
+def case_op(spec, divider, devs, case):
+    return ota.solve(devs, case["corner"], op_spec(case_spec(spec, case), divider))
+
+
+def case_loop(spec, divider, devs, op, side, case, codes=SEARCH_CODES):
+    """{peaking_db, peaking_at, pm_deg, pm_at, bw_mhz, t10k} of one case at a cap side: the
+    peaking and phase margin over the codes, the bandwidth and |T(10 kHz)| at the last code."""
+    unit = unit_of(divider, case["corner"], case["vdd_v"])
+    last = spec["codes"][1]
+    rows = []
+    for d1 in codes:
+        net = Network(devs, op, case["corner"], unit, side, d1, case["cap"])
+        rows.append({"d1": d1, **code_figures(net, f_gain=spec["f_gain_hz"])})
+    pk = max(rows, key=lambda r: r["peaking_db"])
+    pm = min(rows, key=lambda r: r["pm_deg"])
+    at_last = next(r for r in rows if r["d1"] == last)
+    return {"peaking_db": pk["peaking_db"], "peaking_at": pk["d1"], "pm_deg": pm["pm_deg"],
+            "pm_at": pm["d1"], "bw_mhz": at_last["bw_mhz"], "t10k": at_last["t10k"]}
+
+
+def case_bw_mhz(spec, divider, devs, op, side, case):
+    last = spec["codes"][1]
+    return case_loop(spec, divider, devs, op, side, case, (last,))["bw_mhz"]
+
+
+def case_window(spec, divider, dspec, case, cache=None):
+    """CD1's input node (V) at +-input.i_max_ua into it at the case: the dac6 engine's model
+    (the same at every cap and ibias: cache, a dict, keeps it per corner and supply); nan
+    where the node lies beyond the tables (the ladder saturates before it carries the
+    current)."""
+    key = (case["corner"], case["vdd_v"])
+    if cache is not None and key in cache:
+        return cache[key]
+    s = dict(dspec)
+    s["vdd_v"] = case["vdd_v"]
+    got = []
+    for k in (+1, -1):
+        try:
+            got.append(engine.input_node_v(s, divider, case["corner"], k))
+        except engine.SpecError:        # beyond the tables: the ladder saturates, a miss
+            got.append(math.nan)
+    got = tuple(got)
+    if cache is not None:
+        cache[key] = got
+    return got
+
+
+def case_headroom_mv(spec, divider, devs, case):
+    """The feedback copy's least saturation margin (mV) at +-i_peak into CD2's input; nan where
+    the DC solve at a peak does not converge (the copy far out of saturation: a miss)."""
+    s = case_spec(spec, case)
+    least = float("inf")
+    for direction in (+1, -1):
+        v_fb = swing_input_v(s, divider, case["corner"], direction)
+        try:
+            op = ota.solve(devs, case["corner"], op_spec(s, divider), v_fb=v_fb,
+                           i_fb_a=direction * spec["i_peak_a"])
+        except ota.OtaError:
+            return math.nan
+        least = min(least, min(op.margin[n] for n in OUT_DEVICES if n.endswith("F")))
+    return 1e3 * least
+
+
+def case_figures(spec, divider, dspec, devs, side, case, need, windows=None):
+    """Every figure the engine predicts at one case: the loop's (case_loop), the least
+    saturation margin at zero signal and at the swing's peaks, CD1's input window, the idd and
+    the trim's reach over its need (need: {'d1', 'out_na'} from the design at tt, plus the
+    dividers' gate-current offset at the case)."""
+    op = case_op(spec, divider, devs, case)
+    out = dict(case)
+    out.update(case_loop(spec, divider, devs, op, side, case))
+    worst = min((m, n) for n, m in op.margin.items()
+                if n not in ota.TRIODE and n not in ota.DIODES and n not in ("MNA4", "MPA4"))
+    out["margin_mv"], out["margin_at"] = 1e3 * worst[0], worst[1]
+    out["headroom_mv"] = case_headroom_mv(spec, divider, devs, case)
+    out["window_hi_v"], out["window_lo_v"] = case_window(spec, divider, dspec, case, windows)
+    out["idd_ua"] = 1e6 * op.idd_a
+    unit = unit_of(divider, case["corner"], case["vdd_v"])
+    net = Network(devs, op, case["corner"], unit, side, need["d1"], case["cap"])
+    step_a = trim_current(op) / 2 ** spec["trim"]["bits"] * abs(trim_response(net))
+    reach_na = 1e9 * step_a * trim_short_steps(spec["trim"])
+    d1 = need["d1"]
+    lspec = {"bits": BITS, "vdd_v": case["vdd_v"]}
+    leak_na = abs(engine.offset_na(lspec, divider, d1, case["corner"]) +
+                  engine.offset_na(lspec, divider, 63 - d1, case["corner"])) * 64 / (63 - d1)
+    out["trim_reach"] = reach_na / (need["out_na"] + leak_na)
+    return out
+
+
+# Each figure's test at a case: (key, sense, the spec's target)
+def targets(spec, dspec):
+    lo, hi = dspec["window_v"]
+    return [("peaking_db", "max", spec["peaking_max_db"]), ("bw_mhz", "min", spec["bw_min_hz"] / 1e6),
+            ("t10k", "min", spec["t_min"]), ("pm_deg", "min", 45.0),
+            ("margin_mv", "min", 0.0), ("headroom_mv", "min", 1e3 * spec["headroom_v"]),
+            ("window_hi_v", "max", hi), ("window_lo_v", "min", lo),
+            ("idd_ua", "max", 1e6 * spec["idd_max_a"]), ("trim_reach", "min", 1.0)]
+
+
+def misses(rows, tests):
+    """[(case, key, value, sense, target)] for every figure of every case past its target."""
+    out = []
+    for r in rows:
+        for key, sense, target in tests:
+            v = r[key]
+            if not math.isfinite(v) or (v > target if sense == "max" else v < target):
+                out.append((r["name"], key, v, sense, target))
+    return out
+
+
+def binding(rows, key, sense):
+    """The case where a figure is worst (highest for a max, lowest for a min)."""
+    pick = max if sense == "max" else min
+    return pick(rows, key=lambda r: r[key] if math.isfinite(r[key]) else
+                (math.inf if sense == "max" else -math.inf))
+
+
+def least_side(holds, sides):
+    """The least cap side where holds(side) is true, holds rising with the side (bisection);
+    None where even the largest fails."""
+    if holds(sides[0]):
+        return sides[0]
+    if not holds(sides[-1]):
+        return None
+    lo, hi = 0, len(sides) - 1
+    while hi - lo > 1:
+        mid = (lo + hi) // 2
+        if holds(sides[mid]):
+            hi = mid
+        else:
+            lo = mid
+    return sides[hi]
+
+
+def most_side(holds, sides):
+    """The largest cap side where holds(side) is true, holds falling with the side."""
+    got = least_side(lambda sd: not holds(sd), sides)
+    if got is None:
+        return sides[-1]
+    i = sides.index(got)
+    return sides[i - 1] if i > 0 else None
+
+
+def cap_interval(spec, divider, devs, ops_of, peak_case, bw_case):
+    """(least side holding the peaking at peak_case, largest side holding the bandwidth at
+    bw_case) over loop.cap_side_um: an empty interval where the first passes the second."""
+    sides = spec["cap_sides"]
+    op_p, op_b = ops_of(peak_case), ops_of(bw_case)
+    lo = least_side(lambda sd: case_loop(spec, divider, devs, op_p, sd, peak_case)["peaking_db"]
+                    <= spec["peaking_max_db"], sides)
+    hi = most_side(lambda sd: case_bw_mhz(spec, divider, devs, op_b, sd, bw_case) * 1e6
+                   >= spec["bw_min_hz"], sides)
+    return lo, hi
+
+
+RANGE_WORKERS = 4    # processes of the ranges study, one case at a time each
+
+
+def _case_job(args):
+    return case_figures(*args)
+
+
+def ranges_study(spec, divider, devs, side, need):
+    """Every case's figures at the design's cap, the misses, the binding case of each figure,
+    and the cap intervals of the opposing pairs: the worst peaking crossing against the locked
+    bandwidth at the corner of least bandwidth, and the worst peaking at ibias + tolerance
+    against the least bandwidth at ibias - tolerance."""
+    dspec = engine.load_spec(project.project_root() / spec["divider_spec"])
+    cases = range_cases(spec)
+    windows = {}
+    for c in cases:
+        case_window(spec, divider, dspec, c, windows)
+    jobs = [(spec, divider, dspec, devs, side, c, need, windows) for c in cases]
+    workers = min(RANGE_WORKERS, len(os.sched_getaffinity(0)))
+    if workers > 1:
+        with ProcessPoolExecutor(max_workers=workers) as pool:
+            rows = list(pool.map(_case_job, jobs, chunksize=4))
+    else:
+        rows = [_case_job(j) for j in jobs]
+    tests = targets(spec, dspec)
+    by_name = {r["name"]: r for r in rows}
+    cache = {}
+
+    def ops_of(case):
+        if case["name"] not in cache:
+            cache[case["name"]] = case_op(spec, divider, devs, case)
+        return cache[case["name"]]
+
+    locked = [r for r in rows if r["locked"]]
+    pairs = []
+    bw_locked = binding(locked, "bw_mhz", "min")
+    pk_cross = binding([r for r in rows if not r["locked"]], "peaking_db", "max")
+    pairs.append(("peaking crossing against the locked bandwidth", pk_cross, bw_locked))
+    if spec["ibias_tol"] > 0:
+        k_hi, k_lo = 1 + spec["ibias_tol"], 1 - spec["ibias_tol"]
+        pk_hi = binding([r for r in rows if r["ibias_k"] == k_hi], "peaking_db", "max")
+        bw_lo = binding([r for r in rows if r["ibias_k"] == k_lo], "bw_mhz", "min")
+        pairs.append((f"ibias +{spec['ibias_tol']:.0%} against -{spec['ibias_tol']:.0%}",
+                      pk_hi, bw_lo))
+    intervals = []
+    for what, pk, bw in pairs:
+        lo, hi = cap_interval(spec, divider, devs, ops_of, by_name[pk["name"]],
+                              by_name[bw["name"]])
+        intervals.append({"pair": what, "peak_case": pk["name"], "bw_case": bw["name"],
+                          "side_lo": lo, "side_hi": hi})
+    return {"rows": rows, "misses": misses(rows, tests), "tests": tests,
+            "binding": {key: binding(rows, key, sense) for key, sense, _ in tests},
+            "intervals": intervals}
+
+
+def copy_sigma_db(spec, divider, devs, op, side, record, d1=32):
+    """The predicted sigma of the gain (dB) from the output copies' mismatch at tt."""
+    unit = unit_of(divider, "tt", spec["vdd_v"])
+    net = Network(devs, op, "tt", unit, side, d1)
+    sens = copy_sensitivities(net, devs, spec["f_gain_hz"])
+    var = sum((k * copy_gm_sigma(record, devs[name], op.v, spec["vdd_v"])) ** 2
+              for name, k in sens.items())
+    return 20 / math.log(10) * math.sqrt(var)
+
+
+def with_copy_l(spec, l_n_um, l_p_um):
+    s = dict(spec)
+    s["devices"] = {n: dict(d) for n, d in spec["devices"].items()}
+    for kind, l_um in (("n", l_n_um), ("p", l_p_um)):
+        for n in COPIES[kind]:
+            s["devices"][n]["l_um"] = l_um
+    return s
+
+
+def copy_choices(spec):
+    """Every (nmos L, pmos L) of the copies' search, least gate area first."""
+    pairs = [(ln, lp) for ln in spec["copy_l_um"]["nmos"] for lp in spec["copy_l_um"]["pmos"]]
+    return sorted(pairs, key=lambda p: (p[0] ** 2 + p[1] ** 2, p))
+
+
+def choose_copies(spec, divider, record, side=20):
+    """The copies' lengths: the first pair of copy_choices whose predicted gain sigma (at tt, a
+    mid cap side), times ota.copies.sigmas, plus 0.03 dB for the nominal gain error, is within
+    ota.copies.gain_err_max_db; every pair with its sigma, for design() to fall back along."""
+    tried = []
+    base = spec_with_trim(spec, spec["trim"]["i_start_a"])
+    for ln, lp in copy_choices(spec):
+        s = with_copy_l(base, ln, lp)
+        devs = ota.size(s)
+        op = ota.solve(devs, "tt", op_spec(s, divider))
+        tried.append((ln, lp, copy_sigma_db(s, divider, devs, op, side, record)))
+    return tried
+
+
 # -- offsets and noise -------------------------------------------------------------------------
 
 def device_sigmas(record, dev):
@@ -776,6 +1109,7 @@ def gm_vt_slope(dev, v, corner, vdd, h=2e-3):
     return (math.log(gm(vgs + h)) - math.log(gm(vgs - h))) / (2 * h)
 
 
+NOMINAL_GAIN_ERR_DB = 0.03  # kept for the nominal gain error in the copies' choice
 COPY_DI_A = 0.5e-6          # the DC current step into the copies for the ratio's slope
 
 
@@ -876,15 +1210,97 @@ def cell_predictions(spec, divider, devs, op, side, record, pair):
 
 def design(spec, record):
     """The sized transconductor, its cap, its offset trim and every prediction (dicts and row
-    lists). The trim's current is sized from the predicted untrimmed offsets, which depend a
-    little on it (it flows into the fold nodes): from trim.i_start_ua, passes until the current
-    at tt covers the need (at most four); then the trim's step sigma and its saturation margin
-    must hold, or the engine refuses naming the key."""
+    lists). The output copies' lengths first (choose_copies). The trim's current is sized from
+    the predicted untrimmed offsets, which depend a little on it (it flows into the fold
+    nodes): from trim.i_start_ua, passes until the current at tt covers the need (at most
+    four); then the trim's step sigma and its saturation margin must hold, or the engine
+    refuses naming the key. Last, the operating ranges (ranges_study): where the locked
+    corners' cap leaves the peaking past its target at a case, the cap that range_side picks
+    and the design again."""
     divider = divider_of(spec)
+    tried = choose_copies(spec, divider, record)
+    bar = spec["gain_err_max_db"] - NOMINAL_GAIN_ERR_DB
+    meets = [t for t in tried if spec["gain_sigmas"] * t[2] <= bar]
+    order = meets + sorted([t for t in tried if t not in meets], key=lambda t: t[2])
+    refused = []
+    for ln, lp, sigma in order:
+        try:
+            d = design_trimmed(with_copy_l(spec, ln, lp), record, divider)
+        except CellSpecError as err:
+            refused.append(f"copies at L = {ln:g} / {lp:g} um: {err}")
+            continue
+        d["copies"] = {"nmos_l_um": ln, "pmos_l_um": lp, "sigma_db": sigma,
+                       "meets": (ln, lp, sigma) in meets, "tried": tried, "refused": refused,
+                       "side_locked": d["side"]}
+        break
+    else:
+        raise CellSpecError("; ".join(refused))
+    copies = d["copies"]
+    d["ranges"] = ranges_study(d["spec"], divider, d["devs"], d["side"], trim_need(d))
+    d["side_locked"], d["side_reason"] = d["side"], "the locked corners' own choice holds " \
+        "the peaking over the operating ranges"
+    side, reason = range_side(d)
+    if side != d["side"]:
+        d = design_trimmed(with_copy_l(spec, copies["nmos_l_um"], copies["pmos_l_um"]), record,
+                           divider, side)
+        d["copies"], d["side_locked"], d["side_reason"] = copies, copies["side_locked"], reason
+        d["ranges"] = ranges_study(d["spec"], divider, d["devs"], d["side"], trim_need(d))
+    return d
+
+
+def trim_need(d):
+    """{'d1', 'out_na'}: the trim's need at tt where the design sized it (|mean| + range_sigmas
+    sigma of the untrimmed output offset)."""
+    s = d["spec"]
+    tt = {r["d1"]: r for r in d["rows"] if r["corner"] == "tt"}
+    at = d["trim"]["need_at"]
+    return {"d1": at, "out_na": abs(tt[at]["out_offset_mean_na"]) +
+            s["trim"]["range_sigmas"] * tt[at]["out_offset_sigma_na"]}
+
+
+PEAK_CASES = 4      # the worst peaking cases the cap's bisection follows
+
+
+def range_side(d):
+    """(cap side, reason): the least side holding the peaking at the worst PEAK_CASES cases of
+    the ranges study, where the locked corners' bandwidth, |T(10 kHz)| and phase margin at the
+    last code still hold there; else the largest side that holds those, and no less than the
+    locked choice."""
+    s, divider, devs, r = d["spec"], d["divider"], d["devs"], d["ranges"]
+    side0 = d["side"]
+    over = sorted((row for row in r["rows"] if row["peaking_db"] > s["peaking_max_db"]),
+                  key=lambda row: -row["peaking_db"])[:PEAK_CASES]
+    if not over:
+        return side0, "the locked corners' own choice holds the peaking over the operating ranges"
+    ops = {row["name"]: case_op(s, divider, devs, row) for row in over}
+    sides = s["cap_sides"]
+
+    def peak_holds(sd):
+        return all(case_loop(s, divider, devs, ops[row["name"]], sd, row)["peaking_db"]
+                   <= s["peaking_max_db"] for row in over)
+
+    def locked_holds(sd):
+        rows = loop_table(s, divider, devs, d["ops"], sd, (s["codes"][1],))
+        return all(row["bw_mhz"] * 1e6 >= s["bw_min_hz"] and row["t10k"] >= s["t_min"]
+                   for row in rows)
+
+    lo = least_side(peak_holds, sides)
+    hi = most_side(locked_holds, sides)
+    if lo is not None and hi is not None and lo <= hi:
+        return max(lo, side0), (f"the least side holding the peaking at the ranges' worst "
+                                f"cases ({', '.join(row['name'] for row in over)})")
+    got = max(hi if hi is not None else side0, side0)
+    return got, (f"no side holds both the peaking at the ranges' worst cases (least {lo} um) and "
+                 f"the locked corners' bandwidth and |T| (largest {hi} um): the largest side "
+                 f"that holds the locked corners")
+
+
+def design_trimmed(spec, record, divider, side=None):
+    """design_pass until the trim's current at tt covers its need."""
     trim = spec["trim"]
     i_t = trim["i_start_a"]
     for _ in range(4):
-        d = design_pass(spec, record, divider, i_t)
+        d = design_pass(spec, record, divider, i_t, side)
         want = trim_i_for(trim, d["trim"]["need_a"])
         if d["trim"]["i_tt_a"] >= want:
             break
@@ -921,11 +1337,16 @@ def spec_with_trim(spec, i_t):
                      base["MBN2"]["w_um"])
 
 
-def design_pass(spec, record, divider, i_t):
-    """One pass of the design with the trim's feed sized for i_t (A)."""
+def design_pass(spec, record, divider, i_t, side=None):
+    """One pass of the design with the trim's feed sized for i_t (A); the cap choose_cap's, or
+    side (um) where given."""
     out_m, s, devs, ops = choose_out_m(spec_with_trim(spec, i_t), divider)
     swings = swing_check(s, divider, devs)
-    side, t_low = choose_cap(s, divider, devs, ops)
+    if side is None:
+        side, t_low = choose_cap(s, divider, devs, ops)
+    else:
+        t_low = min((r for r in loop_table(s, divider, devs, ops, side, (s["codes"][1],))),
+                    key=lambda r: r["t10k"])
     rows = loop_table(s, divider, devs, ops, side)
     off_rows, corner_rows = offsets(s, divider, devs, ops, record)
     by_key = {(r["corner"], r["d1"]): r for r in off_rows}
@@ -1025,6 +1446,7 @@ def sizes_text(d, command):
               f'untrimmed offset at tt plus the dividers\' gate-current offset at ff_hot, at '
               f'every d1 (design review DR-10); saturated PMOS switches keep the steps monotone '
               f'whatever the fold nodes\' offset (second review, case 2)"', ""]
+    lines += ranges_text(d)
     lines += ["[engine]              # the engine's figures (predictions.csv has every code)",
               f"out_m = {d['out_m']}",
               f"cap_pf_tt = {cap_f(d['side'], d['side'], 'tt') * 1e12:.4f}",
@@ -1038,6 +1460,78 @@ def sizes_text(d, command):
     return "\n".join(lines) + "\n"
 
 
+LEVERS = ("a larger cap lowers the peaking and the bandwidth together; what moves them apart: "
+          "a lower ladder resistance (wider, shorter units, the divider's window at the low "
+          "supply), a faster second stage (more current in the output copies), a tighter "
+          "ibias")
+
+
+def _unit(key):
+    return {"peaking_db": "dB", "bw_mhz": "MHz", "t10k": "", "pm_deg": "deg", "margin_mv": "mV",
+            "headroom_mv": "mV", "window_hi_v": "V", "window_lo_v": "V", "idd_ua": "uA",
+            "trim_reach": "x need"}[key]
+
+
+def ranges_text(d):
+    """sizes.toml's [copies] and [ranges]: the copies' lengths, the binding case of every
+    figure over the operating ranges, each miss, and the cap interval of each opposing pair."""
+    c, r = d["copies"], d["ranges"]
+    lines = ["[copies]              # the output copies' length: the first pair whose gain sigma "
+             "times ota.copies.sigmas fits",
+             f"nmos_l_um = {c['nmos_l_um']:g}",
+             f"pmos_l_um = {c['pmos_l_um']:g}",
+             f"gain_sigma_db = {c['sigma_db']:.4f}",
+             f"meets = {'true' if c['meets'] else 'false'}", "",
+             "[ranges]              # every combination of the operating ranges (ranges.csv has "
+             "each case's figures)",
+             f"cases = {len(r['rows'])}",
+             f"cases_missing = {len({m[0] for m in r['misses']})}   # cases that miss a target",
+             f"cap_side_um_locked = {d['side_locked']:.1f}   # what the locked corners alone "
+             f"would take",
+             f'cap_reason = "{d["side_reason"]}"', "",
+             "[ranges.binding]      # the case where each figure is worst, and its figure"]
+    for key, sense, target in r["tests"]:
+        b = r["binding"][key]
+        lines.append(f'{key} = "{b["name"]}: {b[key]:.4g} {_unit(key)} (target {sense} '
+                     f'{target:.4g})"'.replace("  (", " ("))
+    lines += ["", "[ranges.misses]       # how many cases miss each figure's target "
+              "(ranges.csv: which)"]
+    for key, _, _ in r["tests"]:
+        lines.append(f"{key} = {sum(1 for m in r['misses'] if m[1] == key)}")
+    lines.append("")
+    for iv in r["intervals"]:
+        lo, hi = iv["side_lo"], iv["side_hi"]
+        if lo is None or hi is None:
+            gap = "none in loop.cap_side_um"
+        else:
+            gap = f"{hi - lo:+d} um" if isinstance(lo, int) and isinstance(hi, int) else \
+                f"{hi - lo:+g} um"
+        lines += ["[[ranges.interval]]", f'pair = "{iv["pair"]}"',
+                  f'peaking_case = "{iv["peak_case"]}"', f'bw_case = "{iv["bw_case"]}"',
+                  f"side_lo_um = {lo if lo is not None else -1}   # least side holding the "
+                  f"peaking (-1: none)",
+                  f"side_hi_um = {hi if hi is not None else -1}   # largest side holding the "
+                  f"bandwidth (-1: none)",
+                  f'width = "{gap}"', f'levers = "{LEVERS}"', ""]
+    return lines
+
+
+RANGE_COLUMNS = ("name", "corner", "cap", "vdd_v", "ibias_k", "locked", "peaking_db",
+                 "peaking_at", "pm_deg", "pm_at", "bw_mhz", "t10k", "margin_mv", "margin_at",
+                 "headroom_mv", "window_hi_v", "window_lo_v", "idd_ua", "trim_reach")
+
+
+def range_table(r):
+    """ranges.csv: RANGE_COLUMNS and each case's missed figures."""
+    import pandas as pd
+    missed = {}
+    for case, key, *_ in r["misses"]:
+        missed.setdefault(case, []).append(key)
+    rows = [{**{k: row[k] for k in RANGE_COLUMNS}, "missed": " ".join(missed.get(row["name"], []))}
+            for row in r["rows"]]
+    return pd.DataFrame(rows)
+
+
 def table_rows(rows, keys=None):
     import pandas as pd
     return pd.DataFrame(rows)
@@ -1045,7 +1539,8 @@ def table_rows(rows, keys=None):
 
 def main_cell(spec_path, out=None, command=None):
     """`weave-ladder size specs/gaincell.toml`: writes designs/NAME/sizes.toml, predictions.csv
-    (every code and corner) and corners.csv (every corner)."""
+    (every code and corner), predictions_cell.csv, ranges.csv (every case of the operating
+    ranges) and corners.csv (every corner)."""
     from weave_ladder.files import write_all
     spec = load_spec(spec_path)
     spec["source"] = engine.spec_name(spec_path)
@@ -1072,6 +1567,15 @@ def main_cell(spec_path, out=None, command=None):
             "output copies' mismatch in quadrature (the copies' alone too), and the sigma of the "
             "step (dB): the ladders' and the copies' (their ratio moved by the untrimmed "
             "offset's change from d1 to d1 + 1; alone too) in quadrature."], DIGITS),
+        out / "ranges.csv": tables.csv_text(range_table(d["ranges"]), head + [
+            "Per case of the operating ranges (the corner, the cap_cmim's corner, vdd in V, "
+            "ibias over its nominal): the loop's peaking over the search codes (dB) and its "
+            "code, the least phase margin (deg) and its code, the bandwidth (MHz) and |T(10 "
+            "kHz)| at the last code, the least saturation margin at zero signal (mV) and its "
+            "device, the feedback copy's least margin at the swing's peaks (mV; empty where the "
+            "DC solve did not converge), CD1's input node at +- the divider's input.i_max_ua "
+            "(V), the supply current (uA), the trim's reach over its need, and the figures "
+            "past their targets."], DIGITS),
         out / "corners.csv": tables.csv_text(table_rows(d["corners"]), head + [
             "Per corner: the input offset (mean and sigma, uV), the copies' quiescent mismatch "
             "(sigma, nA), supply and branch currents (uA), the least saturation margin and its "
@@ -1097,5 +1601,20 @@ def main_cell(spec_path, out=None, command=None):
           f"({bw['corner']})")
     print(f"  copies' mismatch in the gain at tt: sigma {d['cell'][0]['sigma_copies_db']:.3f} dB "
           f"at every code")
-    print(f"wrote {out / 'sizes.toml'}, predictions.csv, predictions_cell.csv, corners.csv")
+    c, r = d["copies"], d["ranges"]
+    print(f"  output copies L = {c['nmos_l_um']:g} (nmos) / {c['pmos_l_um']:g} (pmos) um: gain "
+          f"sigma {c['sigma_db']:.3f} dB at tt")
+    print(f"  operating ranges: {len(r['rows'])} cases, {len({m[0] for m in r['misses']})} "
+          f"missing a target; cap {d['side']} um ({d['side_reason']})")
+    for key, sense, target in r["tests"]:
+        b = r["binding"][key]
+        n = sum(1 for m in r["misses"] if m[1] == key)
+        print(f"    {key:12s} worst {b[key]:.4g} at {b['name']} (target {sense} {target:.4g}), "
+              f"{n} cases past it")
+    for iv in r["intervals"]:
+        print(f"    cap interval, {iv['pair']}: peaking at {iv['peak_case']} holds from "
+              f"{iv['side_lo']} um, bandwidth at {iv['bw_case']} up to {iv['side_hi']} um")
+    print(f"    levers: {LEVERS}")
+    print(f"wrote {out / 'sizes.toml'}, predictions.csv, predictions_cell.csv, ranges.csv, "
+          f"corners.csv")
     return 0

@@ -50,9 +50,7 @@ from scipy import optimize, stats
 
 from weave_ladder import kit, ladder, lookup, mismatch, project, tables
 
-CORNER_TABLE = {"tt": "tt_27", "ss_cold": "ss_m40", "ss_hot": "ss_125", "ff_cold": "ff_m40",
-                "ff_hot": "ff_125"}
-TEMP_C = {"tt": 27, "ss_cold": -40, "ss_hot": 125, "ff_cold": -40, "ff_hot": 125}
+from weave_ladder.ota import CORNER_TABLE, TEMP_C
 K_B = 1.380649e-23
 GRID_UM = 0.005
 UNITS = {"switch": 2, "series": 4, "term": 2}
@@ -128,6 +126,15 @@ def check_spec(data, source="spec"):
     if "tt" not in corners:
         raise SpecError(f"{source}: key 'supply.corners' must hold tt (the matching rows' corner)")
     s["corners"] = list(corners)
+    s["vdd_range_v"] = _pair(data, "ranges.vdd_v", source, 1.0, 1.5)
+    if not s["vdd_range_v"][0] <= s["vdd_v"] <= s["vdd_range_v"][1]:
+        raise SpecError(f"{source}: key 'ranges.vdd_v' = {s['vdd_range_v']} must hold "
+                        f"supply.vdd_v = {s['vdd_v']}")
+    mixed = _get(data, "ranges.mixed_corners", source)
+    if not isinstance(mixed, list) or any(c not in CORNER_TABLE for c in mixed):
+        raise SpecError(f"{source}: key 'ranges.mixed_corners' must list corners of "
+                        f"{sorted(CORNER_TABLE)}, got {mixed!r}")
+    s["range_corners"] = list(corners) + [c for c in mixed if c not in corners]
     s["i_max_a"] = 1e-6 * _number(data, "input.i_max_ua", source, 1e-3, 1e4)
     s["window_v"] = _pair(data, "input.window_v", source, 0.0, s["vdd_v"])
     s["window_margin_v"] = _number(data, "input.margin_v", source, 0.0, 0.2)
@@ -189,12 +196,20 @@ def unit_bias(corner, l_um, vref_v, vdd_v):
 
 def window_w_min(spec, l_um, vref_v):
     """(smallest W_u in um that keeps the input node inside the window, less input.margin_v at
-    each edge, at +-I_max at every corner, the binding 'corner, direction'); None where the
-    window can't hold at any W."""
+    each edge, at +-I_max at every corner of the operating ranges and at both ends of the
+    supply range, the binding 'corner, vdd, direction'); None where the window can't hold at
+    any W. The on-gates sit at vdd, so the lowest supply binds."""
     lo, hi = spec["window_v"]
     m = spec["window_margin_v"]
-    return _window_w_min(tuple(spec["corners"]), (lo + m, hi - m), spec["vdd_v"],
-                         spec["i_max_a"], l_um, vref_v)
+    worst = (0.0, "")
+    for vdd in spec.get("vdd_range_v", [spec["vdd_v"]]):
+        got = _window_w_min(tuple(spec.get("range_corners", spec["corners"])), (lo + m, hi - m),
+                            vdd, spec["i_max_a"], l_um, vref_v)
+        if got is None:
+            return None
+        if got[0] > worst[0]:
+            worst = (got[0], got[1].replace(", ", f", {vdd:g} V, ", 1))
+    return worst
 
 
 @lru_cache(maxsize=None)
@@ -221,7 +236,8 @@ def input_node_v(spec, design, corner, direction):
     """The input node voltage at +I_max (direction +1: in is the drain, vref the
     source) or -I_max (-1: in is the source, vref the drain): the ladder as one device of
     width 2 x switch_units x W_u, its current at V_DS from the tables (lookup.at_vgs), V_DS
-    found with brentq; a root outside the tables' V_DS range fails."""
+    found with brentq; a root below the tables' least V_DS taken linear from 0 V (deep triode),
+    one above their range fails."""
     table = CORNER_TABLE[corner]
     vref, vdd, l_um = design["vref_v"], spec["vdd_v"], design["l_um"]
     w_eq = 2 * UNITS["switch"] * design["w_um"]
@@ -235,11 +251,15 @@ def input_node_v(spec, design, corner, direction):
         def excess(vds):
             return w_eq * lookup.at_vgs(DEVICE, table, l_um, vds, vref - vds,
                                         vdd - vref + vds).id_a_per_um - spec["i_max_a"]
-        hi = min(grid[-1], vref)
+        vgs_top = float(lookup.load_table(DEVICE, table)["axes"][3][-1])
+        hi = min(grid[-1], vref, vgs_top - (vdd - vref))
     else:
         raise SpecError("direction must be +1 or -1")
     lo = grid[0]
     a, b = excess(lo), excess(hi)
+    if a >= 0 and b > 0:
+        # root below the tables' least V_DS: the ladder in deep triode, linear from 0 V
+        return vref + direction * lo * spec["i_max_a"] / (spec["i_max_a"] + a)
     if not a < 0 < b:
         raise SpecError(f"{corner}: the node at {'+' if direction > 0 else '-'}I_max lies "
                         f"outside V_DS {lo:g} .. {hi:g} V of the tables")
@@ -338,17 +358,19 @@ def match_w_min(spec, record, l_um, gm_id0):
 # -- phase, noise, offset ------------------------------------------------------------------
 
 def phase_lag_deg(spec, l_um, vref_v, corners=None):
-    """(worst lag of F(d) in degrees at f_hz over the code range, at every corner, and where)."""
+    """(worst lag of F(d) in degrees at f_hz over the code range, at every corner of the
+    operating ranges at the lowest supply, and where)."""
     worst = (0.0, "")
     first, last = spec["codes"]
-    for corner in corners or spec["corners"]:
-        b = unit_bias(corner, l_um, vref_v, spec["vdd_v"])
+    vdd = min(spec.get("vdd_range_v", [spec["vdd_v"]]))
+    for corner in corners or spec.get("range_corners", spec["corners"]):
+        b = unit_bias(corner, l_um, vref_v, vdd)
         g_u, c_u = b["g_s_per_um"], b["c_f_per_um"]       # per um of W: tau does not need W
         for code in range(first, last + 1):
             f = ladder.fraction(spec["bits"], code, g_u, c_u=c_u, freq_hz=spec["f_hz"])
             lag = -math.degrees(np.angle(f))
             if lag > worst[0]:
-                worst = (lag, f"{corner}, code {code}")
+                worst = (lag, f"{corner}, {vdd:g} V, code {code}")
     return worst
 
 

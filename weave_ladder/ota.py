@@ -30,8 +30,10 @@ import numpy as np
 from weave_ladder import devices, lookup
 
 CORNER_TABLE = {"tt": "tt_27", "ss_cold": "ss_m40", "ss_hot": "ss_125", "ff_cold": "ff_m40",
-                "ff_hot": "ff_125"}
-TEMP_C = {"tt": 27, "ss_cold": -40, "ss_hot": 125, "ff_cold": -40, "ff_hot": 125}
+                "ff_hot": "ff_125", "sf_cold": "sf_m40", "sf_hot": "sf_125", "fs_cold": "fs_m40",
+                "fs_hot": "fs_125"}
+TEMP_C = {"tt": 27, "ss_cold": -40, "ss_hot": 125, "ff_cold": -40, "ff_hot": 125, "sf_cold": -40,
+          "sf_hot": 125, "fs_cold": -40, "fs_hot": 125}
 GRID_UM = 0.05          # the engine's W step for the transconductor's devices
 
 # name, type, drain, gate, source, role (the design notes' words)

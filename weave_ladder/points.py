@@ -76,7 +76,7 @@ TOL = {"r_in": 0.15,      # |predicted / simulated - 1|
 TOL_LAG_DEG = 1.0
 TOL_WINDOW_V = 0.030      # |predicted - simulated| node voltage
 
-LAG_AT_RE = re.compile(r"^\s*([a-z_]+)\s*,\s*code\s+(\d+)\s*$")
+LAG_AT_RE = re.compile(r"^\s*([a-z_]+)\s*,\s*(?:([0-9.]+)\s*V\s*,\s*)?code\s+(\d+)\s*$")
 NAME_RE = re.compile(r"[a-z][a-z0-9_]*")
 
 
@@ -286,12 +286,13 @@ def noise(inputs, work, code):
 
 
 def lag_point(lag_at):
-    """(corner, code) of the engine's worst lag (its lag_at, 'CORNER, code N')."""
+    """(corner, vdd in V or None, code) of the engine's worst lag (its lag_at, 'CORNER, code N'
+    or 'CORNER, VDD V, code N')."""
     m = LAG_AT_RE.match(str(lag_at))
     if not m or m.group(1) not in PROCESS:
-        raise PointError(f"the engine's lag_at {lag_at!r} is not 'CORNER, code N' of a "
+        raise PointError(f"the engine's lag_at {lag_at!r} is not 'CORNER, [VDD V, ]code N' of a "
                          f"known corner")
-    return m.group(1), int(m.group(2))
+    return m.group(1), (float(m.group(2)) if m.group(2) else None), int(m.group(3))
 
 
 def predicted_lag_deg(spec, design, corner, code):
@@ -303,10 +304,11 @@ def predicted_lag_deg(spec, design, corner, code):
 def lag(inputs, work):
     """The phase lag of F = i(out) / i(in) at f_mhz at the engine's worst corner and code."""
     spec, design = inputs["spec"], inputs["design"]
-    corner, code = lag_point(inputs["lag"]["lag_at"])
+    corner, vdd, code = lag_point(inputs["lag"]["lag_at"])
+    spec = dict(spec, vdd_v=vdd if vdd is not None else spec["vdd_v"])
     f_hz = spec["f_hz"]
-    title = (f"phase lag of F = i(out) / i(in) of wl_dac6 at {corner}, code {code}, "
-             f"{f_hz / 1e6:g} MHz: .ac, lag = -phase(F)")
+    title = (f"phase lag of F = i(out) / i(in) of wl_dac6 at {corner}, {spec['vdd_v']:g} V, "
+             f"code {code}, {f_hz / 1e6:g} MHz: .ac, lag = -phase(F)")
     sources = ["Iin 0 inx dc 0 ac 1", "Vsin inx in 0"]
     control = [f"ac lin 1 {f_hz:g} {f_hz:g}", "let f = i(vout) / i(vsin)",
                *_print("f_re", "real(f)"), *_print("f_im", "imag(f)")]

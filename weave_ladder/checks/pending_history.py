@@ -9,6 +9,10 @@ when a current row whose reason does not start with 'tool:' has a key that a com
 or is a wildcard ('*') that covers such a key. A current specific key under a removed wildcard
 is a narrowing and passes.
 
+Rows keyed under 'weave-ladder:miss:' are exempt and may leave and come back any number of
+times, because a test case that passes again and then fails after a re-sizing must be listed
+again under its own key (design review DR-21).
+
 A key is removed by a commit when it is in a parent commit's version of the file and not in
 that commit's version (a commit that deletes the file removes all its keys). Each commit is
 compared with its own parents, so rows added on a merged branch are not taken as removed.
@@ -30,6 +34,7 @@ import sys
 KEY_RE = re.compile(r"[A-Za-z0-9_:*.-]+")
 SHAPE_RE = re.compile(r"[A-Za-z0-9_*.-]+(:[A-Za-z0-9_*.-]+){1,2}")   # NAME:CHECK[:ITEM]
 TOOL_PREFIX = "tool:"
+MISS_PREFIX = "weave-ladder:miss:"
 
 
 class CheckError(Exception):
@@ -99,6 +104,11 @@ def history_keys(text):
 def is_tool_row(reason):
     """A 'tool:' row is one whose reason starts with 'tool:'."""
     return reason.startswith(TOOL_PREFIX)
+
+
+def is_miss_key(key):
+    """A miss key starts with exactly 'weave-ladder:miss:'."""
+    return key.startswith(MISS_PREFIX)
 
 
 def key_matches_removed(current_key, removed_key):
@@ -199,16 +209,28 @@ def removals(top, rel, commits):
     return found
 
 
-def offending_rows(rows, removed):
-    """Return [(line_number, key, reason, removed_key, commit)] for non-'tool:' rows that come back."""
-    bad = []
+def returning_rows(rows, removed):
+    """Return [(line_number, key, reason, removed_key, commit)] for returning non-'tool:' rows."""
+    back = []
     for number, key, reason in rows:
         if is_tool_row(reason):
             continue
         for removed_key, commit in removed:
             if key_matches_removed(key, removed_key):
-                bad.append((number, key, reason, removed_key, commit))
-    return bad
+                back.append((number, key, reason, removed_key, commit))
+    return back
+
+
+def split_miss_rows(back):
+    """Split returning rows into (offending matches, line numbers of miss rows that came back)."""
+    bad = [match for match in back if not is_miss_key(match[1])]
+    miss_lines = sorted({match[0] for match in back if is_miss_key(match[1])})
+    return bad, miss_lines
+
+
+def miss_note(miss_lines):
+    """Say how many exempt miss rows came back, for information."""
+    return f"{len(miss_lines)} {MISS_PREFIX}* row(s) came back, which is allowed"
 
 
 def read_current(path):
@@ -232,16 +254,16 @@ def check(path):
     if not commits:
         return 0, [f"PASS {path}: {len(rows)} rows read, 0 committed versions "
                    f"(never committed: a brand-new file)"]
-    bad = offending_rows(rows, removals(top, rel, commits))
+    bad, miss_lines = split_miss_rows(returning_rows(rows, removals(top, rel, commits)))
     if bad:
         lines = [f"FAIL {path}:{number}: row '{key}  {reason}' comes back: key {removed_key} "
                  f"was removed by commit {commit}"
                  for number, key, reason, removed_key, commit in bad]
         lines.append(f"FAIL {path}: {len(bad)} row match(es) of removed keys; a met row may "
-                     f"not come back (design review DR-13)")
+                     f"not come back (design review DR-13). {miss_note(miss_lines)}.")
         return 1, lines
     return 0, [f"PASS {path}: {len(rows)} rows and {len(commits)} committed versions read, "
-               f"no removed row comes back"]
+               f"no other removed row comes back ({miss_note(miss_lines)})"]
 
 
 def main(argv=None):

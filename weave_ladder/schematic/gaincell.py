@@ -58,8 +58,10 @@ AC_DATA = "gaincell_ac.txt"
 AC_END = "* end of code {}: {} points"
 IDD_DATA = "gaincell_idd.txt"
 # the thd bench (rows thd, thd_stretch): d1 = 32, 10 uA peak (20 uA pp) out at 100 kHz, no DC;
-# the same record at d1 = 13 and 50 (at the same output) for the current into the vref pin
+# the same transient at d1 = 13 and 50 (at the same output) for the current into the vref pin,
+# and the record of d1 = 13 too (its THD for information: the crossings)
 THD_CODE = 32
+THD_RECORD_CODES = (32, 13)
 THD_F_HZ = 100e3
 THD_OUT_PK_UA = 10.0           # the output's amplitude: the input is this times d2 / d1
 THD_SETTLE_PERIODS = 2         # run and dropped before the record
@@ -69,6 +71,7 @@ THD_STEPS_PER_SAMPLE = 4       # the transient's largest step: a quarter of the 
 PEAK_CODES = (32, 13, 50)      # the codes whose record gives the peaks (d1 = THD_CODE first)
 THD_AMP_PARAM = "iin_pk_a"     # the deck's parameter of the input's amplitude (A)
 THD_DATA = "gaincell_thd.txt"
+THD_CODE_DATA = "gaincell_thd_d{code}.txt"     # the other recorded codes
 PEAKS_DATA = "gaincell_thd_peaks.txt"
 VREF_PIN_NET = "vref_pin"      # the bench's net on the cell's vref pin, behind the ammeter Vrefin
 # the noise bench (stretch row noise): the output noise current, rms from 1 kHz to 1 MHz, at
@@ -371,6 +374,10 @@ def nodeset_lines(nodes):
             for path, v in nodes]
 
 
+IBIAS_PARAM = "ibias_ua"       # the decks' parameter of the bias reference current (uA)
+RAMP_PARAM = "ramp_s"          # the startup bench's supply ramp (s)
+
+
 # -- the benches -------------------------------------------------------------------------------
 
 def _source(sym, name, attrs, x, y, top, bottom, rot=0):
@@ -382,27 +389,35 @@ def _source(sym, name, attrs, x, y, top, bottom, rot=0):
             "bottom": {"x": x, "y": y + 30, "net": bottom}}
 
 
-def bench_sources(gc, iin_value):
+def bench_sources(gc, iin_value, ramp=False):
     """Supply, vref, the bias reference (from vdd into ibias, so the supply's current holds
-    it), the input current (drawn turned: its second pin, where the current leaves, on top
-    at iin), the output's 0 V ammeter from iout to vref and the bit sources of d1 and of the
-    trim code t, each at vdd times its bit parameter."""
-    src = [_source("vsource.sym", "Vdd", r"value=\{vdd\} savecurrent=false", -900, -300,
+    it; IBIAS_PARAM uA), the input current (drawn turned: its second pin, where the current
+    leaves, on top at iin), the output's 0 V ammeter from iout to vref and the bit sources of
+    d1 and of the trim code t, each at vdd times its bit parameter. With ramp, the supply,
+    vref, the bias reference and the bits rise together from 0 at t = 0 to their DC values at
+    t = RAMP_PARAM (a PWL each, its DC value for an op)."""
+    def level(expr, plain=None):
+        if ramp:
+            return rf'"dc \{{{expr}\}} pwl(0 0 \{{{RAMP_PARAM}\}} \{{{expr}\}})"'
+        return plain if plain is not None else rf"\{{{expr}\}}"
+
+    vref = _g(gc["vref_v"])
+    src = [_source("vsource.sym", "Vdd", f"value={level('vdd')} savecurrent=false", -900, -300,
                    "vdd", "GND"),
-           _source("vsource.sym", "Vref", f"value={_g(gc['vref_v'])} savecurrent=false", -760,
+           _source("vsource.sym", "Vref", f"value={level(vref, vref)} savecurrent=false", -760,
                    -300, "vref", "GND"),
-           _source("isource.sym", "Ibias", f"value={_g(gc['ibias_ua'])}u", -620, -300,
-                   "vdd", "ibias"),
+           _source("isource.sym", "Ibias", f"value={level(IBIAS_PARAM + '*1e-6')}", -620,
+                   -300, "vdd", "ibias"),
            _source("isource.sym", "Iin", f"value={iin_value}", -480, -300, "iin", "GND",
                    rot=2),
            _source("ammeter.sym", "Vout", "savecurrent=false", 400, -200, "iout", "vref")]
     for i, k in enumerate(range(gc["bits"] - 1, -1, -1)):
         src.append(_source("vsource.sym", f"Vd{k}",
-                           rf"value=\{{vdd*{bit_param(k)}\}} savecurrent=false",
+                           f"value={level(f'vdd*{bit_param(k)}')} savecurrent=false",
                            -900 + 120 * i, 300, f"d[{k}]", "GND"))
     for i, k in enumerate(range(gc["tbits"] - 1, -1, -1)):
         src.append(_source("vsource.sym", f"Vt{k}",
-                           rf"value=\{{vdd*{trim_bit_param(k)}\}} savecurrent=false",
+                           f"value={level(f'vdd*{trim_bit_param(k)}')} savecurrent=false",
                            -900 + 120 * i, 420, f"t[{k}]", "GND"))
     return src
 
@@ -420,20 +435,27 @@ def _braces(line):
     return line.replace("{", r"\{").replace("}", r"\}")
 
 
+def ibias_line(gc):
+    """The deck's default of the bias reference current (uA); a corner's params = {ibias_ua}
+    overrides it, since signoff writes the corner's parameters again after the deck."""
+    return f".param {IBIAS_PARAM} = {_g(gc['ibias_ua'])}"
+
+
 def _bench(gc, template, name, about, iin_value, first_code, nodes, sources=None,
            labels=None, more_params=(), gate_nodesets=True, **extra):
     return _env().get_template(template).render(
         command=COMMAND, made_from=SOURCES, cell=CELL, bench=name, about=about,
         title=f"{DESIGN} {name} bench: {about[0]}", subtitle=(
             f"iin an ideal current source (DC 0), iout at vref = {_g(gc['vref_v'])} V through a "
-            f"0 V ammeter, {_g(gc['ibias_ua'])} uA from vdd into ibias; d1 = {CODE_PARAM} on Vd"
-            f"{gc['bits'] - 1}..Vd0 and the trim code t = {TRIM_PARAM} (mid code "
+            f"0 V ammeter, {IBIAS_PARAM} uA (default {_g(gc['ibias_ua'])}) from vdd into ibias; "
+            f"d1 = {CODE_PARAM} on Vd{gc['bits'] - 1}..Vd0 and the trim code t = {TRIM_PARAM} (mid code "
             f"{gc['trim']['mid_code']}: no current moved) on Vt{gc['tbits'] - 1}..Vt0, each at "
             f"0 or vdd"),
         dut_labels=labels or dut_labels(gc),
         sources=sources or bench_sources(gc, iin_value),
-        params=[_braces(l) for l in param_lines(gc, first_code) + list(more_params)],
-        code_param=CODE_PARAM,
+        params=[_braces(l) for l in [ibias_line(gc)] + param_lines(gc, first_code)
+                + list(more_params)],
+        code_param=CODE_PARAM, ibias_param=IBIAS_PARAM,
         start_params=start_lines(nodes)[0],
         nodesets=[_braces(l) for l in start_lines(nodes)[1]
                   + (nodeset_lines(digital_nodesets(gc)) if gate_nodesets else [])],
@@ -475,7 +497,7 @@ def bench_idd_sch(gc, nodes):
     codes = ", ".join(str(c) for c in IDD_CODES)
     about = [f"the supply current of {CELL} with no signal, the bias reference current "
              f"included, at d1 = {codes}",
-             f"per code an op; -i(Vdd) holds the {_g(gc['ibias_ua'])} uA into ibias, since "
+             f"per code an op; -i(Vdd) holds the {IBIAS_PARAM} uA into ibias, since "
              f"Ibias draws it from vdd; data to {IDD_DATA}",
              "benches/gaincell_post.py idd prints idd_ua (the worst of the codes, uA)"]
     return _bench(gc, "gaincell_idd.sch.j2", "idd", about, "0", IDD_CODES[0], nodes,
@@ -509,6 +531,10 @@ def thd_sources(gc):
         _source("ammeter.sym", "Vrefin", "savecurrent=false", 400, 100, "vref", VREF_PIN_NET)]
 
 
+def thd_datafile(code):
+    return THD_DATA if code == THD_CODE else THD_CODE_DATA.format(code=code)
+
+
 def bench_thd_sch(gc, nodes):
     if PEAK_CODES[0] != THD_CODE:
         raise SizesError(f"the thd bench records d1 = {THD_CODE} first, not {PEAK_CODES[0]}")
@@ -519,12 +545,15 @@ def bench_thd_sch(gc, nodes):
              f"({_g(2 * THD_OUT_PK_UA)} uA pp) out at {f_khz} kHz, by coherent FFT",
              f"per code d1 = {codes} a transient, {_g(THD_OUT_PK_UA)} uA x d2 / d1 into iin (no "
              f"DC), {THD_RECORD_PERIODS} periods recorded after {THD_SETTLE_PERIODS} at "
-             f"{_g(step_s * 1e9)} ns; i(Vout) at d1 = {THD_CODE} to {THD_DATA}, the extremes of "
-             f"v(xdut.fb) and i(Vrefin) to {PEAKS_DATA}",
+             f"{_g(step_s * 1e9)} ns; i(Vout) at d1 = {THD_CODE} to {THD_DATA} (at d1 = "
+             f"{', '.join(str(c) for c in THD_RECORD_CODES[1:])} to "
+             f"{thd_datafile(THD_RECORD_CODES[1])}), the extremes of v(xdut.fb) and i(Vrefin) to "
+             f"{PEAKS_DATA}",
              f"benches/thd.py prints thd_pct (%) and fund_ua; benches/gaincell_post.py thd "
              f"prints fb_min_v, fb_max_v (V, d1 = {THD_CODE}) and per code vref_source_ua_dN, "
              f"vref_sink_ua_dN (uA)"]
-    runs = [{"code": c, "amp": f"{thd_input_pk_a(gc, c):.9g}", "record": c == THD_CODE}
+    runs = [{"code": c, "amp": f"{thd_input_pk_a(gc, c):.9g}",
+             "datafile": thd_datafile(c) if c in THD_RECORD_CODES else None}
             for c in PEAK_CODES]
     labels = dut_labels(gc, {"vref": VREF_PIN_NET})
     return _bench(gc, "gaincell_thd.sch.j2", "thd", about, None, THD_CODE, nodes,
@@ -620,6 +649,39 @@ def bench_trimscan_sch(gc, nodes):
                   stop_param=SCAN_STOP_PARAM, datafile=SCAN_DATA)
 
 
+STARTUP_CODES = (13, 32, 50)
+STARTUP_RAMP_S = 10e-6         # vdd, vref, the bias and the bits from 0 to their values
+STARTUP_STOP_S = 40e-6
+STARTUP_AVERAGE_S = (30e-6, 40e-6)
+STARTUP_MAX_STEP_S = 20e-9
+STARTUP_DATA = "gaincell_startup.txt"
+
+
+def bench_startup_sch(gc, nodes):
+    """The start-up bench: per code of STARTUP_CODES a transient with uic (no op) while the
+    supply, vref, the bias reference and the bits ramp from 0, its output and supply currents
+    averaged once settled, then per code the op from the nodesets (the reference); data to
+    STARTUP_DATA for benches/gaincell_post.py startup."""
+    codes = ", ".join(str(c) for c in STARTUP_CODES)
+    ramp_us, stop_us = _g(STARTUP_RAMP_S * 1e6), _g(STARTUP_STOP_S * 1e6)
+    avg_from_us, avg_to_us = (_g(t * 1e6) for t in STARTUP_AVERAGE_S)
+    about = [f"whether {CELL} comes up when vdd rises from 0 in {ramp_us} us, at d1 = {codes}",
+             f"per code a transient with uic to {stop_us} us, every source ramped from 0, "
+             f"i(Vout) and -i(Vdd) averaged from {avg_from_us} us; then the op; data to "
+             f"{STARTUP_DATA}",
+             "benches/gaincell_post.py startup prints per code up_dN (1 where the cell came up "
+             "to its op) with the output's and the supply's currents after the ramp and at the op"]
+    return _bench(gc, "gaincell_startup.sch.j2", "startup", about, "0", STARTUP_CODES[0],
+                  nodes, sources=bench_sources(gc, "0", ramp=True),
+                  more_params=[f".param {RAMP_PARAM} = {STARTUP_RAMP_S:g}"],
+                  codes=list(STARTUP_CODES), ramp_us=ramp_us, stop_us=stop_us,
+                  avg_from_us=avg_from_us, avg_to_us=avg_to_us,
+                  max_step_ns=_g(STARTUP_MAX_STEP_S * 1e9), step=f"{STARTUP_MAX_STEP_S:g}",
+                  stop=f"{STARTUP_STOP_S:g}", max_step=f"{STARTUP_MAX_STEP_S:g}",
+                  avg_from=f"{STARTUP_AVERAGE_S[0]:g}", avg_to=f"{STARTUP_AVERAGE_S[1]:g}",
+                  datafile=STARTUP_DATA)
+
+
 def files(gc, nodes):
     """{file name: xschem text} of the cell, its symbol and its benches (BENCHES); nodes the
     benches' nodesets (nodesets())."""
@@ -630,7 +692,8 @@ def files(gc, nodes):
             "gaincell_thd.sch": bench_thd_sch(gc, nodes),
             "gaincell_noise.sch": bench_noise_sch(gc, nodes),
             "gaincell_trim.sch": bench_trim_sch(gc, nodes),
-            "gaincell_trimscan.sch": bench_trimscan_sch(gc, nodes)}
+            "gaincell_trimscan.sch": bench_trimscan_sch(gc, nodes),
+            "gaincell_startup.sch": bench_startup_sch(gc, nodes)}
 
 
 def all_files(root="."):
@@ -642,7 +705,7 @@ def all_files(root="."):
     return out
 
 
-BENCHES = ("gain", "ac", "idd", "thd", "noise", "trim", "trimscan")
+BENCHES = ("gain", "ac", "idd", "thd", "noise", "trim", "trimscan", "startup")
 
 
 def netlist_views(work, root="."):

@@ -23,6 +23,10 @@ fail_probability = 0.05    # the rows hold with this chance of a miss, over all 
 vdd_v = 1.2
 corners = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]   # the specification's five
 
+[ranges]                   # the gain cell's operating ranges, as specs/dac6.toml
+vdd_v = [1.08, 1.32]
+mixed_corners = ["sf_cold", "sf_hot", "fs_cold", "fs_hot"]
+
 [input]                    # the input node at every corner
 i_max_ua = 38.5            # the gain cell's CD1 at d1 = 13 for 10 uA peak at the output
 window_v = [0.15, 0.70]

@@ -38,7 +38,7 @@ into `xschem/`, where they are committed.
 
 signoff is the project's sign-off. The last line of each run is its verdict, and only SIGNOFF
 PASS is signed off. SIGNOFF OPEN means that every check that failed stands on the pending list
-(signoff/pending, which CI prints); the gain cell reads OPEN until its trim and layout exist.
+(signoff/pending, which CI prints); the gain cell reads OPEN until its layout exists.
 
 How long: the whole `.ci/run` took 30.5 minutes on two cores (the CI budget, docs/ci-budget.md,
 run W4, 2026-12-23) and 15.2 minutes on this machine's 8 cores (a clean clone at e4aeae0,
@@ -80,8 +80,8 @@ environment (the kit's `.spiceinit` reads `$PDK_ROOT/$PDK`):
 
 `tests/cases/user_bench/dac6_user.sch` is such a bench; `tests/test_netlist_check.py` netlists
 and simulates it from a temporary folder (code 41, 8 uA in: 5.131 uA out against 5.125 uA, the
-rest being the gate-leakage offset; ngspice run of that test at tt, 2026-12-23, unit 1.95 /
-3.65 um).
+rest being the gate-leakage offset; ngspice run of that test at tt, 2026-12-24, unit 2.225 /
+2.8 um).
 
 ## The tool's data
 
@@ -92,21 +92,26 @@ with one line naming the folder.
 
 ## Results
 
-dac6 at the sizing engine's sizes (unit 1.95 / 3.65 um, vref 0.45 V, R_2R 4.92 kohm at tt),
+dac6 at the sizing engine's sizes (unit 2.225 / 2.8 um, vref 0.45 V, R_2R 3.36 kohm at tt:
+the input window held down to the supply range's 1.08 V, the gain cell's operating ranges),
 from `signoff run signoff/dac6.toml` on the extracted layout (wire resistance and
-capacitance), five corners and 40 mismatch samples at tt; the signoff run of 2026-12-23 at
-vref 0.45 V on this machine (SIGNOFF PASS):
+capacitance), five corners and 40 mismatch samples at tt; the spec stage of the signoff run of
+2026-12-24 on this machine (its faults stage failed there only on the prediction test's
+Monte Carlo data and a fault's expected message, both remade at these sizes; the whole run is
+the CI run of this commit):
 
 | row | limit | figure | where |
 |---|---|---|---|
-| ratio_err | <= 0.1 dB | 0.0055 dB | ff_cold |
-| dnl (40 samples) | <= 0.35 LSB | 0.192 LSB | tt sample 33 |
-| inl (40 samples) | <= 0.5 LSB | 0.143 LSB | tt sample 21 |
-| lin_thd (stretch) | <= 0.1 % | 0.0037 % | ss_hot |
-| area (stretch) | <= 3000 um2 | 9408 um2 | missed; printed only |
+| ratio_err | <= 0.1 dB | 0.0083 dB | ff_cold |
+| dnl (40 samples) | <= 0.35 LSB | 0.240 LSB | tt sample 12 |
+| inl (40 samples) | <= 0.5 LSB | 0.172 LSB | tt sample 10 |
+| lin_thd (stretch) | <= 0.1 % | 0.0015 % | ss_hot |
+| area (stretch) | <= 3000 um2 | 7943 um2 | missed; printed only |
 
-The zero-input offset at out (printed by the dc bench, no row) is 7.1 nA at tt and 53.2 nA at
-ff_hot at worst over the codes (same run). vref is 0.45 V because the gain cell's
+At the earlier unit (1.95 / 3.65 um, R_2R 4.92 kohm; signoff run of 2026-12-23) dnl was 0.192,
+inl 0.143 LSB and the area 9408 um2: the shorter unit matches less well. The zero-input offset
+at out (printed by the dc bench, no row) is 6.2 nA at tt and 46.8 nA at ff_hot at worst over the
+codes (same run). vref is 0.45 V because the gain cell's
 transconductor needs it there for its cascoded NMOS output copies at ss 125 C.
 
 Sizing: `weave-ladder size specs/dac6.toml` (`make size`) sizes the ladder unit from the
@@ -119,8 +124,9 @@ under data/mc; `make check-predict` (in `make test`) holds the predictions to it
 docs/design-notes.md gives the choices and the first estimate beside them.
 
 Characterisation: `weave-ladder char` (`make char`) writes the gm/ID and current-factor tables
-of `sg13_lv_nmos` and `sg13_lv_pmos` at tt, ss and ff, -40, 27 and 125 C into `data/char/`
-(committed; 144 ngspice runs, about 8 s on 8 cores); `weave_ladder.lookup` reads them for the
+of `sg13_lv_nmos` and `sg13_lv_pmos` at tt, ss, ff, sf and fs, -40, 27 and 125 C into
+`data/char/` (committed; 240 ngspice runs, 126 s on 8 workers on 2026-12-24, the fs corners
+swept up from 0 V where the others sweep down); `weave_ladder.lookup` reads them for the
 sizing engine; docs/char.md gives the methods, cross-checks and plots.
 `weave-ladder mismatch` (`make mismatch`) runs the fixed-seed mismatch Monte Carlo of device
 pairs (200 samples of 40 geometries at tt 27 C, and at ss -40 C and ff 125 C; 600 ngspice runs,
@@ -129,29 +135,43 @@ about 90 s on 8 cores) and fits the mismatch law; the samples, per-geometry sigm
 coefficients with their intervals and cross-checks.
 
 The gain cell's transconductor (wl_ota, engine part 2): `weave-ladder size
-specs/gaincell.toml` (the second step of `make size`, about 60 s on one core) sizes every
-device of the class-AB transconductor from the gm/ID tables, takes the most output fingers
-the 60 uA budget allows (less 5 uA held for the trim) and the smallest cap_cmim whose
-predicted peaking holds, and writes designs/gaincell/sizes.toml with predictions.csv (T, phase
-margin, bandwidth, peaking, offsets per code and corner) and corners.csv. `make netlists`
+specs/gaincell.toml` (the second step of `make size`, 4 minutes on 8 cores with its ranges
+study on 4 workers, 2026-12-24) sizes every device of the class-AB transconductor from the
+gm/ID tables, takes the output copies' length from the gain row's spread (|systematic| + 3
+sigma within 0.3 dB), the most output fingers the 60 uA budget allows (less 5 uA held for the
+trim) and the smallest cap_cmim whose predicted peaking holds, then predicts window, headroom,
+|T|, phase margin, bandwidth, peaking, idd and the trim's reach over every combination of the
+operating ranges (supply 1.08 to 1.32 V, ibias +-20 %, the cap's corner crossings, sf and fs):
+it moves the cap toward the ranges' worst peaking as far as the locked corners allow, names
+each figure's binding case and the cap interval of each opposing pair in sizes.toml, and
+writes predictions.csv (T, phase margin, bandwidth, peaking, offsets per code and corner),
+ranges.csv (every case) and corners.csv. `make netlists`
 builds `build/netlist/wl_ota.spice`; `python3 -m weave_ladder.otabench all` runs its two
 benches at the five corners (the transconductor alone, and the loop with two wl_dac6 and T
 by double injection, every code in one ngspice run; about 40 s on 8 cores), and
-`make check-predict` holds the engine's loop predictions to the loop bench. The loop bench of
-2026-12-23: |T(10 kHz)| at d1 = 50 at least 127 (ss -40 C), peaking at most 0.63 dB (ff
-125 C), bandwidth at d1 = 50 at least 1.37 MHz (ss -40 C), supply current 36.0 to 47.7 uA
-(the gain cell's design notes, part 1).
+`make check-predict` holds the engine's loop predictions to the loop bench (570 comparisons at
+the operating-range sizes, worst phase margin +7.25 deg at ff 125 C, 2026-12-24).
 
 The gain cell's schematic (`make netlists` builds `build/netlist/wl_gaincell.spice` and its
-benches gain, ac, idd, thd, noise, trim and trimscan from designs/gaincell/sizes.toml and the divider's
-sizes):
+benches gain, ac, idd, thd, noise, trim, trimscan and startup from designs/gaincell/sizes.toml
+and the divider's sizes):
 `make gaincell-spec` runs its spec rows alone (about 3 minutes on 8 cores), `make signoff` the
-whole configuration with its faults msb_half_width and d2_reversed. On the schematic, run S2 of
-2026-12-23: gain_err 0.019 dB (ss 125 C), step 0.551 dB (ff 125 C) and 0.489 dB over 40
-samples, idd 48.3 uA (ff 125 C), bw 1.37 MHz (ss -40 C), peaking 0.63 dB (ff 125 C), thd
-0.222 % (ss -40 C); docs/gaincell-rows.md per corner beside the engine. `make mc-long` also
-runs the gain bench's deck over 200 seeds at tt (data/mc/cell_mc.csv, about 8 minutes on 4
-workers), which the prediction test holds the engine's per-code gain, step and sigmas to.
+whole configuration with its faults msb_half_width and d2_reversed. On the schematic, `signoff
+run signoff/gaincell.toml` of 2026-12-24 at the operating-range sizes: gain_err 0.009 dB (ss
+125 C), step 0.550 dB (ff 125 C) and 0.500 dB over 40 samples, idd 49.6 uA (ff 125 C), bw
+1.30 MHz (ss -40 C), peaking 0.34 dB (ff 125 C), thd 0.215 % (ss -40 C), the gain row over 40
+samples (stretch gain_err_mc) 0.195 dB. `make mc-long` also runs the gain bench's deck over
+200 seeds at tt (data/mc/cell_mc.csv, about 15 minutes on 3 workers), which the prediction
+test holds the engine's per-code gain, step and sigmas to: the gain's sigma there is 0.080 to
+0.086 dB a code and no sample passes 0.3 dB (2026-12-24).
+
+`make crossings` (outside CI; benches/crossings.py through `signoff sim`) runs each block's
+short benches at the cases outside the specification's corners (the cap at its other
+extreme, every corner at 1.08 and 1.32 V, sf and fs, ibias 0.8 and 1.2 uA) and the gain
+cell's start-up bench (vdd from 0 in 10 us, no nodesets) at the five corners, and writes
+data/crossings/ (gaincell.csv, dac6.csv, table.md). `python3 benches/gate_drive.py` compares
+the dividers' gates at vdd with a 1.0 V gate rail (engine and one ngspice run each). Both are
+in the gain cell's design notes, section The operating ranges.
 
 The offset trim (wl_trim, pins t[4:0]): the `trim` bench runs the binary-search routine as its
 ngspice control block at d1 = 13, 32 and 50 (signoff's rows trim_residual, trim_residual_mc,
@@ -194,6 +214,7 @@ and `--out`.
                               (generated by `weave-ladder size specs/gaincell.toml`)
     data/mc/                  the 200-sample Monte Carlo of the prediction test (`make mc-long`)
                               and of the trim routine (`make trim-mc`)
+    data/crossings/           the crossings' figures and table (`make crossings`)
     data/char/                characterisation tables (generated by `weave-ladder char`) and
                               the mismatch data and fit (by `weave-ladder mismatch`)
     weave_ladder/             the tool: sizes, ladder topology, xschem and layout generators,
@@ -203,7 +224,10 @@ and `--out`.
     benches/char_*.py         the characterisation's plots and benchmark
     benches/mismatch_*.py     the mismatch fit's plot and figures, and its benchmark
     benches/thd.py            coherent FFT of a bench's record (the lin bench; the gain cell's thd)
-    benches/gaincell_post.py  the gain cell's benches' post script (gain, ac, idd, thd, noise, trim)
+    benches/gaincell_post.py  the gain cell's benches' post script (gain, ac, idd, thd, noise, trim,
+                              startup)
+    benches/crossings.py      the operating-range crossings of both blocks (`make crossings`)
+    benches/gate_drive.py     the dividers' gate drive: gates at vdd against a 1.0 V rail
     benches/gaincell_table.py the gain cell's rows per corner beside the engine (docs/gaincell-rows.md)
     benches/size_benchmark.py the sizing engine on one core
     signoff/                  dac6.toml, gaincell.toml, the locked limits, pending

@@ -6,7 +6,8 @@ architecture, section 5.1). Runs named below:
 
 | run | command | date | what it made |
 |---|---|---|---|
-| C | `python3 -m weave_ladder.cli char --workers 4` (`weave-ladder char`, `make char`) | 2026-12-23 | the 36 committed tables: 144 ngspice runs on 4 workers, 59.0 s (data/char/record.json) |
+| C | `python3 -m weave_ladder.cli char --workers 4` (`weave-ladder char`, `make char`) | 2026-12-23 | the 36 tables of tt, ss and ff: 144 ngspice runs on 4 workers, 59.0 s |
+| C2 | `weave-ladder char --workers 8` | 2026-12-24 | the 60 committed tables, sf and fs added for the operating ranges: 240 ngspice runs on 8 workers, 126 s (data/char/record.json); the 36 of run C came out byte for byte the same. fs 27 and 125 C are swept up from V_GS = 0 (one fs 125 C point of the 10 um PMOS, swept down, did not finish in 25 minutes); every other corner down from 1.2 V, as before |
 | P | `python3 benches/char_plots.py` | 2026-12-23 | the figures below and the two plots, read from the committed tables of run C |
 | V | `python3 benches/char_lookup_accuracy.py --grid --scan 600 --workers 4` | 2026-12-23 | the V_DS grid study (a re-run at 10 mV V_DS steps, into a temporary folder) and 568 lookups against fresh ngspice ops, L and V_SB on the grid |
 | S | `python3 benches/char_lookup_accuracy.py --scan 600 --all-axes --workers 4` | 2026-12-23 | 573 lookups against fresh ops, L and V_SB between grid values too |

@@ -18,11 +18,45 @@ um):
 | S | `signoff run signoff/dac6.toml` | the rows on the extracted layout (wire R and C), 5 corners, 40 samples |
 | H | the hand start's figures: the review of dac6 (ngspice on the extracted cell) and the engine's predictions for its sizes | |
 
+Runs of 2026-12-24 at the supply range (unit 2.225 / 2.8 um): **E5** `make size` with the
+operating ranges of specs/dac6.toml; **D5** `signoff run signoff/dac6.toml` (its spec stage; the
+faults stage then failed only on the prediction test's stale Monte Carlo data and on
+swapped_units' expected message, which names the pitch: both were remade at the new unit);
+**MC5** `python3 -m weave_ladder.montecarlo dac6` and `pair`, 200 samples each; **PT5** `make
+check-predict` (423 of 430 comparisons within 20 %, 7 listed misses of the gain cell's step
+sigma). The sections below keep the figures of their runs of 2026-12-23 at the earlier unit.
+
+## Re-sized for the supply range (E5, D5)
+
+The on-gates sit at vdd, so the ladder's resistance rises by about a third from 1.2 to 1.08 V.
+The specification now names the gain cell's operating ranges (`[ranges]`: vdd 1.08 to 1.32 V,
+the mixed corners sf and fs at -40 and 125 C), and the engine holds the input window at every
+corner of the ranges at both supply ends and the ladder's lag at the lowest supply. The window
+binds at ss 125 C, 1.08 V, +I_max (node at 0.660 V); matching then sets L_u as before.
+
+| figure | 2026-12-23 (E, S) | 2026-12-24 (E5, D5) |
+|---|---|---|
+| unit W_u / L_u | 1.95 / 3.65 um | 2.225 / 2.8 um |
+| R_2R at tt, 1.2 V | 4.92 kohm | 3.36 kohm (4.50 at 1.08 V, 2.72 at 1.32 V) |
+| gate area | 327 um2 | 287 um2 |
+| window binds at | ss 125 C, 1.2 V (0.660 V) | ss 125 C, 1.08 V (0.660 V); 0.579 V at 1.2 V |
+| ladder lag at 1.5 MHz | 2.41 deg (ss 125 C, 1.2 V) | 1.81 deg (ss 125 C, 1.08 V) |
+| ratio_err, extracted | 0.0055 dB | 0.0083 dB (ff -40 C) |
+| DNL, 40 samples, extracted | 0.192 LSB | 0.240 LSB (engine's worst bound 0.290) |
+| INL, 40 samples, extracted | 0.143 LSB | 0.172 LSB |
+| cell area | 9408 um2 | 7943 um2 |
+| zero-input offset at out | 7.1 nA tt, 53.2 nA ff 125 C | 6.2 nA tt, 46.8 nA ff 125 C |
+| both ladders' noise at the gain cell's output, d1 = 50 | 14.4 nA rms | 17.4 nA rms |
+
+The shorter unit matches less well (DNL up by a quarter, still 0.11 LSB inside its row) and the
+lower resistance raises the gain cell's noise; the gain cell's design notes, section The
+operating ranges, give the gate-drive choice behind it and the crossings of both blocks.
+
 ## Sizes
 
 | element | units | each unit | note |
 |---|---|---|---|
-| 2R leg: switch to out (gate g<k>), switch to dump (gate gb<k>) | 2 + 2 | W_u = 1.95 um, L_u = 3.65 um | the engine's unit at vref 0.45 V |
+| 2R leg: switch to out (gate g<k>), switch to dump (gate gb<k>) | 2 + 2 | W_u = 2.225 um, L_u = 2.8 um | the engine's unit at vref 0.45 V (E5) |
 | series R, gate at vdd | 4 | same | conductance 2 x the 2R switch |
 | termination 2R to dump, gate at vdd | 2 | same | |
 | bit drivers, two inverters a bit | | NMOS 1 / 0.13 um, PMOS 2 / 0.13 um | from the specification, DC levels only |

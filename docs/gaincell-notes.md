@@ -21,6 +21,287 @@ alter); **SC1** `python3 -m weave_ladder.trim scan` (build/trim/scan.csv, judged
 check-trim-steps`); **TM1** `weave-ladder trim --samples 200` (data/mc/trim_mc.csv and
 trim_drift.csv, docs/trim_mc.png).
 
+Part 3 (2026-12-24) sized the cell over its operating ranges; the next section gives today's
+sizes and figures, and the sections after it keep the figures of their runs at the earlier
+sizes.
+
+## The operating ranges (part 3)
+
+A user's chip runs the cell at 1.08 to 1.32 V, with its bias reference within +-20 % of 1 uA,
+at the mixed corners sf and fs, and with the cap_cmim at either extreme of its spread whatever
+the MOS corner. The five locked corners alone had left the cell at 2.86 dB of peaking at ss
+125 C, cap bcs, 1.08 V (the review of 2026-12-23). This part sized the cell over those ranges.
+Runs, all 2026-12-24:
+
+| run | command | what it made |
+|---|---|---|
+| E5 | `make size` | designs/dac6 and designs/gaincell at the ranges (sizes.toml, predictions, ranges.csv) |
+| E4r | the engine's ranges study (comp.ranges_study) run once on E4's sizes, not kept as a script | the "before" column below |
+| GD | `python3 benches/gate_drive.py` | the gate-drive comparison, engine and one ngspice run each (data/crossings/gate_drive.md) |
+| S5 | `signoff run signoff/gaincell.toml` | every row on the schematic at E5's sizes |
+| D5 | `signoff run signoff/dac6.toml` | dac6's rows on its extracted layout at E5's unit (spec stage) |
+| MC200c | `python3 -m weave_ladder.montecarlo cell --samples 200` and `dac6`, `pair` | data/mc at E5's sizes |
+| PT5 | `make check-predict` | the prediction test on MC200c and the loop bench |
+| X1 | `make crossings` | data/crossings: both blocks outside the corners, and the start-up |
+
+### What changed
+
+| | E4 (before) | E5 (after) | why |
+|---|---|---|---|
+| divider unit W_u / L_u | 1.95 / 3.65 um | 2.225 / 2.8 um | the input window at 1.08 V (below) |
+| R_2R at tt, 1.2 V | 4.92 kohm | 3.36 kohm | |
+| output copies' length (NMOS / PMOS) | 0.5 / 0.5 um | 1.0 / 1.0 um | the gain row's spread (below) |
+| NMOS copies MONF, MONO and replica MNA1 (each finger) | 1.50 / 0.5 um | 2.70 / 1.0 um | their gm/ID kept |
+| PMOS copies MOPF, MOPO and replica MPA3 (each finger) | 6.75 / 0.5 um | 12.3 / 1.0 um | their gm/ID kept |
+| cap_cmim | 24 x 24 um, 0.868 pF | 21 x 21 um, 0.665 pF | the ranges' peaking against the locked bandwidth (below) |
+| trim current at tt | 0.572 uA | 0.521 uA | the smaller predicted offset sigma |
+
+The specification's ranges are `[ranges]` in specs/dac6.toml (vdd_v, mixed_corners) and
+specs/gaincell.toml (vdd_v, ibias_tolerance, mixed_corners, cap_crossings); the
+characterisation tables now hold sf and fs at -40, 27 and 125 C (`weave-ladder char`, 240 runs;
+the fs tables are swept up from 0 V, since one fs 125 C point swept down did not finish).
+
+### The window at 1.08 V
+
+The on-gates of both dividers sit at vdd, so the ladder's resistance rises as the supply falls:
+at E4's unit CD1's input at d1 = 13 with 38.5 uA in reached 0.731 V at ss 125 C and 1.14 V in
+the engine (0.79 V in ngspice, the review), and at 1.08 V the ladder could not carry the
+current below vdd at ss and sf 125 C (E4r: no solution inside the tables, 12 cases). The dac6
+engine now holds the window at every corner of the ranges and both ends of the supply; it binds
+at ss 125 C, 1.08 V, +I_max, node at 0.660 V against 0.70 V less its 0.04 V margin (E5). CD1's
+input at 1.08 V and d1 = 13, engine: 0.554 V (tt) to 0.660 V (ss 125 C); the crossings' thd
+bench at d1 = 13 (38.5 uA peak in) gives the simulated node in the table below.
+
+### The gate drive: gates at vdd, not a rail (GD)
+
+The choice was between the gates at vdd with R_2R set by the window at the lowest supply, and a
+gate rail that does not follow vdd. The engine sized each for its window (the rail as 1.0 V at
+every supply); ngspice ran the ac bench at ss 125 C, cap bcs, 1.08 V, E5's transconductor and
+cap, once with the project's cell and once with both dividers' vdd pins on an ideal 1.0 V
+source and their units at the rail's sizes: the best any drawn rail could do.
+
+| option | W_u / L_u (um) | gate area | R_2R tt at 1.08 / 1.2 / 1.32 V | R_2R ss 125 C at 1.08 / 1.2 / 1.32 V | ladder lag at 1.5 MHz | ac at ss 125 C, bcs, 1.08 V: peaking, bw |
+|---|---|---|---|---|---|---|
+| gates at vdd (taken) | 2.225 / 2.8 | 286.6 um2 | 4.50 / 3.36 / 2.72 kohm | 7.54 / 5.72 / 4.65 kohm | 1.81 deg | 2.09 dB, 2.67 MHz |
+| 1.0 V rail (rejected) | 2.615 / 2.25 | 270.7 um2 | 4.12 at every supply | 6.72 at every supply | 1.45 deg | 1.09 dB, 2.28 MHz |
+
+The design review (DR-19) expected a rail near 1.0 V to raise R by 1.7 at every supply; that
+holds at a fixed unit, but sized for its own window the rail's unit is wider and shorter and its
+R at the worst case is 11 % lower than the vdd option's, constant over the supply. The rail
+halves the worst peaking crossing in ngspice and keeps the loop gain from falling at 1.32 V.
+It is not taken here, for these reasons:
+
+- It does not close the row on its own: 1.09 dB at that case is still past the 1 dB limit.
+- At the locked corners (1.2 V) its R is 23 % higher (4.12 against 3.36 kohm at tt), which
+  raises the signed-off peaking there (Q^2 goes with R^2).
+- A rail that does not follow vdd needs an absolute reference inside the cell, every device
+  drawn: no reference is in the project, and a rail 80 mV below the lowest supply leaves its
+  pass device no headroom at ss 125 C. As a pin it would be a second precision supply the user
+  must hold within a few percent, on both blocks, and dac6's signed-off pins would change.
+
+The rail stays the first lever for the 1.08 V peaking: it is named with the crossings' misses.
+
+### The output copies
+
+The 200-sample Monte Carlo of E4 (MC200b) put the gain's sigma at 0.143 dB, nearly all from the
+output copies (0.17 dB predicted); 15 of 200 samples passed 0.3 dB. The engine now takes the
+copies' length from specs/gaincell.toml `[ota.copies]`: the pair of lengths of least gate area
+whose predicted gain sigma at tt, times 3, plus 0.03 dB for the nominal error, is at most 0.3 dB;
+1.0 / 1.0 um gives 0.085 dB (E5: 0.166 at 0.5 / 0.5, 0.112 at 0.75 / 0.75, 0.057 at 1.5 /
+1.5). Measured (MC200c, the gain bench's deck at tt, seeds 1 to 200): the gain error's sigma is
+0.080 to 0.086 dB a code, no sample passes 0.3 dB (worst 0.245 dB, seed 167; MC200b: 15 of 200,
+worst 0.475 dB), and over signoff's 40 samples the stretch row gain_err_mc reads 0.195 dB (tt
+sample 12; S5), met. The prediction test (PT5) holds 423 of 430 comparisons; the step's sigma
+over-predicted at 7 codes (1.21 to 1.38 x) stands on the list as before (the cell's prediction
+test section).
+
+The longer copies put more gate capacitance on the transconductor's outputs a and b, a pole the
+engine carries: with E4's divider and cap the predicted peaking at tt rose from 0.43 dB at
+0.75 um to 2.05 dB at 1.5 um (an engine study of 2026-12-23, not kept as a script), which is why
+the shortest pair that meets the spread is taken.
+
+### The cap over the ranges (E5)
+
+The engine predicts every combination: each of the nine MOS corners with its own cap corner,
+the ss and ff corners with the cap at its other extreme too, each at 1.08, 1.2 and 1.32 V and at
+ibias 0.8, 1.0 and 1.2 uA (117 cases, designs/gaincell/ranges.csv). Its targets are its own,
+with margin over the rows: peaking 0.5 dB (the engine under-predicts the bench's peaking by
+1.5 to 1.8 x at 125 C), bandwidth 1.15 MHz, |T(10 kHz)| 100, phase margin 45 deg, saturation,
+the window, idd 60 uA and the trim's reach over 4.4 sigma of the offset. The binding case of each
+figure, before (E4r: E4's sizes) and after (E5):
+
+| figure | target | E4r worst (cases past) | E5 worst (cases past) |
+|---|---|---|---|
+| peaking | <= 0.5 dB | 3.02 dB, ss 125 C bcs 1.08 V ibias 1.2 (19) | 2.04 dB, same case (9) |
+| bandwidth at d1 = 50 | >= 1.15 MHz | 0.80 MHz, ss -40 C 1.32 V ibias 0.8 (15) | 0.75 MHz, same case (25) |
+| |T(10 kHz)| | >= 100 | 78.9, same case (10) | 73.6, same case (17) |
+| phase margin | >= 45 deg | 45.9 deg, ss 125 C bcs 1.08 V ibias 1.2 (0) | 50.8 deg, same case (0) |
+| CD1's input, highest | <= 0.70 V | beyond the tables at ss 125 C 1.08 V (12) | 0.660 V, ss 125 C 1.08 V (0) |
+| CD1's input, lowest | >= 0.15 V | 0.281 V (0) | 0.327 V (0) |
+| saturation margin | >= 0 mV | -152 mV, ss -40 C 1.08 V ibias 1.2 (19) | -142 mV, MNA5, same case (18) |
+| feedback copy at the swing's peaks | >= 0 mV | -3.6 mV, ss -40 C 1.08 V ibias 0.8 (4) | no solution at ss -40 C 1.32 V ibias 0.8 (6) |
+| idd | <= 60 uA | 59.4 uA, ff 125 C 1.32 V ibias 1.2 (0) | 59.8 uA, same case (0) |
+| trim reach over its need | >= 1 | 0.59, ss 125 C 1.08 V ibias 0.8 (52) | 0.64, same case (40) |
+
+The cap: the locked corners alone take 19 um (the least whose peaking holds); the ranges'
+worst peaking cases need 26 um; the locked corners' bandwidth and |T| hold up to 21 um. The
+engine takes 21 um, the largest that keeps the locked rows, and the peaking crossings stay
+misses. The intervals it prints (sizes.toml, `[[ranges.interval]]`):
+
+| pair | peaking holds from | bandwidth holds up to | gap |
+|---|---|---|---|
+| the worst peaking crossing (ss 125 C, bcs, 1.08 V, ibias 1.2) against the locked bandwidth (ss -40 C) | 26 um (E4r: 32) | 21 um (E4r: 25) | 5 um (E4r: 7) |
+| ibias +20 % (the same case) against -20 % (ss -40 C, 1.32 V, ibias 0.8) | 26 um (E4r: 32) | 17 um (E4r: 20) | 9 um (E4r: 12) |
+
+A cap lowers peaking and bandwidth together, so no cap closes either gap. The levers that move
+them apart: a lower ladder resistance at the low supply (the window's re-sizing did part of
+it; a gate rail, above, would do more), a faster second stage (more current in the output
+copies, inside the 60 uA), and an ibias held tighter than +-20 % (or a bias that follows the
+ladders' conductance). The low bandwidth sits at 1.32 V and low ibias, where the ladders'
+resistance falls with the rising gate drive and the loop's transimpedance with it.
+
+The trim's reach: the engine's need is |mean| + 4.4 sigma of the untrimmed offset (design review
+DR-10) against the row's 3 sigma; at 1.08 V the trim's feed current falls with the supply and
+its reach drops to 0.64 of that need. The crossings' trim bench at d1 = 32 gives the residual
+where a sample-free cell is trimmed.
+
+### Noise
+
+Lowering R_2R by 1.46 x raised the output noise by the same factor: the transconductor's input
+noise reaches the output times the ladders' conductance at vx (x 64 / 13). S5: 123 (ss 125 C) to
+190 nA rms (ff -40 C) at d1 = 50, against 86 to 131 nA at E4's sizes (S3); the stretch row (7 nA)
+was out of reach before and is further now.
+
+### The rows at E5's sizes (S5, D5)
+
+| row | limit | S5 / D5 worst | where | S3 / earlier |
+|---|---|---|---|---|
+| gain_err | <= 0.3 dB | 0.009 dB | ss_hot | 0.019 dB |
+| step | >= 0.3 dB | 0.550 dB | ff_hot | 0.551 dB |
+| step_mc | >= 0.3 dB | 0.500 dB | tt sample 31 | 0.489 dB |
+| idd | <= 60 uA | 49.6 uA | ff_hot | 49.0 uA |
+| bw | >= 1 MHz | 1.30 MHz | ss_cold | 1.37 MHz |
+| peaking | <= 1 dB | 0.34 dB | ff_hot | 0.61 dB |
+| thd | <= 0.3 % | 0.215 % | ss_cold | 0.220 % |
+| trim_residual | <= 0.5 steps | 0.192 | ss_cold, d1 = 50 | 0.192 |
+| trim_residual_mc | <= 0.5 steps | 0.494 | tt, d1 = 32, sample 38 | 0.493 |
+| trim_range | within +-1 | -0.539 half ranges | tt, d1 = 13 | -0.545 |
+| gain_err_mc (stretch) | <= 0.3 dB | 0.195 dB, met | tt sample 12 | 0.330 dB |
+| noise (stretch) | <= 7 nA | 190 nA | ff_cold | 131 nA |
+| dac6 ratio_err (D5) | <= 0.1 dB | 0.0083 dB | ff_cold | 0.0055 dB |
+| dac6 dnl (D5, 40 samples) | <= 0.35 LSB | 0.240 LSB | tt sample 12 | 0.192 LSB |
+| dac6 inl (D5, 40 samples) | <= 0.5 LSB | 0.172 LSB | tt sample 10 | 0.143 LSB |
+| dac6 area (stretch, D5) | <= 3000 um2 | 7943 um2 | | 9408 um2 |
+
+### The crossings (X1)
+
+X1 is the second run of `make crossings` on 2026-12-24 (data/crossings/table.md, gaincell.csv,
+dac6.csv). The first run of the same day found dac6 at ss -40 C and 1.08 V at 1.59 dB of ratio
+error and 2.18 LSB of DNL: at code 13 and 10 uA in, ngspice's op failed its Newton steps and
+ended by the transient fallback with 0.78 uA of the input still moving (out and dump carried
+9.22 uA). With ngspice's limit of Newton steps raised (itl1 = 1000 in signoff/dac6.toml) the op
+converges directly, and the dc bench's post now fails any code where out and dump do not carry
+the input's step (benches/dac6_dc.py, KCL_REL); every gain cell figure of the two runs is the
+same.
+
+`make crossings` (benches/crossings.py) runs, through `signoff sim` on the schematic (the gain
+cell) and on the extracted layout (dac6), each block's short benches once at every case outside
+the specification's five corners: ss and ff with the cap at its other extreme, every corner at
+1.08 and 1.32 V, sf and fs at -40 and 125 C, and (the gain cell) ibias 0.8 and 1.2 uA, with the
+review's cases among them; and the gain cell's start-up bench at the five corners. Each case is
+a corner of a variant configuration that includes the project's own (build/crossings/*.toml);
+each run has its own folder and one ngspice thread. The gain cell's benches are gain, ac, thd
+(d1 = 32 for the row, d1 = 13 for information: its THD and CD1's input at 38.5 uA peak) and
+trim at d1 = 32; dac6's is dc. Figures past a locked row's limit are in bold.
+
+#### gaincell
+
+| Case | Process | T (C) | vdd (V) | Cap | Ibias (uA) | gain_err (at most 0.3) | step (at least 0.3) | bw (at least 1) | peaking (at most 1) | thd (at most 0.3) | trim_residual (at most 0.5) | trim_range (-1 to 1) | thd at d1 = 13 (at most 0.3; information) | CD1's input, highest at d1 = 13 (at most 0.7; information) | CD1's input, lowest at d1 = 13 (at least 0.15; information) | Nearest its limit | Misses |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold_capbcs | ss | -40 | 1.2 | bcs | 1 | 0.005761 | 0.5511 | 1.63 | 0.00933 | 0.1761 | 0.1908 | 0.01267 | 0.1683 | 0.5099 | 0.3994 | thd | none |
+| ss_hot_capbcs | ss | 125 | 1.2 | bcs | 1 | 0.008957 | 0.5507 | 2.034 | 0.5868 | 0.126 | 0.1842 | 0.01246 | 0.1136 | 0.5858 | 0.3478 | peaking | none |
+| ff_cold_capwcs | ff | -40 | 1.2 | wcs | 1 | 0.004823 | 0.5511 | 1.298 | 0 | 0.123 | 0.1149 | 0.007651 | 0.1178 | 0.4952 | 0.4091 | bw | none |
+| ff_hot_capwcs | ff | 125 | 1.2 | wcs | 1 | 0.007032 | 0.55 | 1.614 | 0.06323 | 0.09469 | 0.03054 | -0.001497 | 0.08763 | 0.5539 | 0.3637 | bw | none |
+| tt_1v08 | tt | 27 | 1.08 | typ | 1 | 0.005026 | 0.551 | 1.999 | 0.3408 | 0.1414 | 0.1467 | 0.009768 | 0.1294 | 0.5628 | 0.3698 | thd | none |
+| tt_1v32 | tt | 27 | 1.32 | typ | 1 | 0.004461 | 0.551 | 1.311 | 0 | 0.1267 | 0.1218 | 0.008147 | 0.121 | 0.5072 | 0.3982 | bw | none |
+| ss_cold_1v08 | ss | -40 | 1.08 | wcs | 1 | 0.004803 | 0.5511 | 1.636 | 0.03672 | 0.2303 | 0.1823 | 0.01207 | 0.2185 | 0.5573 | 0.3802 | thd | none |
+| ss_cold_1v32 | ss | -40 | 1.32 | wcs | 1 | 0.006031 | 0.5511 | 1.083 | 0 | 0.1935 | 0.1866 | 0.01243 | 0.1856 | 0.4938 | 0.4099 | bw | none |
+| ss_hot_1v08 | ss | 125 | 1.08 | wcs | 1 | 0.01185 | 0.5507 | 2.08 | 0.9529 | 0.1512 | 0.1704 | 0.01149 | 0.1231 | 0.689 | 0.3232 | peaking | none |
+| ss_hot_1v32 | ss | 125 | 1.32 | wcs | 1 | 0.007345 | 0.5507 | 1.337 | 0 | 0.1468 | 0.1812 | 0.01229 | 0.1379 | 0.5516 | 0.3643 | bw | none |
+| ff_cold_1v08 | ff | -40 | 1.08 | bcs | 1 | 0.004098 | 0.5512 | 2.067 | 0.151 | 0.108 | 0.134 | 0.008896 | 0.1027 | 0.5147 | 0.3972 | thd | none |
+| ff_cold_1v32 | ff | -40 | 1.32 | bcs | 1 | 0.00448 | 0.5512 | 1.408 | 0 | 0.09169 | 0.07886 | 0.005259 | 0.088 | 0.486 | 0.4161 | bw | none |
+| ff_hot_1v08 | ff | 125 | 1.08 | bcs | 1 | 0.008756 | 0.55 | 2.545 | **1.227 miss** | 0.07974 | 0.06132 | 0.004144 | 0.06795 | 0.5943 | 0.3458 | peaking | peaking |
+| ff_hot_1v32 | ff | 125 | 1.32 | bcs | 1 | 0.00691 | 0.55 | 1.754 | 0.08837 | 0.07513 | 0.2424 | -0.01186 | 0.07066 | 0.5335 | 0.376 | trim_residual | none |
+| sf_cold | sf | -40 | 1.2 | typ | 1 | 0.004783 | 0.5511 | 1.524 | 0 | 0.1467 | 0.1746 | 0.01161 | 0.1404 | 0.5053 | 0.4022 | thd | none |
+| sf_hot | sf | 125 | 1.2 | typ | 1 | 0.008739 | 0.5505 | 1.879 | 0.2789 | 0.1118 | 0.1798 | 0.01219 | 0.1016 | 0.5759 | 0.3522 | thd | none |
+| fs_cold | fs | -40 | 1.2 | typ | 1 | 0.005819 | 0.5511 | 1.363 | 0 | 0.1494 | 0.1485 | 0.00988 | 0.1429 | 0.4981 | 0.4071 | bw | none |
+| fs_hot | fs | 125 | 1.2 | typ | 1 | 0.007541 | 0.5505 | 1.696 | 0.173 | 0.1104 | 0.06481 | 0.004393 | 0.1017 | 0.5603 | 0.3601 | thd | none |
+| tt_ib0p8 | tt | 27 | 1.2 | typ | 0.8 | 0.005112 | 0.5509 | 1.103 | 0 | 0.2519 | 0.1454 | 0.009709 | 0.2399 | 0.524 | 0.3873 | bw | none |
+| tt_ib1p2 | tt | 27 | 1.2 | typ | 1.2 | 0.004399 | 0.551 | 2.029 | 0.1591 | 0.08427 | 0.1363 | 0.009107 | 0.07915 | 0.524 | 0.3873 | thd | none |
+| ss_cold_ib0p8 | ss | -40 | 1.2 | wcs | 0.8 | 0.00656 | 0.551 | **0.9345 miss** | 0 | **0.387 miss** | 0.1855 | 0.01231 | **0.3703 miss** | 0.5099 | 0.3994 | thd | bw, thd |
+| ss_cold_ib1p2 | ss | -40 | 1.2 | wcs | 1.2 | 0.005263 | 0.5511 | 1.693 | 0 | 0.1308 | 0.1929 | 0.01282 | 0.1249 | 0.5099 | 0.3994 | thd | none |
+| ss_hot_ib0p8 | ss | 125 | 1.2 | wcs | 0.8 | 0.007395 | 0.5506 | 1.128 | 0 | 0.2696 | 0.2051 | 0.01391 | 0.2516 | 0.5858 | 0.3478 | thd | none |
+| ss_hot_ib1p2 | ss | 125 | 1.2 | wcs | 1.2 | 0.01043 | 0.5507 | 2.132 | 0.541 | 0.097 | 0.1658 | 0.01121 | 0.08529 | 0.5858 | 0.3478 | peaking | none |
+| ff_cold_ib0p8 | ff | -40 | 1.2 | bcs | 0.8 | 0.005059 | 0.5512 | 1.179 | 0 | 0.1922 | 0.1078 | 0.007171 | 0.184 | 0.4952 | 0.4091 | bw | none |
+| ff_cold_ib1p2 | ff | -40 | 1.2 | bcs | 1.2 | 0.004432 | 0.5511 | 2.11 | 0.0593 | 0.05959 | 0.1191 | 0.00793 | 0.05715 | 0.4952 | 0.4091 | trim_residual | none |
+| ff_hot_ib0p8 | ff | 125 | 1.2 | bcs | 0.8 | 0.007233 | 0.5499 | 1.464 | 0.04837 | 0.1389 | 0.01948 | -0.0009374 | 0.1303 | 0.5539 | 0.3637 | bw | none |
+| ff_hot_ib1p2 | ff | 125 | 1.2 | bcs | 1.2 | 0.008274 | 0.55 | 2.693 | 0.8981 | 0.04971 | 0.03974 | -0.001973 | 0.04445 | 0.5539 | 0.3637 | peaking | none |
+| ss_hot_capbcs_1v08 | ss | 125 | 1.08 | bcs | 1 | 0.01185 | 0.5507 | 2.67 | **2.088 miss** | 0.1246 | 0.1704 | 0.01149 | 0.09802 | 0.689 | 0.3232 | peaking | peaking |
+| sf_hot_1v08 | sf | 125 | 1.08 | typ | 1 | 0.01153 | 0.5506 | 2.442 | **1.299 miss** | 0.1107 | 0.1815 | 0.01226 | 0.08981 | 0.6509 | 0.3295 | peaking | peaking |
+| fs_hot_1v08 | fs | 125 | 1.08 | typ | 1 | 0.00955 | 0.5505 | 2.114 | 0.7809 | 0.1133 | 0.09858 | 0.006661 | 0.09722 | 0.6084 | 0.3408 | peaking | none |
+| worst |  |  |  |  |  | 0.01185 (ss_hot_capbcs_1v08) | 0.5499 (ff_hot_ib0p8) | **0.9345 miss** (ss_cold_ib0p8) | **2.088 miss** (ss_hot_capbcs_1v08) | **0.387 miss** (ss_cold_ib0p8) | 0.2424 (ff_hot_1v32) | 0.01391 (ss_hot_ib0p8) | **0.3703 miss** (ss_cold_ib0p8) | 0.689 (ss_hot_1v08) | 0.3232 (ss_hot_1v08) |  |  |
+
+#### dac6
+
+| Case | Process | T (C) | vdd (V) | Cap | ratio_err (at most 0.1) | dnl (at most 0.35) | inl (at most 0.5) | Nearest its limit | Misses |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_1v08 | tt | 27 | 1.08 | typ | 0.003879 | 0.003651 | 0.006217 | ratio_err | none |
+| tt_1v32 | tt | 27 | 1.32 | typ | 0.006449 | 0.006105 | 0.01038 | ratio_err | none |
+| ss_cold_1v08 | ss | -40 | 1.08 | wcs | 0.004948 | 0.004453 | 0.007717 | ratio_err | none |
+| ss_cold_1v32 | ss | -40 | 1.32 | wcs | 0.008924 | 0.008005 | 0.01411 | ratio_err | none |
+| ss_hot_1v08 | ss | 125 | 1.08 | wcs | 0.001529 | 0.003732 | 0.003246 | ratio_err | none |
+| ss_hot_1v32 | ss | 125 | 1.32 | wcs | 0.003649 | 0.003577 | 0.006019 | ratio_err | none |
+| ff_cold_1v08 | ff | -40 | 1.08 | bcs | 0.006324 | 0.005794 | 0.01005 | ratio_err | none |
+| ff_cold_1v32 | ff | -40 | 1.32 | bcs | 0.01003 | 0.009461 | 0.0161 | ratio_err | none |
+| ff_hot_1v08 | ff | 125 | 1.08 | bcs | 0.001332 | 0.002563 | 0.01031 | inl | none |
+| ff_hot_1v32 | ff | 125 | 1.32 | bcs | 0.002941 | 0.004618 | 0.02336 | inl | none |
+| sf_cold | sf | -40 | 1.2 | typ | 0.007363 | 0.006574 | 0.01163 | ratio_err | none |
+| sf_hot | sf | 125 | 1.2 | typ | 0.002917 | 0.003024 | 0.005508 | ratio_err | none |
+| fs_cold | fs | -40 | 1.2 | typ | 0.008081 | 0.007374 | 0.01283 | ratio_err | none |
+| fs_hot | fs | 125 | 1.2 | typ | 0.002276 | 0.003175 | 0.01018 | ratio_err | none |
+| sf_hot_1v08 | sf | 125 | 1.08 | typ | 0.001813 | 0.002531 | 0.003787 | ratio_err | none |
+| fs_hot_1v08 | fs | 125 | 1.08 | typ | 0.001774 | 0.002503 | 0.006856 | ratio_err | none |
+| worst |  |  |  |  | 0.01003 (ff_cold_1v32) | 0.009461 (ff_cold_1v32) | 0.02336 (ff_hot_1v32) |  |  |
+
+#### gaincell start-up (vdd, vref, the bias and the bits from 0 in 10 us, no nodesets; output and supply averaged over 30 to 40 us against the op)
+
+| Corner | d1 = 13 | d1 = 32 | d1 = 50 |
+|---|---|---|---|
+| tt | up: output 1.17e-05 nA from the op, supply 41.93 uA | up: output 5.02e-05 nA from the op, supply 41.93 uA | up: output 5.72e-05 nA from the op, supply 42.18 uA |
+| ss_cold | up: output 2.39e-05 nA from the op, supply 37.06 uA | up: output 7.21e-05 nA from the op, supply 37.06 uA | up: output 2.35e-05 nA from the op, supply 37.36 uA |
+| ss_hot | up: output 3.13e-07 nA from the op, supply 43.01 uA | up: output 9.63e-06 nA from the op, supply 43.01 uA | up: output 0.000182 nA from the op, supply 43.23 uA |
+| ff_cold | up: output 7.73e-06 nA from the op, supply 42.63 uA | up: output 7.59e-06 nA from the op, supply 42.62 uA | up: output 7.57e-06 nA from the op, supply 42.93 uA |
+| ff_hot | up: output 2.83e-05 nA from the op, supply 49.55 uA | up: output 4.08e-05 nA from the op, supply 49.47 uA | up: output 7.9e-05 nA from the op, supply 49.63 uA |
+
+The misses, each a `weave-ladder:miss:crossing_*` row on the pending list:
+
+- **Peaking at 125 C and 1.08 V** (ss with cap bcs 2.09 dB, sf 1.30 dB, ff 1.23 dB; at the
+  review 2.86, 2.65 and 1.84 dB): the ladders' resistance at the low supply, the cap interval's
+  gap above. fs at 125 C and 1.08 V (0.78 dB, 1.93 at the review) and ss at 1.08 V with its own
+  cap (0.95 dB) now hold.
+- **ss -40 C at ibias 0.8 uA**: bw 0.934 MHz (0.984 at the review) and THD 0.387 % at d1 = 32:
+  less bias, less gm and loop gain; the other side of the ibias pair's interval.
+
+Everything else holds at every case: gain error at most 0.012 dB, every step at least 0.550
+dB, CD1's input within 0.323 to 0.689 V at d1 = 13 and 1.08 V (the window is 0.15 to 0.70 V; the
+engine's 0.660 V at ss 125 C is 29 mV low, as its interpolation was at 1.2 V), the trim's
+residual at most 0.242 step at d1 = 32 (the nominal cell; the crossings run no mismatch
+samples, so trim_range there is the untrimmed offset's mean alone, within +-0.014 half ranges), and the
+start-up: the cell comes up at every corner and code with the output within 0.001 nA of its op.
+dac6 holds every row at every case (ratio error at most 0.010 dB, DNL and INL of the nominal
+cell at most 0.024 LSB, on its extracted layout).
+
+
 ## Why the paper's OTA does not fit, and what does
 
 The paper's OTA (its section 3, figure 3, equations (2) to (4)) is two class-AB buffers across a
@@ -167,9 +448,9 @@ taken, and the datasheet states the figure.
 
 ## The whole cell on its schematic (S3)
 
-Every binding row holds at every corner and over the 40 samples; docs/gaincell-rows.md gives each
-row's worst figure per corner, its code, its margin and the engine's figure beside it. The
-binding figures:
+Every binding row holds at every corner and over the 40 samples. docs/gaincell-rows.md gives
+each row's worst figure per corner, its code, its margin and the engine's figure beside it, now
+for S5 and E5 (the operating-range sizes). The binding figures of S3:
 
 | row | limit | worst (S3) | corner, code | engine (E4) |
 |---|---|---|---|---|
@@ -407,3 +688,10 @@ scan of all 32 codes finds the routine's code at each d1 (the cross-check; the c
 otherwise). The histogram is docs/trim_mc.png.
 
 ![trim Monte Carlo](trim_mc.png)
+
+At the operating-range sizes (part 3; **TM2**, the same command on 2026-12-24, 2149 s on 3
+workers; the histogram above is TM2's): offset sigma 1133 / 1182 / 4286 nA and mean step 451 /
+471 / 1731 nA at d1 = 13 / 32 / 50, codes 9 to 25, worst residual 0.499 step; the code found
+held over vdd 1.1 and 1.3 V at most 0.90 step off, over the extreme corners at most 2.19 steps
+(ff 125 C); one t from d1 = 32 over every d1 at most 1.13 steps, 119 of 200 samples within half
+a step (TM1: 2.81 steps, 47 of 200). The lower offset sigma follows the longer output copies.

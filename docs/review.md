@@ -1,8 +1,9 @@
 # Review table
 
 One row per finding of the plan's design review (weave-ladder design review, findings DR-01 to
-DR-13): the test or run that covers it, or the later part that will, and its state. Then the
-project's own findings, and the cases of the second review of the plan.
+DR-21): the test or run that covers it, or the later part that will, and its state. Then the
+project's own findings, the cases of the second review of the plan, and those of the review of
+the gain cell's operating ranges.
 
 | id | finding | covered by | state |
 |---|---|---|---|
@@ -24,6 +25,10 @@ project's own findings, and the cases of the second review of the plan.
 | DR-16 | neither definition of the trim step works | benches/gaincell_post.py trim: the residual over the gap of the two codes that bracket zero at that d1, and no bracket fails (tests/test_gaincell_benches.py::test_trim_residual_over_the_bracketing_gap, test_trim_without_a_bracket_fails); the own check of all 31 steps, monotone and each gap within 0.5 to 1.5 average steps at every d1 and corner (weave_ladder/checks/trim_steps.py, `make check-trim-steps`, on the scan of every code; tests/test_trim_steps.py) | handled on the schematic: gaps 0.778 to 1.063 of the average over 5 corners x 38 d1 (run SC1 of the gain cell's design notes) |
 | DR-17 | one t cannot null every offset source at every d1 | the rows trim at their own d1; the trim bench's d1 = 32 runs print the residual at every d1 = 13..50 with the code found there (one_t_residual_steps) and every run the code found at vdd 1.1 and 1.3 V (tests/test_gaincell_benches.py::test_one_t_residual_is_the_worst_d1_in_either_order, test_trim_drift_over_the_supply_is_over_the_pair_there); `weave-ladder trim` holds the code found at tt at the four extreme corners (data/mc/trim_drift.csv) | measured: the nominal cell holds one t within 0.19 step at every d1 and corner (runs T1, SC1); a mismatch sample does not (ONE_T_FIGURE): the row `weave-ladder:miss:review2_trim_one_code` stays with that figure, and the datasheet will tell the user to store a t per d1 |
 | DR-18 | the trim needs figures and a port that no earlier order builds | wl_ota has the trim port f1, f2 (its fold nodes) and itrim (the trim's feed MTF), all pins of the cell, where wl_trim connects (tests/test_gaincell_schematic.py::test_the_trim_takes_itrim_into_the_fold_nodes_from_the_t_pins); the engine reserves 5 uA of the 60 uA for the trim (budget.trim_reserve_ua) and predicts the input offset (mean, sigma per corner: designs/gaincell/corners.csv), the output offset per d1 and corner from every device's mismatch through the closed loop, the dividers' gate-current offset and the copies' quiescent mismatch (predictions.csv), from which it sizes the trim; its predicted step per d1 against the measured average step at tt, every d1 (`make check-trim-steps`: 0.967 to 0.969 of the measured, run SC1) | handled: the trim, its bench and routine are built (the gain cell's design notes, section The offset trim) |
+
+| DR-19 | the cap can't hold the peaking crossings and the bandwidth row together | the engine's ranges study (weave_ladder/comp.py ranges_study, range_side, cap_interval): every combination of the operating ranges predicted, each figure's binding case and the cap interval of both opposing pairs in designs/gaincell/sizes.toml with the levers; tests/test_gaincell_ranges.py; `make crossings` (benches/crossings.py) in ngspice; benches/gate_drive.py for the gate rail | held as the review said: the intervals are empty (peaking from 26 um, bandwidth up to 21 and 17 um; the gain cell's design notes, section The operating ranges); the engine takes 21 um, the largest that keeps the locked rows, and the peaking crossings at 1.08 V stay listed misses (weave-ladder:miss:crossing_*). The rail near 1.0 V, sized for its own window, lowers R at the worst case instead of raising it (6.72 against 7.54 kohm at ss 125 C) and halves that case's peaking in ngspice; not taken (the notes give why) |
+| DR-20 | CI runs over 60 minutes on two cores once the gain cell's rows run on the rc-extracted netlist | the gain cell's layout parts | open: this part adds the ranges study to the engine's fresh-run test (docs/ci-budget.md) |
+| DR-21 | the pending-history rule refuses misses the statement of work says to list | weave_ladder/checks/pending_history.py exempts keys under weave-ladder:miss:*; tests/test_pending_history.py (a miss row that comes back passes, any other row that comes back fails); the pending list's header says so | handled: the cell's step-sigma miss at d1 = 40 came back at this part's sizes and is listed again under its old key |
 
 ## Findings of this project
 
@@ -60,3 +65,23 @@ on signoff/pending as a `weave-ladder:miss:` row until the part that it tests is
 | 1 | one trim code nulls the offset at one gain only: the transconductor's input offset drives a current through CD1 and CD2, whose out-to-dump conductance changes with the code | ngspice op of the dac6 schematic at tt, out 1 mV above dump, input open: CD1 + CD2 = 1.66 / 2R at d1 = 32 and 2.56 / 2R at d1 = 50 (the case gives 1.64 and 2.52) | yes | not built yet; pending row `weave-ladder:miss:review2_trim_one_code` |
 | 2 | the trim ladder's own out-to-dump conductance changes between neighbouring codes by as much as a trim step | nodal model of an ideal 5-bit R-2R with its input open: 1.197, 0.625 and 1.135 / 2R at t = 23, 24, 25 (the case gives 1.20, 0.63, 1.13); the same model gives the dac6 transistor figures of case 1 within 1.3 % | yes | not built yet; pending row `weave-ladder:miss:review2_trim_step` |
 | 3 | vref must source current as well as sink it | KCL at vx: the signal current into vref is iin (1 - d1/d2), bipolar; 28.5 uA peak at d1 = 13 for 10 uA peak out | yes | measured: the gain cell's `thd` bench prints the peak current into vref both ways at d1 = 13, 32, 50 at every corner (28.5 uA both ways at d1 = 13); the figure is in the gain cell's design notes, part 1, section vref must sink and source; the datasheet will state it; the pending row left the list |
+
+## Review of the gain cell's operating ranges (2026-12-23): cases
+
+The review ran the project's own benches on the schematic with only the models, temperature,
+vdd or ibias changed. Each case below is re-run by `make crossings` (run X1 of 2026-12-24 at the
+operating-range sizes; data/crossings/table.md) or by the run named.
+
+| case | seen at review | covered by | now |
+|---|---|---|---|
+| ss 125 C, cap bcs, 1.2 V: peaking | 0.989 dB | X1 case ss_hot_capbcs | 0.587 dB, met |
+| ss 125 C, cap bcs, 1.08 V: peaking | 2.86 dB | X1 case ss_hot_capbcs_1v08; the engine's ranges study (binding case of peaking) | 2.09 dB, missed: weave-ladder:miss:crossing_gaincell_ss_hot_capbcs_1v08 |
+| sf / fs / ff 125 C, 1.08 V: peaking | 2.65 / 1.93 / 1.84 dB | X1 cases sf_hot_1v08, fs_hot_1v08, ff_hot_1v08 | 1.30 / 0.78 / 1.23 dB: sf and ff missed (weave-ladder:miss:crossing_gaincell_sf_hot_1v08, _ff_hot_1v08) |
+| tt, 1.08 V: peaking | 0.58 dB | X1 case tt_1v08 | 0.34 dB, met |
+| ss -40 C, cap wcs, ibias 0.8 uA: bw | 0.984 MHz | X1 case ss_cold_ib0p8 | 0.934 MHz, missed, and thd 0.387 % (weave-ladder:miss:crossing_gaincell_ss_cold_ib0p8) |
+| ff 125 C, cap bcs, ibias 1.2 uA: peaking | 1.37 dB | X1 case ff_hot_ib1p2 | 0.898 dB, met |
+| ss 125 C, cap bcs, 1.08 V, d1 = 13, 38.5 uA: CD1's input and THD | 0.79 V at 1.14 V; THD 2.99 % | the dac6 engine's window over the ranges (designs/dac6/sizes.toml, binding ss 125 C, 1.08 V); X1's thd bench at d1 = 13 (CD1's input extremes and THD, for information); tests/test_gaincell_ranges.py | 0.689 V at most (ss 125 C, 1.08 V), THD at d1 = 13 0.098 % there; held |
+| tt, 200 samples: gain error | 15 of 200 over 0.3 dB, sigma 0.143 dB | the engine's copies choice (specs/gaincell.toml `[ota.copies]`), `make mc-long` (data/mc/cell_mc.csv), `make check-predict`, signoff's stretch row gain_err_mc | 0 of 200, sigma 0.080 to 0.086 dB; 0.195 dB over signoff's 40 samples |
+| tt, d1 = 32, input steps: overshoot | 13 / 47 / 99 % | not re-run in this part (no row; the datasheet's part) | not checked |
+| start-up from a 10 us ramp, no nodesets | up at every corner | X1's start-up bench (gaincell_startup), 5 corners, d1 = 13, 32, 50 | up at every corner and code |
+

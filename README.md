@@ -40,9 +40,9 @@ signoff is the project's sign-off. The last line of each run is its verdict, and
 PASS is signed off. SIGNOFF OPEN means that every check that failed stands on the pending list
 (signoff/pending, which CI prints); the gain cell reads OPEN until its layout exists.
 
-How long: the whole `.ci/run` took 30.5 minutes on two cores (the CI budget, docs/ci-budget.md,
-run W4, 2026-12-23) and 15.2 minutes on this machine's 8 cores (a clean clone at e4aeae0,
-the same day).
+How long: the whole `.ci/run` took 63.1 minutes on two cores at run W6 of the CI budget
+(docs/ci-budget.md, 2026-12-24), over its 60 minutes; the budget gives each stage and the change
+made after it.
 Most of it is signoff: for dac6 its spec stage runs the dc and lin benches at 5 corners and the
 dc bench over 40 mismatch samples on the extracted netlist, then its faults stage builds and
 judges six fault copies; then the gain cell's benches on its schematic and its two faults.
@@ -95,10 +95,8 @@ with one line naming the folder.
 dac6 at the sizing engine's sizes (unit 2.225 / 2.8 um, vref 0.45 V, R_2R 3.36 kohm at tt:
 the input window held down to the supply range's 1.08 V, the gain cell's operating ranges),
 from `signoff run signoff/dac6.toml` on the extracted layout (wire resistance and
-capacitance), five corners and 40 mismatch samples at tt; the spec stage of the signoff run of
-2026-12-24 on this machine (its faults stage failed there only on the prediction test's
-Monte Carlo data and a fault's expected message, both remade at these sizes; the whole run is
-the CI run of this commit):
+capacitance), five corners and 40 mismatch samples at tt; the signoff run of 2026-12-24 on this
+machine (SIGNOFF PASS):
 
 | row | limit | figure | where |
 |---|---|---|---|
@@ -110,8 +108,8 @@ the CI run of this commit):
 
 At the earlier unit (1.95 / 3.65 um, R_2R 4.92 kohm; signoff run of 2026-12-23) dnl was 0.192,
 inl 0.143 LSB and the area 9408 um2: the shorter unit matches less well. The zero-input offset
-at out (printed by the dc bench, no row) is 6.2 nA at tt and 46.8 nA at ff_hot at worst over the
-codes (same run). vref is 0.45 V because the gain cell's
+at out (printed by the dc bench, no row) is 5.7 nA at tt and 46.3 nA at ff_hot at worst over the
+codes (same run; signoff/dac6.toml puts a 100 Gohm shunt on every node, about 0.5 nA of it). vref is 0.45 V because the gain cell's
 transconductor needs it there for its cascoded NMOS output copies at ss 125 C.
 
 Sizing: `weave-ladder size specs/dac6.toml` (`make size`) sizes the ladder unit from the

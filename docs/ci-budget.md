@@ -28,6 +28,12 @@ Two runs:
   user time), exit 0, `SIGNOFF PASS dac6`, `SIGNOFF OPEN gaincell` (open: its spec rows, on the
   layout and the Verilog-A model); pytest and signoff's stages timed by their own output.
 
+- run W6: the whole `.ci/run` at commit f92e5a8 (the gain cell's operating ranges: the engine's
+  117-case ranges study in its fresh-run test, dac6 at its new unit, the thd bench's second
+  record, the sf and fs tables' short run, signoff/dac6.toml with itl1 = 1000), on 2026-12-24:
+  63.1 minutes wall (3784 s; 108.5 core-minutes of user time), exit 0, `SIGNOFF PASS dac6`,
+  `SIGNOFF OPEN gaincell`: over the 60 minutes.
+
 | stage | command | minutes (wall, 2 cores) | core-minutes | budget (core-min) | run |
 |---|---|---|---|---|---|
 | install | `python3 -m pip install -e .` (packages already in this machine's pip cache) | 0.24 | 0.5 | 3 | S |
@@ -55,6 +61,10 @@ Two runs:
 | signoff dac6 | `signoff run signoff/dac6.toml`: spec 654 s, faults 137 s (six) | about 13.5 | 27 | 15 | W5 |
 | signoff gaincell | `signoff run signoff/gaincell.toml` on the schematic: spec 1223 s (W4's benches and the trim bench at 5 corners and d1 = 13, 32, 50, over 40 samples), faults 128 s (two) | about 22.5 | 45 | 60 | W5 |
 | total | `.ci/run` | 47.5 | 95 | 120 | W5 |
+| unit tests | `python3 -m pytest -q` (1266 tests: W5's, the engine's fresh run with its two ranges studies on two workers, the ranges', crossings' and gate-drive scripts' tests, a short fs run of the characterisation) | 12.3 | 24.6 | 5 + 10 | W6 |
+| signoff dac6 | `signoff run signoff/dac6.toml`: spec 1044 s, faults 389 s (six), with itl1 = 1000 | about 24 | 48 | 15 | W6 |
+| signoff gaincell | `signoff run signoff/gaincell.toml` on the schematic: spec 1272 s, faults 127 s | about 23.5 | 47 | 60 | W6 |
+| total | `.ci/run` | 63.1 | 126 | 120 | W6 |
 
 Inside signoff dac6 (its report, run W): drc 8 s, lvs 1 s, pex 5 s, spec 280 s (the dc bench at
 5 corners and 40 mismatch samples on the netlist with wire R and C), faults 66 s (metal1_link,
@@ -87,4 +97,15 @@ runs, of which the 41 at d1 = 32 sweep one code over every d1 (76 ops each), and
 samples fall back to gmin stepping there when d1 moves (the gain cell's design notes, section
 The offset trim). The total leaves 12.5 minutes of the 60: the gain cell's layout (drc, lvs,
 extraction and its rows on the extracted netlist) must fit in it, or the benches be cut.
+
+Run W6 went over the 60 minutes. Most of the growth is dac6's: itl1 = 1000 (more Newton steps
+for every op, which mended one op at the crossing ss -40 C, 1.08 V) doubled the dc deck's time
+(24 s against 12 s at tt on one core, 2026-12-24), taking dac6's spec stage from 654 to 1044 s
+and its faults from 137 to 389 s. The commit after W6 mends that op with a 100 Gohm shunt on
+every node (rshunt) instead, at about the old time: the dc deck at ss -40 C took 15 s with the
+shunt and 18 s without it on one core, and the whole dac6 run 241 s spec and 108 s faults on six
+cores (2026-12-24). The
+rest: pytest grew by 4.1 minutes, most of it the gain cell engine's fresh-run test, whose
+ranges study predicts 117 cases twice; the gain cell's signoff by 0.8 minutes. The closing run
+of that commit is timed in the issue's closing note.
 

@@ -19,8 +19,9 @@ um):
 | H | the hand start's figures: the review of dac6 (ngspice on the extracted cell) and the engine's predictions for its sizes | |
 
 Runs of 2026-12-24 at the supply range (unit 2.225 / 2.8 um): **E5** `make size` with the
-operating ranges of specs/dac6.toml; **D5** `signoff run signoff/dac6.toml` (its spec stage; the
-faults stage then failed only on the prediction test's stale Monte Carlo data and on
+operating ranges of specs/dac6.toml; **D5** `signoff run signoff/dac6.toml`, SIGNOFF PASS, with
+the 100 Gohm shunt on every node that signoff/dac6.toml now sets (a first run without it
+failed its faults stage only on the prediction test's stale Monte Carlo data and on
 swapped_units' expected message, which names the pitch: both were remade at the new unit);
 **MC5** `python3 -m weave_ladder.montecarlo dac6` and `pair`, 200 samples each; **PT5** `make
 check-predict` (423 of 430 comparisons within 20 %, 7 listed misses of the gain cell's step
@@ -45,7 +46,7 @@ binds at ss 125 C, 1.08 V, +I_max (node at 0.660 V); matching then sets L_u as b
 | DNL, 40 samples, extracted | 0.192 LSB | 0.240 LSB (engine's worst bound 0.290) |
 | INL, 40 samples, extracted | 0.143 LSB | 0.172 LSB |
 | cell area | 9408 um2 | 7943 um2 |
-| zero-input offset at out | 7.1 nA tt, 53.2 nA ff 125 C | 6.2 nA tt, 46.8 nA ff 125 C |
+| zero-input offset at out | 7.1 nA tt, 53.2 nA ff 125 C | 5.7 nA tt, 46.3 nA ff 125 C (the shunt's 0.5 nA in it) |
 | both ladders' noise at the gain cell's output, d1 = 50 | 14.4 nA rms | 17.4 nA rms |
 
 The shorter unit matches less well (DNL up by a quarter, still 0.11 LSB inside its row) and the

@@ -39,7 +39,7 @@ Runs, all 2026-12-24:
 | E4r | the engine's ranges study (comp.ranges_study) run once on E4's sizes, not kept as a script | the "before" column below |
 | GD | `python3 benches/gate_drive.py` | the gate-drive comparison, engine and one ngspice run each (data/crossings/gate_drive.md) |
 | S5 | `signoff run signoff/gaincell.toml` | every row on the schematic at E5's sizes |
-| D5 | `signoff run signoff/dac6.toml` | dac6's rows on its extracted layout at E5's unit (spec stage) |
+| D5 | `signoff run signoff/dac6.toml` | dac6's rows on its extracted layout at E5's unit: SIGNOFF PASS |
 | MC200c | `python3 -m weave_ladder.montecarlo cell --samples 200` and `dac6`, `pair` | data/mc at E5's sizes |
 | PT5 | `make check-predict` | the prediction test on MC200c and the loop bench |
 | X1 | `make crossings` | data/crossings: both blocks outside the corners, and the start-up |
@@ -199,10 +199,12 @@ X1 is the second run of `make crossings` on 2026-12-24 (data/crossings/table.md,
 dac6.csv). The first run of the same day found dac6 at ss -40 C and 1.08 V at 1.59 dB of ratio
 error and 2.18 LSB of DNL: at code 13 and 10 uA in, ngspice's op failed its Newton steps and
 ended by the transient fallback with 0.78 uA of the input still moving (out and dump carried
-9.22 uA). With ngspice's limit of Newton steps raised (itl1 = 1000 in signoff/dac6.toml) the op
-converges directly, and the dc bench's post now fails any code where out and dump do not carry
-the input's step (benches/dac6_dc.py, KCL_REL); every gain cell figure of the two runs is the
-same.
+9.22 uA). With ngspice's limit of Newton steps raised (itl1 = 1000) the op converged directly;
+X1 ran so. That doubled the dc deck's time in CI, so signoff/dac6.toml now sets a 100 Gohm
+shunt from every node to ground instead (rshunt, as the trim bench has), with which that op
+also converges directly (0.0049 dB, 0.0045 and 0.0077 LSB there, one ngspice run of the
+crossing's deck); the dc bench's post now fails any code where out and dump do not carry the
+input's step (benches/dac6_dc.py, KCL_REL). Every gain cell figure of the two runs is the same.
 
 `make crossings` (benches/crossings.py) runs, through `signoff sim` on the schematic (the gain
 cell) and on the extracted layout (dac6), each block's short benches once at every case outside

@@ -5,12 +5,13 @@ import csv
 import datetime
 import importlib.util
 import math
-import re
 import subprocess
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
+
+from weave_ladder import montecarlo
 
 ROOT = Path(__file__).resolve().parents[1]
 WORK = Path("build/crossings")
@@ -55,7 +56,6 @@ INFO = {"gaincell": (("thd.thd_d13_pct", "thd at d1 = 13", "thd", None),
 CSV_COLUMNS = ("case", "process", "temp_c", "vdd_v", "cap", "ibias_ua", "netlist", "bench",
                "figure", "value", "row", "limit", "sense", "stretch", "samples", "verdict")
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
-NAME_RE = re.compile(r"[A-Za-z_]\w*")
 
 
 class CrossingError(Exception):
@@ -252,25 +252,19 @@ def run_job(job, config, work=WORK, root=ROOT):
 # -- reading a run
 
 def read_figures(path):
-    """{name: value} of a post's log: 'name = value' lines, '*' comments and blank lines."""
+    """{name: value} of a post's log: 'name = value' lines (montecarlo's line parser), '*'
+    comments and blank lines."""
     path = Path(path)
     if not path.is_file():
         raise CrossingError(f"no post log {path}")
     figures = {}
     for n, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
-        text = line.strip()
-        if not text or text.startswith("*"):
+        if not line.strip() or line.strip().startswith("*"):
             continue
-        parts = text.split("=")
-        if len(parts) != 2 or not NAME_RE.fullmatch(parts[0].strip()):
-            raise CrossingError(f"{path}:{n}: unparsed line {text!r}")
-        name = parts[0].strip()
         try:
-            value = float(parts[1])
-        except ValueError:
-            raise CrossingError(f"{path}:{n}: unparsed value {text!r}") from None
-        if not math.isfinite(value):
-            raise CrossingError(f"{path}:{n}: value not finite {text!r}")
+            name, value = montecarlo.parse_line(line, f"{path}:{n}")
+        except montecarlo.McError as err:
+            raise CrossingError(str(err)) from None
         if name in figures:
             raise CrossingError(f"{path}:{n}: {name} printed twice")
         figures[name] = value

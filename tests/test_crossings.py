@@ -145,7 +145,7 @@ def test_a_missed_row_is_a_miss_not_an_error(tmp_path):
 
 
 @pytest.mark.parametrize("post, values, rc, says", [
-    ("garbled.post", "ok.values.csv", 0, "unparsed line"),
+    ("garbled.post", "ok.values.csv", 0, "not a 'name = value' line"),
     ("not_finite.post", "ok.values.csv", 0, "not finite"),
     ("missing.post", "missing.values.csv", 0, "no step_min_db"),
     (None, "ok.values.csv", 0, "no post log"),

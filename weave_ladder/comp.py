@@ -640,20 +640,7 @@ def choose_cap(spec, divider, devs, ops):
     def holds(side):
         return max(r["peaking_db"] for r in rows_at(side)) <= spec["peaking_max_db"]
 
-    sides = spec["cap_sides"]       # the peaking falls as the cap grows: bisect for the least
-    if holds(sides[0]):
-        found = sides[0]
-    elif not holds(sides[-1]):
-        found = None
-    else:
-        lo, hi = 0, len(sides) - 1
-        while hi - lo > 1:
-            mid = (lo + hi) // 2
-            if holds(sides[mid]):
-                hi = mid
-            else:
-                lo = mid
-        found = sides[hi]
+    found = least_side(holds, spec["cap_sides"])     # the peaking falls as the cap grows
     for side in ([found] if found is not None else []):
         rows = rows_at(side)
         at_last = [r for r in rows if r["d1"] == last]
@@ -1263,9 +1250,9 @@ PEAK_CASES = 4      # the worst peaking cases the cap's bisection follows
 
 def range_side(d):
     """(cap side, reason): the least side holding the peaking at the worst PEAK_CASES cases of
-    the ranges study, where the locked corners' bandwidth, |T(10 kHz)| and phase margin at the
-    last code still hold there; else the largest side that holds those, and no less than the
-    locked choice."""
+    the ranges study, where the locked corners' bandwidth and |T(10 kHz)| at the last code
+    still hold there; else the largest side that holds those, and no less than the locked
+    choice."""
     s, divider, devs, r = d["spec"], d["divider"], d["devs"], d["ranges"]
     side0 = d["side"]
     over = sorted((row for row in r["rows"] if row["peaking_db"] > s["peaking_max_db"]),

@@ -13,7 +13,7 @@ SUBCKT_CELLS := $(CELL_dac6) wl_ota wl_trim wl_gaincell
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 WL := $(PYTHON) -m weave_ladder.cli
 
-.PHONY: all schematics netlists layout test pytest signoff check-pending check-placement \
+.PHONY: all schematics netlists layout test pytest signoff check-pending check-imports check-placement \
 	check-layout-rules clean xschem-home update-views char char-plots char-benchmark kit \
 	mismatch mismatch-plots mismatch-benchmark size check-predict check-trim-steps trim-mc
 .DELETE_ON_ERROR:
@@ -32,7 +32,7 @@ kit:
 xschem-home:
 	@mkdir -p "$${HOME:-/tmp}/.xschem"
 
-build/xschem/%.stamp: designs/%/sizes.toml $(wildcard weave_ladder/*.py weave_ladder/schematic/*.py weave_ladder/schematic/templates/*) | kit
+build/xschem/%.stamp: designs/%/sizes.toml $(wildcard weave_ladder/*.py weave_ladder/*/*.py weave_ladder/*/templates/*) | kit
 	$(WL) schematic $*
 	@touch $@
 
@@ -60,7 +60,7 @@ build/netlist/wl_ota.spice build/netlist/wl_trim.spice build/netlist/ota_dc.spic
 # its own, as signoff reads a hierarchical schematic) and its benches gain, ac, idd, thd, noise, trim,
 # trimscan and startup; the
 # benches' nodesets are the sizing engine's op at tt, so the views follow specs/gaincell.toml
-# and the divider's sizes too (weave_ladder/schematic/gaincell.py)
+# and the divider's sizes too (weave_ladder/gaincell/schematic.py)
 GAINCELL_BENCHES := gaincell_gain gaincell_ac gaincell_idd gaincell_thd gaincell_noise gaincell_trim \
 	gaincell_trimscan gaincell_startup
 build/xschem/gaincell.stamp: designs/dac6/sizes.toml specs/gaincell.toml \
@@ -83,7 +83,7 @@ netlists: build/netlist/wl_dac6.spice build/netlist/dac6_dc.spice \
 	build/netlist/ota_dc.spice \
 	gaincell-netlists
 
-build/gds/wl_dac6.gds: designs/dac6/sizes.toml $(wildcard weave_ladder/*.py weave_ladder/layout/*.py) | kit
+build/gds/wl_dac6.gds: designs/dac6/sizes.toml $(wildcard weave_ladder/*.py weave_ladder/*/*.py) | kit
 	$(WL) layout dac6
 
 layout: build/gds/wl_dac6.gds
@@ -93,6 +93,10 @@ pytest: all
 
 check-pending:
 	$(PYTHON) -m weave_ladder.checks.pending_history signoff/pending
+
+# no module of weave_ladder imports another in a circle
+check-imports:
+	$(PYTHON) -m weave_ladder.checks.imports
 
 # the project's own layout checks, on the GDS just built
 check-placement: netlists layout
@@ -126,30 +130,30 @@ signoff: all
 	kill $$w 2>/dev/null; wait $$w 2>/dev/null; \
 	if [ $$s -ne 0 ] || [ $$g -ne 0 ]; then exit 1; fi
 
-test: all pytest check-pending check-placement check-layout-rules check-predict check-trim-steps signoff
+test: all pytest check-pending check-imports check-placement check-layout-rules check-predict check-trim-steps signoff
 
-# The trim scan (python3 -m weave_ladder.trim scan): the nominal gain cell's output at every trim
+# The trim scan (weave-ladder trim scan): the nominal gain cell's output at every trim
 # code t, every d1 = 13..50 and every corner of the specification (build/trim/scan.csv), and the
 # own check of its 31 steps at each, with the engine's predicted step against it at tt
 # (weave_ladder/checks/trim_steps.py)
 build/trim/scan.csv: build/netlist/gaincell_trimscan.spice signoff/gaincell.limits.toml | kit
-	$(PYTHON) -m weave_ladder.trim scan --out $@
+	$(WL) trim scan --out $@
 
 check-trim-steps: build/trim/scan.csv
 	$(PYTHON) -m weave_ladder.checks.trim_steps
 
 # The trim routine over the tool's own 200-sample Monte Carlo at tt, its drift at the extreme
 # corners over samples 1..40 and its cross-check (`weave-ladder trim`: data/mc/trim_mc.csv,
-# trim_drift.csv, docs/trim_mc.png; committed; outside `make all` and CI)
+# trim_drift.csv, doc/trim_mc.png; committed; outside `make all` and CI)
 trim-mc: build/netlist/gaincell_trim.spice build/netlist/gaincell_trimscan.spice | kit
-	$(WL) trim --samples 200
+	$(WL) trim --samples 200 --out data/mc --png doc/trim_mc.png
 
 # the characterisation tables (committed under data/char; outside `make all`, since they change
 # only with the kit)
 char:
-	$(WL) char
+	$(WL) char --out data/char
 
-# the gm/ID plots of docs/char.md, and the benchmark of all cores against one (not in CI)
+# the gm/ID plots of doc/char.md, and the benchmark of all cores against one (not in CI)
 char-plots:
 	$(PYTHON) benches/char_plots.py
 
@@ -172,9 +176,9 @@ size: | kit
 	$(WL) size specs/gaincell.toml
 
 # the mismatch Monte Carlo and its fit (committed under data/char/mismatch*; outside `make all`),
-# its plot in docs/char.md, and its benchmark of all cores against one (not in CI)
+# its plot in doc/char.md, and its benchmark of all cores against one (not in CI)
 mismatch: | kit
-	$(WL) mismatch
+	$(WL) mismatch --out data/char
 
 mismatch-plots:
 	$(PYTHON) benches/mismatch_plots.py
@@ -202,7 +206,7 @@ update-views: schematics
 # record their hash, unit and vref, so that data of other sizes fail when read.
 .PHONY: mc-long
 mc-long: build/netlist/wl_dac6.spice build/netlist/gaincell_gain.spice | kit
-	$(PYTHON) -m weave_ladder.montecarlo all --samples 200 --workers 4 --out data/mc
+	$(WL) montecarlo all --samples 200 --workers 4 --out data/mc
 
 # The operating-range crossings: the short benches of both blocks at the cases outside the
 # specification's corners and the gain cell's start-up bench at its corners, through signoff sim
@@ -213,15 +217,15 @@ CROSSINGS_WORKERS ?= 4
 crossings: gaincell-netlists build/netlist/wl_dac6.spice build/netlist/dac6_dc.spice layout | kit
 	$(PYTHON) benches/crossings.py --workers $(CROSSINGS_WORKERS)
 
-# The transconductor's benches (weave_ladder/otabench.py) at one corner (OTA_CORNER, default tt)
+# The transconductor's benches (weave_ladder/ota/bench.py) at one corner (OTA_CORNER, default tt)
 # or, `ota-all`, both benches at every corner on separate workers; outside `make all`.
 OTA_CORNER ?= tt
 .PHONY: ota-dc ota-loop ota-all
 ota-dc: build/netlist/ota_dc.spice | kit
-	$(PYTHON) -m weave_ladder.otabench dc --corner $(OTA_CORNER)
+	$(WL) ota-bench dc --corner $(OTA_CORNER)
 
 ota-loop: build/netlist/wl_ota.spice build/netlist/wl_trim.spice build/netlist/wl_dac6.spice | kit
-	$(PYTHON) -m weave_ladder.otabench loop --corner $(OTA_CORNER)
+	$(WL) ota-bench loop --corner $(OTA_CORNER)
 
 ota-all: build/netlist/wl_ota.spice build/netlist/wl_trim.spice build/netlist/ota_dc.spice build/netlist/wl_dac6.spice | kit
-	$(PYTHON) -m weave_ladder.otabench all
+	$(WL) ota-bench all

@@ -1,28 +1,4 @@
-"""Characterisation benchmark: wall time of the whole characterisation on all cores and on one.
-
-Measures, in one run, the wall time of weave_ladder.characterise over both devices
-(sg13_lv_nmos, sg13_lv_pmos) and all nine corners (tt, ss, ff at -40, 27, 125 C), first with one
-worker on one core (the process and its children pinned to one CPU of the affinity set), then
-with one worker per CPU of the affinity set; checks that the two legs wrote identical tables,
-and compares their numbers with the committed tables in data/char. Prints, as 'name = value':
-
-    cpu_count        os.cpu_count()
-    affinity_cpus    CPUs this process may run on (os.sched_getaffinity)
-    runs             ngspice runs per leg (device x corner x L)
-    workers_all      workers of the all-core leg
-    wall_one_s       wall time of the one-core leg, s (simulation, raw reading, table writing)
-    wall_all_s       wall time of the all-core leg, s
-    speed_up         wall_one_s / wall_all_s
-    tables_identical yes when every table of the two legs is byte for byte the same
-    same_as_data_char yes when every table's data rows (not its '#' header) equal data/char's
-
-Both legs write into their own folders under a new temporary folder (TMPDIR), never into
-data/char or build/; the folder is removed at the end unless --keep is given. Tables that
-differ between the legs stop the script with exit status 1 after the figures; a failed
-ngspice run or a missing kit stops it with exit status 2 and a message on stderr.
-
-Run from the project root:  python3 benches/char_benchmark.py [--keep] [--workers N]
-"""
+"""Wall time of the whole characterisation on all cores and on one."""
 import argparse
 import os
 import shutil
@@ -34,14 +10,20 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from weave_ladder import characterise as ch  # noqa: E402
-from weave_ladder import kit, spice  # noqa: E402
+from weave_ladder.char import characterise  # noqa: E402
+from weave_ladder.common import kit, spice  # noqa: E402
 
 COMMAND = "python3 benches/char_benchmark.py"
+DESCRIPTION = (
+    "Run the whole characterisation (both devices, nine corners) twice into a temporary "
+    "folder, first with one worker pinned to one CPU, then with one worker per CPU, and print "
+    "the wall times as 'name = value'. The tables of the two legs must be identical (exit 1 "
+    "otherwise), and their data rows are compared with data/char. A failed ngspice run or a "
+    "missing kit gives exit 2.")
 
 
 def affinity():
-    """The CPUs this process may run on (all of os.cpu_count() where affinity is unknown)."""
+    """The CPUs this process may run on."""
     try:
         return sorted(os.sched_getaffinity(0))
     except AttributeError:
@@ -49,16 +31,17 @@ def affinity():
 
 
 def run_leg(folder, workers, cpus=None):
-    """Whole characterisation into folder/out (work in folder/work); returns wall seconds.
-    With `cpus`, the process (and so every worker and ngspice it starts) runs on those only."""
+    """Wall seconds of the whole characterisation into folder/out. With `cpus`, the process
+    and every worker and ngspice it starts run on those only."""
     before = affinity()
     if cpus is not None:
         os.sched_setaffinity(0, cpus)
     try:
-        t0 = time.perf_counter()
-        ch.characterise(sorted(ch.DEVICES), ch.all_corners(), folder / "out", folder / "work",
-                        workers=workers, command=COMMAND, progress=False)
-        return time.perf_counter() - t0
+        start = time.perf_counter()
+        characterise.characterise(sorted(characterise.DEVICES), characterise.all_corners(),
+                                  folder / "out", folder / "work", workers=workers,
+                                  command=COMMAND, progress=False)
+        return time.perf_counter() - start
     finally:
         if cpus is not None:
             os.sched_setaffinity(0, before)
@@ -69,8 +52,7 @@ def table_names(folder):
 
 
 def compare_legs(out_a, out_b):
-    """Names of the tables that are not byte for byte the same in both folders (a table in one
-    folder only counts as different)."""
+    """(all table names, those not byte for byte the same in both folders)."""
     names = sorted(set(table_names(out_a)) | set(table_names(out_b)))
     differ = []
     for name in names:
@@ -81,18 +63,18 @@ def compare_legs(out_a, out_b):
 
 
 def data_rows(path):
-    return [l for l in Path(path).read_text().splitlines() if not l.startswith("#")]
+    return [line for line in Path(path).read_text().splitlines() if not line.startswith("#")]
 
 
 def compare_committed(out, committed):
-    """Names of the tables whose data rows differ from (or are missing in) `committed`."""
+    """Names of the tables whose data rows differ from `committed` or are not there."""
     return [name for name in table_names(out)
             if not (Path(committed) / name).is_file()
             or data_rows(Path(out) / name) != data_rows(Path(committed) / name)]
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(description=DESCRIPTION)
     parser.add_argument("--workers", type=int, default=None,
                         help="workers of the all-core leg (default: one per CPU of the affinity)")
     parser.add_argument("--keep", action="store_true", help="keep the temporary folder")
@@ -104,21 +86,28 @@ def main(argv=None):
         return 2
     tmp = Path(tempfile.mkdtemp(prefix="weave-char-bench-"))
     keep = args.keep
+
+    # both legs
     try:
         wall_one = run_leg(tmp / "one", 1, cpus=[cpus[0]])
         wall_all = run_leg(tmp / "all", workers_all)
-    except (ch.CharError, spice.SpiceError, kit.KitError) as err:
+    except (characterise.CharError, spice.SpiceError, kit.KitError) as err:
         print(f"char_benchmark: {err} (folders kept in {tmp})", file=sys.stderr)
         return 2
+
+    # tables
     names, differ = compare_legs(tmp / "one" / "out", tmp / "all" / "out")
-    expected = 2 * len(ch.DEVICES) * len(ch.all_corners())
+    corners = characterise.all_corners()
+    expected = 2 * len(characterise.DEVICES) * len(corners)
     if len(names) != expected:
         differ = differ or [f"{len(names)} tables written, {expected} expected"]
     committed = ROOT / "data" / "char"
     off = compare_committed(tmp / "all" / "out", committed)
-    runs = len(ch.DEVICES) * len(ch.all_corners()) * len(ch.L_UM)
-    print(f"# {COMMAND}: both devices, {len(ch.all_corners())} corners, {len(ch.L_UM)} lengths; "
-          f"one-core leg first, then all cores")
+
+    # figures
+    runs = len(characterise.DEVICES) * len(corners) * len(characterise.L_UM)
+    print(f"# {COMMAND}: both devices, {len(corners)} corners, {len(characterise.L_UM)} "
+          f"lengths; one-core leg first, then all cores")
     print(f"cpu_count = {os.cpu_count()}")
     print(f"affinity_cpus = {len(cpus)}")
     print(f"runs = {runs}")

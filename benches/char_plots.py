@@ -1,26 +1,4 @@
-"""Characterisation plots and figures, read from the committed tables in data/char.
-
-Draws, per device, gm/ID against I_D/W (log axis) at L = 0.13, 1 and 4 um over the five
-specification corners (tt 27 C; ss and ff at -40 and 125 C), at V_DS = 0.6 V and V_SB = 0
-(magnitudes for the PMOS), into docs/char_nmos.png and docs/char_pmos.png; and prints the
-figures that the characterisation notes (docs/char.md) quote, as 'name = value':
-
-    vt_v.DEVICE.CORNER          V_T at L = 4 um, V_SB = 0, V (DEVICE_CORNER_vt.csv)
-    kp_ua_per_v2.DEVICE.CORNER  current factor per square at L = 4 um, V_SB = 0, uA/V^2
-    ig_pa_per_um2.nmos.CORNER   NMOS gate current per gate area at V_GS = 1.2 V, L = 4 um,
-                                V_SB = 0, at V_DS = 0.6 V (and the range over the V_DS grid), pA/um^2
-    gmid_max_per_v.DEVICE.CORNER.L   largest gm/ID at V_DS = 0.6 V, V_SB = 0, 1/V
-    gm_gds_max.DEVICE.CORNER    largest gm/gds of the table and where it is
-    gm_gds_max.DEVICE.CORNER.L  largest gm/gds at each L (I_D at least the current floor)
-    gm_gds.DEVICE.tt_27.L.vdsV  gm/gds at gm/ID = 10 and 20 /V ('G: value'), V_DS = V (0.3,
-                                0.6, 1.2 V), V_SB = 0, from the lookup (weave_ladder/lookup.py)
-    suspect_points.DEVICE.CORNER  points with suspect = 1 (the mark of characterise.suspect), of
-                                the table's rows, with their L, V_DS and V_GS spans
-
-A missing table, a table whose rows are not all numbers, or a grid point the plots need and
-the table lacks stops the script with a message on stderr and exit status 1; it then writes
-no PNG. Run from the project root:  python3 benches/char_plots.py [--data DIR] [--out DIR]
-"""
+"""gm/ID plots and the characterisation notes' figures from the tables in data/char."""
 import argparse
 import sys
 from pathlib import Path
@@ -30,12 +8,17 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from weave_ladder import characterise as ch  # noqa: E402
-from weave_ladder import lookup  # noqa: E402
+from weave_ladder.char import characterise  # noqa: E402
+from weave_ladder.char import lookup  # noqa: E402
 
 COMMAND = "python3 benches/char_plots.py"
-PLOT_CORNERS = ("tt_27", "ss_m40", "ss_125", "ff_m40", "ff_125")   # the specification's five
-TABLE_CORNERS = ("tt_27", "ss_m40", "ff_125")                       # the notes' figure table
+DESCRIPTION = (
+    "Draw gm/ID against I_D/W per device at L = 0.13, 1 and 4 um over the five specification "
+    "corners (V_DS = 0.6 V, V_SB = 0, magnitudes for the PMOS) into OUT/char_DEVICE.png, and "
+    "print the figures that the characterisation notes quote as 'name = value'. A missing or "
+    "garbled table gives exit 1 and no plot.")
+PLOT_CORNERS = ("tt_27", "ss_m40", "ss_125", "ff_m40", "ff_125")
+TABLE_CORNERS = ("tt_27", "ss_m40", "ff_125")
 PLOT_L_UM = (0.13, 1.0, 4.0)
 PLOT_VDS_V = 0.6
 PLOT_VSB_V = 0.0
@@ -56,38 +39,40 @@ class PlotError(ValueError):
 def load(data_dir, device, corner, vt=False):
     name = f"{device}_{corner}{'_vt' if vt else ''}.csv"
     try:
-        return ch.read_table(Path(data_dir) / name)
-    except ch.CharError as err:
+        return characterise.read_table(Path(data_dir) / name)
+    except characterise.CharError as err:
         raise PlotError(str(err)) from None
 
 
 def at(table, **values):
     """Rows of a table at the given column values (to 1e-9)."""
     hit = np.ones(len(table), dtype=bool)
-    for k, v in values.items():
-        hit &= np.isclose(table[k], v, rtol=0, atol=1e-9)
+    for column, value in values.items():
+        hit &= np.isclose(table[column], value, rtol=0, atol=1e-9)
     return table[hit]
 
 
 def curve(table, l_um, vds_v, vsb_v, where):
-    """(I_D/W list, gm/ID list) at one (L, V_DS, V_SB), in V_GS order, points with I_D > 0."""
-    c = at(table, l_um=l_um, vds_v=vds_v, vsb_v=vsb_v).sort_values("vgs_v")
-    if c.empty:
+    """(I_D/W, gm/ID) at one L, V_DS and V_SB in V_GS order, where I_D > 0."""
+    rows = at(table, l_um=l_um, vds_v=vds_v, vsb_v=vsb_v).sort_values("vgs_v")
+    if rows.empty:
         raise PlotError(f"{where}: no rows at L = {l_um} um, V_DS = {vds_v} V, V_SB = {vsb_v} V")
-    c = c[(c.id_a_per_um > 0) & c.gm_id_per_v.notna()]
-    return list(c.id_a_per_um), list(c.gm_id_per_v)
+    rows = rows[(rows.id_a_per_um > 0) & rows.gm_id_per_v.notna()]
+    return list(rows.id_a_per_um), list(rows.gm_id_per_v)
 
 
 def plot_device(device, tables, out_png, data_dir):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+
+    # one panel per L
     fig, axes = plt.subplots(1, len(PLOT_L_UM), figsize=(9.0, 3.4), sharey=True)
     for ax, l_um in zip(axes, PLOT_L_UM):
         for corner in PLOT_CORNERS:
             x, y = curve(tables[corner], l_um, PLOT_VDS_V, PLOT_VSB_V, f"{device}_{corner}.csv")
-            color, ls = STYLE[corner]
-            ax.semilogx(x, y, color=color, ls=ls, lw=1.2, label=LABEL[corner])
+            color, line_style = STYLE[corner]
+            ax.semilogx(x, y, color=color, ls=line_style, lw=1.2, label=LABEL[corner])
         ax.set_title(f"L = {l_um:g} um", fontsize=9)
         ax.set_xlabel("I_D / W (A/um)", fontsize=8)
         ax.grid(True, which="major", lw=0.4, alpha=0.6)
@@ -95,10 +80,12 @@ def plot_device(device, tables, out_png, data_dir):
     axes[0].set_ylabel("gm / I_D (1/V)", fontsize=8)
     axes[0].set_ylim(bottom=0)
     axes[-1].legend(fontsize=7, loc="upper right")
-    model = ch.DEVICES[device]
-    mag = " (magnitudes)" if device == "pmos" else ""
-    fig.suptitle(f"{model}, W = {ch.W_UM:g} um: gm/ID against I_D/W at V_DS = {PLOT_VDS_V} V, "
-                 f"V_SB = 0{mag}", fontsize=9)
+
+    # title and source
+    model = characterise.DEVICES[device]
+    magnitudes = " (magnitudes)" if device == "pmos" else ""
+    fig.suptitle(f"{model}, W = {characterise.W_UM:g} um: gm/ID against I_D/W at "
+                 f"V_DS = {PLOT_VDS_V} V, V_SB = 0{magnitudes}", fontsize=9)
     fig.text(0.01, 0.01, f"data: {data_dir}/{device}_CORNER.csv (weave-ladder char); "
              f"plot: {COMMAND}", fontsize=6, color="dimgray")
     fig.tight_layout(rect=(0, 0.04, 1, 0.95))
@@ -115,30 +102,36 @@ def vt_row(table, l_um, vsb_v, where):
 
 
 def span(values):
-    vals = sorted(set(values))
-    return f"{vals[0]:g}" + (f"..{vals[-1]:g}" if len(vals) > 1 else "")
+    ordered = sorted(set(values))
+    return f"{ordered[0]:g}" + (f"..{ordered[-1]:g}" if len(ordered) > 1 else "")
 
 
 def figures(data_dir):
     """'name = value' lines of the figures the notes quote."""
     lines = []
-    for device in sorted(ch.DEVICES):
+
+    # V_T and current factor at L = 4 um
+    for device in sorted(characterise.DEVICES):
         for corner in TABLE_CORNERS:
-            r = vt_row(load(data_dir, device, corner, vt=True), FIG_L_UM, 0.0,
-                       f"{device}_{corner}_vt.csv")
-            lines.append(f"vt_v.{device}.{corner} = {r['vt_v']:.3f}")
-            lines.append(f"kp_ua_per_v2.{device}.{corner} = {r['kp_a_per_v2'] * 1e6:.0f}")
+            row = vt_row(load(data_dir, device, corner, vt=True), FIG_L_UM, 0.0,
+                         f"{device}_{corner}_vt.csv")
+            lines.append(f"vt_v.{device}.{corner} = {row['vt_v']:.3f}")
+            lines.append(f"kp_ua_per_v2.{device}.{corner} = {row['kp_a_per_v2'] * 1e6:.0f}")
+
+    # NMOS gate current
     for corner in TABLE_CORNERS:
         rows = at(load(data_dir, "nmos", corner), l_um=FIG_L_UM, vsb_v=0.0, vgs_v=IG_VGS_V)
-        ig = dict(zip(rows.vds_v, rows.ig_a_per_um2 * 1e12))
-        if PLOT_VDS_V not in ig:
+        gate_pa = dict(zip(rows.vds_v, rows.ig_a_per_um2 * 1e12))
+        if PLOT_VDS_V not in gate_pa:
             raise PlotError(f"nmos_{corner}.csv: no row at V_GS = {IG_VGS_V} V, "
                             f"V_DS = {PLOT_VDS_V} V, L = {FIG_L_UM} um")
-        lines.append(f"ig_pa_per_um2.nmos.{corner} = {ig[PLOT_VDS_V]:.1f} "
-                     f"(V_DS = {min(ig):g}..{max(ig):g} V: {min(ig.values()):.1f}.."
-                     f"{max(ig.values()):.1f})")
-    for device in sorted(ch.DEVICES):
-        for corner in ch.all_corners():
+        lines.append(f"ig_pa_per_um2.nmos.{corner} = {gate_pa[PLOT_VDS_V]:.1f} "
+                     f"(V_DS = {min(gate_pa):g}..{max(gate_pa):g} V: "
+                     f"{min(gate_pa.values()):.1f}..{max(gate_pa.values()):.1f})")
+
+    # largest gm/ID and gm/gds, suspect points
+    for device in sorted(characterise.DEVICES):
+        for corner in characterise.all_corners():
             rows = load(data_dir, device, corner)
             for l_um in PLOT_L_UM:
                 _, y = curve(rows, l_um, PLOT_VDS_V, PLOT_VSB_V, f"{device}_{corner}.csv")
@@ -147,17 +140,19 @@ def figures(data_dir):
             lines.append(f"gm_gds_max.{device}.{corner} = {top['gm_gds']:.0f} (L = "
                          f"{top['l_um']:g} um, V_DS = {top['vds_v']:g} V, V_SB = "
                          f"{top['vsb_v']:g} V, V_GS = {top['vgs_v']:g} V)")
-            resolved = rows[rows.id_a_per_um * ch.W_UM >= ch.ID_FLOOR_A]
+            resolved = rows[rows.id_a_per_um * characterise.W_UM >= characterise.ID_FLOOR_A]
             per_l = resolved.groupby("l_um").gm_gds.max()
             lines.append(f"gm_gds_max.{device}.{corner}.L = "
-                         + ", ".join(f"{l:g}: {v:.0f}" for l, v in per_l.items()))
+                         + ", ".join(f"{length:g}: {gain:.0f}" for length, gain in per_l.items()))
             bad = rows[rows.suspect == 1]
             where = (f" (L = {span(bad.l_um)} um, V_DS = {span(bad.vds_v)} V, "
                      f"V_GS = {span(bad.vgs_v)} V)") if len(bad) else ""
             lines.append(f"suspect_points.{device}.{corner} = {len(bad)} of {len(rows)}{where}")
-    for device in sorted(ch.DEVICES):
+
+    # gm/gds of the lookup at tt_27
+    for device in sorted(characterise.DEVICES):
         for vds_v in GAIN_VDS_V:
-            for l_um in ch.L_UM:
+            for l_um in characterise.L_UM:
                 gains = ", ".join(f"{g}: {gain_at(data_dir, device, l_um, vds_v, g)}"
                                   for g in GAIN_GM_ID_PER_V)
                 lines.append(f"gm_gds.{device}.tt_27.L{l_um:g}.vds{vds_v:g} = {gains}")
@@ -165,26 +160,29 @@ def figures(data_dir):
 
 
 def gain_at(data_dir, device, l_um, vds_v, gm_id_per_v):
-    """gm/gds of the lookup at tt_27, V_SB = 0 and a gm/ID ('-' where the curve does not
-    reach it)."""
+    """gm/gds of the lookup at tt_27 and V_SB = 0, '-' where the curve does not reach gm/ID."""
     try:
-        p = lookup.at_gm_id(device, "tt_27", l_um, vds_v, 0.0, gm_id_per_v, char_dir=data_dir)
+        point = lookup.at_gm_id(device, "tt_27", l_um, vds_v, 0.0, gm_id_per_v,
+                                char_dir=data_dir)
     except lookup.OutsideTable:
         return "-"
-    except ch.CharError as err:
+    except characterise.CharError as err:
         raise PlotError(str(err)) from None
-    return f"{p.gm_gds:.0f}"
+    return f"{point.gm_gds:.0f}"
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(description=DESCRIPTION)
     parser.add_argument("--data", default="data/char", help="tables (default: data/char)")
-    parser.add_argument("--out", default="docs", help="folder of the PNGs (default: docs)")
+    parser.add_argument("--out", default="doc", help="folder of the PNGs (default: doc)")
     args = parser.parse_args(argv)
+
+    # every table and curve read before anything is written
     try:
         lines = figures(args.data)
-        tables = {d: {c: load(args.data, d, c) for c in PLOT_CORNERS} for d in sorted(ch.DEVICES)}
-        for device in sorted(ch.DEVICES):
+        tables = {d: {c: load(args.data, d, c) for c in PLOT_CORNERS}
+                  for d in sorted(characterise.DEVICES)}
+        for device in sorted(characterise.DEVICES):
             for corner in PLOT_CORNERS:
                 for l_um in PLOT_L_UM:
                     curve(tables[device][corner], l_um, PLOT_VDS_V, PLOT_VSB_V,
@@ -192,10 +190,11 @@ def main(argv=None):
     except PlotError as err:
         print(f"char_plots: {err}", file=sys.stderr)
         return 1
+
     print(f"# {COMMAND}: figures from {args.data}")
     for line in lines:
         print(line)
-    for device in sorted(ch.DEVICES):
+    for device in sorted(characterise.DEVICES):
         png = Path(args.out) / f"char_{device}.png"
         plot_device(device, tables[device], png, args.data)
         print(f"# wrote {png} ({png.stat().st_size // 1024} kB)")

@@ -1,17 +1,16 @@
 #!/usr/bin/env python3
-"""The operating-range crossings of the gain cell and dac6 through `signoff sim` (`make crossings`)."""
+"""Operating-range crossings of the gain cell and dac6 through `signoff sim`."""
 import argparse
 import csv
 import datetime
 import importlib.util
-import math
 import subprocess
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
-from weave_ladder import montecarlo
+from weave_ladder.common import montecarlo
 
 ROOT = Path(__file__).resolve().parents[1]
 WORK = Path("build/crossings")
@@ -24,8 +23,8 @@ VDD_V = (1.08, 1.32)
 SKEWS = ("sf", "fs")
 IBIAS_UA = (0.8, 1.2)
 OTHER_CAP = {"ss": "bcs", "ff": "wcs"}
-# The review named no cap for ff at 125 C and 1.08 V: we take ff_hot's own, so that case is
-# ff_hot_1v08 of the supply group. Cases equal to an earlier one are run once.
+# The review named no cap for ff at 125 C and 1.08 V, so we take ff_hot's own and that case
+# is ff_hot_1v08 of the supply group. A case equal to an earlier one is run once.
 REVIEW = ({"process": "ss", "temp_c": 125, "cap": "bcs", "vdd_v": 1.08},
           {"process": "sf", "temp_c": 125, "vdd_v": 1.08},
           {"process": "fs", "temp_c": 125, "vdd_v": 1.08},
@@ -44,9 +43,8 @@ BLOCKS = {
 }
 STARTUP = {"block": "gaincell", "bench": "startup", "deck": "build/netlist/gaincell_startup.spice",
            "post": "python3 benches/gaincell_post.py startup"}
-# Figures no row names, shown for information: (bench.figure, heading, the row whose limit they
-# are read against, or None and their bounds [(sense, limit)]); CD1's input window is dac6's
-# specification's (specs/dac6.toml input.window_v), at d1 = 13 with 38.5 uA peak in
+# Figures that no row names are shown for information, each read against a row's limit or
+# against bounds of its own. CD1's input window is dac6's input.window_v.
 INFO = {"gaincell": (("thd.thd_d13_pct", "thd at d1 = 13", "thd", None),
                      ("thd.iin_max_v_d13", "CD1's input, highest at d1 = 13", None,
                       [("max", 0.70)]),
@@ -70,7 +68,7 @@ def _post_module():
     return module
 
 
-# -- limits and cases
+# limits and cases
 
 def locked(block, root=ROOT):
     """(corners, specs) of a block's locked limits file."""
@@ -103,8 +101,8 @@ def _tag(value):
 
 
 def case_name(case, corners, ibias_ua):
-    """The base corner's name (or SKEW_cold, SKEW_hot) and a suffix for each setting that
-    differs from it: _capCAP, _1v08, _ib0p8."""
+    """The base corner's name (or SKEW_cold, SKEW_hot) with a suffix for each setting that
+    differs from it (_capCAP, _1v08, _ib0p8)."""
     base = next((c for c in corners if c["process"] == case["process"]
                  and c["temp"] == case["temp_c"]), None)
     if base is None:
@@ -129,8 +127,7 @@ def _case(corner, nominal_ua, **changes):
 
 
 def cases(block, root=ROOT):
-    """The block's crossing cases in run order, each once: {name, process, temp_c, vdd_v, cap,
-    ibias_ua, group}."""
+    """The block's crossing cases in run order, each once."""
     info = BLOCKS[block]
     corners, _ = locked(block, root)
     ibias_ua = nominal_ibias_ua(block, root)
@@ -167,7 +164,7 @@ def cases(block, root=ROOT):
     return out
 
 
-# -- the variant configurations
+# variant configurations
 
 def _toml_value(value):
     if isinstance(value, str):
@@ -206,11 +203,11 @@ def write_variants(case_lists, work=WORK, root=ROOT):
     return paths
 
 
-# -- the runs
+# runs
 
 def jobs(case_lists, root=ROOT):
-    """[{block, case, bench, at}]: every bench at every case, then the start-up bench at the
-    locked corners; the long transients first."""
+    """Every bench at every case, then the start-up bench at the locked corners, with the
+    long transients first."""
     out = []
     for block, case_list in case_lists.items():
         for bench, at in BLOCKS[block]["benches"]:
@@ -249,11 +246,10 @@ def run_job(job, config, work=WORK, root=ROOT):
     return done.returncode, log
 
 
-# -- reading a run
+# reading a run
 
 def read_figures(path):
-    """{name: value} of a post's log: 'name = value' lines (montecarlo's line parser), '*'
-    comments and blank lines."""
+    """{name: value} of a post's log, read with montecarlo's line parser."""
     path = Path(path)
     if not path.is_file():
         raise CrossingError(f"no post log {path}")
@@ -300,16 +296,15 @@ def expected_figures(job, limit_list):
         return [f"{name}_d{c}" for c in codes for name in ("up", "iout_err_na", "idd_ua")] + [
             "codes_down"]
     info = [f.split(".", 1)[1] for f, *_ in INFO[job["block"]] if f.startswith(bench + ".")]
-    return sorted({l["figure"].split(".", 1)[1] for l in limit_list
-                   if l["figure"].startswith(bench + ".")} | set(info))
+    return sorted({limit["figure"].split(".", 1)[1] for limit in limit_list
+                   if limit["figure"].startswith(bench + ".")} | set(info))
 
 
 def judged_rows(job, limit_list):
-    """The rows that signoff judges on this run: the bench's rows without samples that hold
-    at the run's corner."""
-    return sorted({l["row"] for l in limit_list
-                   if l["figure"].startswith(job["bench"] + ".") and not l["samples"]
-                   and (l["corners"] is None or job["case"]["name"] in l["corners"])})
+    """The bench's rows without samples that hold at the run's corner."""
+    return sorted({limit["row"] for limit in limit_list
+                   if limit["figure"].startswith(job["bench"] + ".") and not limit["samples"]
+                   and (limit["corners"] is None or job["case"]["name"] in limit["corners"])})
 
 
 def judge(value, limit):
@@ -319,8 +314,8 @@ def judge(value, limit):
 
 
 def check_run(job, rc, folder, limit_list):
-    """The run's figures {name: value}; a run that failed or left a figure out raises
-    CrossingError naming the case and bench."""
+    """The run's figures. A run that failed or left a figure out raises CrossingError
+    naming the case and bench."""
     where = f"{job['block']} {job['case']['name']} {job['bench']}"
     folder = Path(folder)
     try:
@@ -343,9 +338,9 @@ def check_run(job, rc, folder, limit_list):
         if other:
             raise CrossingError(f"ran on the {', '.join(other)} netlist, not the {netlist}")
         if rc == 1:
-            missed = [l for l in limit_list if l["row"] in judged_rows(job, limit_list)
-                      and not l["stretch"]
-                      and judge(figures[l["figure"].split(".", 1)[1]], l) == "miss"]
+            missed = [limit for limit in limit_list
+                      if limit["row"] in judged_rows(job, limit_list) and not limit["stretch"]
+                      and judge(figures[limit["figure"].split(".", 1)[1]], limit) == "miss"]
             if not missed:
                 raise CrossingError("signoff sim exited with 1 and no row missed: the run failed")
     except CrossingError as err:
@@ -353,11 +348,11 @@ def check_run(job, rc, folder, limit_list):
     return figures
 
 
-# -- results
+# results
 
 def result_rows(job, figures, limit_list):
-    """The CSV rows of one run: each figure against each row that names it, a figure that no
-    row names once with no limit."""
+    """The CSV rows of one run, each figure against each row that names it (a figure that
+    no row names once, with no limit)."""
     case, block = job["case"], job["block"]
     head = {"case": case["name"], "process": case["process"], "temp_c": f"{case['temp_c']:g}",
             "vdd_v": f"{case['vdd_v']:g}", "cap": case["cap"],
@@ -366,63 +361,63 @@ def result_rows(job, figures, limit_list):
             "bench": job["bench"]}
     out = []
     for name, value in figures.items():
-        named = [l for l in limit_list if l["figure"] == f"{job['bench']}.{name}"]
+        named = [limit for limit in limit_list if limit["figure"] == f"{job['bench']}.{name}"]
         base = {**head, "figure": name, "value": f"{value:.6g}"}
         if not named:
             out.append({**base, "row": "", "limit": "", "sense": "", "stretch": "",
                         "samples": "", "verdict": ""})
-        for l in named:
-            out.append({**base, "row": l["row"], "limit": f"{l['limit']:g}", "sense": l["sense"],
-                        "stretch": "yes" if l["stretch"] else "no", "samples": str(l["samples"]),
-                        "verdict": judge(value, l)})
+        for limit in named:
+            out.append({**base, "row": limit["row"], "limit": f"{limit['limit']:g}",
+                        "sense": limit["sense"], "stretch": "yes" if limit["stretch"] else "no",
+                        "samples": str(limit["samples"]), "verdict": judge(value, limit)})
     return out
 
 
 def columns(limit_list, benches):
-    """The table's columns: the binding rows of the benches run, one for each figure and
-    bounds (a row whose figure and bounds repeat an earlier one's is left out)."""
+    """The binding rows of the benches run, one column for each figure and bounds."""
     out = {}
-    for l in limit_list:
-        bench = l["figure"].split(".", 1)[0]
-        if l["stretch"] or bench not in benches:
+    for limit in limit_list:
+        bench = limit["figure"].split(".", 1)[0]
+        if limit["stretch"] or bench not in benches:
             continue
-        col = out.setdefault(l["row"], {"row": l["row"], "figure": l["figure"], "bounds": []})
-        col["bounds"].append(l)
+        column = out.setdefault(limit["row"], {"row": limit["row"], "figure": limit["figure"],
+                                               "bounds": []})
+        column["bounds"].append(limit)
     unique, seen = [], set()
-    for col in out.values():
-        key = (col["figure"], tuple((b["sense"], b["limit"]) for b in col["bounds"]))
+    for column in out.values():
+        key = (column["figure"], tuple((b["sense"], b["limit"]) for b in column["bounds"]))
         if key not in seen:
             seen.add(key)
-            unique.append(col)
+            unique.append(column)
     return unique
 
 
-def margin(value, col):
-    """The distance to the nearest bound, in the figure's unit; negative past it."""
+def margin(value, column):
+    """The distance to the nearest bound in the figure's unit, negative past it."""
     return min(b["limit"] - value if b["sense"] == "max" else value - b["limit"]
-               for b in col["bounds"])
+               for b in column["bounds"])
 
 
-def relative_margin(value, col):
+def relative_margin(value, column):
     return min((b["limit"] - value if b["sense"] == "max" else value - b["limit"])
-               / (abs(b["limit"]) or 1.0) for b in col["bounds"])
+               / (abs(b["limit"]) or 1.0) for b in column["bounds"])
 
 
-def worst_of(entries, col):
-    """The (case, value) of least margin to the column's bounds; the first of equals."""
-    return min(entries, key=lambda e: margin(e[1], col))
+def worst_of(entries, column):
+    """The (case, value) of least margin, the first of equals."""
+    return min(entries, key=lambda entry: margin(entry[1], column))
 
 
-def _bounds_text(col):
-    bounds = {b["sense"]: b["limit"] for b in col["bounds"]}
+def _bounds_text(column):
+    bounds = {b["sense"]: b["limit"] for b in column["bounds"]}
     if len(bounds) == 2:
         return f"{bounds['min']:g} to {bounds['max']:g}"
     return ("at most " if "max" in bounds else "at least ") + f"{next(iter(bounds.values())):g}"
 
 
-def _cell(value, col):
+def _cell(value, column):
     text = f"{value:.4g}"
-    return f"**{text} miss**" if margin(value, col) < 0 else text
+    return f"**{text} miss**" if margin(value, column) < 0 else text
 
 
 def info_columns(block, limit_list):
@@ -432,7 +427,7 @@ def info_columns(block, limit_list):
         if row is None:
             bounds = [{"sense": s, "limit": v} for s, v in own]
         else:
-            bounds = [l for l in limit_list if l["row"] == row]
+            bounds = [limit for limit in limit_list if limit["row"] == row]
         if not bounds:
             raise CrossingError(f"{block}: no row {row} for {figure}")
         out.append({"row": heading, "figure": figure, "bounds": bounds, "info": True})
@@ -440,34 +435,33 @@ def info_columns(block, limit_list):
 
 
 def block_table(block, case_list, figures, limit_list):
-    """Markdown: a row per case with each column's figure, the row nearest its limit and the
-    misses, then the worst of each column over the cases."""
+    """Markdown rows, one per case and the worst of each column over the cases."""
     benches = [b for b, _ in BLOCKS[block]["benches"]]
-    cols = columns(limit_list, benches) + info_columns(block, limit_list)
+    table_columns = columns(limit_list, benches) + info_columns(block, limit_list)
     head = ["Case", "Process", "T (C)", "vdd (V)", "Cap"]
     if BLOCKS[block]["has_ibias"]:
         head.append("Ibias (uA)")
     head += [f"{c['row']} ({_bounds_text(c)}{'; information' if c.get('info') else ''})"
-             for c in cols] + ["Nearest its limit", "Misses"]
+             for c in table_columns] + ["Nearest its limit", "Misses"]
     lines = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
     for case in case_list:
-        values = {c["row"]: figures[case["name"]][c["figure"]] for c in cols}
+        values = {c["row"]: figures[case["name"]][c["figure"]] for c in table_columns}
         row = [case["name"], case["process"], f"{case['temp_c']:g}", f"{case['vdd_v']:g}",
                case["cap"]]
         if BLOCKS[block]["has_ibias"]:
             row.append(f"{case['ibias_ua']:g}")
-        row += [_cell(values[c["row"]], c) for c in cols]
-        judged = [c for c in cols if not c.get("info")]
+        row += [_cell(values[c["row"]], c) for c in table_columns]
+        judged = [c for c in table_columns if not c.get("info")]
         nearest = min(judged, key=lambda c: relative_margin(values[c["row"]], c))
         row.append(nearest["row"])
         row.append(", ".join(c["row"] for c in judged if margin(values[c["row"]], c) < 0)
                    or "none")
         lines.append("| " + " | ".join(row) + " |")
     worst = ["worst", "", "", "", ""] + ([""] if BLOCKS[block]["has_ibias"] else [])
-    for c in cols:
-        name, value = worst_of([(k["name"], figures[k["name"]][c["figure"]])
-                                for k in case_list], c)
-        worst.append(f"{_cell(value, c)} ({name})")
+    for column in table_columns:
+        name, value = worst_of([(case["name"], figures[case["name"]][column["figure"]])
+                                for case in case_list], column)
+        worst.append(f"{_cell(value, column)} ({name})")
     lines.append("| " + " | ".join(worst + ["", ""]) + " |")
     return lines
 
@@ -476,12 +470,12 @@ def startup_table(corners, figures, codes):
     head = ["Corner"] + [f"d1 = {c}" for c in codes]
     lines = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
     for corner in corners:
-        fig = figures[corner["name"]]
+        found = figures[corner["name"]]
         cells = []
         for c in codes:
-            word = "up" if fig[f"startup.up_d{c}"] == 1 else "**not up**"
-            cells.append(f"{word}: output {fig[f'startup.iout_err_na_d{c}']:.3g} nA from the "
-                         f"op, supply {fig[f'startup.idd_ua_d{c}']:.4g} uA")
+            word = "up" if found[f"startup.up_d{c}"] == 1 else "**not up**"
+            cells.append(f"{word}: output {found[f'startup.iout_err_na_d{c}']:.3g} nA from the "
+                         f"op, supply {found[f'startup.idd_ua_d{c}']:.4g} uA")
         lines.append("| " + " | ".join([corner["name"]] + cells) + " |")
     return lines
 
@@ -507,10 +501,10 @@ def write_csv(path, rows, when):
         writer.writerows(rows)
 
 
-# -- the command
+# command
 
 def run_all(job_list, configs, workers):
-    """[(rc, log)] of every job, in the order given, on `workers` at once."""
+    """[(rc, log)] of every job in the order given."""
     results = [None] * len(job_list)
     with ThreadPoolExecutor(max_workers=workers) as pool:
         running = {pool.submit(run_job, job, configs[job["block"]]): k
@@ -542,8 +536,8 @@ def report(case_lists, figures, rows, limit_lists, when):
     info = info_misses(case_lists, figures, limit_lists)
     if info:
         out += ["", "Past a row's limit at a code the row does not judge (information):"]
-        out += [f"- {case}: {heading} = {value:.4g} ({_bounds_text(col)})"
-                for case, heading, value, col in info]
+        out += [f"- {case}: {heading} = {value:.4g} ({_bounds_text(column)})"
+                for case, heading, value, column in info]
     return "\n".join(out) + "\n"
 
 
@@ -551,17 +545,21 @@ def info_misses(case_lists, figures, limit_lists):
     """[(case, heading, value, column)] of INFO's figures past their row's bounds."""
     out = []
     for block in BLOCKS:
-        for col in info_columns(block, limit_lists[block]):
+        for column in info_columns(block, limit_lists[block]):
             for case in case_lists[block]:
-                value = figures[block][case["name"]][col["figure"]]
-                if margin(value, col) < 0:
-                    out.append((case["name"], col["row"], value, col))
+                value = figures[block][case["name"]][column["figure"]]
+                if margin(value, column) < 0:
+                    out.append((case["name"], column["row"], value, column))
     return out
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--workers", type=int, default=4)
+    parser = argparse.ArgumentParser(
+        description="Run the short benches of both blocks at the cases outside the "
+                    "specification's corners, and the gain cell's start-up bench at its corners, "
+                    "through `signoff sim`. Writes data/crossings/gaincell.csv, dac6.csv and "
+                    "table.md.")
+    parser.add_argument("--workers", type=int, default=4, help="runs at once, one core each")
     parser.add_argument("--list", action="store_true", help="print the runs and stop")
     args = parser.parse_args(argv)
 
@@ -584,13 +582,13 @@ def main(argv=None):
     for job, (rc, log) in zip(job_list, done):
         block = job["block"]
         try:
-            fig = check_run(job, rc, ROOT / out_dir(job), limit_lists[block])
+            found = check_run(job, rc, ROOT / out_dir(job), limit_lists[block])
         except CrossingError as err:
             errors.append(f"{err} (log {log.relative_to(ROOT)})")
             continue
-        rows[block] += result_rows(job, fig, limit_lists[block])
+        rows[block] += result_rows(job, found, limit_lists[block])
         figures[block].setdefault(job["case"]["name"], {}).update(
-            {f"{job['bench']}.{name}": value for name, value in fig.items()})
+            {f"{job['bench']}.{name}": value for name, value in found.items()})
     if errors:
         for line in errors:
             print(f"crossings: FAIL {line}", file=sys.stderr)

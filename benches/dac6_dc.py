@@ -1,34 +1,15 @@
-"""dac6 `dc` bench: figures from the data that the deck wrote to dac6_dc.txt.
-
-Measures the incremental ratio F(d) = (Iout(d, I1) - Iout(d, I0)) / (I1 - I0) of wl_dac6 at
-every code d = 0..63 (out and dump held at vref; two DC input currents, so a leakage offset at
-the output is not counted as ratio error, design review DR-11) and prints, in the units of the
-specification rows (signoff/dac6.limits.toml):
-
-    ratio_err_db = worst |20 log10(F(d) / (d / 64))| over d = 13..50
-    dnl_lsb      = worst |64 (F(d) - F(d - 1)) - 1| over d = 1..63
-    inl_lsb      = worst |64 F(d) - d| over d = 0..63
-    offset_na    = the zero-input output current Iout(d, I0) of largest magnitude, signed, nA
-
-Run as the bench's post script from the project root, it reads $SIGNOFF_DIR/dac6_dc.txt;
-`python3 benches/dac6_dc.py PATH` reads PATH. The data file holds 'name = value' lines
-(ngspice print): iin_i0 and iin_i1 first, then for each code `code` followed by iout_i0,
-idump_i0, iout_i1 and idump_i1 (A); lines starting with '*' are comments. A missing file, a
-line of any other form, a missing, repeated or incomplete code, a code where out and dump do
-not carry the input's step (KCL_REL: an operating point that did not settle), or a ratio that is
-not positive stops the script with a message on stderr and exit status 1; it prints no figure
-then.
-"""
+"""Figures of dac6's dc bench from the data the deck wrote to dac6_dc.txt."""
 import math
 import os
 import sys
 from pathlib import Path
 
 DATA_FILE = "dac6_dc.txt"
-N_CODES = 64                       # 6 bits
-RATIO_CODES = range(13, 51)        # d = 13..50, the ratio_err row
+N_CODES = 64
+RATIO_CODES = range(13, 51)
 HEADER_NAMES = ("iin_i0", "iin_i1")
 RECORD_NAMES = ("iout_i0", "idump_i0", "iout_i1", "idump_i1")
+KCL_REL = 1e-3
 
 
 class DataError(ValueError):
@@ -36,7 +17,7 @@ class DataError(ValueError):
 
 
 def parse_line(line, where):
-    """'name = value' -> (name, float value); anything else raises DataError."""
+    """'name = value' -> (name, float value)."""
     parts = line.split("=")
     if len(parts) != 2:
         raise DataError(f"{where}: not a 'name = value' line: {line.strip()!r}")
@@ -62,13 +43,10 @@ def _code_of(value, where):
 
 
 def read_data(lines, source="data"):
-    """Parse the data file's lines.
-
-    Returns (iin_i0_a, iin_i1_a, records), records[code] = {name: current in A} with every
-    name of RECORD_NAMES, for each of the N_CODES codes exactly once."""
+    """(iin_i0_a, iin_i1_a, {code: {name: current in A}}) with every code exactly once."""
     header = {}
     records = {}
-    current = None                 # the code whose record is being read
+    current = None
     for n, line in enumerate(lines, 1):
         where = f"{source}:{n}"
         if not line.strip() or line.lstrip().startswith("*"):
@@ -91,6 +69,8 @@ def read_data(lines, source="data"):
             records[current][name] = value
         else:
             raise DataError(f"{where}: unknown name {name!r}")
+
+    # completeness
     for name in HEADER_NAMES:
         if name not in header:
             raise DataError(f"{source}: no {name}")
@@ -106,13 +86,10 @@ def read_data(lines, source="data"):
     return header["iin_i0"], header["iin_i1"], records
 
 
-KCL_REL = 1e-3                     # out + dump must carry the input's step within this
-
-
 def check_kcl(iin_i0_a, iin_i1_a, records):
-    """Out and dump together must carry the step of the input current at every code: a
-    difference beyond KCL_REL of the step is an op that did not settle (ngspice's transient
-    fallback can end with charge still moving), and raises DataError naming the code."""
+    """Out and dump together must carry the input's step at every code. We refuse a code
+    where they do not, because ngspice's transient fallback for the op can end with charge
+    still moving."""
     step = iin_i1_a - iin_i0_a
     for d in sorted(records):
         r = records[d]
@@ -123,18 +100,17 @@ def check_kcl(iin_i0_a, iin_i1_a, records):
 
 
 def incremental_ratio(iin_i0_a, iin_i1_a, iout_i0_a, iout_i1_a):
-    """F = dIout / dIin between the two input currents."""
+    """dIout / dIin between the two input currents, so that a leakage offset at the output
+    is not counted as ratio error (design review DR-11)."""
     return (iout_i1_a - iout_i0_a) / (iin_i1_a - iin_i0_a)
 
 
 def ratios(iin_i0_a, iin_i1_a, records):
-    """F(d) for d = 0..N_CODES - 1."""
     return [incremental_ratio(iin_i0_a, iin_i1_a, records[d]["iout_i0"], records[d]["iout_i1"])
             for d in range(N_CODES)]
 
 
 def ratio_err_db(f, codes=RATIO_CODES):
-    """Worst |20 log10(F(d) / (d / N))| over codes; a ratio that is not positive is an error."""
     worst = 0.0
     for d in codes:
         if not f[d] > 0:
@@ -144,25 +120,22 @@ def ratio_err_db(f, codes=RATIO_CODES):
 
 
 def dnl_lsb(f):
-    """Worst |N (F(d) - F(d - 1)) - 1| over d = 1..N - 1, in LSB."""
     n = len(f)
     return max(abs(n * (f[d] - f[d - 1]) - 1) for d in range(1, n))
 
 
 def inl_lsb(f):
-    """Worst |N F(d) - d| over d = 0..N - 1, in LSB."""
     n = len(f)
     return max(abs(n * f[d] - d) for d in range(n))
 
 
 def offset_na(records):
-    """The zero-input (iin_i0) output current of largest magnitude, signed, in nA."""
+    """The zero-input output current of largest magnitude, signed."""
     worst = max((records[d]["iout_i0"] for d in sorted(records)), key=abs)
     return worst * 1e9
 
 
 def figures(iin_i0_a, iin_i1_a, records):
-    """[(name, value)] in the units of the specification rows."""
     check_kcl(iin_i0_a, iin_i1_a, records)
     f = ratios(iin_i0_a, iin_i1_a, records)
     return [("ratio_err_db", ratio_err_db(f)), ("dnl_lsb", dnl_lsb(f)),

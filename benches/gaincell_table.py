@@ -1,30 +1,4 @@
-"""The gain cell's rows per corner, measured beside predicted: the table of its design notes.
-
-Reads the last `signoff run signoff/gaincell.toml` (build/signoff/gaincell/spec: values.csv,
-each row's value per corner and sample, and the benches' post.log lines '* X is set at d1 = N'
-for the code where a figure is set), the locked limits (signoff/gaincell.limits.toml) and the
-sizing engine's predictions (designs/gaincell/predictions.csv and corners.csv, written by
-`weave-ladder size specs/gaincell.toml`). Prints markdown: a table per corner with each row's
-worst figure and its code, the margin to the limit in the row's unit (positive where the row
-holds), and the engine's prediction at that corner:
-
-    gain_err  the largest |loop_err_db| over the codes (the loop's and copies' share; the
-              ladders' nominal error is a few mdB)
-    step      the least of 20 log10((d1 + 1) / (62 - d1) / (d1 / (63 - d1))) plus the change of
-              loop_err_db from d1 to d1 + 1
-    idd       corners.csv idd_ua
-    bw        bw_mhz at d1 = 50
-    peaking   the largest peaking_db over the codes
-    noise     corners.csv noise_out_na_d50 (the transconductor's channel noise only)
-    thd       none (the engine does not predict distortion)
-
-and the step_mc row's least step over the samples with its sample and code. A missing or
-garbled file, a row or corner missing from values.csv, or a figure without its code stops the
-script with one line on stderr (exit 1).
-
-    python3 benches/gaincell_table.py [--signoff build/signoff/gaincell] [--designs designs/gaincell]
-    python3 benches/gaincell_table.py --doc > docs/gaincell-rows.md   (with its heading)
-"""
+"""The gain cell's rows per corner, measured beside predicted, for its design notes."""
 import argparse
 import csv
 import math
@@ -33,6 +7,12 @@ import sys
 import tomllib
 from pathlib import Path
 
+DESCRIPTION = (
+    "Print markdown tables of the gain cell's rows per corner from the last `signoff run "
+    "signoff/gaincell.toml` and the sizing engine's predictions (designs/gaincell): each row's "
+    "worst figure, its code, the margin to the locked limit (positive where the row holds) and "
+    "the engine's figure, then the step_mc row's least step over the samples. A missing or "
+    "garbled input gives one line on stderr and exit 1.")
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 ROWS = ("gain_err", "step", "idd", "bw", "peaking", "thd", "noise")
 BENCH = {"gain_err": ("gain", "gain_err"), "step": ("gain", "step_min"),
@@ -60,15 +40,15 @@ class TableError(RuntimeError):
 
 
 def read_values(path):
-    """{(row, where): value} of values.csv."""
+    """{(row, where): value} of signoff's values.csv."""
     path = Path(path)
     if not path.is_file():
         raise TableError(f"no {path} (run `signoff run signoff/gaincell.toml`)")
     out = {}
     with path.open() as f:
-        for n, rec in enumerate(csv.DictReader(f), 2):
+        for n, record in enumerate(csv.DictReader(f), 2):
             try:
-                out[(rec["row"], rec["where"])] = float(rec["value"])
+                out[(record["row"], record["where"])] = float(record["value"])
             except (KeyError, TypeError, ValueError):
                 raise TableError(f"{path}:{n}: not a row, where and value") from None
     return out
@@ -80,19 +60,19 @@ def set_at(post_log, name):
     if not path.is_file():
         raise TableError(f"no {path}")
     for line in path.read_text().splitlines():
-        m = SET_AT_RE.match(line.strip())
-        if m and m.group(1) == name:
-            return int(m.group(2))
+        match = SET_AT_RE.match(line.strip())
+        if match and match.group(1) == name:
+            return int(match.group(2))
     raise TableError(f"{path} does not say where {name} is set")
 
 
 def limits(path):
     """{row: (kind 'max' or 'min', limit, unit)} of the locked limits."""
-    rows = tomllib.loads(Path(path).read_text())["spec"]
+    specs = tomllib.loads(Path(path).read_text())["spec"]
     out = {}
-    for r in rows:
-        kind = "max" if "max" in r else "min"
-        out[r["name"]] = (kind, r[kind], r["unit"])
+    for spec in specs:
+        kind = "max" if "max" in spec else "min"
+        out[spec["name"]] = (kind, spec[kind], spec["unit"])
     return out
 
 
@@ -105,10 +85,10 @@ def read_csv_rows(path):
     path = Path(path)
     if not path.is_file():
         raise TableError(f"no {path} (run `weave-ladder size specs/gaincell.toml`)")
-    lines = [l for l in path.read_text().splitlines() if not l.startswith("#")]
+    lines = [line for line in path.read_text().splitlines() if not line.startswith("#")]
     try:
         return [{k: (v if k == "corner" or k.endswith("_at") else float(v))
-                 for k, v in r.items()} for r in csv.DictReader(lines)]
+                 for k, v in row.items()} for row in csv.DictReader(lines)]
     except (TypeError, ValueError):
         raise TableError(f"{path}: a value is not a number") from None
 
@@ -118,8 +98,7 @@ def ideal_db(d1):
 
 
 def least_step(loop_err):
-    """(step dB, d1) the least of ideal step plus the change of the loop's error, over
-    {d1: loop_err_db} (each d1 with its next)."""
+    """(step dB, d1), the least ideal step plus the change of {d1: loop_err_db}."""
     steps = {d: ideal_db(d + 1) - ideal_db(d) + loop_err[d + 1] - loop_err[d]
              for d in loop_err if d + 1 in loop_err}
     if not steps:
@@ -131,20 +110,20 @@ def least_step(loop_err):
 def predictions(designs):
     """{corner: {row: (value, d1 or None)}} of the engine's files."""
     loop = read_csv_rows(Path(designs) / "predictions.csv")
-    corners = {r["corner"]: r for r in read_csv_rows(Path(designs) / "corners.csv")}
+    corners = {row["corner"]: row for row in read_csv_rows(Path(designs) / "corners.csv")}
     out = {}
-    for c in CORNERS:
-        rows = {int(r["d1"]): r for r in loop if r["corner"] == c}
-        if not rows or c not in corners:
-            raise TableError(f"the engine's predictions lack the corner {c}")
-        err = max(rows, key=lambda d: abs(rows[d]["loop_err_db"]))
+    for corner in CORNERS:
+        rows = {int(row["d1"]): row for row in loop if row["corner"] == corner}
+        if not rows or corner not in corners:
+            raise TableError(f"the engine's predictions lack the corner {corner}")
+        worst = max(rows, key=lambda d: abs(rows[d]["loop_err_db"]))
         peak = max(rows, key=lambda d: rows[d]["peaking_db"])
-        out[c] = {"gain_err": (abs(rows[err]["loop_err_db"]), err),
-                  "step": least_step({d: r["loop_err_db"] for d, r in rows.items()}),
-                  "idd": (corners[c]["idd_ua"], None),
-                  "bw": (rows[50]["bw_mhz"], 50),
-                  "peaking": (rows[peak]["peaking_db"], peak),
-                  "noise": (corners[c]["noise_out_na_d50"], 50)}
+        out[corner] = {"gain_err": (abs(rows[worst]["loop_err_db"]), worst),
+                       "step": least_step({d: row["loop_err_db"] for d, row in rows.items()}),
+                       "idd": (corners[corner]["idd_ua"], None),
+                       "bw": (rows[50]["bw_mhz"], 50),
+                       "peaking": (rows[peak]["peaking_db"], peak),
+                       "noise": (corners[corner]["noise_out_na_d50"], 50)}
     return out
 
 
@@ -159,43 +138,51 @@ def code_of(spec_dir, row, where):
 def table(signoff_dir, designs, limits_path):
     spec_dir = Path(signoff_dir) / "spec"
     values = read_values(spec_dir / "values.csv")
-    lim = limits(limits_path)
-    pred = predictions(designs)
+    locked = limits(limits_path)
+    predicted = predictions(designs)
     out = []
-    for c in CORNERS:
-        out += [f"### {c}", "", "| row | limit | worst | at d1 | margin | engine (d1) |",
+
+    # one table per corner
+    for corner in CORNERS:
+        out += [f"### {corner}", "", "| row | limit | worst | at d1 | margin | engine (d1) |",
                 "|---|---|---|---|---|---|"]
         for row in ROWS:
-            if (row, c) not in values:
-                raise TableError(f"values.csv has no {row} at {c}")
-            kind, limit, unit = lim[row]
-            v = values[(row, c)]
-            p = pred[c].get(row)
-            ptext = "none" if p is None else (f"{p[0] if abs(p[0]) > 1e-9 else 0:.4g}"
-                                              + (f" ({p[1]})" if p[1] else ""))
+            if (row, corner) not in values:
+                raise TableError(f"values.csv has no {row} at {corner}")
+            kind, limit, unit = locked[row]
+            value = values[(row, corner)]
+            engine = predicted[corner].get(row)
+            if engine is None:
+                engine_text = "none"
+            else:
+                engine_text = (f"{engine[0] if abs(engine[0]) > 1e-9 else 0:.4g}"
+                               + (f" ({engine[1]})" if engine[1] else ""))
             stretch = " (stretch)" if row == "noise" else ""
             out.append(f"| {row}{stretch} | {'<=' if kind == 'max' else '>='} {limit:g} {unit} "
-                       f"| {v:.4g} | {code_of(spec_dir, row, c)} | "
-                       f"{margin(kind, limit, v):+.4g} | {ptext} |")
+                       f"| {value:.4g} | {code_of(spec_dir, row, corner)} | "
+                       f"{margin(kind, limit, value):+.4g} | {engine_text} |")
         out.append("")
-    mc = {w: v for (r, w), v in values.items() if r == "step_mc"}
-    if not mc:
+
+    # least step over the samples
+    samples = {where: value for (row, where), value in values.items() if row == "step_mc"}
+    if not samples:
         raise TableError("values.csv has no step_mc sample")
-    where = min(mc, key=mc.get)
-    kind, limit, unit = lim["step_mc"]
-    out.append(f"step_mc: the least step over {len(mc)} samples is {mc[where]:.4g} {unit} at "
-               f"{where}, d1 = {code_of(spec_dir, 'step', where)} (margin "
-               f"{margin(kind, limit, mc[where]):+.4g} {unit}).")
+    where = min(samples, key=samples.get)
+    kind, limit, unit = locked["step_mc"]
+    out.append(f"step_mc: the least step over {len(samples)} samples is {samples[where]:.4g} "
+               f"{unit} at {where}, d1 = {code_of(spec_dir, 'step', where)} (margin "
+               f"{margin(kind, limit, samples[where]):+.4g} {unit}).")
     return out
 
 
 def main(argv=None):
-    p = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    p.add_argument("--signoff", default="build/signoff/gaincell")
-    p.add_argument("--designs", default="designs/gaincell")
-    p.add_argument("--limits", default="signoff/gaincell.limits.toml")
-    p.add_argument("--doc", action="store_true", help="with the heading of docs/gaincell-rows.md")
-    args = p.parse_args(argv)
+    parser = argparse.ArgumentParser(description=DESCRIPTION)
+    parser.add_argument("--signoff", default="build/signoff/gaincell")
+    parser.add_argument("--designs", default="designs/gaincell")
+    parser.add_argument("--limits", default="signoff/gaincell.limits.toml")
+    parser.add_argument("--doc", action="store_true",
+                        help="with the heading of doc/gaincell-rows.md")
+    args = parser.parse_args(argv)
     try:
         lines = table(args.signoff, args.designs, args.limits)
         if args.doc:

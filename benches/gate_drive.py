@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""The dividers' gate drive: on-gates at vdd against a 1.0 V gate rail, engine and ngspice."""
+"""Gate drive of the dividers at vdd against a 1.0 V rail, in the engine and in ngspice."""
 import argparse
 import datetime
 import os
@@ -9,7 +9,9 @@ import subprocess
 import sys
 from pathlib import Path
 
-from weave_ladder import engine, mismatch, project
+from weave_ladder.char import mismatch
+from weave_ladder.common import project
+from weave_ladder.divider import engine
 
 ROOT = Path(__file__).resolve().parents[1]
 WORK = Path("build/gate_drive")
@@ -25,11 +27,11 @@ class StudyError(Exception):
     pass
 
 
-# -- engine
+# engine
 
 def options(spec, record):
-    """{name: design}: the engine's divider with its gates at vdd (the window at the lowest
-    supply) and with its gates on a RAIL_V rail at every supply."""
+    """{option: design}, the engine's divider with its gates at vdd (sized for the lowest
+    supply) and on a RAIL_V rail."""
     return {"vdd": engine.size(spec, record),
             "rail": engine.size(dict(spec, vdd_range_v=[RAIL_V]), record)}
 
@@ -39,27 +41,27 @@ def gate_v(option, vdd):
 
 
 def r2r_kohm(design, corner, vgate):
-    """R_2R (kohm): one 2R leg, switch_units units at V_DS -> 0, gate at vgate."""
-    b = engine.unit_bias(corner, design["l_um"], design["vref_v"], vgate)
-    return 1e-3 / (engine.UNITS["switch"] * b["g_s_per_um"] * design["w_um"])
+    """R_2R of one 2R leg, its switch units at V_DS -> 0."""
+    bias = engine.unit_bias(corner, design["l_um"], design["vref_v"], vgate)
+    return 1e-3 / (engine.UNITS["switch"] * bias["g_s_per_um"] * design["w_um"])
 
 
 def engine_rows(spec, record):
     out = []
-    for name, d in options(spec, record).items():
+    for name, design in options(spec, record).items():
         lag, at = engine.phase_lag_deg(dict(spec, vdd_range_v=[gate_v(name, min(SUPPLIES_V))]),
-                                       d["l_um"], d["vref_v"])
-        row = {"option": name, "w_um": d["w_um"], "l_um": d["l_um"],
-               "gate_area_um2": d["gate_area_um2"], "lag_deg": lag, "lag_at": at,
-               "binds": d["bounds"]["r2r"]}
+                                       design["l_um"], design["vref_v"])
+        row = {"option": name, "w_um": design["w_um"], "l_um": design["l_um"],
+               "gate_area_um2": design["gate_area_um2"], "lag_deg": lag, "lag_at": at,
+               "binds": design["bounds"]["r2r"]}
         for corner in CORNERS:
             for vdd in SUPPLIES_V:
-                row[f"r2r_kohm_{corner}_{vdd:g}"] = r2r_kohm(d, corner, gate_v(name, vdd))
+                row[f"r2r_kohm_{corner}_{vdd:g}"] = r2r_kohm(design, corner, gate_v(name, vdd))
         out.append(row)
     return out
 
 
-# -- ngspice
+# ngspice
 
 def config_text():
     return "\n".join([
@@ -71,24 +73,26 @@ def config_text():
 
 def rail_netlist(text, w_um, l_um):
     """The cell's netlist with both dividers' vdd pins on a RAIL_V source and their units at
-    w_um / l_um; raises where an instance or a unit is not found."""
-    lines, out, n_inst, in_dac = text.splitlines(), [], 0, False
-    for line in lines:
-        low = line.lower()
-        if low.startswith(".subckt wl_dac6"):
-            in_dac = True
-        elif low.startswith(".ends"):
-            in_dac = False
+    w_um / l_um."""
+    out, instances, in_divider = [], 0, False
+    for line in text.splitlines():
+        lowered = line.lower()
+        if lowered.startswith(".subckt wl_dac6"):
+            in_divider = True
+        elif lowered.startswith(".ends"):
+            in_divider = False
+
+        # The bit drivers (w=1u l=0.13u) keep their size.
         if re.match(r"^xcd[12] vdd ", line):
             line = re.sub(r"^(xcd[12]) vdd ", r"\1 vgate ", line)
-            n_inst += 1
-        elif in_dac and UNIT_RE.search(line) and "w=1u l=0.13u" not in line:
+            instances += 1
+        elif in_divider and UNIT_RE.search(line) and "w=1u l=0.13u" not in line:
             line = UNIT_RE.sub(rf"\g<1>w={w_um:g}u l={l_um:g}u", line)
         out.append(line)
-        if low.startswith(".subckt wl_gaincell"):
+        if lowered.startswith(".subckt wl_gaincell"):
             out.append(f"Vgate vgate 0 {RAIL_V:g}")
-    if n_inst != 2:
-        raise StudyError(f"{n_inst} divider instances on vdd in the cell's netlist, not 2")
+    if instances != 2:
+        raise StudyError(f"{instances} divider instances on vdd in the cell's netlist, not 2")
     return "\n".join(out) + "\n"
 
 
@@ -98,70 +102,80 @@ def run(cmd, cwd, env=None):
 
 
 def figures(text):
-    got = {}
+    found = {}
     for line in text.splitlines():
-        m = re.match(r"^\s*(\w+)\s*=\s*(\S+)\s*$", line)
-        if m:
-            got[m.group(1)] = float(m.group(2))
+        match = re.match(r"^\s*(\w+)\s*=\s*(\S+)\s*$", line)
+        if match:
+            found[match.group(1)] = float(match.group(2))
     for key in ("bw_mhz", "peaking_db"):
-        if key not in got:
+        if key not in found:
             raise StudyError(f"no {key} in the ac bench's figures")
-    return got
+    return found
 
 
 def ngspice_rows(rail):
-    """The ac bench at CASE: the project's cell through signoff sim, then the same run folder
-    with the rail netlist (rail: the rail option's divider)."""
+    """The ac bench's figures at CASE for the project's cell and for the rail option's."""
     work = ROOT / WORK
     shutil.rmtree(work, ignore_errors=True)
     work.mkdir(parents=True)
     (work / "gaincell.toml").write_text(config_text())
+
+    # gates at vdd, through signoff
     rc, log = run(f"signoff sim {WORK}/gaincell.toml ac --schematic --corner {CASE['name']} "
                   f"--samples 0 -j 1 --out {WORK}/vdd", ROOT)
     runs = sorted((work / "vdd" / "spec" / "ac").glob("*/post.log"))
     if rc not in (0, 1) or len(runs) != 1:
         raise StudyError(f"signoff sim exited with {rc}:\n{log[-2000:]}")
-    a = figures(runs[0].read_text())
-    src = runs[0].parent
-    dst = work / "rail"
-    shutil.copytree(src, dst)
-    cells = dst / "cells.spice"
+    at_vdd = figures(runs[0].read_text())
+
+    # gates on the rail, in a copy of the same run folder
+    rail_run = work / "rail"
+    shutil.copytree(runs[0].parent, rail_run)
+    cells = rail_run / "cells.spice"
     cells.write_text(rail_netlist(cells.read_text(), rail["w_um"], rail["l_um"]))
-    init = work / "vdd" / "spice" / ".spiceinit"      # signoff's: the kit's OSDI models
+    # ngspice loads the kit's OSDI models through signoff's .spiceinit.
+    init = work / "vdd" / "spice" / ".spiceinit"
     if not init.is_file():
         raise StudyError(f"no {init.relative_to(ROOT)} from signoff sim")
-    shutil.copy(init, dst / ".spiceinit")
-    rc, log = run("ngspice -b run.sp > run.log 2>&1", dst)
+    shutil.copy(init, rail_run / ".spiceinit")
+    rc, log = run("ngspice -b run.sp > run.log 2>&1", rail_run)
     if rc != 0:
         raise StudyError(f"ngspice on the rail netlist exited with {rc}")
-    env = dict(os.environ, SIGNOFF_DIR=str(dst))
+    env = dict(os.environ, SIGNOFF_DIR=str(rail_run))
     rc, log = run("python3 benches/gaincell_post.py ac", ROOT, env)
     if rc != 0:
         raise StudyError(f"the ac post on the rail run failed:\n{log[-2000:]}")
-    return {"vdd": a, "rail": figures(log)}
+    return {"vdd": at_vdd, "rail": figures(log)}
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(
+        description="Size the divider with its gates at vdd and on a 1.0 V rail, then run the "
+                    "ac bench once for each at ss_hot_capbcs_1v08. Writes "
+                    "data/crossings/gate_drive.md.")
     parser.add_argument("--no-sim", action="store_true", help="the engine's figures only")
     args = parser.parse_args(argv)
     record = mismatch.read_record(project.char_dir() / "mismatch.json")
     spec = engine.load_spec(ROOT / "specs" / "dac6.toml")
     spec["source"] = "specs/dac6.toml"
+
+    # engine
     rows = engine_rows(spec, record)
     out = ["| option | W_u / L_u (um) | gate area (um2) | R_2R tt 1.08 / 1.2 / 1.32 V (kohm) | "
            "R_2R ss_hot 1.08 / 1.2 / 1.32 V (kohm) | ladder lag (deg) | window binds |",
            "|---|---|---|---|---|---|---|"]
-    for r in rows:
-        tt = " / ".join(f"{r[f'r2r_kohm_tt_{v:g}']:.2f}" for v in SUPPLIES_V)
-        sh = " / ".join(f"{r[f'r2r_kohm_ss_hot_{v:g}']:.2f}" for v in SUPPLIES_V)
-        out.append(f"| {r['option']} | {r['w_um']:.3f} / {r['l_um']:.3f} | "
-                   f"{r['gate_area_um2']:.1f} | {tt} | {sh} | {r['lag_deg']:.2f} ({r['lag_at']}) "
-                   f"| {r['binds']} |")
+    for row in rows:
+        tt = " / ".join(f"{row[f'r2r_kohm_tt_{v:g}']:.2f}" for v in SUPPLIES_V)
+        ss_hot = " / ".join(f"{row[f'r2r_kohm_ss_hot_{v:g}']:.2f}" for v in SUPPLIES_V)
+        out.append(f"| {row['option']} | {row['w_um']:.3f} / {row['l_um']:.3f} | "
+                   f"{row['gate_area_um2']:.1f} | {tt} | {ss_hot} | {row['lag_deg']:.2f} "
+                   f"({row['lag_at']}) | {row['binds']} |")
     print("\n".join(out))
     if args.no_sim:
         return 0
-    rail = next(r for r in rows if r["option"] == "rail")
+
+    # ngspice
+    rail = next(row for row in rows if row["option"] == "rail")
     try:
         sims = ngspice_rows(rail)
     except StudyError as err:
@@ -173,6 +187,8 @@ def main(argv=None):
     more += [f"| {name} | {fig['bw_mhz']:.3f} | {fig['peaking_db']:.3f} |"
              for name, fig in sims.items()]
     print("\n".join(more))
+
+    # report
     REPORT.parent.mkdir(parents=True, exist_ok=True)
     REPORT.write_text(f"<!-- Generated by `python3 benches/gate_drive.py` on "
                       f"{datetime.date.today().isoformat()}; do not edit. -->\n"

@@ -1,29 +1,4 @@
-"""Mismatch benchmark: wall time of the whole mismatch Monte Carlo on all cores and on one.
-
-Measures, in one run, the wall time of weave_ladder.mismatch.run_all (200 samples of the deck
-of 40 pairs at tt 27 C, and the same at ss -40 C and ff 125 C: 600 ngspice runs), first with
-one worker on one core (the process and its children pinned to one CPU of the affinity set),
-then with one worker per CPU of the affinity set; checks that the two legs gave the same
-pair deltas, and compares them with the committed data/char/mismatch_samples.csv. Prints, as
-'name = value':
-
-    cpu_count          os.cpu_count()
-    affinity_cpus      CPUs this process may run on (os.sched_getaffinity)
-    runs               ngspice runs per leg
-    workers_all        workers of the all-core leg
-    wall_one_s         wall time of the one-core leg, s
-    wall_all_s         wall time of the all-core leg, s
-    speed_up           wall_one_s / wall_all_s
-    legs_identical     yes when every pair delta of the two legs is the same number
-    same_as_committed  yes when the tt pair deltas equal the committed table within 0.1 %
-
-Both legs run in their own folders under a new temporary folder (TMPDIR), never in data/char
-or build/; the folder is removed at the end unless --keep is given. Legs that differ stop the
-script with exit status 1 after the figures; a failed ngspice run or a missing kit stops it
-with exit status 2 and a message on stderr.
-
-Run from the project root:  python3 benches/mismatch_benchmark.py [--keep] [--samples N]
-"""
+"""Wall time of the whole mismatch Monte Carlo on all cores and on one."""
 import argparse
 import os
 import shutil
@@ -35,10 +10,17 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from weave_ladder import kit, spice  # noqa: E402
-from weave_ladder import mismatch as mm  # noqa: E402
+from weave_ladder.char import mismatch  # noqa: E402
+from weave_ladder.common import kit, spice  # noqa: E402
 
 COMMAND = "python3 benches/mismatch_benchmark.py"
+DESCRIPTION = (
+    "Run the mismatch Monte Carlo (the deck of 40 pairs at tt 27 C, ss -40 C and ff 125 C) "
+    "twice in a temporary folder, first with one worker pinned to one CPU, then with one "
+    "worker per CPU, and print the wall times as 'name = value'. The pair deltas of the two "
+    "legs must be the same (exit 1 otherwise), and the tt ones are compared with "
+    "data/char/mismatch_samples.csv within 0.1 %. A failed ngspice run or a missing kit gives "
+    "exit 2.")
 
 
 def affinity():
@@ -54,17 +36,17 @@ def run_leg(folder, seeds, workers, cpus=None):
     if cpus is not None:
         os.sched_setaffinity(0, cpus)
     try:
-        t0 = time.perf_counter()
-        samples, corners, _ = mm.run_all(seeds, folder, workers, progress=False)
-        return samples, corners, time.perf_counter() - t0
+        start = time.perf_counter()
+        samples, corners, _ = mismatch.run_all(seeds, folder, workers, progress=False)
+        return samples, corners, time.perf_counter() - start
     finally:
         if cpus is not None:
             os.sched_setaffinity(0, before)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--samples", type=int, default=mm.N_SAMPLES)
+    parser = argparse.ArgumentParser(description=DESCRIPTION)
+    parser.add_argument("--samples", type=int, default=mismatch.N_SAMPLES)
     parser.add_argument("--keep", action="store_true", help="keep the temporary folder")
     args = parser.parse_args(argv)
     if args.samples < 2:
@@ -73,16 +55,21 @@ def main(argv=None):
     cpus = affinity()
     seeds = list(range(1, args.samples + 1))
     tmp = Path(tempfile.mkdtemp(prefix="weave-mismatch-bench-"))
+
+    # both legs
     try:
-        one, one_c, wall_one = run_leg(tmp / "one", seeds, 1, cpus=[cpus[0]])
-        alls, all_c, wall_all = run_leg(tmp / "all", seeds, len(cpus))
-        committed = mm.read_samples(ROOT / "data" / "char" / "mismatch_samples.csv")
-    except (mm.MismatchError, spice.SpiceError, kit.KitError) as err:
+        one_tt, one_corners, wall_one = run_leg(tmp / "one", seeds, 1, cpus=[cpus[0]])
+        all_tt, all_corners, wall_all = run_leg(tmp / "all", seeds, len(cpus))
+        committed = mismatch.read_samples(ROOT / "data" / "char" / "mismatch_samples.csv")
+    except (mismatch.MismatchError, spice.SpiceError, kit.KitError) as err:
         print(f"mismatch_benchmark: {err} (folders kept in {tmp})", file=sys.stderr)
         return 2
-    same = one.equals(alls) and all(one_c[c].equals(all_c[c]) for c in one_c)
-    off = mm.compare_samples(alls, committed)
-    print(f"# {COMMAND}: {len(seeds)} samples of {len(mm.grid())} pairs at tt_27, ss_m40, "
+    same = one_tt.equals(all_tt) and all(one_corners[c].equals(all_corners[c])
+                                         for c in one_corners)
+    off = mismatch.compare_samples(all_tt, committed)
+
+    # figures
+    print(f"# {COMMAND}: {len(seeds)} samples of {len(mismatch.grid())} pairs at tt_27, ss_m40, "
           f"ff_125; one-core leg first, then all cores")
     print(f"cpu_count = {os.cpu_count()}")
     print(f"affinity_cpus = {len(cpus)}")

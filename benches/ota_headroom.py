@@ -1,16 +1,12 @@
-"""The headroom of the gain cell's transconductor at every corner, from the sizing engine's own
-DC operating point (weave_ladder/ota.py on the committed designs/gaincell/sizes.toml): each node
-of the signal path and the saturation margin (V_DS - 2 / (gm/ID)) of the devices that meet there.
-Prints a markdown table for the design notes (the gain cell's transconductor, section Headroom).
-
-    python3 benches/ota_headroom.py
-"""
+"""Headroom of the gain cell's transconductor at every corner, as a markdown table."""
 import sys
 import tomllib
 
-from weave_ladder import comp, ota, project
+from weave_ladder.common import project
+from weave_ladder.gaincell import bias, specification
+from weave_ladder.ota import topology
 
-# node: (devices whose margin the node sets: below it, above it)
+# node, the devices below it, the devices above it
 NODES = [
     ("tail", ("M1", "M2"), ("MT",)),
     ("f1, f2", ("M3", "M4"), ("M5", "M6", "M1", "M2")),
@@ -23,20 +19,22 @@ NODES = [
 
 def sized_devices(root):
     sizes = tomllib.loads((root / "designs" / "gaincell" / "sizes.toml").read_text())
-    devs = {}
+    devices = {}
     for d in sizes["device"]:
-        devs[d["name"]] = {"type": "n" if d["model"].endswith("nmos") else "p", "d": d["d"],
-                           "g": d["g"], "s": d["s"], "w_um": d["w_um"], "l_um": d["l_um"],
-                           "m": d["m"]}
-    return devs, sizes
+        devices[d["name"]] = {"type": "n" if d["model"].endswith("nmos") else "p", "d": d["d"],
+                              "g": d["g"], "s": d["s"], "w_um": d["w_um"], "l_um": d["l_um"],
+                              "m": d["m"]}
+    return devices, sizes
 
 
 def main():
     root = project.project_root()
-    spec = comp.load_spec(root / "specs" / "gaincell.toml")
-    divider = comp.divider_of(spec)
-    devs, _ = sized_devices(root)
-    ops = {c: ota.solve(devs, c, comp.op_spec(spec, divider)) for c in spec["corners"]}
+    spec = specification.load_spec(root / "specs" / "gaincell.toml")
+    divider = specification.divider_of(spec)
+    devices, _ = sized_devices(root)
+    ops = {c: topology.solve(devices, c, bias.op_spec(spec, divider)) for c in spec["corners"]}
+
+    # node voltage and least margin
     print("| node | " + " | ".join(spec["corners"]) + " |")
     print("|---|" + "---|" * len(spec["corners"]))
     for label, below, above in NODES:
@@ -44,8 +42,8 @@ def main():
         cells = []
         for c in spec["corners"]:
             op = ops[c]
-            m = min(op.margin[n] for n in below + above)
-            cells.append(f"{op.v[node]:.3f} V ({1e3 * m:+.0f} mV)")
+            margin = min(op.margin[n] for n in below + above)
+            cells.append(f"{op.v[node]:.3f} V ({1e3 * margin:+.0f} mV)")
         print(f"| {label} | " + " | ".join(cells) + " |")
     return 0
 

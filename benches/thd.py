@@ -1,30 +1,4 @@
-"""Total harmonic distortion of a sampled record by a coherent FFT; the post script of the dac6
-`lin` bench and of the gain cell's thd bench.
-
-Measures, from a record of a periodic signal at a fundamental frequency f:
-
-    thd_pct = 100 sqrt(A_2^2 + A_3^2 + ... + A_10^2) / A_1, in %,
-
-A_k the amplitude of harmonic k (k f), found in FFT bin k M of a record that holds exactly M
-periods at a fixed step (coherent: no window, no leakage). Harmonics 2 to 10 count; DC does
-not. It prints thd_pct and, for information, the fundamental's amplitude (fund_ua for a current
-in A: A_1 x 1e6, by default).
-
-The record is a text file of whitespace-separated columns, with a first line of column names
-(ngspice `wrdata` with `wr_vecnames` and `wr_singlescale`); lines starting with '*' are
-comments. It is refused (a one-line message on stderr, exit status 1, no figure printed) when:
-the file is missing, empty or has no samples; a line is garbled (a field that is not a finite
-number, a wrong number of fields); a named column is missing; the time step is not uniform
-(every step within STEP_TOL of the mean step, relative); the record, N samples x step x f, is
-not a whole number of periods within PERIOD_TOL periods (the samples are t_0 + k step,
-k = 0..N - 1: the sample that would close the last period is not in the record); it holds too
-few samples a period for harmonic 10; or its fundamental is zero.
-
-    python3 benches/thd.py --data dac6_lin.txt --freq-hz 100e3 --time time --signal iout
-
-A relative --data path is read from the run folder $SIGNOFF_DIR (as signoff runs a post
-script); an absolute one as it is.
-"""
+"""THD of a sampled record by a coherent FFT, the post script of the lin and thd benches."""
 import argparse
 import math
 import os
@@ -33,9 +7,9 @@ from pathlib import Path
 
 import numpy as np
 
-HARMONICS = range(2, 11)       # counted in the THD: 2nd to 10th
-PERIOD_TOL = 1e-6              # periods: the record's length off a whole number by at most this
-STEP_TOL = 1e-6                # each time step within this fraction of the mean step
+HARMONICS = range(2, 11)
+PERIOD_TOL = 1e-6
+STEP_TOL = 1e-6
 
 
 class RecordError(ValueError):
@@ -43,8 +17,7 @@ class RecordError(ValueError):
 
 
 def read_columns(path, names):
-    """{name: numpy array} of the named columns of a record file; RecordError if the file is
-    missing, empty or garbled, or lacks a column."""
+    """{name: array} of the named columns of an ngspice wrdata file (wr_vecnames)."""
     path = Path(path)
     if not path.is_file():
         raise RecordError(f"no data file {path}")
@@ -54,11 +27,15 @@ def read_columns(path, names):
         if not line.strip() or line.lstrip().startswith("*"):
             continue
         fields = line.split()
+
+        # header line
         if header is None:
             header = fields
             if len(set(header)) != len(header):
                 raise RecordError(f"{path}:{n}: repeated column name in {line.strip()!r}")
             continue
+
+        # one sample
         if len(fields) != len(header):
             raise RecordError(f"{path}:{n}: {len(fields)} fields, the header names "
                               f"{len(header)}")
@@ -69,6 +46,7 @@ def read_columns(path, names):
         if not all(math.isfinite(v) for v in values):
             raise RecordError(f"{path}:{n}: value is not finite: {line.strip()!r}")
         rows.append(values)
+
     if header is None:
         raise RecordError(f"{path}: empty: no header line of column names")
     if not rows:
@@ -82,15 +60,15 @@ def read_columns(path, names):
 
 
 def record_periods(time_s, freq_hz, max_harmonic=max(HARMONICS)):
-    """The whole number of periods M in a record of samples at times time_s; RecordError if
-    the step is not uniform, the record is not M periods within PERIOD_TOL, or a period holds
-    too few samples for max_harmonic."""
+    """The whole number of periods in a record at a uniform step."""
     t = np.asarray(time_s, dtype=float)
     n = len(t)
     if n < 3:
         raise RecordError(f"{n} samples: too few for a record")
     if not freq_hz > 0:
         raise RecordError(f"frequency {freq_hz!r} Hz is not positive")
+
+    # uniform step
     step = (t[-1] - t[0]) / (n - 1)
     if not step > 0:
         raise RecordError("time does not increase")
@@ -100,6 +78,9 @@ def record_periods(time_s, freq_hz, max_harmonic=max(HARMONICS)):
         raise RecordError(f"non-uniform time step between samples {worst} and {worst + 1} "
                           f"(t = {t[worst]:.9g} s): {t[worst + 1] - t[worst]:.9g} s, the mean "
                           f"{step:.9g} s")
+
+    # The record holds n samples t_0 + k step, so it spans n steps: the sample that would
+    # close the last period is not in it.
     periods = n * step * freq_hz
     whole = round(periods)
     if whole < 1 or abs(periods - whole) > PERIOD_TOL:
@@ -112,30 +93,28 @@ def record_periods(time_s, freq_hz, max_harmonic=max(HARMONICS)):
 
 
 def harmonic_amplitudes(samples, periods, max_harmonic=max(HARMONICS)):
-    """[A_0, A_1, ..., A_max]: A_0 the mean, A_k the amplitude of harmonic k (FFT bin
-    k x periods of a coherent record)."""
+    """[A_0, A_1, ..., A_max], harmonic k in FFT bin k x periods."""
     x = np.asarray(samples, dtype=float)
     spectrum = np.fft.rfft(x)
     n = len(x)
-    amps = [abs(spectrum[0]) / n]
+    amplitudes = [abs(spectrum[0]) / n]
     for k in range(1, max_harmonic + 1):
-        amps.append(2 * abs(spectrum[k * periods]) / n)
-    return amps
+        amplitudes.append(2 * abs(spectrum[k * periods]) / n)
+    return amplitudes
 
 
-def thd_pct(amps, harmonics=HARMONICS):
-    """100 sqrt(sum A_k^2 over harmonics) / A_1; RecordError for a zero fundamental."""
-    if not amps[1] > 0:
+def thd_pct(amplitudes, harmonics=HARMONICS):
+    if not amplitudes[1] > 0:
         raise RecordError("the fundamental is zero: no THD")
-    return 100 * math.sqrt(sum(amps[k] ** 2 for k in harmonics)) / amps[1]
+    return 100 * math.sqrt(sum(amplitudes[k] ** 2 for k in harmonics)) / amplitudes[1]
 
 
 def measure(path, freq_hz, time_name="time", signal_name="iout"):
-    """(thd in %, fundamental amplitude in the signal's unit) of a record file."""
-    cols = read_columns(path, [time_name, signal_name])
-    periods = record_periods(cols[time_name], freq_hz)
-    amps = harmonic_amplitudes(cols[signal_name], periods)
-    return thd_pct(amps), amps[1]
+    """(THD in %, fundamental amplitude in the signal's unit) of a record file."""
+    columns = read_columns(path, [time_name, signal_name])
+    periods = record_periods(columns[time_name], freq_hz)
+    amplitudes = harmonic_amplitudes(columns[signal_name], periods)
+    return thd_pct(amplitudes), amplitudes[1]
 
 
 class _Parser(argparse.ArgumentParser):
@@ -144,16 +123,22 @@ class _Parser(argparse.ArgumentParser):
 
 
 def _args(argv):
-    p = _Parser(prog="thd.py", description="THD of a record by a coherent FFT")
-    p.add_argument("--data", required=True, help="record file; relative: in $SIGNOFF_DIR")
-    p.add_argument("--freq-hz", type=float, required=True, help="the fundamental")
-    p.add_argument("--time", default="time", help="the time column's name")
-    p.add_argument("--signal", default="iout", help="the signal column's name")
-    p.add_argument("--thd-name", default="thd_pct", help="the THD's figure name")
-    p.add_argument("--amp-name", default="fund_ua", help="the fundamental's figure name")
-    p.add_argument("--amp-scale", type=float, default=1e6,
-                   help="factor from the signal's unit to the figure's (A to uA: 1e6)")
-    return p.parse_args(argv)
+    parser = _Parser(
+        prog="thd.py",
+        description="THD (harmonics 2 to 10 over the fundamental, in %) of a record that holds "
+                    "a whole number of periods at a uniform step, by a coherent FFT with no "
+                    "window. A record it cannot measure gives one line on stderr and exit 1.")
+    parser.add_argument("--data", required=True,
+                        help="ngspice wrdata file with wr_vecnames and wr_singlescale; a "
+                             "relative path is read in $SIGNOFF_DIR")
+    parser.add_argument("--freq-hz", type=float, required=True, help="the fundamental")
+    parser.add_argument("--time", default="time", help="the time column's name")
+    parser.add_argument("--signal", default="iout", help="the signal column's name")
+    parser.add_argument("--thd-name", default="thd_pct", help="the THD's figure name")
+    parser.add_argument("--amp-name", default="fund_ua", help="the fundamental's figure name")
+    parser.add_argument("--amp-scale", type=float, default=1e6,
+                        help="factor from the signal's unit to the figure's (A to uA: 1e6)")
+    return parser.parse_args(argv)
 
 
 def data_path(name, environ):
@@ -171,13 +156,13 @@ def main(argv=None, environ=None):
     environ = os.environ if environ is None else environ
     try:
         args = _args(argv)
-        thd, fund = measure(data_path(args.data, environ), args.freq_hz, args.time,
-                            args.signal)
+        thd, fundamental = measure(data_path(args.data, environ), args.freq_hz, args.time,
+                                   args.signal)
     except (RecordError, OSError, UnicodeDecodeError) as err:
         print(f"thd: {err}", file=sys.stderr)
         return 1
     print(f"{args.thd_name} = {thd:.6g}")
-    print(f"{args.amp_name} = {fund * args.amp_scale:.6g}")
+    print(f"{args.amp_name} = {fundamental * args.amp_scale:.6g}")
     return 0
 
 

@@ -1,5 +1,4 @@
-"""Tests import the project from this checkout, installed or not, and read its data from this
-checkout (the tool reads data/char of the project root it is run in: weave_ladder.project)."""
+"""Tests import the project and read its data from this checkout, installed or not."""
 import os
 import sys
 from pathlib import Path

@@ -1,13 +1,11 @@
-"""Characterisation (weave_ladder/characterise.py, spice.py) and its lookup (lookup.py):
-unreadable ngspice output fails with a message, unknown corners and kits are refused, the
-lookup refuses points just past each edge of the table and answers just inside, and the CI
-short form holds the committed tables to a fresh run (and fails on a changed copy)."""
+"""Characterisation runs, their raw files and the lookup."""
 import math
 import shutil
 
 import pytest
 
-from weave_ladder import characterise, crosscheck, kit, lookup, spice
+from weave_ladder.char import characterise, crosscheck, lookup
+from weave_ladder.common import kit, spice
 
 from table_edit import NMOS, NMOS_VT, edited_copy
 AT = {"l_um": 1.0, "vds_v": 0.6, "vsb_v": 0.0}

@@ -1,17 +1,14 @@
-"""Cross-checks of the characterisation tables (weave_ladder/crosscheck.py), one point each:
-gm/ID in weak inversion against 1/(n U_T), the table's kp against a finite difference of I_D
-from a fresh ngspice run, and one table point against a fresh ngspice op. Each check is also
-shown failing on a factor-2 fault and just past its limit, both ways."""
+"""Cross-checks of the characterisation tables against fresh ngspice runs."""
 
 import pytest
 
 from table_edit import NMOS, NMOS_VT, edited_copy
-from weave_ladder import characterise, crosscheck
+from weave_ladder.char import characterise, crosscheck
 
 MID = {"l_um": 1.0, "vsb_v": 0.0, "vds_v": 0.6, "vgs_v": 0.05}
 
 
-# a. gm/ID in deep weak inversion against 1/(n U_T)
+# weak inversion
 
 def test_weak_inversion_agrees():
     f = crosscheck.weak_inversion()
@@ -29,7 +26,7 @@ def test_weak_inversion_catches_factor_two_in_gm_id(tmp_path, factor):
 
 @pytest.mark.parametrize("factor", [2.0, 0.5])
 def test_weak_inversion_catches_factor_two_in_slope(tmp_path, factor):
-    # I_D at V_GS + step moved so that S (and n) changes by the factor; gm/ID stays
+    # I_D at V_GS + step moved so that S and n change by the factor and gm/ID stays
     rows = characterise.read_table(NMOS)
     id_lo = crosscheck.table_row(rows, NMOS, **dict(MID, vgs_v=0.0))["id_a_per_um"]
     id_hi = crosscheck.table_row(rows, NMOS, **dict(MID, vgs_v=0.1))["id_a_per_um"]
@@ -41,7 +38,7 @@ def test_weak_inversion_catches_factor_two_in_slope(tmp_path, factor):
 
 @pytest.mark.parametrize("factor", [2.0, 0.5])
 def test_weak_inversion_catches_factor_two_in_ut(monkeypatch, factor):
-    # U_T cancels in 1/(n U_T) = 1/S; a wrong U_T shows in n
+    # U_T cancels in 1/(n U_T) = 1/S, so a wrong U_T shows only in n
     ut = crosscheck.thermal_voltage_v
     monkeypatch.setattr(crosscheck, "thermal_voltage_v", lambda t: factor * ut(t))
     with pytest.raises(crosscheck.CrossCheckError, match="n = "):
@@ -83,7 +80,7 @@ def test_thermal_voltage():
     assert crosscheck.thermal_voltage_v(-40) < crosscheck.thermal_voltage_v(125)
 
 
-# b. the table's kp against a finite difference of I_D from a fresh run
+# kp by finite difference
 
 @pytest.fixture(scope="module")
 def beta(tmp_path_factory):
@@ -115,7 +112,7 @@ def test_beta_catches_a_factor_two_in_the_committed_kp(tmp_path):
         crosscheck.beta_fd(tmp_path / "run", char_dir=d)
 
 
-# c. one table point against a fresh ngspice op
+# one op point
 
 @pytest.fixture(scope="module")
 def op(tmp_path_factory):

@@ -1,13 +1,10 @@
-"""The lookup (weave_ladder/lookup.py) between grid values against a fresh ngspice op
-(crosscheck.lookup_point): at the two LOOKUP_POINTS, V_DS and V_GS off the grid, I_D/W,
-gm/ID and gm/gds within 2 %. The comparison is shown failing just past its limit, both ways,
-on a value that is not a number, and the check failing on a garbled, missing or short table."""
+"""The lookup off the grid against a fresh ngspice op, and its refusals."""
 import math
 
 import pytest
 
 from table_edit import NMOS, edited_copy
-from weave_ladder import characterise, crosscheck, lookup
+from weave_ladder.char import characterise, crosscheck, lookup
 
 QUANTITIES = ("id_a_per_um", "gm_id_per_v", "gm_gds")
 

@@ -1,6 +1,4 @@
-"""Entry points end every error with one line naming the cause and a non-zero exit, and keep a
-good earlier output (issue 8, items 1, 2, 5 and 6): the command line, a missing or wrong kit,
-the Makefile, and where the lookup reads its tables from."""
+"""Entry points: one-line errors, a missing or wrong kit, the Makefile and the lookup's tables."""
 import os
 import shutil
 import subprocess
@@ -37,11 +35,11 @@ WL = [sys.executable, "-m", "weave_ladder.cli"]
     (["char", "--workers", "0"], "0 must be at least 1"),
     (["char", "--workers", "x"], "'x' is not a whole number"),
     (["nothing"], "invalid choice: 'nothing'"),
-    ([], "required: cmd"),
+    ([], "a command is needed, one of schematic, layout"),
     (["schematic"], "required: design"),
     (["layout", "dac6", "--bogus"], "unrecognized arguments: --bogus"),
     (["mismatch", "--workers", "0"], "0 must be at least 1"),
-    (["mismatch", "--samples", "1"], "--samples must be at least 2"),
+    (["mismatch", "--samples", "1"], "argument --samples: 1 must be at least 2"),
 ])
 def test_command_line_errors_are_one_line(argv, says):
     r = run(WL + argv)
@@ -169,7 +167,7 @@ def test_make_without_kit_keeps_the_good_netlist(project_copy):
 
 # -- where the lookup reads its tables -----------------------------------------------------------
 
-LOOKUP = ("from weave_ladder import lookup; "
+LOOKUP = ("from weave_ladder.char import lookup; "
           "print(lookup.at_vgs('nmos', 'tt_27', l_um=1.0, vds_v=0.6, vsb_v=0.0, vgs_v=0.7).vgs_v)")
 
 

@@ -1,5 +1,4 @@
-"""benches/crossings.py without ngspice: the cases, the variant configuration, the judging and
-the worst-of, and the refusal of a run whose figures are missing or garbled."""
+"""benches/crossings.py without ngspice."""
 import importlib.util
 import shutil
 import subprocess
@@ -36,7 +35,7 @@ def gain_job(case="tt_1v08"):
 
 
 def run_folder(tmp_path, post=None, values=None):
-    """A signoff sim out folder holding one gain run at tt_1v08 with the given inputs."""
+    """A signoff sim folder with one gain run at tt_1v08."""
     run = tmp_path / "spec" / "gain" / "tt_1v08"
     run.mkdir(parents=True)
     if post:
@@ -82,7 +81,7 @@ def test_every_run_has_its_own_folder_and_one_core():
         assert ("--at" in cmd) == (job["bench"] == "trim")
 
 
-# the variant configuration
+# variant configuration
 
 def test_the_variant_configuration_validates(tmp_path):
     case_list = crossings.cases("gaincell")
@@ -164,7 +163,7 @@ def test_a_run_without_its_figures_fails(tmp_path, post, values, rc, says):
     assert says in str(err.value)
 
 
-# the figures no row names
+# figures no row names
 
 def test_the_thd_at_13_is_expected_from_the_thd_bench():
     job = dict(gain_job(), bench="thd")

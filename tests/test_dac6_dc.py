@@ -1,5 +1,4 @@
-"""dac6 `dc` bench: the figures of benches/dac6_dc.py on synthetic data, its refusals of bad
-data, and the generated xschem bench (weave_ladder.schematic.xschem.bench_dc_sch)."""
+"""dac6 dc bench: benches/dac6_dc.py on synthetic data, and the generated bench."""
 import importlib.util
 import os
 import re
@@ -10,8 +9,8 @@ from pathlib import Path
 
 import pytest
 
-from weave_ladder.schematic.xschem import bench_dc_sch
-from weave_ladder.sizes import load_sizes
+from weave_ladder.common.sizes import load_sizes
+from weave_ladder.divider.schematic import bench_dc_sch
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "dac6_dc.py"
@@ -304,6 +303,16 @@ def bench_text():
     return bench_dc_sch(load_sizes(ROOT / "designs/dac6/sizes.toml"), "dac6")
 
 
+def model_block(text):
+    """(the MODEL element's SPICE lines, the sheet without it)."""
+    start = text.index("C {code_shown.sym} 800 -300 0 0 {name=MODEL")
+    end = text.index('"}\n', start) + 3
+    block = text[start:end]
+    value = block[block.index('value="') + 7:-3]
+    return ([l for l in value.splitlines() if l.strip() and not l.startswith("*")],
+            text[:start] + text[end:])
+
+
 def _instances(text):
     """One-line instances: [(symbol, x, y, attributes)]."""
     pat = re.compile(r"^C \{(\S+)\} (-?\d+) (-?\d+) \d \d \{(.*)\}$")
@@ -343,7 +352,8 @@ def test_bench_supply_cell_and_input(bench_text):
     sym, x, y, attrs = _source(insts, "Iin")
     assert sym == "isource.sym" and " 2 0 {name=Iin" in bench_text   # turned: 'm' pin on top
     assert _net_at(insts, x, y - 30) == "in"
-    assert ".param vdd" not in bench_text and ".lib" not in bench_text
+    _, rest = model_block(bench_text)
+    assert ".param vdd" not in rest and ".lib" not in rest
 
 
 def test_bench_control_loops_all_codes_in_one_run(bench_text):
@@ -360,8 +370,10 @@ def test_bench_control_loops_all_codes_in_one_run(bench_text):
     assert ctl.index("echo") < ctl.index(">> dac6_dc.txt")
 
 
-def test_bench_has_no_hard_coded_supply(bench_text):
-    first, rest = bench_text.split("\n", 1)
+def test_bench_carries_the_kits_tt_block_and_no_other_supply(bench_text):
+    block, rest = model_block(bench_text)
+    assert block == [".lib cornerMOSlv.lib mos_tt", ".param vdd = 1.2"]
+    first, rest = rest.split("\n", 1)
     assert first.startswith("v {xschem version=")       # file_version=1.2 is xschem's format
     assert "1.2" not in rest
     assert bench_text.splitlines()[1].startswith(

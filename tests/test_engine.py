@@ -1,10 +1,4 @@
-"""The sizing engine, part 1 (weave_ladder/engine.py and the ladder model in ladder.py).
-
-The ladder model against hand calculations; the worst-of-N statistic; the element sigma's V_T
-term against the direct fit of delta g / g at the ladder's bias; impossible specifications stop
-with one line naming the input; the 4- and 8-bit own cases are sized and predicted; the
-committed dac6 sizes and predictions equal a fresh run of `weave-ladder size`.
-"""
+"""Tests of the sizing engine and its ladder model."""
 import math
 import subprocess
 import sys
@@ -16,7 +10,8 @@ import pandas as pd
 import pytest
 from scipy import stats
 
-from weave_ladder import engine, ladder, mismatch
+from weave_ladder.char import mismatch
+from weave_ladder.divider import engine, ladder
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "engine"
@@ -33,7 +28,7 @@ def spec():
     return engine.load_spec(SPEC)
 
 
-# -- the ladder model against closed forms-------------------------------------------------------
+# Ladder model against closed forms
 
 @pytest.mark.parametrize("bits", [4, 6, 8])
 def test_fraction_is_the_code_over_the_word(bits):
@@ -44,13 +39,13 @@ def test_fraction_is_the_code_over_the_word(bits):
 
 @pytest.mark.parametrize("code", [0, 13, 32, 63])
 def test_input_resistance_is_a_quarter_of_the_unit(code):
-    # switch 2 units: 2R leg 2 g_u; R_in = R = 1 / (4 g_u) at every code
+    # A 2-unit switch makes the 2R leg 2 g_u, so R_in = R = 1 / (4 g_u) at every code.
     assert 1 / ladder.input_conductance(6, code, 1e-4) == pytest.approx(2500, rel=1e-9)
 
 
 def test_out_conductance_and_noise_by_hand(spec):
     g_u = 1e-4
-    # code 32: the MSB leg (2 g_u) in series with the rest of the ladder seen from its node (2 g_u)
+    # At code 32 the MSB leg (2 g_u) is in series with the rest of the ladder (2 g_u).
     assert ladder.out_conductance(6, 32, g_u) == pytest.approx(g_u, rel=1e-9)
     assert ladder.out_conductance(6, 0, g_u) == 0.0
     band = spec["band_hz"][1] - spec["band_hz"][0]
@@ -64,7 +59,7 @@ def test_rc_line_against_lumped_sections():
     y11, y12 = ladder.rc_line_y(g, c, f)
     n = 400
     w = 2 * math.pi * f
-    # cascade ABCD of n sections: series R/n, then shunt C/n
+    # n sections of series R/n and shunt C/n
     abcd = np.eye(2, dtype=complex)
     for _ in range(n):
         abcd = abcd @ np.array([[1, 1 / (g * n)], [0, 1]]) @ np.array([[1, 0], [1j * w * c / n, 1]])
@@ -75,14 +70,14 @@ def test_rc_line_against_lumped_sections():
 
 
 def test_sensitivities_sum_to_zero():
-    """Scaling every element alike leaves F unchanged, so the sensitivities of a code sum to 0;
-    the MSB switch of code 32 carries F's whole 1/2 x (1 - 1/2)."""
+    """Scaling every element alike leaves F unchanged, so a code's sensitivities sum to 0. The
+    MSB switch of code 32 carries F's whole 1/2 x (1 - 1/2)."""
     keys, s = engine.sensitivity_matrix(6)
     assert np.abs(s.sum(axis=1)).max() < 1e-6
     assert s[32][keys.index(("out", 5))] == pytest.approx(0.25, rel=1e-6)
 
 
-# -- the statistic ---------------------------------------------------------------------------
+# Worst-of-N statistic
 
 def test_worst_of_one_sigma_by_hand():
     x = engine.worst_of([0.1], 40, 0.05)
@@ -100,20 +95,21 @@ def test_matching_ok_just_inside_and_just_past_the_limit(spec, record):
     gm_id0 = engine.unit_bias("tt", 4.0, 0.35, 1.2)["gm_id0_per_v"]
     dnl, inl = engine.matching_figures(spec, record, 3.125, 4.0, gm_id0)
     for limit, ok in ((spec["margin"] * dnl * 1.001, True), (spec["margin"] * dnl * 0.999, False)):
-        s = dict(spec, dnl_max_lsb=limit)
-        assert engine.matching_ok(s, record, 3.125, 4.0, gm_id0) is ok
+        limited = dict(spec, dnl_max_lsb=limit)
+        assert engine.matching_ok(limited, record, 3.125, 4.0, gm_id0) is ok
 
 
 def test_element_sigma_against_the_direct_fit_of_g(record):
     """sigma_beta and gm/ID x sigma_VT at the ladder's bias (vref 0.35 V, the bias of the
     direct fit) against the fitted law of delta g / g, at the unit and at two corners of the
     law's range."""
-    gm_id0 = {l: engine.unit_bias("tt", l, 0.35, 1.2)["gm_id0_per_v"] for l in (0.5, 4.0, 10.0)}
+    gm_id0 = {l_um: engine.unit_bias("tt", l_um, 0.35, 1.2)["gm_id0_per_v"]
+              for l_um in (0.5, 4.0, 10.0)}
     g_law = mismatch.coefficients(record["fit"]["nmos"]["g"])
-    for w, l in ((3.125, 4.0), (0.5, 0.5), (10.0, 10.0)):
-        composed = 100 * engine.element_sigma(record, w, l, 1, gm_id0[l])
-        direct = float(mismatch.sigma_of(g_law, w, l))
-        assert composed / direct == pytest.approx(1.0, abs=0.12), (w, l, composed, direct)
+    for w_um, l_um in ((3.125, 4.0), (0.5, 0.5), (10.0, 10.0)):
+        composed = 100 * engine.element_sigma(record, w_um, l_um, 1, gm_id0[l_um])
+        direct = float(mismatch.sigma_of(g_law, w_um, l_um))
+        assert composed / direct == pytest.approx(1.0, abs=0.12), (w_um, l_um, composed, direct)
 
 
 def test_sigma_of_multiplier_scales_the_area_term_only():
@@ -124,14 +120,14 @@ def test_sigma_of_multiplier_scales_the_area_term_only():
     assert four == pytest.approx(math.sqrt(0.25 + 0.25))
 
 
-# -- impossible specifications ---------------------------------------------------------------
+# Impossible specifications
 
 def spec_copy(tmp_path, old, new, name="bad.toml"):
     text = SPEC.read_text()
     assert old in text, old
-    p = tmp_path / name
-    p.write_text(text.replace(old, new))
-    return p
+    path = tmp_path / name
+    path.write_text(text.replace(old, new))
+    return path
 
 
 def run_size(args, env=None):
@@ -155,31 +151,30 @@ def run_size(args, env=None):
 ])
 def test_impossible_spec_is_one_line(tmp_path, old, new, says):
     out = tmp_path / "out"
-    r = run_size([str(spec_copy(tmp_path, old, new)), "--out", str(out)])
-    lines = [l for l in r.stderr.splitlines() if l.strip() and not l.startswith("weave-ladder: "
-                                                                                 "charact")]
-    assert r.returncode == 2 and len(lines) == 1 and says in lines[0], r.stderr
+    run = run_size([str(spec_copy(tmp_path, old, new)), "--out", str(out)])
+    lines = [line for line in run.stderr.splitlines()
+             if line.strip() and not line.startswith("weave-ladder: charact")]
+    assert run.returncode == 2 and len(lines) == 1 and says in lines[0], run.stderr
     assert not out.exists()
 
 
 def test_missing_and_garbled_spec_fail(tmp_path):
-    for path, says in ((tmp_path / "none.toml", "no file"),):
-        r = run_size([str(path)])
-        assert r.returncode == 2 and says in r.stderr
+    run = run_size([str(tmp_path / "none.toml")])
+    assert run.returncode == 2 and "no file" in run.stderr
     bad = tmp_path / "garbled.toml"
     bad.write_text("[cell\nname = ")
-    r = run_size([str(bad)])
-    assert r.returncode == 2 and "not valid TOML" in r.stderr
+    run = run_size([str(bad)])
+    assert run.returncode == 2 and "not valid TOML" in run.stderr
 
 
 def test_kit_not_installed_is_one_line(tmp_path):
     import os
     env = dict(os.environ, PDK_ROOT=str(tmp_path))
-    r = run_size([str(SPEC), "--out", str(tmp_path / "out")], env=env)
-    assert r.returncode == 2 and "no kit ihp-sg13g2 under PDK_ROOT" in r.stderr, r.stderr
+    run = run_size([str(SPEC), "--out", str(tmp_path / "out")], env=env)
+    assert run.returncode == 2 and "no kit ihp-sg13g2 under PDK_ROOT" in run.stderr, run.stderr
 
 
-# -- own cases at 4 and 8 bits ---------------------------------------------------------------
+# Own cases at 4 and 8 bits
 
 @pytest.mark.parametrize("case,bits", [("dac4", 4), ("dac8", 8)])
 def test_own_cases_are_sized_and_predicted(tmp_path, record, case, bits):
@@ -194,13 +189,13 @@ def test_own_cases_are_sized_and_predicted(tmp_path, record, case, bits):
     spec = engine.load_spec(CASES / f"{case}.toml")
     assert list(pair.d1) == list(range(spec["codes"][0], spec["codes"][1] + 1))
     assert np.allclose(codes.f, codes.code / 2 ** bits, atol=1e-12)
-    eng = sizes["engine"]
-    assert spec["margin"] * eng["dnl_worst_lsb"] <= spec["dnl_max_lsb"] + 1e-9
-    assert spec["margin"] * eng["inl_worst_lsb"] <= spec["inl_max_lsb"] + 1e-9
-    assert eng["lag_deg"] <= spec["max_lag_deg"] + 1e-9
+    figures = sizes["engine"]
+    assert spec["margin"] * figures["dnl_worst_lsb"] <= spec["dnl_max_lsb"] + 1e-9
+    assert spec["margin"] * figures["inl_worst_lsb"] <= spec["inl_max_lsb"] + 1e-9
+    assert figures["lag_deg"] <= spec["max_lag_deg"] + 1e-9
 
 
-# -- the committed design equals a fresh run --------------------------------------------------
+# Committed design against a fresh run
 
 def test_committed_dac6_sizes_equal_a_fresh_run(tmp_path):
     assert engine.main([str(SPEC), "--out", str(tmp_path)]) == 0

@@ -1,19 +1,10 @@
-"""Point checks of the sizing engine against ngspice on wl_dac6 (weave_ladder/points.py).
-
-Each bench runs at the current sizes and netlist (make netlists first): R_in at tt, code 32;
-the gate-current offset at out, code 63, at tt and ff_hot; the noise current at out at tt,
-codes 13, 32, 50; the phase lag at the engine's worst corner and code; the input node at
-+-I_max, codes 13 and 50, at every corner, inside the window and near the engine's own node
-voltage. The comparisons fail just past their tolerances and pass just inside, a swapped sign
-fails, the binding corner is the least margin in either order, and a missing netlist, a failed
-ngspice run or a garbled data file fails with a message.
-"""
+"""Point checks of the sizing engine against ngspice on wl_dac6."""
 import math
 from pathlib import Path
 
 import pytest
 
-from weave_ladder import points
+from weave_ladder.divider import points
 
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = ROOT / points.DEFAULT_SPEC
@@ -32,7 +23,7 @@ def work(tmp_path_factory):
     return tmp_path_factory.mktemp("points")
 
 
-# -- the benches -------------------------------------------------------------------------------
+# Benches
 
 def test_r_in(inputs, work):
     points.check_figure(points.r_in(inputs, work))
@@ -51,7 +42,8 @@ def test_noise(inputs, work, code):
 def test_lag_at_the_engines_worst_point(inputs, work):
     fig = points.lag(inputs, work)
     corner, vdd, code = points.lag_point(inputs["lag"]["lag_at"])
-    assert vdd == 1.08              # the lowest supply of the ranges binds
+    # the lowest supply of the ranges binds
+    assert vdd == 1.08
     assert fig.name == f"lag_deg_{corner}_code{code}"
     assert fig.predicted == pytest.approx(inputs["lag"]["lag_deg"], rel=1e-9)
     points.check_figure(fig)
@@ -62,10 +54,10 @@ def test_window(inputs, work, corner):
     rows = points.window(inputs, work, corner)
     assert len(rows) == 2 * len(points.WINDOW_CODES)
     failed = []
-    for r in rows:
+    for row in rows:
         try:
-            points.check_window(r["name"], r["direction"], r["simulated_v"], r["predicted_v"],
-                                inputs["spec"]["window_v"])
+            points.check_window(row["name"], row["direction"], row["simulated_v"],
+                                row["predicted_v"], inputs["spec"]["window_v"])
         except points.PointError as err:
             failed.append(str(err))
     assert not failed, "\n".join(failed)
@@ -83,7 +75,7 @@ def test_lag_point_garbled_or_unknown_fails(text):
         points.lag_point(text)
 
 
-# -- the comparisons ---------------------------------------------------------------------------
+# Comparisons
 
 @pytest.mark.parametrize("tol", [0.15, 0.25])
 def test_ratio_fails_just_past_its_tolerance(tol):
@@ -114,20 +106,20 @@ def test_lag_fails_past_either_limit():
 
 
 def test_window_fails_just_past_its_edges_and_tolerance():
-    win, tol = [0.15, 0.70], points.TOL_WINDOW_V
-    points.check_window("w", 1, 0.70, 0.70 - tol + EPS, win)
-    points.check_window("w", -1, 0.15, 0.15 + tol - EPS, win)
+    window, tol = [0.15, 0.70], points.TOL_WINDOW_V
+    points.check_window("w", 1, 0.70, 0.70 - tol + EPS, window)
+    points.check_window("w", -1, 0.15, 0.15 + tol - EPS, window)
     with pytest.raises(points.PointError, match="outside the window"):
-        points.check_window("w", 1, 0.70 + EPS, 0.70, win)
+        points.check_window("w", 1, 0.70 + EPS, 0.70, window)
     with pytest.raises(points.PointError, match="outside the window"):
-        points.check_window("w", -1, 0.15 - EPS, 0.15, win)
+        points.check_window("w", -1, 0.15 - EPS, 0.15, window)
     with pytest.raises(points.PointError, match="outside the window"):     # the other edge
-        points.check_window("w", 1, 0.15 - EPS, 0.15, win)
+        points.check_window("w", 1, 0.15 - EPS, 0.15, window)
     for predicted in (0.5 + tol + EPS, 0.5 - tol - EPS):
         with pytest.raises(points.PointError, match="differ by more"):
-            points.check_window("w", 1, 0.5, predicted, win)
+            points.check_window("w", 1, 0.5, predicted, window)
     with pytest.raises(points.PointError, match="not a number"):
-        points.check_window("w", 1, math.nan, 0.5, win)
+        points.check_window("w", 1, math.nan, 0.5, window)
 
 
 def _row(corner, direction, v):
@@ -136,16 +128,16 @@ def _row(corner, direction, v):
 
 
 def test_binding_is_the_least_margin_in_either_order():
-    win = [0.15, 0.70]
+    window = [0.15, 0.70]
     a = _row("ss_hot", 1, 0.69)       # 10 mV below the high edge
     b = _row("ff_hot", -1, 0.17)      # 20 mV above the low edge
-    assert points.binding([a, b], win) is a
-    assert points.binding([b, a], win) is a
+    assert points.binding([a, b], window) is a
+    assert points.binding([b, a], window) is a
     c = _row("tt", -1, 0.155)         # 5 mV
-    assert points.binding([a, c], win) is c
-    assert points.binding([c, a], win) is c
+    assert points.binding([a, c], window) is c
+    assert points.binding([c, a], window) is c
     with pytest.raises(points.PointError):
-        points.binding([], win)
+        points.binding([], window)
 
 
 def test_unknown_kind_has_no_tolerance():
@@ -153,7 +145,7 @@ def test_unknown_kind_has_no_tolerance():
         points.check_figure(points.Figure("x", "gain", "dB", 1.0, 1.0))
 
 
-# -- missing and garbled inputs ----------------------------------------------------------------
+# Missing and garbled inputs
 
 def test_a_missing_netlist_fails(tmp_path):
     with pytest.raises(points.PointError, match="no netlist"):

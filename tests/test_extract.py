@@ -1,6 +1,4 @@
-"""The extraction that the layout checks read (weave_ladder/checks/extract.py), on tiny GDS files
-drawn here on the kit's layers (tests/tiny_gds.py): device recognition, nets from labels, and
-missing, empty, cut or foreign-unit files, which must fail with CheckError."""
+"""The extraction on tiny GDS files drawn on the kit's layers."""
 from pathlib import Path
 
 import klayout.db as db
@@ -8,8 +6,8 @@ import pytest
 
 from weave_ladder.checks import extract
 from weave_ladder.checks.extract import CheckError
-from weave_ladder.layout import top
-from weave_ladder.sizes import load_sizes
+from weave_ladder.common.sizes import load_sizes
+from weave_ladder.divider import layout as divider_layout
 
 from tiny_gds import box, mos, new_layout, ntap
 
@@ -98,7 +96,7 @@ def records(data):
 
 @pytest.fixture(scope="module")
 def dac6_gds():
-    return top.gds_bytes(load_sizes(ROOT / "designs" / "dac6" / "sizes.toml"))
+    return divider_layout.gds_bytes(load_sizes(ROOT / "designs" / "dac6" / "sizes.toml"))
 
 
 def test_gds_cut_part_way_fails(tmp_path, dac6_gds):

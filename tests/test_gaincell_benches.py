@@ -1,11 +1,5 @@
-"""The gain cell's benches gain, ac, idd, thd and noise: the figures of benches/gaincell_post.py
-on synthetic data (a case just past each limit, the worst or least of unequal values in both
-orders, the signed step of a reversed-d2 table), and its refusals of missing or garbled data;
-the thd bench's post command of signoff/gaincell.toml, run as signoff runs it, on synthetic
-records just either side of the thd and thd_stretch limits, and its refusals. The noise bench's
-method (ngspice's noise analysis of 1 ohm x i(Vout) through a current-controlled source, its
-onoise_total over 1 kHz to 1 MHz) against a hand calculation: a 1 Mohm resistor's thermal
-noise current at 27 C, sqrt(4 k T / R x 999 kHz) = 0.1287 nA rms."""
+"""The gain cell's post scripts on synthetic records, and the noise method against a hand
+calculation."""
 import importlib.util
 import math
 import os
@@ -17,7 +11,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from weave_ladder.schematic import gaincell
+from weave_ladder.gaincell import schematic
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "gaincell_post.py"
@@ -392,28 +386,28 @@ def test_missing_or_garbled_peaks_fail(tmp_path, capsys, case):
 def test_the_bench_and_its_post_agree_on_files_codes_and_frequency():
     args = shlex.split(BENCH_THD["post"])
     assert args[:2] == ["python3", "benches/thd.py"]
-    assert args[args.index("--data") + 1] == gaincell.THD_DATA
-    assert float(args[args.index("--freq-hz") + 1]) == gaincell.THD_F_HZ
+    assert args[args.index("--data") + 1] == schematic.THD_DATA
+    assert float(args[args.index("--freq-hz") + 1]) == schematic.THD_F_HZ
     assert args[args.index("--signal") + 1] == "iout"
     second = args[args.index("&&") + 1:]
     assert second[:2] == ["python3", "benches/thd.py"]
-    assert second[second.index("--data") + 1] == gaincell.thd_datafile(13)
+    assert second[second.index("--data") + 1] == schematic.thd_datafile(13)
     assert second[second.index("--thd-name") + 1] == "thd_d13_pct"
     assert args[-3:] == ["python3", "benches/gaincell_post.py", "thd"]
-    assert post.DATA["thd"] == gaincell.PEAKS_DATA
-    assert post.PEAK_CODES == gaincell.PEAK_CODES and post.FB_CODE == gaincell.THD_CODE
-    gc = gaincell.load(ROOT)
-    assert gaincell.thd_input_pk_a(gc, 32) == pytest.approx(10e-6 * 31 / 32)
-    assert gaincell.thd_input_pk_a(gc, 13) * 13 / 50 == pytest.approx(10e-6)
+    assert post.DATA["thd"] == schematic.PEAKS_DATA
+    assert post.PEAK_CODES == schematic.PEAK_CODES and post.FB_CODE == schematic.THD_CODE
+    sizes = schematic.load(ROOT)
+    assert schematic.thd_input_pk_a(sizes, 32) == pytest.approx(10e-6 * 31 / 32)
+    assert schematic.thd_input_pk_a(sizes, 13) * 13 / 50 == pytest.approx(10e-6)
 
 
 def thd_record(h3_pct, n=None, a1=10e-6, dc=8e-8):
     """The thd deck's record: time and iout over 4 periods of 100 kHz at 10 ns from 20 us, a
     10 uA fundamental with a third harmonic h3_pct % of it; n samples (default 4000)."""
-    step = 1 / (gaincell.THD_F_HZ * gaincell.THD_SAMPLES_PER_PERIOD)
-    n = gaincell.THD_RECORD_PERIODS * gaincell.THD_SAMPLES_PER_PERIOD if n is None else n
+    step = 1 / (schematic.THD_F_HZ * schematic.THD_SAMPLES_PER_PERIOD)
+    n = schematic.THD_RECORD_PERIODS * schematic.THD_SAMPLES_PER_PERIOD if n is None else n
     t = 20e-6 + step * np.arange(n)
-    w = 2 * math.pi * gaincell.THD_F_HZ * (t - 20e-6)
+    w = 2 * math.pi * schematic.THD_F_HZ * (t - 20e-6)
     x = dc - a1 * np.sin(w) + h3_pct / 100 * a1 * np.sin(3 * w + 0.7)
     lines = ["* gaincell thd data: synthetic", " time                iout               "]
     return lines + [f" {a:.12e}  {b:.12e} " for a, b in zip(t, x)]
@@ -422,8 +416,8 @@ def thd_record(h3_pct, n=None, a1=10e-6, dc=8e-8):
 def run_post(folder, record=None, peaks=None, log="Note: Simulation executed\n"):
     """The thd bench's post command as signoff runs it (bash -e -o pipefail, from the project
     root, SIGNOFF_DIR the run folder): (exit status, {figure: value}, stderr)."""
-    for name, lines in ((gaincell.THD_DATA, record), (gaincell.thd_datafile(13), record),
-                        (gaincell.PEAKS_DATA, peaks)):
+    for name, lines in ((schematic.THD_DATA, record), (schematic.thd_datafile(13), record),
+                        (schematic.PEAKS_DATA, peaks)):
         if lines is not None:
             (folder / name).write_text("\n".join(lines) + "\n")
     (folder / "run.log").write_text(log)
@@ -478,13 +472,13 @@ def test_the_thd_sheet_holds_the_vref_ammeter_the_timing_and_the_codes():
     input's amplitude a parameter at d1 = 32's value, 4 whole periods after 2 at 10 ns, the
     record written at d1 = 32 (the row's) and 13 (its THD for information), each code's peaks
     written."""
-    gc = gaincell.load(ROOT)
-    sheet = gaincell.bench_thd_sch(gc, [])
+    sizes = schematic.load(ROOT)
+    sheet = schematic.bench_thd_sch(sizes, [])
     assert "name=Vrefin" in sheet and "lab=vref_pin" in sheet
     assert f".param iin_pk_a = {10e-6 * 31 / 32:.9g}" in sheet
-    step_s, tstart_s, tstop_s, max_step_s = gaincell.thd_timing()
+    step_s, tstart_s, tstop_s, max_step_s = schematic.thd_timing()
     assert (step_s, tstart_s, max_step_s) == pytest.approx((10e-9, 20e-6, 2.5e-9))
-    assert (tstop_s + step_s - tstart_s) * gaincell.THD_F_HZ == pytest.approx(4)
+    assert (tstop_s + step_s - tstart_s) * schematic.THD_F_HZ == pytest.approx(4)
     assert sheet.count(f"tran {step_s:.6g} {tstop_s:.6g} {tstart_s:.6g} {max_step_s:.6g}") == 3
     codes = [int(line.split("=")[1]) for line in sheet.splitlines()
              if line.startswith("alterparam d1_code =")]
@@ -541,16 +535,16 @@ def test_missing_or_garbled_noise_fails(tmp_path, capsys, case):
 
 
 def test_the_noise_bench_and_its_post_agree_on_file_and_codes():
-    assert post.NOISE_CODES == gaincell.NOISE_CODES and post.NOISE_CODES[0] == 50
-    assert post.DATA["noise"] == gaincell.NOISE_DATA
-    assert (gaincell.NOISE_F_START_HZ, gaincell.NOISE_F_STOP_HZ) == (1e3, 1e6)
+    assert post.NOISE_CODES == schematic.NOISE_CODES and post.NOISE_CODES[0] == 50
+    assert post.DATA["noise"] == schematic.NOISE_DATA
+    assert (schematic.NOISE_F_START_HZ, schematic.NOISE_F_STOP_HZ) == (1e3, 1e6)
 
 
 def test_the_noise_method_against_a_hand_calculation(tmp_path, capsys):
     """The bench's form on a 1 Mohm resistor from the output node to ground behind the 0 V
     ammeter Vout: its thermal noise current, integrated over 1 kHz to 1 MHz, against
     sqrt(4 k T / R x (1 MHz - 1 kHz)) at 27 C, within 1 %."""
-    from weave_ladder import spice
+    from weave_ladder.common import spice
     sheet = (ROOT / "xschem" / "gaincell_noise.sch").read_text()
     assert "noise v(inoise) iin dec 50 1000 1e+06" in sheet
     assert "name=Hnoise vnam=Vout value=1" in sheet
@@ -558,16 +552,16 @@ def test_the_noise_method_against_a_hand_calculation(tmp_path, capsys):
     for d1 in post.NOISE_CODES:
         records += ["noise v(inoise) iin dec 50 1000 1e+06", f"let code = {d1}",
                     "let onoise_total_a = onoise_total",
-                    f"print code onoise_total_a >> {gaincell.NOISE_DATA}", "destroy all"]
+                    f"print code onoise_total_a >> {schematic.NOISE_DATA}", "destroy all"]
     deck = "\n".join(["* the noise bench's method on a resistor", ".temp 27",
                       "Iin 0 n dc 0 ac 1", "R1 n 0 1meg", "Vout n vref 0", "Vref vref 0 0.45",
                       "Hnoise inoise 0 Vout 1", ".control", "set num_threads = 1",
-                      f"echo * noise data > {gaincell.NOISE_DATA}"] + records
+                      f"echo * noise data > {schematic.NOISE_DATA}"] + records
                      + [".endc", ".end", ""])
     spice.run(deck, tmp_path, name="noise")
     (tmp_path / "post").mkdir()
     rc, figs, _ = run(tmp_path / "post", "noise",
-                      (tmp_path / gaincell.NOISE_DATA).read_text().splitlines(), capsys)
+                      (tmp_path / schematic.NOISE_DATA).read_text().splitlines(), capsys)
     hand_na = math.sqrt(4 * 1.380649e-23 * 300.15 / 1e6 * (1e6 - 1e3)) * 1e9
     assert hand_na == pytest.approx(0.1287, rel=1e-3)
     assert rc == 0 and figs["noise_na"] == pytest.approx(hand_na, rel=0.01)
@@ -756,5 +750,5 @@ def test_missing_or_garbled_startup_data_fail(tmp_path, capsys, case):
 
 
 def test_the_startup_bench_and_its_post_agree_on_file_and_codes():
-    assert post.STARTUP_CODES == gaincell.STARTUP_CODES
-    assert post.DATA["startup"] == gaincell.STARTUP_DATA
+    assert post.STARTUP_CODES == schematic.STARTUP_CODES
+    assert post.DATA["startup"] == schematic.STARTUP_DATA

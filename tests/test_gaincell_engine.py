@@ -1,16 +1,4 @@
-"""The sizing engine, part 2 (weave_ladder/ota.py, comp.py, devices.py): the gain cell's
-transconductor and its compensation from specs/gaincell.toml.
-
-Covered here: the specification's checks (a missing key, a garbled value, another kit), the
-three refusals of the engine with the bound they name (a budget below the topology's bias, a
-bandwidth out of reach, a swing that takes a copy out of saturation), each with a case just
-past the bound on both sides, the fast device model against the tables' own lookup, the loop
-model's double injection against its voltage injection where the break is ideal, and the
-committed designs/gaincell files against a fresh run. The engine's loop predictions against
-the loop bench (a second simulation) are the prediction test's (weave_ladder/checks/
-loop_predict.py); its DC operating point against the transconductor bench at tt is below.
-"""
-import copy
+"""The gain cell's engine: spec checks, refusals, the device model, the loop model and a fresh run."""
 import math
 import tomllib
 from pathlib import Path
@@ -18,7 +6,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from weave_ladder import comp, devices, engine, kit, lookup, ota
+from weave_ladder.char import devices, lookup
+from weave_ladder.common import loopgain
+from weave_ladder.gaincell import bias, compensation, design, loop, offset_trim, specification
+from weave_ladder.ota import topology
 
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = ROOT / "specs" / "gaincell.toml"
@@ -29,28 +20,28 @@ def spec_data():
 
 
 def checked(data):
-    return comp.check_spec(data, "case")
+    return specification.check_spec(data, "case")
 
 
 @pytest.fixture(scope="module")
 def spec():
     """The design input with the trim's feed sized for the design's trim current."""
-    s = comp.load_spec(SPEC)
+    s = specification.load_spec(SPEC)
     s["source"] = "specs/gaincell.toml"
     i_t = 1e-6 * tomllib.loads((ROOT / "designs" / "gaincell" / "sizes.toml").read_text()
                                )["trim"]["i_ua_tt"]
-    return comp.spec_with_trim(s, i_t)
+    return offset_trim.spec_with_trim(s, i_t)
 
 
 @pytest.fixture(scope="module")
 def divider(spec):
-    return comp.divider_of(spec)
+    return specification.divider_of(spec)
 
 
 @pytest.fixture(scope="module")
 def sized(spec):
-    s = comp.with_out_m(spec, 6)
-    return s, ota.size(s)
+    s = specification.with_out_m(spec, 6)
+    return s, topology.size(s)
 
 
 # -- the specification -------------------------------------------------------------------------
@@ -58,7 +49,7 @@ def sized(spec):
 def test_the_committed_spec_passes_its_checks(spec):
     assert spec["codes"] == (13, 50)
     assert spec["idd_max_a"] == pytest.approx(60e-6)
-    assert set(spec["devices"]) == {t[0] for t in ota.TOPOLOGY}
+    assert set(spec["devices"]) == {t[0] for t in topology.TOPOLOGY}
 
 
 @pytest.mark.parametrize("key", ["budget.idd_max_ua", "loop.bw_min_mhz", "cell.divider",
@@ -71,7 +62,7 @@ def test_a_missing_key_is_named(key):
     for p in path:
         cur = cur[p]
     del cur[last]
-    with pytest.raises(comp.CellSpecError, match=key.replace(".", r"\.")):
+    with pytest.raises(specification.CellSpecError, match=key.replace(".", r"\.")):
         checked(data)
 
 
@@ -83,28 +74,28 @@ def test_a_garbled_value_is_named(key, value):
     data = spec_data()
     sec, k = key.split(".")
     data[sec][k] = value
-    with pytest.raises(comp.CellSpecError, match=key.replace(".", r"\.")):
+    with pytest.raises(specification.CellSpecError, match=key.replace(".", r"\.")):
         checked(data)
 
 
 def test_a_device_without_its_key_is_named():
     data = spec_data()
     del data["ota"]["devices"]["M11"]
-    with pytest.raises(comp.CellSpecError, match="ota.devices.M11"):
+    with pytest.raises(specification.CellSpecError, match="ota.devices.M11"):
         checked(data)
 
 
 def test_another_kit_is_refused():
     data = spec_data()
     data["cell"]["kit"] = "nokit"
-    with pytest.raises(comp.CellSpecError, match="nokit"):
+    with pytest.raises(specification.CellSpecError, match="nokit"):
         checked(data)
 
 
 def test_an_asymmetric_code_range_is_refused():
     data = spec_data()
     data["cell"]["last_code"] = 49
-    with pytest.raises(comp.CellSpecError, match="63"):
+    with pytest.raises(specification.CellSpecError, match="63"):
         checked(data)
 
 
@@ -112,48 +103,48 @@ def test_an_asymmetric_code_range_is_refused():
 
 def test_a_budget_below_the_bias_is_refused_naming_the_bound(spec, divider):
     s = dict(spec, out_m_range=[2, 3])
-    _, s2, devs, ops = comp.choose_out_m(dict(s, idd_max_a=60e-6), divider)
+    _, s2, devs, ops = bias.choose_out_m(dict(s, idd_max_a=60e-6), divider)
     need = max(op.idd_a for op in ops.values())
     just_enough = need + spec["trim_reserve_a"] + spec["margin_a"] + 1e-9
-    m, *_ = comp.choose_out_m(dict(s, idd_max_a=just_enough), divider)
+    m, *_ = bias.choose_out_m(dict(s, idd_max_a=just_enough), divider)
     assert m == 3
-    with pytest.raises(comp.CellSpecError, match=r"budget\.idd_max_ua.*fewest output fingers"):
-        comp.choose_out_m(dict(s, idd_max_a=need * 0.8), divider)
+    with pytest.raises(specification.CellSpecError, match=r"budget\.idd_max_ua.*fewest output fingers"):
+        bias.choose_out_m(dict(s, idd_max_a=need * 0.8), divider)
 
 
 def test_the_most_output_fingers_the_budget_allows_are_taken(spec, divider):
-    m, _, _, ops = comp.choose_out_m(spec, divider)
+    m, _, _, ops = bias.choose_out_m(spec, divider)
     allowed = spec["idd_max_a"] - spec["trim_reserve_a"] - spec["margin_a"]
     assert max(op.idd_a for op in ops.values()) <= allowed
     if m < spec["out_m_range"][1]:
-        _, _, _, more = comp.choose_out_m(dict(spec, out_m_range=[m + 1, m + 1],
+        _, _, _, more = bias.choose_out_m(dict(spec, out_m_range=[m + 1, m + 1],
                                                idd_max_a=1.0), divider)
         assert max(op.idd_a for op in more.values()) > allowed
 
 
 def test_a_swing_that_saturates_a_copy_is_refused(spec, divider, sized):
     s, devs = sized
-    comp.swing_check(dict(s, i_peak_a=10e-6), divider, devs)
-    with pytest.raises(comp.CellSpecError, match=r"signal\.i_peak_ua = 20 uA.*leaves saturation"):
-        comp.swing_check(dict(s, i_peak_a=20e-6), divider, devs)
+    bias.swing_check(dict(s, i_peak_a=10e-6), divider, devs)
+    with pytest.raises(specification.CellSpecError, match=r"signal\.i_peak_ua = 20 uA.*leaves saturation"):
+        bias.swing_check(dict(s, i_peak_a=20e-6), divider, devs)
 
 
 def test_a_bandwidth_out_of_reach_is_refused(spec, divider, sized):
     s, devs = sized
     s = dict(s, corners=["tt"], cap_sides=[24])
-    ops = comp.solve_all(s, divider, devs)
-    side, low = comp.choose_cap(dict(s, bw_min_hz=1e6), divider, devs, ops)
+    ops = bias.solve_all(s, divider, devs)
+    side, low = compensation.choose_cap(dict(s, bw_min_hz=1e6), divider, devs, ops)
     assert side == 24
-    with pytest.raises(comp.CellSpecError, match=r"loop\.bw_min_mhz = 20"):
-        comp.choose_cap(dict(s, bw_min_hz=20e6), divider, devs, ops)
+    with pytest.raises(specification.CellSpecError, match=r"loop\.bw_min_mhz = 20"):
+        compensation.choose_cap(dict(s, bw_min_hz=20e6), divider, devs, ops)
 
 
 def test_no_cap_holding_the_peaking_is_refused(spec, divider, sized):
     s, devs = sized
     s = dict(s, corners=["tt"], cap_sides=[5, 6], peaking_max_db=0.01)
-    ops = comp.solve_all(s, divider, devs)
-    with pytest.raises(comp.CellSpecError, match=r"loop\.peaking_max_db"):
-        comp.choose_cap(s, divider, devs, ops)
+    ops = bias.solve_all(s, divider, devs)
+    with pytest.raises(specification.CellSpecError, match=r"loop\.peaking_max_db"):
+        compensation.choose_cap(s, divider, devs, ops)
 
 
 # -- the fast device model -----------------------------------------------------------------------
@@ -196,13 +187,13 @@ def test_double_injection_equals_voltage_injection_at_an_ideal_break(spec, divid
     ideal (the gate takes next to no current) and Middlebrook's T equals the voltage
     injection's T_v."""
     s, devs = sized
-    op = ota.solve(devs, "tt", comp.op_spec(s, divider))
-    net = comp.Network(devs, op, "tt", comp.unit_of(divider, "tt", 1.2), 24, 32)
+    op = topology.solve(devs, "tt", bias.op_spec(s, divider))
+    net = loop.Network(devs, op, "tt", specification.unit_of(divider, "tt", 1.2), 24, 32)
     ig = net.idx["vxg"]
     net.c[ig, :] *= 1e-6
     net.c[:, ig] *= 1e-6
     f = np.array([1e4, 1e6])
-    t = comp.loop_gain(net, f)
+    t = loop.loop_gain(net, f)
     y = net.matrix(1e4, join=False)
     a = np.zeros((net.n + 1, net.n + 1), dtype=complex)
     a[:net.n, :net.n] = y
@@ -217,23 +208,23 @@ def test_double_injection_equals_voltage_injection_at_an_ideal_break(spec, divid
 
 def test_the_loop_gain_is_a_negative_feedback_with_a_dominant_pole(spec, divider, sized):
     s, devs = sized
-    op = ota.solve(devs, "tt", comp.op_spec(s, divider))
-    net = comp.Network(devs, op, "tt", comp.unit_of(divider, "tt", 1.2), 24, 50)
-    t = comp.loop_gain(net, np.array([1.0, 1e4, 1e5]))
+    op = topology.solve(devs, "tt", bias.op_spec(s, divider))
+    net = loop.Network(devs, op, "tt", specification.unit_of(divider, "tt", 1.2), 24, 50)
+    t = loop.loop_gain(net, np.array([1.0, 1e4, 1e5]))
     assert t[0].real > 100 and abs(np.angle(t[0], deg=True)) < 10
     assert abs(t[1]) / abs(t[2]) == pytest.approx(10, rel=0.1)   # -20 dB a decade above the pole
 
 
 def test_the_cap_value_follows_the_kits_corners():
-    assert comp.cap_f(10, 10, "tt") == pytest.approx(150e-15 + 40e-18 * 40)
-    assert comp.cap_f(10, 10, "ss_cold") == pytest.approx(1.1 * comp.cap_f(10, 10, "tt"))
-    assert comp.cap_f(10, 10, "ff_hot") == pytest.approx(0.9 * comp.cap_f(10, 10, "tt"))
+    assert loop.cap_f(10, 10, "tt") == pytest.approx(150e-15 + 40e-18 * 40)
+    assert loop.cap_f(10, 10, "ss_cold") == pytest.approx(1.1 * loop.cap_f(10, 10, "tt"))
+    assert loop.cap_f(10, 10, "ff_hot") == pytest.approx(0.9 * loop.cap_f(10, 10, "tt"))
 
 
 # -- the committed design ------------------------------------------------------------------------
 
 def test_committed_gaincell_sizes_equal_a_fresh_run(tmp_path):
-    assert comp.main_cell(str(SPEC), out=tmp_path) == 0
+    assert design.size_cell(str(SPEC), out=tmp_path) == 0
     for name in ("sizes.toml", "predictions.csv", "predictions_cell.csv", "ranges.csv",
                  "corners.csv"):
         committed = (ROOT / "designs" / "gaincell" / name).read_text()
@@ -248,17 +239,17 @@ def test_the_engines_operating_point_agrees_with_the_transconductor_bench(corner
     tables) against ngspice's op of the design's wl_ota in the ota_dc bench (fb through
     4.7 kohm, vx servoed to zero fb current): within 5 %, tight enough to catch a mirror ratio
     or a finger count off by a factor of 2."""
-    from weave_ladder import otabench
-    sizes, netlists = otabench.inputs(None, tmp_path)
-    fig, _ = otabench.run_bench("dc", corner, tmp_path, sizes, netlists)
-    spec = comp.load_spec(SPEC)
-    divider = comp.divider_of(spec)
+    from weave_ladder.ota import bench
+    sizes, netlists = bench.inputs(None, tmp_path)
+    fig, _ = bench.run_bench("dc", corner, tmp_path, sizes, netlists)
+    spec = specification.load_spec(SPEC)
+    divider = specification.divider_of(spec)
     devs = {d["name"]: {"type": "n" if d["model"].endswith("nmos") else "p", "d": d["d"],
                         "g": d["g"], "s": d["s"], "w_um": d["w_um"], "l_um": d["l_um"],
                         "m": d["m"]}
             for d in tomllib.loads((ROOT / "designs" / "gaincell" / "sizes.toml").read_text())
             ["device"]}
-    op = ota.solve(devs, corner, comp.op_spec(spec, divider))
+    op = topology.solve(devs, corner, bias.op_spec(spec, divider))
     assert op.idd_a * 1e6 / fig["idd_ua"] == pytest.approx(1, abs=0.05)
     for name in ("MOPF", "MONF", "MOPO", "MONO"):
         assert abs(op.i[name]) * 1e6 / fig[f"iq_{name.lower()}_ua"] == pytest.approx(1, abs=0.05)
@@ -274,7 +265,7 @@ def single_pole(f_hz, t0=1000.0, fp=1e3, gain=1.0):
 def test_figures_of_a_single_pole_loop_match_its_closed_form():
     f = np.logspace(0, 9, 181)
     t, h = single_pole(f)
-    fig = comp.figures_of(f, t, h, 32, 31)
+    fig = loop.figures_of(f, t, h, 32, 31)
     # crossover of 1000 / (1 + j f / 1 kHz): f = 1 kHz x sqrt(1000^2 - 1); bandwidth of T / (1 + T):
     # a pole at 1 kHz x 1001
     assert fig["fc_mhz"] == pytest.approx(math.sqrt(1000 ** 2 - 1) * 1e-3, rel=0.01)
@@ -289,23 +280,23 @@ def test_the_peaking_is_the_highest_bump_in_either_order(bumps):
     t, h = single_pole(f, fp=1e5)
     for fb, k in bumps:
         h = h * (1 + (k - 1) * np.exp(-np.log10(f / fb) ** 2 / 0.01))
-    fig = comp.figures_of(f, t, h, 32, 31)
+    fig = loop.figures_of(f, t, h, 32, 31)
     assert fig["peaking_db"] == pytest.approx(20 * math.log10(1.5), abs=0.1)
 
 
 def test_a_closed_loop_that_never_falls_has_no_bandwidth():
     f = np.logspace(0, 9, 181)
     t, _ = single_pole(f)
-    fig = comp.figures_of(f, t, np.ones_like(f, dtype=complex), 32, 31)
+    fig = loop.figures_of(f, t, np.ones_like(f, dtype=complex), 32, 31)
     assert math.isnan(fig["bw_mhz"])
 
 
 def test_a_loop_that_never_crosses_one_or_is_not_finite_is_refused():
     f = np.logspace(0, 9, 181)
     t, h = single_pole(f)
-    with pytest.raises(comp.loopgain.LoopGainError):
-        comp.figures_of(f, t * 1e9 / abs(t), h, 32, 31)
+    with pytest.raises(loopgain.LoopGainError):
+        loop.figures_of(f, t * 1e9 / abs(t), h, 32, 31)
     bad = t.copy()
     bad[5] = np.nan
-    with pytest.raises(comp.CellSpecError, match="not finite"):
-        comp.figures_of(f, bad, h, 32, 31)
+    with pytest.raises(specification.CellSpecError, match="not finite"):
+        loop.figures_of(f, bad, h, 32, 31)

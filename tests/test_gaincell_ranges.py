@@ -1,13 +1,12 @@
-"""The gain cell's operating ranges in the engine (weave_ladder/comp.py): the spec's keys, the
-cases, the misses, the binding case, the cap bisections, the copies' order and sizes.toml's
-sections; the ladder's input node below the tables' least V_DS (engine.input_node_v)."""
+"""The gain cell's operating ranges in the engine."""
 import math
 import tomllib
 from pathlib import Path
 
 import pytest
 
-from weave_ladder import comp, engine
+from weave_ladder.divider import engine
+from weave_ladder.gaincell import compensation, design, ranges, specification
 
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = ROOT / "specs" / "gaincell.toml"
@@ -18,7 +17,7 @@ def spec_data():
 
 
 def checked(data):
-    return comp.check_spec(data, "case")
+    return specification.check_spec(data, "case")
 
 
 # -- the spec's keys
@@ -40,7 +39,7 @@ def test_a_missing_range_key_is_named(key):
     for part in table.split("."):
         node = node[part]
     del node[name]
-    with pytest.raises(comp.CellSpecError, match=key.replace(".", r"\.")):
+    with pytest.raises(specification.CellSpecError, match=key.replace(".", r"\.")):
         checked(data)
 
 
@@ -48,21 +47,21 @@ def test_a_missing_range_key_is_named(key):
 def test_a_supply_range_not_around_the_nominal_is_refused(vdd):
     data = spec_data()
     data["ranges"]["vdd_v"] = vdd
-    with pytest.raises(comp.CellSpecError, match=r"ranges\.vdd_v"):
+    with pytest.raises(specification.CellSpecError, match=r"ranges\.vdd_v"):
         checked(data)
 
 
 def test_a_cap_crossing_at_a_typical_corner_is_refused():
     data = spec_data()
     data["ranges"]["cap_crossings"] = ["tt"]
-    with pytest.raises(comp.CellSpecError, match=r"ranges\.cap_crossings"):
+    with pytest.raises(specification.CellSpecError, match=r"ranges\.cap_crossings"):
         checked(data)
 
 
 def test_an_unknown_mixed_corner_is_refused():
     data = spec_data()
     data["ranges"]["mixed_corners"] = ["nokit_cold"]
-    with pytest.raises(comp.CellSpecError, match=r"ranges\.mixed_corners"):
+    with pytest.raises(specification.CellSpecError, match=r"ranges\.mixed_corners"):
         checked(data)
 
 
@@ -70,7 +69,7 @@ def test_an_unknown_mixed_corner_is_refused():
 def test_copy_lengths_out_of_order_or_range_are_refused(ls):
     data = spec_data()
     data["ota"]["copies"]["pmos_l_um"] = ls
-    with pytest.raises(comp.CellSpecError, match=r"ota\.copies\.pmos_l_um"):
+    with pytest.raises(specification.CellSpecError, match=r"ota\.copies\.pmos_l_um"):
         checked(data)
 
 
@@ -78,7 +77,7 @@ def test_copy_lengths_out_of_order_or_range_are_refused(ls):
 
 def test_every_combination_once():
     s = checked(spec_data())
-    cases = comp.range_cases(s)
+    cases = ranges.range_cases(s)
     names = [c["name"] for c in cases]
     assert len(names) == len(set(names))
     # 9 corners x 3 supplies x 3 ibias, and the 4 cap crossings again
@@ -99,7 +98,7 @@ TESTS = [("peaking_db", "max", 0.5), ("bw_mhz", "min", 1.0)]
                                             (math.nan, 1.0, ["peaking_db"])])
 def test_a_figure_just_past_its_target_is_a_miss(pk, bw, missed):
     rows = [{"name": "a", "peaking_db": pk, "bw_mhz": bw}]
-    assert [m[1] for m in comp.misses(rows, TESTS)] == missed
+    assert [m[1] for m in ranges.misses(rows, TESTS)] == missed
 
 
 @pytest.mark.parametrize("order", [0, 1])
@@ -107,14 +106,14 @@ def test_the_binding_case_of_unequal_values_in_either_order(order):
     rows = [{"name": "a", "peaking_db": 0.3, "bw_mhz": 1.5},
             {"name": "b", "peaking_db": 0.7, "bw_mhz": 1.1}]
     rows = rows if order == 0 else rows[::-1]
-    assert comp.binding(rows, "peaking_db", "max")["name"] == "b"
-    assert comp.binding(rows, "bw_mhz", "min")["name"] == "b"
+    assert ranges.binding(rows, "peaking_db", "max")["name"] == "b"
+    assert ranges.binding(rows, "bw_mhz", "min")["name"] == "b"
 
 
 def test_a_case_that_did_not_solve_binds():
     rows = [{"name": "a", "headroom_mv": 5.0}, {"name": "b", "headroom_mv": math.nan}]
-    assert comp.binding(rows, "headroom_mv", "min")["name"] == "b"
-    assert comp.binding(rows[::-1], "headroom_mv", "min")["name"] == "b"
+    assert ranges.binding(rows, "headroom_mv", "min")["name"] == "b"
+    assert ranges.binding(rows[::-1], "headroom_mv", "min")["name"] == "b"
 
 
 # -- the cap's bisections
@@ -124,24 +123,24 @@ SIDES = list(range(10, 31))
 
 @pytest.mark.parametrize("edge", [10, 11, 19, 30])
 def test_the_least_side_that_holds(edge):
-    assert comp.least_side(lambda s: s >= edge, SIDES) == edge
+    assert compensation.least_side(lambda s: s >= edge, SIDES) == edge
 
 
 def test_no_side_holds():
-    assert comp.least_side(lambda s: False, SIDES) is None
-    assert comp.most_side(lambda s: False, SIDES) is None
+    assert compensation.least_side(lambda s: False, SIDES) is None
+    assert compensation.most_side(lambda s: False, SIDES) is None
 
 
 @pytest.mark.parametrize("edge", [10, 20, 29, 30])
 def test_the_largest_side_that_holds(edge):
-    assert comp.most_side(lambda s: s <= edge, SIDES) == edge
+    assert compensation.most_side(lambda s: s <= edge, SIDES) == edge
 
 
 # -- the copies' order
 
 def test_the_copies_are_tried_least_area_first():
     s = checked(spec_data())
-    pairs = comp.copy_choices(s)
+    pairs = design.copy_choices(s)
     assert pairs[0] == (0.5, 0.5)
     areas = [ln ** 2 + lp ** 2 for ln, lp in pairs]
     assert areas == sorted(areas)
@@ -163,7 +162,7 @@ def _design(misses, lo, hi):
 
 def test_the_ranges_section_reads_as_toml():
     d = _design([("ss_hot_capbcs_1v08", "peaking_db", 0.8, "max", 0.5)], 24, 21)
-    data = tomllib.loads("\n".join(comp.ranges_text(d)))
+    data = tomllib.loads("\n".join(ranges.ranges_text(d)))
     assert data["copies"]["nmos_l_um"] == 1.0 and data["copies"]["meets"] is True
     assert data["ranges"]["cases"] == 1
     assert data["ranges"]["misses"] == {"peaking_db": 1, "bw_mhz": 0}
@@ -173,7 +172,7 @@ def test_the_ranges_section_reads_as_toml():
 
 def test_an_interval_with_no_side_says_so():
     d = _design([], None, 21)
-    data = tomllib.loads("\n".join(comp.ranges_text(d)))
+    data = tomllib.loads("\n".join(ranges.ranges_text(d)))
     assert data["ranges"]["interval"][0]["side_lo_um"] == -1
     assert data["ranges"]["interval"][0]["width"] == "none in loop.cap_side_um"
 
@@ -182,7 +181,7 @@ def test_an_interval_with_no_side_says_so():
 
 @pytest.fixture(scope="module")
 def divider():
-    return comp.divider_of(comp.load_spec(SPEC))
+    return specification.divider_of(specification.load_spec(SPEC))
 
 
 @pytest.mark.parametrize("corner, direction", [("ss_cold", -1), ("ff_cold", +1)])

@@ -1,4 +1,4 @@
-"""benches/gate_drive.py without ngspice: the rail netlist, the figures' reader and R_2R."""
+"""benches/gate_drive.py without ngspice."""
 import importlib.util
 import tomllib
 from pathlib import Path
@@ -30,7 +30,7 @@ def test_the_rail_netlist_moves_both_dividers_and_their_units():
     assert out.count("Vgate vgate 0 1") == 1
     assert out.index(".subckt wl_gaincell") < out.index("Vgate") < out.index("xcd1")
     assert out.count("w=2.615u l=2.25u") == 2 and "w=2.225u" not in out
-    # the bit drivers and the cell's own inverters keep their sizes
+    # bit drivers and inverters unchanged
     assert out.count("w=1u l=0.13u") == 2
 
 
@@ -51,12 +51,12 @@ def test_figures_read_the_ac_post():
 
 
 def test_r2r_at_the_nominal_supply_is_the_engines():
-    """A second calculation: R_2R of the gates-at-vdd option at tt and 1.2 V equals the one that
-    the dac6 engine wrote to designs/dac6/sizes.toml."""
+    """R_2R of the gates-at-vdd option at tt and 1.2 V is the one that the dac6 engine wrote
+    to designs/dac6/sizes.toml."""
     sizes = tomllib.loads((ROOT / "designs" / "dac6" / "sizes.toml").read_text())
     design = {"w_um": sizes["unit"]["w_um"], "l_um": sizes["unit"]["l_um"],
               "vref_v": sizes["vref"]["v"]}
     got = gate_drive.r2r_kohm(design, "tt", 1.2)
     assert got == pytest.approx(sizes["engine"]["r2r_kohm_tt"], rel=1e-4)
-    # the gate drive sets R: at 1.08 V it is higher, at 1.32 V lower
+    # higher at 1.08 V, lower at 1.32 V
     assert gate_drive.r2r_kohm(design, "tt", 1.08) > got > gate_drive.r2r_kohm(design, "tt", 1.32)

@@ -1,14 +1,14 @@
-"""The DAC's layout generator: every pin labelled on metal in the top cell, everything on the
-kit's 5 nm grid, the placement point-symmetric, and the same GDS from the same sizes."""
+"""Tests of dac6's layout generator."""
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from weave_ladder import kit, ladder
-from weave_ladder.layout import ladder as placement
-from weave_ladder.layout import top
-from weave_ladder.sizes import load_sizes
+from weave_ladder.common import kit
+from weave_ladder.common.sizes import load_sizes
+from weave_ladder.divider import ladder
+from weave_ladder.divider import layout as divider_layout
+from weave_ladder.divider import placement
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZES = load_sizes(ROOT / "designs" / "dac6" / "sizes.toml")
@@ -16,7 +16,7 @@ SIZES = load_sizes(ROOT / "designs" / "dac6" / "sizes.toml")
 
 @pytest.fixture(scope="module")
 def layout():
-    return top.build_layout(SIZES)
+    return divider_layout.build_layout(SIZES)
 
 
 def test_pins_labelled_on_metal(layout):
@@ -24,25 +24,26 @@ def test_pins_labelled_on_metal(layout):
     assert cell.name == "wl_dac6"
     found = {}
     for metal in ("Metal1", "Metal2", "Metal3", "Metal4"):
-        text_li = layout.layer(*kit.layer(f"{metal}.text"))
-        metal_region = db.Region(cell.begin_shapes_rec(layout.layer(*kit.layer(f"{metal}.drawing"))))
-        for shape in cell.shapes(text_li).each():
-            t = shape.text
-            probe = db.Region(db.Box(t.x - 1, t.y - 1, t.x + 1, t.y + 1))
-            assert not (probe & metal_region).is_empty(), f"label {t.string} is not on {metal}"
-            found[t.string] = metal
+        text_layer = layout.layer(*kit.layer(f"{metal}.text"))
+        drawing = layout.layer(*kit.layer(f"{metal}.drawing"))
+        metal_region = db.Region(cell.begin_shapes_rec(drawing))
+        for shape in cell.shapes(text_layer).each():
+            text = shape.text
+            probe = db.Region(db.Box(text.x - 1, text.y - 1, text.x + 1, text.y + 1))
+            assert not (probe & metal_region).is_empty(), f"label {text.string} is not on {metal}"
+            found[text.string] = metal
     assert sorted(found) == sorted(ladder.pins(SIZES))
 
 
 def test_on_grid(layout):
     cell = layout.top_cell()
-    for li in layout.layer_indexes():
-        for it in cell.begin_shapes_rec(li).each():
-            if it.shape().is_text():
+    for layer in layout.layer_indexes():
+        for item in cell.begin_shapes_rec(layer).each():
+            if item.shape().is_text():
                 continue
-            box = it.shape().bbox().transformed(it.trans())
-            for v in (box.left, box.right, box.bottom, box.top):
-                assert v % 5 == 0, f"{layout.get_info(li)} off grid at {box}"
+            box = item.shape().bbox().transformed(item.trans())
+            for edge in (box.left, box.right, box.bottom, box.top):
+                assert edge % 5 == 0, f"{layout.get_info(layer)} off grid at {box}"
 
 
 def test_placement_point_symmetric():
@@ -57,20 +58,21 @@ def test_placement_point_symmetric():
 
 
 def test_same_gds_twice():
-    assert top.gds_bytes(SIZES) == top.gds_bytes(SIZES)
+    assert divider_layout.gds_bytes(SIZES) == divider_layout.gds_bytes(SIZES)
 
 
 def test_builds_side_by_side(tmp_path):
-    """Four layout builds at once (as signoff builds its fault copies): the kit's PCell library
-    writes preprocessed modules into the temporary folder, so each process needs its own, or a
-    build dies on a file another one deleted."""
+    """Four layout builds at once, as signoff builds its fault copies.
+
+    The kit's PCell library writes preprocessed modules into the temporary folder, so each
+    process needs its own, or a build dies on a file another one deleted."""
     import subprocess
     import sys
-    procs = [subprocess.Popen([sys.executable, "-m", "weave_ladder.cli", "layout", "dac6",
-                               "--out", str(tmp_path / str(i))], cwd=ROOT,
-                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-             for i in range(4)]
-    outs = [p.communicate()[0] for p in procs]
-    assert [p.returncode for p in procs] == [0] * 4, outs
+    runs = [subprocess.Popen([sys.executable, "-m", "weave_ladder.cli", "layout", "dac6",
+                              "--out", str(tmp_path / str(i))], cwd=ROOT,
+                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+            for i in range(4)]
+    outputs = [run.communicate()[0] for run in runs]
+    assert [run.returncode for run in runs] == [0] * 4, outputs
     first = (tmp_path / "0" / "wl_dac6.gds").read_bytes()
     assert all((tmp_path / str(i) / "wl_dac6.gds").read_bytes() == first for i in range(4))

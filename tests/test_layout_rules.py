@@ -1,5 +1,4 @@
-"""The layout rules check (weave_ladder/checks/rules.py): end dummies, the p+ guard ring and
-the n+ ring, on small cases made here and on the real dac6 layout."""
+"""The layout rules check on small cases and on the dac6 layout."""
 from pathlib import Path
 
 import klayout.db as db
@@ -7,8 +6,8 @@ import pytest
 
 from weave_ladder.checks import rules
 from weave_ladder.checks.extract import CheckError, extract
-from weave_ladder.layout import top
-from weave_ladder.sizes import load_sizes
+from weave_ladder.common.sizes import load_sizes
+from weave_ladder.divider import layout as divider_layout
 
 from tiny_gds import mos, new_layout
 
@@ -156,13 +155,13 @@ def test_ladder_units_l_tolerance(tmp_path, unit_l_um, found):
 @pytest.fixture(scope="module")
 def gds(tmp_path_factory):
     path = tmp_path_factory.mktemp("gds") / "wl_dac6.gds"
-    path.write_bytes(top.gds_bytes(SIZES))
+    path.write_bytes(divider_layout.gds_bytes(SIZES))
     return path
 
 
 def _without_layer(gds, tmp_path, name):
     """A copy of the GDS with one of the kit's drawn layers cleared."""
-    from weave_ladder import kit
+    from weave_ladder.common import kit
     layout = db.Layout()
     layout.read(str(gds))
     ln, dt = kit.layer(f"{name}.drawing")
@@ -173,8 +172,8 @@ def _without_layer(gds, tmp_path, name):
 
 
 def test_nwell_cleared_is_no_pass(gds, tmp_path, capsys):
-    """With its NWell layer cleared no PMOS is recognised; the design has 24 PMOS, so the
-    nwell_ring rule has nothing to judge and fails (it printed PASS before)."""
+    """With the NWell layer cleared no PMOS is recognised. The design has 24 PMOS, so the
+    nwell_ring rule has nothing to judge and fails."""
     bad = _without_layer(gds, tmp_path, "NWell")
     _units, faults = rules.check(bad, "wl_dac6", SIZES["unit"]["l_um"], pmos_in_design=24)
     assert [f for f in faults if f.startswith("nwell_ring:")] == [

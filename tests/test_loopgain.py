@@ -1,34 +1,28 @@
-"""Loop gain by Middlebrook's double injection (weave_ladder/loopgain.py): a two-pole loop of
-ideal elements in ngspice against its closed form, and the functions on synthetic sweeps and
-files, with their refusals.
-
-The loop (LOOP below), cut at the break r | f: the forward side f has rin to ground and drives
-a VCCS gm into R1 || C1 (node a, v_a = -gm Z1 v_f), a unity buffer, R2 into C2 (node c), a
-unity buffer and ro to the return side r. Its return ratio, computed in this docstring:
-
-    T(f) = T0 / ((1 + j f/p1)(1 + j f/p2)),  T0 = gm R1 k,  k = rin / (rin + ro),
-    p1 = 1 / (2 pi R1 C1),  p2 = 1 / (2 pi R2 C2).
-
-|T(fc)| = 1 gives, with x = fc^2, x^2 / (p1 p2)^2 + x (1/p1^2 + 1/p2^2) + 1 - T0^2 = 0, and
-PM = 180 - atan(fc/p1) - atan(fc/p2) deg. With R1 = 1 Mohm, C1 = C2 = 130 pF, R2 = 1 kohm
-and T0 = 1000: p1 = 1.224 kHz, p2 = 1.224 MHz, fc = 962.5 kHz, PM = 51.90 deg.
-Voltage injection alone reads T_v = T/k + ro/rin, current injection alone
-T_i = (T/k + 1) rin/ro (the module's derivation).
-"""
+"""Loop gain by double injection against a two-pole loop's closed form, and its refusals."""
 import cmath
 import math
 
 import numpy as np
 import pytest
 
-from weave_ladder import loopgain, spice
-from weave_ladder.loopgain import LoopGainError
+from weave_ladder.common import loopgain, spice
+from weave_ladder.common.loopgain import LoopGainError
 
 R1_OHM, C1_F, R2_OHM, C2_F = 1e6, 130e-12, 1e3, 130e-12
 F_START_HZ, F_STOP_HZ, POINTS_PER_DECADE = 10.0, 1e8, 20
-TOL_MAG = 0.01        # relative, on |T| and on the crossover frequency
+TOL_MAG = 0.01
 TOL_PM_DEG = 0.5
 
+# The loop, cut at the break r | f, has rin to ground at f, a VCCS gm into R1 || C1, a unity
+# buffer, R2 into C2, a unity buffer and ro to r. By hand, with k = rin / (rin + ro),
+#
+#     T(f) = T0 / ((1 + j f/p1)(1 + j f/p2)),  T0 = gm R1 k,
+#     p1 = 1 / (2 pi R1 C1),  p2 = 1 / (2 pi R2 C2).
+#
+# |T(fc)| = 1 gives, with x = fc^2, x^2 / (p1 p2)^2 + x (1/p1^2 + 1/p2^2) + 1 - T0^2 = 0, and
+# PM = 180 - atan(fc/p1) - atan(fc/p2) deg. With T0 = 1000 that is p1 = 1.224 kHz,
+# p2 = 1.224 MHz, fc = 962.5 kHz and PM = 51.90 deg. Either injection alone reads
+# T_v = T/k + ro/rin and T_i = (T/k + 1) rin/ro (see loopgain.parse).
 LOOP = f"""\
 .subckt loop r f gm=1m ro=10 rin=10meg
 * forward side f: rin, then a VCCS into R1 || C1, a buffer, R2 C2, a buffer, ro to r
@@ -43,10 +37,10 @@ E2 d 0 c 0 1
 Ro d r {{ro}}
 .ends loop"""
 
-# name: (gm_s, ro_ohm, rin_ohm), each with T0 = gm R1 rin / (rin + ro) = 1000
+# (gm_s, ro_ohm, rin_ohm), each with T0 = 1000
 CASES = {
-    "near_ideal": (1e-3, 10.0, 10e6),      # ro << rin: voltage injection alone is right
-    "both_finite": (1.25e-3, 5e3, 20e3),   # ro/rin = 0.25: voltage injection alone is not
+    "near_ideal": (1e-3, 10.0, 10e6),      # ro << rin, voltage injection alone is right
+    "both_finite": (1.25e-3, 5e3, 20e3),   # ro/rin = 0.25, voltage injection alone is not
 }
 
 
@@ -59,7 +53,7 @@ def closed_t(f_hz, gm_s, ro_ohm, rin_ohm):
 
 
 def closed_crossover(gm_s, ro_ohm, rin_ohm):
-    """(fc_hz, pm_deg) from the docstring's quadratic."""
+    """(fc_hz, pm_deg) from the quadratic above."""
     p1 = 1 / (2 * math.pi * R1_OHM * C1_F)
     p2 = 1 / (2 * math.pi * R2_OHM * C2_F)
     t0 = gm_s * R1_OHM * rin_ohm / (rin_ohm + ro_ohm)
@@ -93,7 +87,7 @@ def rel(a, b):
     return abs(a - b) / abs(b)
 
 
-# --- ngspice against the closed form ----------------------------------------------------------
+# ngspice against the closed form
 
 def test_deck_runs_one_ac_analysis():
     elements, control = loopgain.deck_lines("fv", "rv", "fi", "ri", 10, 1e8)
@@ -149,7 +143,7 @@ def test_voltage_injection_alone_is_right_only_at_a_near_ideal_break(sims):
         loopgain.crossover_hz(f_hz, ti)
 
 
-# --- return_ratio -----------------------------------------------------------------------------
+# return ratio
 
 def test_return_ratio_recovers_t_for_any_side_impedances():
     f_hz = np.logspace(1, 8, 71)
@@ -180,7 +174,7 @@ def test_return_ratio_refuses(tv, ti):
         loopgain.return_ratio(tv, ti)
 
 
-# --- phase, crossover, phase margin -----------------------------------------------------------
+# phase, crossover, phase margin
 
 def integrator(f_hz, fu_hz):
     return fu_hz / (1j * np.asarray(f_hz))
@@ -282,7 +276,7 @@ def test_phase_margin_is_at_the_first_crossing(phases):
     assert loopgain.phase_margin_deg(f_hz, t) == pytest.approx(expected, abs=1e-9)
 
 
-# --- at_hz ------------------------------------------------------------------------------------
+# interpolation
 
 def test_at_hz_interpolates_in_log_f_and_refuses_outside():
     f_hz = np.logspace(1, 7, 121)
@@ -324,7 +318,7 @@ def test_sweep_refusals(f_hz, t):
         loopgain.at_hz(f_hz, t, 2e3)
 
 
-# --- parse ------------------------------------------------------------------------------------
+# data file
 
 def data_text(f_hz, vr, vf, ir, i_f, header=None, end=True):
     """A data file as deck_lines' wrdata and end line write it."""
@@ -414,7 +408,7 @@ def test_parse_reads_its_own_prefix_only(tmp_path):
         loopgain.parse(path, prefix="lg2")
 
 
-# --- deck_lines refusals ----------------------------------------------------------------------
+# deck refusals
 
 @pytest.mark.parametrize("args, kw", [
     (("fv", "fv", "fi", "ri", 10, 1e8), {}),          # a node twice

@@ -1,13 +1,13 @@
-"""The cell's xschem netlist is a subcircuit (design review DR-01) whose pins are in the
-symbol's order, and it holds the ladder and drivers that weave_ladder.ladder lists."""
+"""wl_dac6's netlist: a subcircuit in the symbol's pin order (DR-01) holding the ladder's list."""
 import re
 from pathlib import Path
 
 import pytest
 
-from weave_ladder import ladder
-from weave_ladder.schematic import xschem
-from weave_ladder.sizes import load_sizes
+from weave_ladder.common.sizes import load_sizes
+from weave_ladder.common.xschem import um
+from weave_ladder.divider import ladder
+from weave_ladder.divider import schematic
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZES = load_sizes(ROOT / "designs" / "dac6" / "sizes.toml")
@@ -29,9 +29,9 @@ def symbol_pins(sym_text):
 
 @pytest.fixture(scope="module")
 def netlist(tmp_path_factory):
-    """The cell netlisted as the Makefile does; returns (netlist text, symbol text)."""
+    """(netlist text, symbol text) of the cell netlisted as the Makefile does."""
     work = tmp_path_factory.mktemp("xschem")
-    path = xschem.netlist_cell(SIZES, "dac6", work)
+    path = schematic.netlist_cell(SIZES, "dac6", work)
     return path.read_text(), (work / "cells" / "wl_dac6.sym").read_text()
 
 
@@ -55,8 +55,8 @@ def test_devices_match_the_device_list(netlist):
             got[f[0][1:]] = (f[1], f[2], f[3], f[4], f[5], params["w"], params["l"], params["m"])
     want = {}
     for d in ladder.ladder_elements(SIZES) + ladder.driver_devices(SIZES):
-        want[d.name] = (d.drain, d.gate, d.source, d.bulk, d.model, xschem._um(d.w_um),
-                        xschem._um(d.l_um), str(d.units))
+        want[d.name] = (d.drain, d.gate, d.source, d.bulk, d.model, um(d.w_um), um(d.l_um),
+                        str(d.units))
     assert got == want
 
 

@@ -1,6 +1,4 @@
-"""weave_ladder/checks/netlist.py: a netlist with a missing symbol or an unknown subcircuit fails
-the build (xschem itself exits 0 on both), and a designer's own bench drawn in a folder of its
-own with the committed wl_dac6.sym netlists and finds the cell (issue 8, items 2 and 10)."""
+"""The netlist check, and a designer's own bench netlisted and simulated by hand."""
 import os
 import shutil
 import subprocess
@@ -9,8 +7,8 @@ from pathlib import Path
 
 import pytest
 
-from weave_ladder import spice
-from weave_ladder.checks import netlist as nl
+from weave_ladder.checks import netlist
+from weave_ladder.common import spice
 
 ROOT = Path(__file__).resolve().parents[1]
 USER_BENCH = ROOT / "tests" / "cases" / "user_bench" / "dac6_user.sch"
@@ -28,64 +26,65 @@ XM1 out vdd in vss sg13_lv_nmos w=3.125u l=4u ng=1
 
 
 def test_good_netlist_passes():
-    assert nl.faults(GOOD, kit_names=KIT) == []
+    assert netlist.faults(GOOD, kit_names=KIT) == []
 
 
 def test_missing_symbol_fails():
     text = GOOD.replace("xdut vdd GND in out wl_dac6", "xdut - wl_dac6 IS MISSING")
-    found = nl.faults(text, kit_names=KIT)
+    found = netlist.faults(text, kit_names=KIT)
     assert len(found) == 1 and "line 2" in found[0] and "no symbol" in found[0]
 
 
 def test_unknown_subcircuit_fails_and_known_one_passes():
     text = GOOD.replace(".subckt wl_dac6 vdd vss in out", ".subckt wl_dac7 vdd vss in out")
-    found = nl.faults(text, kit_names=KIT)
+    found = netlist.faults(text, kit_names=KIT)
     assert len(found) == 1 and "wl_dac6" in found[0] and "defined nowhere" in found[0]
-    assert nl.faults(text, known={"WL_DAC6"}, kit_names=KIT) == []
+    assert netlist.faults(text, known={"WL_DAC6"}, kit_names=KIT) == []
 
 
 def test_unknown_kit_model_fails():
     text = GOOD.replace("sg13_lv_nmos", "nokit_nmos")
-    assert any("nokit_nmos" in f for f in nl.faults(text, kit_names=KIT))
+    assert any("nokit_nmos" in f for f in netlist.faults(text, kit_names=KIT))
 
 
 def test_continuation_line_keeps_the_subcircuit_name():
     """A '+' line is part of the X line before it: the subcircuit is still sg13_lv_nmos."""
-    assert nl.instance_subckt("XM1 out vdd in vss sg13_lv_nmos w=1u l=1u m=2") == "sg13_lv_nmos"
-    assert [l for _, l in nl.logical_lines(GOOD) if l.startswith("XM1")][0].endswith("m=2")
+    line = "XM1 out vdd in vss sg13_lv_nmos w=1u l=1u m=2"
+    assert netlist.instance_subckt(line) == "sg13_lv_nmos"
+    assert [l for _, l in netlist.logical_lines(GOOD) if l.startswith("XM1")][0].endswith("m=2")
 
 
 def test_cell_must_be_defined():
-    assert nl.faults(GOOD, cell="wl_dac6", kit_names=KIT) == []
-    assert nl.faults(GOOD, cell="wl_gaincell", kit_names=KIT) == \
+    assert netlist.faults(GOOD, cell="wl_dac6", kit_names=KIT) == []
+    assert netlist.faults(GOOD, cell="wl_gaincell", kit_names=KIT) == \
         ["no .subckt wl_gaincell in the netlist"]
 
 
 def test_instance_without_subcircuit_fails():
-    assert "without a subcircuit" in nl.faults("x1\n", kit_names=KIT)[0]
+    assert "without a subcircuit" in netlist.faults("x1\n", kit_names=KIT)[0]
 
 
 def test_empty_and_missing_files_fail(tmp_path):
     empty = tmp_path / "empty.spice"
     empty.write_text("\n \n")
-    assert nl.check_file(empty) == ["the netlist is empty"]
-    with pytest.raises(nl.NetlistError, match="no netlist"):
-        nl.check_file(tmp_path / "none.spice")
+    assert netlist.check_file(empty) == ["the netlist is empty"]
+    with pytest.raises(netlist.NetlistError, match="no netlist"):
+        netlist.check_file(tmp_path / "none.spice")
     good = tmp_path / "good.spice"
     good.write_text(GOOD)
-    with pytest.raises(nl.NetlistError, match="--known"):
-        nl.check_file(good, known_files=[tmp_path / "none.spice"])
+    with pytest.raises(netlist.NetlistError, match="--known"):
+        netlist.check_file(good, known_files=[tmp_path / "none.spice"])
 
 
 def test_kit_subcircuits_read_from_the_kit():
-    names = nl.kit_subckts()
+    names = netlist.kit_subckts()
     assert {"sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim"} <= names
 
 
 def test_main_exit_codes(tmp_path, capsys):
     bad = tmp_path / "bad.spice"
     bad.write_text("xdut - wl_dac6 IS MISSING\n")
-    assert nl.main([str(bad)]) == 1
+    assert netlist.main([str(bad)]) == 1
     out = capsys.readouterr().out.strip().splitlines()
     assert len(out) == 1 and out[0].startswith("FAIL")
 
@@ -116,32 +115,31 @@ def user_folder(tmp_path):
 
 
 def test_user_bench_finds_the_cell_under_another_pdk(user_folder):
-    """This machine's shell sets PDK to another kit's name; the project's xschemrc sets
-    ihp-sg13g2 itself, so the committed wl_dac6 is found and netlisted."""
+    """PDK names another kit in the shell, and the project's xschemrc sets ihp-sg13g2 itself,
+    so the committed wl_dac6 is found and netlisted."""
     run, path = _xschem(user_folder / USER_BENCH.name, user_folder, "sky130A")
     assert run.returncode == 0, run.stderr
     text = path.read_text()
     assert "IS MISSING" not in text
     assert ".subckt wl_dac6 vdd vss in out dump b[5] b[4] b[3] b[2] b[1] b[0]" in text
-    assert nl.check_file(path) == []
+    assert netlist.check_file(path) == []
 
 
 def test_user_bench_without_the_cell_fails_the_check(user_folder, tmp_path):
-    """With the project's cell folder replaced by an empty one, xschem still exits 0 but writes
-    'IS MISSING'; the check fails it."""
+    """With an empty cell folder xschem still exits 0 but writes 'IS MISSING', which the check
+    fails."""
     empty = tmp_path / "no_cells"
     empty.mkdir()
     run, path = _xschem(user_folder / USER_BENCH.name, user_folder, "sky130A", empty)
     assert run.returncode == 0
     assert "IS MISSING" in path.read_text()
-    found = nl.check_file(path)
+    found = netlist.check_file(path)
     assert found and "no symbol" in found[0]
 
 
 def test_user_bench_simulates_as_the_readme_says(user_folder):
-    """The netlisted user bench in ngspice with the kit's .spiceinit and PDK=ihp-sg13g2
-    (the README's recipe): code 41 of 8 uA gives 41/64 x 8 = 5.125 uA, plus the gate
-    leakage offset of a few nA (design review DR-11): within 0.5 %."""
+    """The README's recipe: code 41 of 8 uA gives 41/64 x 8 = 5.125 uA within 0.5 %, which
+    covers the gate leakage offset of a few nA (design review DR-11)."""
     run, path = _xschem(user_folder / USER_BENCH.name, user_folder, "sky130A")
     assert run.returncode == 0
     shutil.copy(spice.kit.kit_root() / "libs.tech" / "ngspice" / ".spiceinit",

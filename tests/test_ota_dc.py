@@ -1,6 +1,4 @@
-"""The ota_dc bench of wl_ota (xschem bench from weave_ladder/schematic/ota.py, figures by
-weave_ladder/otabench.py and benches/ota_dc.py): the range edge and copy ratio on synthetic
-data, the refusals of garbled data files, and one run at tt on the design's sizes."""
+"""The ota_dc bench of wl_ota, on synthetic data and in one run at tt."""
 import math
 import subprocess
 import sys
@@ -9,9 +7,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from weave_ladder import otabench
-from weave_ladder.otabench import BenchError
-from weave_ladder.schematic import ota
+from weave_ladder.ota import bench
+from weave_ladder.ota import schematic
+from weave_ladder.ota.bench import BenchError
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -19,9 +17,9 @@ ROOT = Path(__file__).resolve().parents[1]
 def test_range_edge_is_interpolated_between_the_points_either_side():
     rows = np.array([[0, 0.450, 0, 0], [1e-6, 0.451, 0, 0], [2e-6, 0.481, 0, 0],
                      [3e-6, 0.520, 0, 0]])
-    assert otabench.range_edge_ua(rows, 0.450) == pytest.approx(1.0 + 19 / 30, rel=1e-9)
+    assert bench.range_edge_ua(rows, 0.450) == pytest.approx(1.0 + 19 / 30, rel=1e-9)
     with pytest.raises(BenchError, match="no range edge"):
-        otabench.range_edge_ua(rows[:2], 0.450)
+        bench.range_edge_ua(rows[:2], 0.450)
 
 
 def range_text(pos_rows, neg_rows):
@@ -47,12 +45,12 @@ NEG = [[0, 0.45, 0, 0], [-1e-5, 0.44, -1e-5, -1e-5], [-2e-5, 0.40, -1.2e-5, -2e-
 def test_range_file_refusals(tmp_path, edit, match):
     path = tmp_path / "range.txt"
     path.write_text(range_text(POS, NEG))
-    ranges = otabench.parse_range(path)
-    assert otabench.range_edge_ua(ranges[1], 0.45) == pytest.approx(12.5, rel=1e-9)
-    assert otabench.range_edge_ua(ranges[-1], 0.45) == pytest.approx(-12.5, rel=1e-9)
+    ranges = bench.parse_range(path)
+    assert bench.range_edge_ua(ranges[1], 0.45) == pytest.approx(12.5, rel=1e-9)
+    assert bench.range_edge_ua(ranges[-1], 0.45) == pytest.approx(-12.5, rel=1e-9)
     path.write_text(edit(range_text(POS, NEG)))
     with pytest.raises(BenchError, match=match):
-        otabench.parse_range(path)
+        bench.parse_range(path)
 
 
 def test_sweep_file_must_end_with_its_count(tmp_path):
@@ -60,23 +58,23 @@ def test_sweep_file_must_end_with_its_count(tmp_path):
     rows = [f" {i * 1e-6:.6e} 0.45 {i * 1e-6:.6e} {i * 1e-6:.6e}" for i in range(-2, 3)]
     path.write_text(" i-sweep vx_v ifb_a iout_a\n" + "\n".join(rows) +
                     "\n* end of ota_dc sweep: 5 points\n")
-    assert len(otabench.parse_sweep(path, 5)[0]) == 5
+    assert len(bench.parse_sweep(path, 5)[0]) == 5
     with pytest.raises(BenchError, match="121 expected"):
-        otabench.parse_sweep(path, 121)
+        bench.parse_sweep(path, 121)
     path.write_text(" i-sweep vx_v ifb_a iout_a\n" + "\n".join(rows[:3]) +
                     "\n* end of ota_dc sweep: 5 points\n")
     with pytest.raises(BenchError, match="cut short"):
-        otabench.parse_sweep(path)
+        bench.parse_sweep(path)
 
 
 def test_values_refuse_a_missing_or_garbled_line():
     names = ["idd_a", "vx_v"]
-    assert otabench.parse_values(["* c", "idd_a = 4e-5", "vx_v = 0.45"], names) == \
+    assert bench.parse_values(["* c", "idd_a = 4e-5", "vx_v = 0.45"], names) == \
         {"idd_a": 4e-5, "vx_v": 0.45}
     for lines in (["idd_a = 4e-5"], ["idd_a = 4e-5", "vx_v = inf"], ["idd_a = 4e-5",
                   "vx_v 0.45"], ["idd_a = 4e-5", "vx_v = 0.45", "vx_v = 0.45"]):
         with pytest.raises(BenchError):
-            otabench.parse_values(lines, names)
+            bench.parse_values(lines, names)
 
 
 def test_post_script_fails_on_a_folder_without_data(tmp_path):
@@ -86,9 +84,9 @@ def test_post_script_fails_on_a_folder_without_data(tmp_path):
 
 
 def test_one_run_at_tt(tmp_path):
-    sizes = ota.load(ROOT / "designs" / "gaincell" / "sizes.toml")
-    made = ota.netlist_views(sizes, tmp_path / "views")
-    fig = otabench.run_dc("tt", tmp_path, made["dc"], sizes)
+    sizes = schematic.load(ROOT / "designs" / "gaincell" / "sizes.toml")
+    made = schematic.netlist_views(sizes, tmp_path / "views")
+    fig = bench.run_dc("tt", tmp_path, made["dc"], sizes)
     assert 10 < fig["idd_ua"] < 100
     iq = [v for k, v in fig.items() if k.startswith("iq_")]
     assert len(iq) == 4 and all(0.5 < v < 50 for v in iq)
@@ -100,4 +98,4 @@ def test_one_run_at_tt(tmp_path):
     run = subprocess.run([sys.executable, str(ROOT / "benches" / "ota_dc.py"),
                           str(tmp_path / "dc_tt")], capture_output=True, text=True)
     assert run.returncode == 0
-    assert run.stdout.splitlines() == otabench.format_figures(fig)
+    assert run.stdout.splitlines() == bench.format_figures(fig)

@@ -1,17 +1,16 @@
-"""The loop bench of the gain cell (weave_ladder/otabench.py): its reading of the per-code data
-files on synthetic data of known figures, its refusals (a missing code, a value that is not
-finite, a garbled or cut-short file, a code list with a gap), and one run at tt of the whole
-bench on the transconductor and wl_dac6 netlisted here from the design's sizes."""
+"""The transconductor's loop bench: its data reading, its refusals and one run at tt."""
 import math
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from weave_ladder import loopgain, otabench
-from weave_ladder.otabench import BenchError
-from weave_ladder.schematic import ota, xschem
-from weave_ladder.sizes import load_sizes
+from weave_ladder.common import loopgain
+from weave_ladder.common.sizes import load_sizes
+from weave_ladder.divider import schematic as divider_schematic
+from weave_ladder.ota import bench
+from weave_ladder.ota import schematic as ota_schematic
+from weave_ladder.ota.bench import BenchError
 
 ROOT = Path(__file__).resolve().parents[1]
 CODES = [48, 49, 50]
@@ -42,14 +41,14 @@ def write_code(folder, code):
         ["frequency"] + loopgain.columns(), rows, loopgain.END_LINE.format(len(rows))))
     h = -(code / (63 - code)) / (1 + 1j * F_HZ / BW_HZ)
     (folder / f"cl_d{code}.txt").write_text(columns_text(
-        otabench.CL_COLUMNS, [[f, z.real, z.imag] for f, z in zip(F_HZ, h)],
-        otabench.CL_END.format(len(F_HZ))))
+        bench.CL_COLUMNS, [[f, z.real, z.imag] for f, z in zip(F_HZ, h)],
+        bench.CL_END.format(len(F_HZ))))
 
 
-def write_supply(folder, code=otabench.BW_CODE):
+def write_supply(folder, code=bench.BW_CODE):
     (folder / f"ps_d{code}.txt").write_text(columns_text(
-        otabench.PS_COLUMNS, [[f, PSR_A_PER_V, 0.0] for f in F_HZ],
-        otabench.PS_END.format(len(F_HZ))))
+        bench.PS_COLUMNS, [[f, PSR_A_PER_V, 0.0] for f in F_HZ],
+        bench.PS_END.format(len(F_HZ))))
 
 
 @pytest.fixture
@@ -61,7 +60,7 @@ def good(tmp_path):
 
 
 def test_synthetic_data_give_their_figures(good):
-    fig = otabench.loop_figures(*otabench.read_loop(good, CODES))
+    fig = bench.loop_figures(*bench.read_loop(good, CODES))
     assert fig["t10k_d50"] == pytest.approx(abs(t_of(1e4)), rel=1e-3)
     assert fig["t10k_phase_deg_d50"] == pytest.approx(-math.degrees(math.atan(10)), abs=0.1)
     assert fig["tdc_d49"] == pytest.approx(abs(t_of(1.0)), rel=1e-6)
@@ -80,25 +79,25 @@ def test_synthetic_data_give_their_figures(good):
 def test_a_missing_code_is_refused(good):
     (good / "cl_d49.txt").unlink()
     with pytest.raises(BenchError, match="no data file"):
-        otabench.read_loop(good, CODES)
+        bench.read_loop(good, CODES)
 
 
 def test_a_missing_loop_gain_file_is_refused(good):
     (good / "lg_d48.txt").unlink()
     with pytest.raises(BenchError, match="code 48"):
-        otabench.read_loop(good, CODES)
+        bench.read_loop(good, CODES)
 
 
 def test_a_missing_supply_file_is_refused(good):
     (good / "ps_d50.txt").unlink()
     with pytest.raises(BenchError, match="no data file"):
-        otabench.read_loop(good, CODES)
+        bench.read_loop(good, CODES)
 
 
 def test_data_of_a_code_not_asked_for_is_refused(good):
     write_code(good, 47)
     with pytest.raises(BenchError, match="did not ask"):
-        otabench.read_loop(good, CODES)
+        bench.read_loop(good, CODES)
 
 
 def garble(path, kind):
@@ -125,7 +124,7 @@ def test_a_garbled_file_is_refused(good, name, kind):
         kind = "nan"
     garble(good / name, kind)
     with pytest.raises(BenchError):
-        otabench.read_loop(good, CODES)
+        bench.read_loop(good, CODES)
 
 
 def test_another_frequency_grid_is_refused(good):
@@ -133,38 +132,38 @@ def test_another_frequency_grid_is_refused(good):
                                                       "1.100000000000000e+00 ", 1)
     (good / "cl_d49.txt").write_text(text)
     with pytest.raises(BenchError, match="frequencies"):
-        otabench.read_loop(good, CODES)
+        bench.read_loop(good, CODES)
 
 
 @pytest.mark.parametrize("codes", [[48, 50], [13, 14, 16, 50], [50, 49], [], [49, 50, 50],
                                    [0, 1], [62, 63], [48.0, 49.0, 50.0], [46, 47, 48]])
 def test_a_code_list_with_a_gap_or_out_of_range_is_refused(good, codes):
     with pytest.raises(BenchError):
-        otabench.check_codes(codes)
+        bench.check_codes(codes)
     with pytest.raises(BenchError):
-        otabench.read_loop(good, codes)
+        bench.read_loop(good, codes)
 
 
 def test_nodeset_lines_from_wrnodev(tmp_path):
     path = tmp_path / "nodes.txt"
     path.write_text("* Intermediate Transient Solution\n.ic v(vdd) = 1.2\n"
                     ".ic v(xota_v.n1) = 0.61234\n")
-    assert otabench.nodeset_lines(path) == [".nodeset v(vdd) = 1.2",
+    assert bench.nodeset_lines(path) == [".nodeset v(vdd) = 1.2",
                                             ".nodeset v(xota_v.n1) = 0.61234"]
     for bad in (".ic v(vdd) = nan\n", "v(vdd) = 1\n", "* nothing\n"):
         path.write_text(bad)
         with pytest.raises(BenchError):
-            otabench.nodeset_lines(path)
+            bench.nodeset_lines(path)
 
 
 def test_loop_deck_alters_both_ladders_and_runs_one_ac_a_code(tmp_path):
     dac = tmp_path / "wl_dac6.spice"
     dac.write_text(".subckt wl_dac6 vdd vss in out dump b[5] b[4] b[3] b[2] b[1] b[0]\n.ends\n")
     amp = tmp_path / "wl_ota.spice"
-    amp.write_text(".subckt wl_ota " + " ".join(ota.PINS) + "\n.ends\n")
-    sizes = ota.load(ROOT / "tests" / "cases" / "ota" / "placeholder_sizes.toml")
-    deck = otabench.loop_deck("tt", otabench.CODES, dac, amp, sizes)
-    assert deck.splitlines()[0].startswith("* Generated by `python3 -m weave_ladder.otabench")
+    amp.write_text(".subckt wl_ota " + " ".join(ota_schematic.PINS) + "\n.ends\n")
+    sizes = ota_schematic.load(ROOT / "tests" / "cases" / "ota" / "placeholder_sizes.toml")
+    deck = bench.loop_deck("tt", bench.CODES, dac, amp, sizes)
+    assert deck.splitlines()[0].startswith("* Generated by `weave-ladder ota-bench loop`")
     loop = deck[deck.index("while code"):deck.index("\nend\n")]
     assert [l.split()[0] for l in loop.splitlines()].count("ac") == 2   # one, and psr at 50
     assert "alter vb2_0 dc = const.vdd_v * (1 - const.bit0)" in loop
@@ -174,7 +173,7 @@ def test_loop_deck_alters_both_ladders_and_runs_one_ac_a_code(tmp_path):
     assert "xtrim_c vdd_c 0 itrim_c f1_c f2_c vdd_c 0 0 0 0 wl_trim" in deck
     assert "Vlg_inj vxf_v vxr_v DC 0 AC 1" in deck
     assert "Iin_c 0 iin_c DC 0 AC 1" in deck
-    op = otabench.loop_deck("tt", otabench.CODES, dac, amp, sizes, op_only=True)
+    op = bench.loop_deck("tt", bench.CODES, dac, amp, sizes, op_only=True)
     assert "wrnodev" in op and "\nac " not in op and "Vb1_5 b1_5 0 1.2" in op   # d1 = 32
 
 
@@ -183,9 +182,9 @@ def test_loop_deck_alters_both_ladders_and_runs_one_ac_a_code(tmp_path):
 @pytest.fixture(scope="module")
 def netlists(tmp_path_factory):
     work = tmp_path_factory.mktemp("loop_views")
-    sizes = ota.load(ROOT / "designs" / "gaincell" / "sizes.toml")
-    made = ota.netlist_views(sizes, work / "ota")
-    dac = xschem.netlist_cell(load_sizes(ROOT / "designs" / "dac6" / "sizes.toml"), "dac6",
+    sizes = ota_schematic.load(ROOT / "designs" / "gaincell" / "sizes.toml")
+    made = ota_schematic.netlist_views(sizes, work / "ota")
+    dac = divider_schematic.netlist_cell(load_sizes(ROOT / "designs" / "dac6" / "sizes.toml"), "dac6",
                               work / "dac6")
     return sizes, {"dac": dac, "ota": made["cell"], "dc": made["dc"]}
 
@@ -193,7 +192,7 @@ def netlists(tmp_path_factory):
 def test_one_run_at_tt_gives_a_finite_loop_gain(netlists, tmp_path):
     sizes, paths = netlists
     timing = []
-    fig = otabench.run_loop("tt", tmp_path, otabench.CODES, paths["dac"], paths["ota"], sizes,
+    fig = bench.run_loop("tt", tmp_path, bench.CODES, paths["dac"], paths["ota"], sizes,
                             timing)
     t10k = fig["t10k_d50"]
     assert math.isfinite(t10k) and 20 < t10k < 20000

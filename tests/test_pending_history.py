@@ -1,8 +1,4 @@
-"""Tests of the own check weave_ladder.checks.pending_history (design reviews DR-13, DR-21).
-
-Each test builds a throwaway git repository under tmp_path, commits versions of
-signoff/pending and runs the check as the Makefile's check-pending target does.
-"""
+"""The pending-row history check, each case in a throwaway git repository."""
 
 import os
 import subprocess
@@ -24,17 +20,16 @@ ROWS_V1 = {
 
 
 def pending_text(rows):
-    """Return file text with a comment header, a blank line and one row a key."""
+    """File text with a comment header, a blank line and one row a key."""
     return HEADER + "".join(f"{key:<32}{reason}\n" for key, reason in rows.items())
 
 
 def without(rows, *keys):
-    """Return a copy of rows without keys."""
     return {k: v for k, v in rows.items() if k not in keys}
 
 
 def git_env(tmp_path):
-    """Environment with no user or system git config and no search above tmp_path."""
+    """No user or system git config, and no search above tmp_path."""
     env = dict(os.environ)
     env.update(GIT_CONFIG_GLOBAL=os.devnull, GIT_CONFIG_NOSYSTEM="1",
                GIT_CEILING_DIRECTORIES=str(tmp_path), PYTHONPATH=str(REPO_ROOT),
@@ -43,7 +38,7 @@ def git_env(tmp_path):
 
 
 def git(repo, env, *args):
-    """Run git in repo and return stripped stdout; the test fails when git fails."""
+    """git's stripped stdout; the test fails where git fails."""
     proc = subprocess.run(["git", *args], cwd=repo, env=env, capture_output=True, text=True,
                           check=False)
     assert proc.returncode == 0, f"git {args}: {proc.stderr}"
@@ -79,7 +74,7 @@ def write(repo, text):
 
 
 def commit(repo, env, rows, message):
-    """Write rows to signoff/pending, commit them and return the commit hash."""
+    """Commit rows as signoff/pending; returns the commit hash."""
     write(repo, pending_text(rows))
     git(repo, env, "add", PENDING)
     git(repo, env, "commit", "-q", "-m", message)
@@ -87,7 +82,7 @@ def commit(repo, env, rows, message):
 
 
 def run_check(cwd, env, *args):
-    """Run the check as the Makefile does; return (exit code, stdout + stderr)."""
+    """(exit code, stdout + stderr) of the check run as the Makefile does."""
     argv = list(args) if args else [PENDING]
     proc = subprocess.run([sys.executable, "-m", "weave_ladder.checks.pending_history", *argv],
                           cwd=cwd, env=env, capture_output=True, text=True, check=False)
@@ -241,7 +236,7 @@ def test_file_deleted_and_recreated_fails(repo, env):
 
 
 def test_row_added_on_merged_branch_passes(repo, env):
-    # Each branch adds a row; comparing versions in log order instead of with each commit's
+    # Each branch adds a row. Comparing versions in log order instead of with each commit's
     # parents would take one of them as removed, whichever order the log gives.
     commit(repo, env, ROWS_V1, "v1")
     git(repo, env, "checkout", "-q", "-b", "side")

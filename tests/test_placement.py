@@ -1,6 +1,4 @@
-"""The common-centroid placement check (weave_ladder/checks/placement.py): the limit of a tenth
-of a pitch on small cases made here, and the real dac6 layout clean, with two units of
-different elements swapped, and with missing or garbled inputs."""
+"""The common-centroid placement check on small cases and on the dac6 layout."""
 import random
 from pathlib import Path
 
@@ -9,24 +7,26 @@ import pytest
 
 from weave_ladder.checks import placement
 from weave_ladder.checks.extract import CheckError, extract
-from weave_ladder.layout import ladder as layout_ladder
-from weave_ladder.layout import top
-from weave_ladder.schematic import xschem
-from weave_ladder.sizes import load_sizes
+from weave_ladder.common.sizes import load_sizes
+from weave_ladder.divider import layout as divider_layout
+from weave_ladder.divider import placement as ladder_placement
+from weave_ladder.divider import schematic
 
 from tiny_gds import mos, new_layout
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZES = load_sizes(ROOT / "designs" / "dac6" / "sizes.toml")
-PITCH = 5000          # nm, in the small cases
-GATE = (4000, 3126)   # gate box (x, y) in nm, near the dac6 unit's (even, so centres are whole)
+PITCH_NM = 5000
+
+# near the dac6 unit's gate, and even so that centres are whole nm
+GATE_NM = (4000, 3126)
 
 
-# -- small cases: pure functions --------------------------------------------------------------
+# small cases
 
 def unit(name, x, y):
     """A unit whose gate centre is (x, y) nm."""
-    w, h = GATE
+    w, h = GATE_NM
     return placement.Unit(name, (x - w // 2, y - h // 2, x + w // 2, y + h // 2))
 
 
@@ -43,7 +43,7 @@ def grid(moves=None):
     for r, names in ((0, NAMES), (1, NAMES[::-1])):
         for c, name in enumerate(names):
             dx, dy = moves.get((r, c), (0, 0))
-            units.append(unit(name, PITCH * c + dx, 10000 * r + dy))
+            units.append(unit(name, PITCH_NM * c + dx, 10000 * r + dy))
     return units
 
 
@@ -51,7 +51,7 @@ def grid(moves=None):
 def test_centred_array_passes(reverse):
     units = grid()[::-1] if reverse else grid()
     result = placement.judge(units, WANT)
-    assert result.centre == (10000, 5000) and result.pitch_nm == PITCH
+    assert result.centre == (10000, 5000) and result.pitch_nm == PITCH_NM
     assert result.faults == []
     assert all(o.offset_nm == 0 for o in result.offsets.values())
 
@@ -61,10 +61,10 @@ def test_centred_array_passes(reverse):
 def test_limit_a_tenth_of_the_pitch(fraction, fails, reverse):
     """B's centroid at 0.099 and 0.101 pitch from the centre (its row-0 unit moved twice that
     in x); two steps of row 0 change, the most frequent one stays 5000 nm."""
-    units = grid({(0, 1): (round(2 * fraction * PITCH), 0)})
+    units = grid({(0, 1): (round(2 * fraction * PITCH_NM), 0)})
     result = placement.judge(units[::-1] if reverse else units, WANT)
-    assert result.pitch_nm == PITCH and result.centre == (10000, 5000)
-    assert result.offsets["B"].offset_nm == pytest.approx(fraction * PITCH)
+    assert result.pitch_nm == PITCH_NM and result.centre == (10000, 5000)
+    assert result.offsets["B"].offset_nm == pytest.approx(fraction * PITCH_NM)
     if fails:
         assert result.faults == ["B: centroid 0.505 um = 0.101 pitch from the array centre "
                                  "(dx = 0.505 um, dy = 0.000 um), over the limit of 0.500 um"]
@@ -77,7 +77,7 @@ def test_limit_is_euclidean(move, fails):
     """B's centroid 0.07 or 0.08 pitch off in both x and y: 0.099 pitch passes, 0.113 pitch
     fails, though 0.08 pitch in x or y alone would pass."""
     result = placement.judge(grid({(0, 1): move}), WANT)
-    assert result.pitch_nm == PITCH and result.centre == (10000, 5000)
+    assert result.pitch_nm == PITCH_NM and result.centre == (10000, 5000)
     assert bool(result.faults) == fails
 
 
@@ -200,18 +200,18 @@ def test_unit_counts_against_the_schematic():
         "E: 2 units in the layout of no schematic ladder element"]
 
 
-# -- the real dac6 layout ---------------------------------------------------------------------
+# the dac6 layout
 
 @pytest.fixture(scope="module")
 def netlist(tmp_path_factory):
     """The cell's schematic netlist, made as the Makefile does."""
-    return xschem.netlist_cell(SIZES, "dac6", tmp_path_factory.mktemp("xschem"))
+    return schematic.netlist_cell(SIZES, "dac6", tmp_path_factory.mktemp("xschem"))
 
 
 @pytest.fixture(scope="module")
 def clean_gds(tmp_path_factory):
     path = tmp_path_factory.mktemp("gds") / "wl_dac6.gds"
-    path.write_bytes(top.gds_bytes(SIZES))
+    path.write_bytes(divider_layout.gds_bytes(SIZES))
     return path
 
 
@@ -225,8 +225,6 @@ def test_clean_dac6_passes(capsys, clean_gds, netlist):
     code, lines = run_main(capsys, clean_gds, netlist)
     assert code == 0 and lines[-1] == "PASS", "\n".join(lines)
     assert "ladder_units = 46" in lines
-    # the column pitch: the unit's active width (its L and two contact strips) plus 0.32 um,
-    # rounded up to 0.1 um (weave_ladder/layout/top.py); one pitch line
     assert len([l for l in lines if l.startswith("pitch_um = ")]) == 1
     elements = [l for l in lines if ": units = " in l]
     assert len(elements) == 18
@@ -234,7 +232,7 @@ def test_clean_dac6_passes(capsys, clean_gds, netlist):
 
 
 def swapped_place(a, b):
-    place = layout_ladder.place
+    place = ladder_placement.place
 
     def swapped(sizes):
         rows, cols, slots = place(sizes)
@@ -246,24 +244,25 @@ def swapped_place(a, b):
 @pytest.mark.parametrize("a,b,sign", [((0, 10), (0, 11), -1),    # MS5 | M5o in row 0
                                       ((1, 11), (1, 12), +1)])   # M5o | MS5 in row 1
 def test_swapped_units_fail(capsys, monkeypatch, tmp_path, netlist, a, b, sign):
-    monkeypatch.setattr(layout_ladder, "place", swapped_place(a, b))
+    monkeypatch.setattr(ladder_placement, "place", swapped_place(a, b))
     gds = tmp_path / "wl_dac6.gds"
-    gds.write_bytes(top.gds_bytes(SIZES))
+    gds.write_bytes(divider_layout.gds_bytes(SIZES))
     result, faults = placement.check(str(gds), str(netlist), "wl_dac6", SIZES)
-    # Calculation: columns are one pitch p apart and the rows lie symmetric about the centre, so
-    # only x moves. Swap (0,10)-(0,11): M5o's units stand in columns 11 (row 1) and 10 (row 0);
-    # the centre column is 11, so the centroid is at (11 + 10) / 2 - 11 = -0.5 column
-    # = -0.5 p. MS5's four units stand in columns 10, 12 (row 1) and 11, 12 (row 0):
-    # (10 + 12 + 11 + 12) / 4 - 11 = +0.25 column = +0.25 p. The row-1 swap mirrors both.
+    # By hand: the rows lie symmetric about the centre, so only x moves, and the centre column
+    # is 11. After the row-0 swap M5o's units stand in columns 11 and 10, a centroid at -0.5
+    # pitch. MS5's four stand in columns 10, 12, 11 and 12, a centroid at +0.25 pitch. The
+    # row-1 swap mirrors both.
     m5o, ms5 = result.offsets["M5o"], result.offsets["MS5"]
-    p = result.pitch_nm / 1000                   # um
-    assert m5o.dx_nm == pytest.approx(sign * 500 * p) and m5o.dy_nm == pytest.approx(0)
-    assert ms5.dx_nm == pytest.approx(-sign * 250 * p) and ms5.dy_nm == pytest.approx(0)
+    pitch_um = result.pitch_nm / 1000
+    assert m5o.dx_nm == pytest.approx(sign * 500 * pitch_um) and m5o.dy_nm == pytest.approx(0)
+    assert ms5.dx_nm == pytest.approx(-sign * 250 * pitch_um) and ms5.dy_nm == pytest.approx(0)
     assert faults == [
-        f"M5o: centroid {0.5 * p:.3f} um = 0.500 pitch from the array centre "
-        f"(dx = {sign * 0.5 * p:.3f} um, dy = 0.000 um), over the limit of {0.1 * p:.3f} um",
-        f"MS5: centroid {0.25 * p:.3f} um = 0.250 pitch from the array centre "
-        f"(dx = {-sign * 0.25 * p:.3f} um, dy = 0.000 um), over the limit of {0.1 * p:.3f} um"]
+        f"M5o: centroid {0.5 * pitch_um:.3f} um = 0.500 pitch from the array centre "
+        f"(dx = {sign * 0.5 * pitch_um:.3f} um, dy = 0.000 um), over the limit of "
+        f"{0.1 * pitch_um:.3f} um",
+        f"MS5: centroid {0.25 * pitch_um:.3f} um = 0.250 pitch from the array centre "
+        f"(dx = {-sign * 0.25 * pitch_um:.3f} um, dy = 0.000 um), over the limit of "
+        f"{0.1 * pitch_um:.3f} um"]
     code, lines = run_main(capsys, gds, netlist)
     assert code == 1 and lines[-1] == "FAIL"
 
@@ -296,22 +295,24 @@ def test_cell_without_units_fails(capsys, tmp_path, netlist):
 
 
 def test_missing_cell_and_file_fail(capsys, tmp_path, clean_gds, netlist):
-    code, lines = run_main(capsys, clean_gds, netlist, "--cell", "wl_missing")
-    assert code == 1 and lines[-1].startswith("FAIL placement: ") and "has no cell wl_missing" in lines[-1]
-    code, lines = run_main(capsys, tmp_path / "none.gds", netlist)
-    assert code == 1 and lines[-1].startswith("FAIL placement: ") and "no GDS file" in lines[-1]
-    code, lines = run_main(capsys, clean_gds, tmp_path / "none.spice")
-    assert code == 1 and lines[-1].startswith("FAIL placement: ") and "no schematic netlist" in lines[-1]
+    for args, cause in (((clean_gds, netlist, "--cell", "wl_missing"), "has no cell wl_missing"),
+                        ((tmp_path / "none.gds", netlist), "no GDS file"),
+                        ((clean_gds, tmp_path / "none.spice"), "no schematic netlist")):
+        code, lines = run_main(capsys, *args)
+        assert code == 1 and lines[-1].startswith("FAIL placement: ") and cause in lines[-1]
 
 
 def test_garbled_netlist_fails(capsys, tmp_path, clean_gds):
     bad = tmp_path / "wl_dac6.spice"
     bad.write_text(".subckt wl_dac6 vdd vss\nXM1 a b sg13_lv_nmos w=1u\n.ends\n")
     code, lines = run_main(capsys, clean_gds, bad)
-    assert code == 1 and lines[-1].startswith("FAIL placement: ") and "a MOS needs four nets" in lines[-1]
+    assert code == 1 and lines[-1].startswith("FAIL placement: ")
+    assert "a MOS needs four nets" in lines[-1]
+
     bad.write_text("")
     code, lines = run_main(capsys, clean_gds, bad)
-    assert code == 1 and lines[-1].startswith("FAIL placement: ") and "no subcircuit wl_dac6" in lines[-1]
+    assert code == 1 and lines[-1].startswith("FAIL placement: ")
+    assert "no subcircuit wl_dac6" in lines[-1]
 
 
 def test_schematic_m_differs_fails(capsys, tmp_path, clean_gds, netlist):

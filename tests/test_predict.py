@@ -1,9 +1,4 @@
-"""The prediction test (weave_ladder/checks/predict.py): it passes on the committed design and
-Monte Carlo, its comparison fails just past 20 % in both senses, it picks the smallest and the
-largest geometry in either order, and missing or foreign inputs fail. The whole cell's part: a
-copy-mismatch sigma in the predictions twice too large fails; a cell comparison that misses
-fails unless the pending list names it, a listed one that holds is reported; a missing, garbled
-or column-less prediction file fails."""
+"""The prediction test."""
 import shutil
 import subprocess
 import sys
@@ -12,7 +7,7 @@ from pathlib import Path
 import pandas as pd
 import pytest
 
-from weave_ladder import mismatch
+from weave_ladder.char import mismatch
 from weave_ladder.checks import predict
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -87,7 +82,7 @@ def test_garbled_monte_carlo_fails(tmp_path):
 def test_a_sigma_law_twice_too_large_fails():
     """One comparison kind at one point: the law's area term doubled moves sigma F out of 20 %."""
     rec = mismatch.read_record(ROOT / "data" / "char" / "mismatch.json")
-    from weave_ladder import engine
+    from weave_ladder.divider import engine
     spec = engine.load_spec(ROOT / "specs" / "dac6.toml")
     design = predict.design_of(ROOT / "designs" / "dac6" / "sizes.toml")
     a = engine.predict_codes(spec, rec, design).sigma_f[32]
@@ -104,7 +99,7 @@ def test_a_sigma_law_twice_too_large_fails():
 def cell_copy(tmp_path, change):
     """A copy of the engine's cell predictions with `change` applied to its frame, written as
     the table module writes it."""
-    from weave_ladder import tables
+    from weave_ladder.common import tables
     frame, lines = tables.read_csv(ROOT / predict.CELL_PREDICTIONS, predict.PredictError)
     header = [l[2:] for l in lines if l.startswith("# ") and not l.startswith("# end of table")]
     path = tmp_path / "predictions_cell.csv"

@@ -1,5 +1,4 @@
-"""The router and its spacing check: a gap just under each rule is refused (naming both nets,
-in either order of the nets), a gap at the rule passes, and bad requests are refused."""
+"""Tests of the router and its spacing check."""
 import pytest
 
 from weave_ladder.layout import rules
@@ -8,10 +7,10 @@ from weave_ladder.layout.shapes import Canvas, RouteError, check_spacing
 
 
 def two_wires(layer, width_a, width_b, gap, names=("a", "b")):
-    c = Canvas()
-    c.rect(layer, 0, 0, width_a, 10000, names[0], width_a)
-    c.rect(layer, width_a + gap, 0, width_a + gap + width_b, 10000, names[1], width_b)
-    return c
+    canvas = Canvas()
+    canvas.rect(layer, 0, 0, width_a, 10000, names[0], width_a)
+    canvas.rect(layer, width_a + gap, 0, width_a + gap + width_b, 10000, names[1], width_b)
+    return canvas
 
 
 @pytest.mark.parametrize("layer", ["Metal2", "Metal3", "Metal4"])
@@ -33,10 +32,10 @@ def test_wide_line_spacing(order):
 
 
 def test_same_net_may_touch():
-    c = Canvas()
-    c.rect("Metal2", 0, 0, 300, 1000, "a")
-    c.rect("Metal2", 300, 0, 600, 1000, "a")
-    check_spacing(c, ("Metal2",))
+    canvas = Canvas()
+    canvas.rect("Metal2", 0, 0, 300, 1000, "a")
+    canvas.rect("Metal2", 300, 0, 600, 1000, "a")
+    check_spacing(canvas, ("Metal2",))
 
 
 def test_unknown_layer_refused():
@@ -64,27 +63,25 @@ def test_unknown_channel_refused():
 
 
 def test_pin_without_channel_pin_refused():
-    c = Canvas()
     with pytest.raises(RouteError, match="cell pins with no pin in any channel: z"):
-        route(c, [Pin("a", 0, 0, "X")], [Channel("X", 1000, 5000)], 10000, {}, ["a", "z"], 0)
+        route(Canvas(), [Pin("a", 0, 0, "X")], [Channel("X", 1000, 5000)], 10000, {}, ["a", "z"], 0)
 
 
 def test_route_of_two_nets_is_clean_and_labelled():
-    c = Canvas()
+    canvas = Canvas()
     pins = [Pin("a", 0, 0, "X"), Pin("b", 1000, 0, "X"), Pin("a", 2000, 9000, "Y")]
-    labels, tracks = route(c, pins, [Channel("X", 1000, 3000), Channel("Y", 5000, 7000)],
+    labels, tracks = route(canvas, pins, [Channel("X", 1000, 3000), Channel("Y", 5000, 7000)],
                            4000, {}, ["a", "b"], -2000)
-    check_spacing(c, ("Metal2", "Metal3"))
+    check_spacing(canvas, ("Metal2", "Metal3"))
     assert set(labels) == {"a", "b"}
     assert labels["a"][0] == "Metal2" and labels["a"][1].bottom == -2000
     assert tracks[("X", "a")] != tracks[("X", "b")]
 
 
 def test_stubs_of_two_nets_at_one_place_refused():
-    """Pins of two nets 0.1 um apart in one channel: their stubs collide and the router
-    refuses the layout."""
-    c = Canvas()
+    """Pins of two nets 0.1 um apart in one channel collide in their stubs."""
+    canvas = Canvas()
     pins = [Pin("a", 0, 0, "X"), Pin("b", 100, 0, "X")]
-    route(c, pins, [Channel("X", 1000, 3000)], 4000, {}, [], 0)
+    route(canvas, pins, [Channel("X", 1000, 3000)], 4000, {}, [], 0)
     with pytest.raises(RouteError, match="nets a and b"):
-        check_spacing(c, ("Metal2",))
+        check_spacing(canvas, ("Metal2",))

@@ -1,11 +1,9 @@
-"""The layout rules table (weave_ladder/layout/rules.py): drawn rule values are read from the
-kit's technology file by rule name; the project keeps only its own choices, each held to the
-kit's rules it must meet."""
+"""The layout rules table: kit rules read from its technology file, own choices held to them."""
 import json
 
 import pytest
 
-from weave_ladder import kit
+from weave_ladder.common import kit
 from weave_ladder.layout import rules
 
 
@@ -17,7 +15,7 @@ def fresh_cache():
 
 
 def test_values_are_the_kits_own():
-    """One point against the kit's technology file read here with json directly: Cnt.a 0.16 um, M2.b 0.21 um, the
+    """Against the kit's technology file read directly: Cnt.a 0.16 um, M2.b 0.21 um and the
     Metal2..4 minimum area 0.144 um2."""
     params = json.loads(rules.tech_file().read_text())["techParams"]
     assert params["Cnt_a"] == 0.16 and rules.rule("cont") == 160

@@ -1,6 +1,4 @@
-"""sizes.toml: a missing key, a wrong type, a non-finite or non-positive size, a size outside
-the kit's device limits, a count past the project's bounds or a cell name with path characters
-stops the generators with a message naming the file and the key, and nothing is written."""
+"""sizes.toml checks: each fault stops the generators, naming the file and the key."""
 import copy
 import re
 import subprocess
@@ -10,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from weave_ladder.sizes import REQUIRED, SizesError, check_sizes, load_sizes
+from weave_ladder.common.sizes import REQUIRED, SizesError, check_sizes, load_sizes
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZES = ROOT / "designs" / "dac6" / "sizes.toml"
@@ -24,8 +22,8 @@ def without(data, dotted):
     data = copy.deepcopy(data)
     node = data
     parts = dotted.split(".")
-    for p in parts[:-1]:
-        node = node[p]
+    for part in parts[:-1]:
+        node = node[part]
     del node[parts[-1]]
     return data
 
@@ -34,8 +32,8 @@ def with_value(data, dotted, value):
     data = copy.deepcopy(data)
     node = data
     parts = dotted.split(".")
-    for p in parts[:-1]:
-        node = node[p]
+    for part in parts[:-1]:
+        node = node[part]
     node[parts[-1]] = value
     return data
 
@@ -60,8 +58,8 @@ def test_non_positive_size_is_named(key, value):
 @pytest.mark.parametrize("key,lo,hi", [("unit.w_um", 0.15, 10.0), ("unit.l_um", 0.13, 10.0),
                                         ("driver.pmos_w_um", 0.15, 10.0)])
 def test_kit_device_limits(key, lo, hi):
-    """The kit's own nmos/pmos limits (its PCells' minW .. maxL): each bound passes, a grid
-    step past it fails naming the key (0.005 um was accepted before, under the kit's 0.15)."""
+    """Each bound of the kit's nmos/pmos limits passes, and a grid step past it fails naming
+    the key."""
     check_sizes(with_value(good(), key, lo))
     check_sizes(with_value(good(), key, hi))
     for bad in (round(lo - 0.005, 3), round(hi + 0.005, 3), 0.005):
@@ -70,15 +68,16 @@ def test_kit_device_limits(key, lo, hi):
 
 
 def test_kit_limits_read_from_the_kit():
-    from weave_ladder.sizes import device_limits_um
+    from weave_ladder.common.sizes import device_limits_um
     assert device_limits_um("nmos") == (0.15, 10.0, 0.13, 10.0)
     assert device_limits_um("pmos") == (0.15, 10.0, 0.13, 10.0)
 
 
 def test_kit_file_without_a_limit_fails():
-    """A kit technology table that lacks nmos_maxW can't judge W: KitError, never a pass."""
-    from weave_ladder.kit import KitError
+    """A kit technology table without nmos_maxW can't judge W, so it is an error, never a pass."""
+    from weave_ladder.common.kit import KitError
     from weave_ladder.layout import rules
+
     params = dict(rules.tech_params())
     del params["nmos_maxW"]
     with pytest.raises(KitError, match="nmos_maxW"):
@@ -159,13 +158,13 @@ def test_missing_file_fails(tmp_path):
 
 @pytest.mark.parametrize("command", ["schematic", "layout"])
 def test_generator_stops_and_writes_nothing(tmp_path, command):
-    """A sizes file with a zero width: the command exits non-zero naming the key, and its
-    output folder holds no file."""
+    """A zero width: the command fails naming the key, and its output folder holds no file."""
     design = tmp_path / "designs" / "dac6"
     design.mkdir(parents=True)
     text = re.sub(r"(?m)^w_um = \S+", "w_um = 0", SIZES.read_text(), count=1)
     assert text != SIZES.read_text()
     (design / "sizes.toml").write_text(text)
+
     out = tmp_path / "out"
     run = subprocess.run([sys.executable, "-m", "weave_ladder.cli", "--root", str(tmp_path),
                           command, "dac6", "--out", str(out)], cwd=ROOT,

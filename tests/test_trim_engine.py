@@ -1,18 +1,14 @@
-"""The offset trim's part of the sizing engine (weave_ladder/comp.py, ota.py) and its divider
-(weave_ladder/ladder.py, a PMOS ladder): the divider's polarity; the DC solve's split of the
-trim's current between the fold nodes; the current that the shorter side must move, worked by
-hand at one point; the need picked as the largest over the codes in either order; the
-refusals just past the step-sigma limit and the saturation margin; the schematic's [trim]
-section refused where a key is missing or out of range."""
+"""The offset trim's sizing and its PMOS divider."""
 import copy
-import math
 from pathlib import Path
 
 import pytest
 
-from weave_ladder import comp, ladder, ota
-from weave_ladder.schematic import ota as ota_sch
-from weave_ladder.sizes import SizesError, read_toml
+from weave_ladder.common.sizes import SizesError, read_toml
+from weave_ladder.divider import ladder
+from weave_ladder.gaincell import offset_trim, specification
+from weave_ladder.ota import schematic
+from weave_ladder.ota import topology
 
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = ROOT / "specs" / "gaincell.toml"
@@ -41,8 +37,8 @@ def test_an_unknown_polarity_is_refused():
 def test_the_dc_solve_splits_the_trims_current_by_its_code():
     trim = {"w_eq_um": 2.0, "l_um": 10.0, "frac": 0.25}
     v = {"itrim": 0.8, "f1": 0.18, "f2": 0.18, "vdd": 1.2, "vss": 0.0, "ibias": 0.25}
-    into = ota.kcl({}, v, "tt", 1.2, 0.0, trim)
-    i = ota.trim_current_a(trim, v, "tt", 1.2)
+    into = topology.kcl({}, v, "tt", 1.2, 0.0, trim)
+    i = topology.trim_current_a(trim, v, "tt", 1.2)
     assert i > 0
     assert into["f1"] == pytest.approx(0.25 * i) and into["f2"] == pytest.approx(0.75 * i)
     assert into["itrim"] == pytest.approx(-i)
@@ -52,9 +48,9 @@ def test_the_trims_current_for_a_need_by_hand():
     """5 bits: the mid code 16 is 15 steps from the top end, a step i / 32, so moving
     0.25 uA on that side takes i = 0.25 x 32 / 15 = 0.5333 uA."""
     trim = {"bits": 5}
-    assert comp.trim_short_steps(trim) == 15
-    assert comp.mid_code(trim) == 16
-    assert comp.trim_i_for(trim, 0.25e-6) == pytest.approx(0.25e-6 * 32 / 15)
+    assert offset_trim.trim_short_steps(trim) == 15
+    assert offset_trim.mid_code(trim) == 16
+    assert offset_trim.trim_i_for(trim, 0.25e-6) == pytest.approx(0.25e-6 * 32 / 15)
 
 
 def need_rows(order):
@@ -70,7 +66,7 @@ def need_rows(order):
 @pytest.mark.parametrize("order", [1, -1])
 def test_the_need_is_the_largest_code_in_either_order(order):
     spec = {"trim": {"range_sigmas": 4.4}, "codes": (13, 14)}
-    need, at = comp.trim_need_a(spec, need_rows(order))
+    need, at = offset_trim.trim_need_a(spec, need_rows(order))
     assert at == 14
     assert need == pytest.approx(1e-9 * ((10 + 4.4 * 100) / 2 + 5 / 2))
 
@@ -88,14 +84,14 @@ def design_stub(dnl, margin_mv):
 def test_the_trim_is_refused_just_past_its_limits(dnl, margin, says):
     spec = {"source": "specs/gaincell.toml",
             "trim": {"dnl_sigma_max": 0.125, "w_um": 0.5, "l_um": 10.0}}
-    with pytest.raises(comp.CellSpecError, match=says):
-        comp.check_trim_design(spec, design_stub(dnl, margin))
-    comp.check_trim_design(spec, design_stub(0.124, 0.1))     # just inside both
+    with pytest.raises(specification.CellSpecError, match=says):
+        offset_trim.check_trim_design(spec, design_stub(dnl, margin))
+    offset_trim.check_trim_design(spec, design_stub(0.124, 0.1))     # just inside both
 
 
 def test_the_committed_trim_holds_its_limits():
     data = read_toml(ROOT / "designs" / "gaincell" / "sizes.toml")["trim"]
-    spec = comp.load_spec(SPEC)
+    spec = specification.load_spec(SPEC)
     assert data["dnl_sigma_steps"] <= spec["trim"]["dnl_sigma_max"]
     assert data["i_ua_tt"] * 15 / 32 >= data["need_ua"]
 
@@ -115,7 +111,7 @@ def test_a_bad_trim_section_is_refused(key, value, says):
     else:
         data["trim"][key] = value
     with pytest.raises(SizesError, match=says):
-        ota_sch.check_ota(data, "sizes")
+        schematic.check_ota(data, "sizes")
 
 
 def test_the_trims_step_against_ngspice_at_one_code(tmp_path):
@@ -124,7 +120,7 @@ def test_the_trims_step_against_ngspice_at_one_code(tmp_path):
     the two steps within 20 %, tight enough to catch a factor of 2; a step up in t lowers the
     output (the trim moves current into f1, the vref side of the pair)."""
     import csv
-    from weave_ladder import spice
+    from weave_ladder.common import spice
     netlist = ROOT / "build" / "netlist" / "wl_gaincell.spice"
     d1, codes = 32, (16, 15, 17)
     lines = ["* the trim's step at tt, d1 = 32", spice.corner_lib_line("tt"),

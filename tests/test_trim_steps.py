@@ -1,10 +1,9 @@
-"""The own check of the trim's 31 steps and the engine's trim step (weave_ladder/checks/trim_steps.py)."""
-import numpy as np
+"""The trim step check on synthetic scans."""
 import pandas as pd
 import pytest
 
-from weave_ladder import tables
-from weave_ladder.checks import trim_steps as ts
+from weave_ladder.checks import trim_steps
+from weave_ladder.common import tables
 
 STEP_A = 340e-9
 
@@ -15,21 +14,21 @@ def even(n_codes=32, step_a=STEP_A, start_a=5.4e-6):
 
 
 def with_gap(ratio, at=15):
-    """Even steps but gap `at` -> at + 1 `ratio` of the average step that results: the other
-    30 gaps share the rest of the span equally."""
-    # 30 gaps of s and one of r * avg, avg = (30 s + r avg) / 31 -> s = avg (31 - r) / 30
-    avg = STEP_A
-    s = avg * (31 - ratio) / 30
-    cur, i = [], 5.4e-6
+    """Gap `at` -> at + 1 is `ratio` of the average step, and the other 30 gaps share the rest
+    of the span equally."""
+    # 30 gaps of s and one of r avg, with avg = (30 s + r avg) / 31, give s = avg (31 - r) / 30
+    average = STEP_A
+    step = average * (31 - ratio) / 30
+    currents, i = [], 5.4e-6
     for t in range(32):
-        cur.append(i)
-        i -= ratio * avg if t == at else s
-    return cur
+        currents.append(i)
+        i -= ratio * average if t == at else step
+    return currents
 
 
 def write_scan(path, scans, cut=False):
     rows = [{"corner": c, "d1": d, "t": t, "i_a": i}
-            for (c, d), cur in scans.items() for t, i in enumerate(cur)]
+            for (c, d), currents in scans.items() for t, i in enumerate(currents)]
     frame = pd.DataFrame(rows, columns=["corner", "d1", "t", "i_a"])
     text = tables.csv_text(frame, ["synthetic scan"], 10)
     if cut:
@@ -51,8 +50,8 @@ def run(tmp_path, scans, pred=None, pending="", capsys=None, cut=False):
                              pred if pred is not None else {d: 340.0 for c, d in scans
                                                             if c == "tt"})
     (tmp_path / "pending").write_text(pending)
-    rc = ts.main(["--scan", str(scan), "--predictions", str(pred),
-                  "--pending", str(tmp_path / "pending")])
+    rc = trim_steps.main(["--scan", str(scan), "--predictions", str(pred),
+                          "--pending", str(tmp_path / "pending")])
     return rc, capsys.readouterr().out
 
 
@@ -71,15 +70,15 @@ def test_a_gap_just_past_either_limit_fails(tmp_path, capsys, ratio, ok):
 
 def test_the_hand_made_gap_ratio(tmp_path):
     """with_gap's construction against a hand figure: gap 15 -> 16 is 1.51 x 340 nA."""
-    g, avg, sense = ts.gaps(with_gap(1.51))
+    g, avg, sense = trim_steps.gaps(with_gap(1.51))
     assert sense == -1 and avg == pytest.approx(340e-9)
     assert -g[15] == pytest.approx(1.51 * 340e-9)
 
 
 def test_a_step_against_the_sense_fails(tmp_path, capsys):
-    cur = even()
-    cur[20], cur[21] = cur[21], cur[20]             # 20 -> 21 rises in a falling trim
-    rc, out = run(tmp_path, {("tt", 13): cur}, capsys=capsys)
+    currents = even()
+    currents[20], currents[21] = currents[21], currents[20]     # 20 -> 21 rises in a falling trim
+    rc, out = run(tmp_path, {("tt", 13): currents}, capsys=capsys)
     assert rc == 1 and "not monotone" in out and "t 20 -> 21" in out
 
 
@@ -93,7 +92,7 @@ def test_the_extremes_are_found_in_either_order(order):
     scans = [(("tt", 13), with_gap(1.3, at=4)), (("tt", 14), with_gap(0.7, at=9))]
     if order:
         scans.reverse()
-    faults, lo, lo_at, hi, hi_at = ts.step_faults(dict(scans))
+    faults, lo, lo_at, hi, hi_at = trim_steps.step_faults(dict(scans))
     assert not faults
     assert lo == pytest.approx(0.7) and lo_at == "tt d1 14 t 9 -> 10"
     assert hi == pytest.approx(1.3) and hi_at == "tt d1 13 t 4 -> 5"
@@ -130,13 +129,13 @@ def test_a_missing_or_garbled_input_fails(tmp_path, capsys, case):
         path = write_scan(tmp_path / "scan.csv", scans)
         text = path.read_text().replace("5.4e-06", "five", 1)
         path.write_text(text)
-        rc = ts.main(["--scan", str(path), "--predictions",
-                      str(write_predictions(tmp_path / "p.csv", {13: 340.0})),
-                      "--pending", str(write_predictions(tmp_path / "pend", {}))])
+        rc = trim_steps.main(["--scan", str(path), "--predictions",
+                              str(write_predictions(tmp_path / "p.csv", {13: 340.0})),
+                              "--pending", str(write_predictions(tmp_path / "pend", {}))])
         assert rc == 2 and capsys.readouterr().out.startswith("FAIL trim_steps:")
         return
     if case == "no_scan":
-        rc = ts.main(["--scan", str(tmp_path / "none.csv")])
+        rc = trim_steps.main(["--scan", str(tmp_path / "none.csv")])
         assert rc == 2 and "no table" in capsys.readouterr().out
         return
     rc, out = run(tmp_path, scans, pred=pred, capsys=capsys, cut=(case == "cut"))

@@ -1,8 +1,7 @@
-"""Test helper: tiny GDS files drawn with klayout.db on the kit's layers (weave_ladder.kit.layer),
-for the extraction and the layout checks. Sizes in um."""
+"""Tiny GDS files on the kit's layers for the extraction and layout check tests (um)."""
 import klayout.db as db
 
-from weave_ladder import kit
+from weave_ladder.common import kit
 
 
 def box(layout, cell, name, left, bottom, right, top):
@@ -22,9 +21,8 @@ def contact(layout, cell, x, y, net=None):
 
 
 def mos(layout, cell, x0, l_um, source, gate, drain, pmos=False):
-    """A MOS of W = 1 um and L = l_um whose Activ spans x0 .. x0 + 2 um, y 0 .. 1 um, the gate
-    a vertical GatPoly strip at its middle; source left, drain right, the gate contacted on
-    the poly above the Activ; each terminal's Metal1 pad labelled with its net. A PMOS stands
+    """A MOS of W = 1 um and L = l_um on Activ x0 .. x0 + 2, y 0 .. 1, source left and drain
+    right, the gate contacted above the Activ, each pad labelled with its net. A PMOS stands
     in pSD inside an NWell of its own that reaches 0.6 um past the Activ."""
     box(layout, cell, "Activ.drawing", x0, 0, x0 + 2, 1)
     box(layout, cell, "GatPoly.drawing", x0 + 1 - l_um / 2, -0.2, x0 + 1 + l_um / 2, 1.8)
@@ -37,8 +35,7 @@ def mos(layout, cell, x0, l_um, source, gate, drain, pmos=False):
 
 
 def ntap(layout, cell, x0, net):
-    """An n+ well tie (Activ in NWell outside pSD) 0.5 um square at x0 .. x0 + 0.5, y 0.25 ..
-    0.75, contacted and labelled `net`."""
+    """An n+ well tie, 0.5 um square at x0 .. x0 + 0.5, y 0.25 .. 0.75, labelled `net`."""
     box(layout, cell, "Activ.drawing", x0, 0.25, x0 + 0.5, 0.75)
     contact(layout, cell, x0 + 0.25, 0.5, net)
 

@@ -1,191 +1,211 @@
-"""weave-ladder: the tool's commands.
-
-    weave-ladder [--root DIR] schematic DESIGN [--out DIR]   xschem cell, symbol and benches
-    weave-ladder [--root DIR] layout DESIGN [--out DIR]      the cell's GDS on the kit's PCells
-    weave-ladder [--root DIR] char [--device D] [--corner C] [--workers N]
-                                                             gm/ID tables (ROOT/data/char)
-    weave-ladder [--root DIR] mismatch [--samples N] [--workers N]
-                                                             mismatch Monte Carlo and its fit
-    weave-ladder [--root DIR] size SPEC [--out DIR]          the ladder unit from a specification
-    weave-ladder [--root DIR] trim [--samples N] [--workers N]
-                                                             the gain cell's trim over Monte Carlo
-
-DESIGN names the folder designs/DESIGN of the project root (--root, default: here), whose
-sizes.toml is the one source of sizes; --out is the folder the files are written to, relative
-to the current folder. A sizes file with a missing key or a size the kit can't draw stops the
-command with a message naming the file and the key, and nothing is written. Every error ends
-the command with one line on stderr and a non-zero exit.
-"""
+"""The weave-ladder command."""
 import argparse
 import sys
 from pathlib import Path
 
-from weave_ladder.args import Parser, UsageError, positive_int
-from weave_ladder.files import write_all
-from weave_ladder.kit import KitError
-from weave_ladder.sizes import SizesError, load_sizes
+from weave_ladder.common.args import Parser, UsageError, interrupted, positive_int
+from weave_ladder.common.files import OutError, check_out_folder, write_all
+from weave_ladder.common.kit import KitError
+from weave_ladder.common.sizes import SizesError, load_sizes
+
+DESCRIPTION = """\
+Size, draw and simulate the MOS R-2R divider dac6 and the trimmed gain cell in IHP SG13G2.
+
+DESIGN names the folder designs/DESIGN of the project root (--root, default: here), whose
+sizes.toml is the one source of sizes. --out is the folder the files are written to, relative
+to the current folder. The runs write under build/ unless --out names another folder, which
+is how the Makefile's targets replace the committed data in data/ and doc/. A sizes file with
+a missing key or a size the kit can't draw stops the command with a message naming the file
+and the key, and nothing is written. Every error ends the command with one line on stderr and
+exit status 2; Ctrl-C stops the runs, writes nothing and ends with exit status 130."""
+
+SIZE_HELP = """\
+Size a block from its specification and the project's data (data/char), and write the files
+into designs/NAME of the project root (NAME the spec file's name) or into --out.
+
+  specs/dac6.toml      the ladder unit of the MOS R-2R divider: sizes.toml, predictions.csv
+                       (every code) and predictions_pair.csv (two ladders in an ideal loop)
+  specs/gaincell.toml  the gain cell's transconductor, cap_cmim and offset trim on dac6's
+                       sizes: sizes.toml, predictions.csv (every corner and code),
+                       predictions_cell.csv (the whole cell at tt), ranges.csv (every case of
+                       the operating ranges) and corners.csv"""
+
+ON_INTERRUPT = {
+    "schematic": "no view was written",
+    "layout": "no GDS was written",
+    "size": "the sizing was stopped and no file was written",
+    "ota-bench": "the bench runs were stopped",
+}
 
 
 def _sizes(design, root):
     return load_sizes(Path(root) / "designs" / design / "sizes.toml")
 
 
-def cmd_schematic(args):
-    from weave_ladder.schematic import xschem
-    if args.design == "gaincell":   # wl_ota and wl_gaincell (weave_ladder/schematic/gaincell.py)
-        from weave_ladder.schematic import gaincell
-        out = Path(args.out)
-        files = {out / name: text for name, text in gaincell.all_files(args.root).items()}
-        write_all(files)
-        for path in files:
-            print(f"wrote {path}")
-        return 0
-    sizes = _sizes(args.design, args.root)
-    cell = sizes["cell"]["name"]
-    out = Path(args.out)
-    files = {
-        out / f"{cell}.sch": xschem.cell_sch(sizes, args.design),
-        out / f"{cell}.sym": xschem.cell_sym(sizes, args.design),
-    }
-    files.update({out / name: text for name, text in xschem.benches(sizes, args.design).items()})
+def _write(files):
     write_all(files)
     for path in files:
         print(f"wrote {path}")
     return 0
 
 
-def cmd_layout(args):
-    from weave_ladder.layout import top
+def cmd_schematic(args):
+    check_out_folder(args.out)
+    out = Path(args.out)
+    if args.design == "gaincell":
+        from weave_ladder.gaincell import schematic as gaincell_schematic
+        views = gaincell_schematic.all_files(args.root)
+        return _write({out / name: text for name, text in views.items()})
+    from weave_ladder.divider import schematic as divider_schematic
     sizes = _sizes(args.design, args.root)
     cell = sizes["cell"]["name"]
-    path = Path(args.out) / f"{cell}.gds"
-    data = top.gds_bytes(sizes)
-    write_all({path: data})
-    print(f"wrote {path}")
-    return 0
+    files = {
+        out / f"{cell}.sch": divider_schematic.cell_sch(sizes, args.design),
+        out / f"{cell}.sym": divider_schematic.cell_sym(sizes, args.design),
+    }
+    files.update({out / name: text
+                  for name, text in divider_schematic.benches(sizes, args.design).items()})
+    return _write(files)
 
 
-def cmd_char(args):
-    from weave_ladder import characterise
-    argv = ["--out", str(Path(args.root) / "data" / "char")] if args.out is None else \
-        ["--out", args.out]
-    for d in args.device or []:
-        argv += ["--device", d]
-    for c in args.corner or []:
-        argv += ["--corner", c]
-    if args.workers is not None:
-        argv += ["--workers", str(args.workers)]
-    argv += ["--work", args.work]
-    return characterise.main(argv)
-
-
-def cmd_mismatch(args):
-    from weave_ladder import mismatch
-    out = str(Path(args.root) / "data" / "char") if args.out is None else args.out
-    argv = ["--out", out, "--work", args.work, "--samples", str(args.samples)]
-    if args.workers is not None:
-        argv += ["--workers", str(args.workers)]
-    return mismatch.main(argv)
-
-
-def cmd_trim(args):
-    from weave_ladder import trim
-    argv = ["mc", "--samples", str(args.samples), "--work", args.work,
-            "--out", str(Path(args.root) / "data" / "mc") if args.out is None else args.out,
-            "--png", str(Path(args.root) / "docs" / "trim_mc.png") if args.png is None
-            else args.png]
-    if args.workers is not None:
-        argv += ["--workers", str(args.workers)]
-    return trim.main(argv)
+def cmd_layout(args):
+    from weave_ladder.divider import layout
+    check_out_folder(args.out)
+    sizes = _sizes(args.design, args.root)
+    path = Path(args.out) / f"{sizes['cell']['name']}.gds"
+    return _write({path: layout.gds_bytes(sizes)})
 
 
 def cmd_size(args):
-    from weave_ladder import engine
+    from weave_ladder.gaincell import specification
+    out = args.out or Path(args.root) / "designs" / Path(args.spec).stem
+    check_out_folder(out)
     argv = [args.spec, "--root", args.root] + (["--out", args.out] if args.out else [])
+    if specification.is_cell_spec(args.spec):
+        from weave_ladder.gaincell import design
+        return design.main(argv)
+    from weave_ladder.divider import engine
     return engine.main(argv)
 
 
+def cmd_ota_bench(args):
+    from weave_ladder.ota import bench
+    argv = [args.bench, "--corner", args.corner, "--work", args.work]
+    if args.workers is not None:
+        argv += ["--workers", str(args.workers)]
+    if args.sizes is not None:
+        argv += ["--sizes", args.sizes]
+    return bench.main(argv)
+
+
 def parser():
-    p = Parser(prog="weave-ladder", description=__doc__,
-               formatter_class=argparse.RawDescriptionHelpFormatter)
-    p.add_argument("--root", default=".", help="the project root: the folder holding designs/ "
-                   "and data/ (default: the current folder)")
-    sub = p.add_subparsers(dest="cmd", required=True, parser_class=Parser)
-    s = sub.add_parser("schematic", help="xschem cell, symbol and benches from sizes.toml",
-                       description="Write the xschem cell, its symbol and its benches from "
-                       "designs/DESIGN/sizes.toml of the project root.")
-    s.add_argument("design", help="the design's folder name under designs/ (e.g. dac6)")
-    s.add_argument("--out", default="build/xschem",
-                   help="the folder the .sch and .sym files go to (default: build/xschem)")
-    s.set_defaults(func=cmd_schematic)
-    s = sub.add_parser("layout", help="the cell's GDS from sizes.toml",
-                       description="Draw the cell's GDS on the kit's PCells from "
-                       "designs/DESIGN/sizes.toml of the project root.")
-    s.add_argument("design", help="the design's folder name under designs/ (e.g. dac6)")
-    s.add_argument("--out", default="build/gds",
-                   help="the folder CELL.gds goes to (default: build/gds)")
-    s.set_defaults(func=cmd_layout)
-    from weave_ladder.characterise import DEVICES
-    s = sub.add_parser("char", help="gm/ID and current-factor tables per corner (data/char)",
-                       description="Characterise the kit's lv MOS devices with ngspice and "
-                       "write the tables to ROOT/data/char (or --out).")
-    s.add_argument("--device", action="append", choices=sorted(DEVICES))
-    s.add_argument("--corner", action="append", help="e.g. tt_27, ss_m40 (default: all)")
-    s.add_argument("--workers", type=positive_int, default=None,
-                   help="parallel ngspice runs, at least 1 (default: all cores)")
-    s.add_argument("--out", default=None, help="default: ROOT/data/char")
-    s.add_argument("--work", default="build/char/run", help="the runs' folders")
-    s.set_defaults(func=cmd_char)
-    from weave_ladder.mismatch import N_SAMPLES
-    s = sub.add_parser("mismatch", help="mismatch Monte Carlo of device pairs and its fit "
-                       "(data/char/mismatch*)",
-                       description="Fixed-seed Monte Carlo of sg13_lv_nmos and sg13_lv_pmos "
-                       "pairs over a W x L grid with the kit's mismatch section, per-geometry "
-                       "sigma tables and the fitted law, written to ROOT/data/char (or --out).")
-    s.add_argument("--samples", type=positive_int, default=N_SAMPLES,
-                   help=f"samples a geometry, seeds 1..N (default {N_SAMPLES})")
-    s.add_argument("--workers", type=positive_int, default=None,
-                   help="parallel ngspice runs, at least 1 (default: all cores)")
-    s.add_argument("--out", default=None, help="default: ROOT/data/char")
-    s.add_argument("--work", default="build/mismatch/run", help="the runs' folders")
-    s.set_defaults(func=cmd_mismatch)
-    from weave_ladder.trim import N_SAMPLES as TRIM_SAMPLES
-    s = sub.add_parser("trim", help="the gain cell's trim routine over the tool's own Monte "
-                       "Carlo (data/mc/trim_*.csv, docs/trim_mc.png)",
-                       description="Run the trim bench's routine over fixed seeds 1..N at tt "
-                       "at d1 = 13, 32 and 50, the drift of the code found at the extreme "
-                       "corners over seeds 1..40, the exhaustive cross-check at seed 1, and "
-                       "write the tables and the histogram.")
-    s.add_argument("--samples", type=positive_int, default=TRIM_SAMPLES,
-                   help=f"seeds 1..N (default {TRIM_SAMPLES})")
-    s.add_argument("--workers", type=positive_int, default=None,
-                   help="parallel ngspice runs (default: the cores, at most 4; never more "
-                   "than the cores)")
-    s.add_argument("--out", default=None, help="the tables' folder (default: ROOT/data/mc)")
-    s.add_argument("--png", default=None, help="default: ROOT/docs/trim_mc.png")
-    s.add_argument("--work", default="build/trim/run", help="the runs' folders")
-    s.set_defaults(func=cmd_trim)
-    s = sub.add_parser("size", help="size the ladder unit from a specification (specs/NAME.toml)",
-                       description="Size the unit of the MOS R-2R divider from specs/NAME.toml "
-                       "and the project's data (data/char), and write designs/NAME/sizes.toml, "
-                       "predictions.csv and predictions_pair.csv (or into --out).")
-    s.add_argument("spec", help="the design input, e.g. specs/dac6.toml")
-    s.add_argument("--out", default=None, help="default: ROOT/designs/NAME")
-    s.set_defaults(func=cmd_size)
-    return p
+    from weave_ladder.char import characterise, mismatch
+    from weave_ladder.common import montecarlo
+    from weave_ladder.gaincell import trim_mc
+    from weave_ladder.ota import bench
+
+    top = Parser(prog="weave-ladder", description=DESCRIPTION,
+                 formatter_class=argparse.RawDescriptionHelpFormatter)
+    top.add_argument("--root", default=".", help="the project root: the folder holding "
+                     "designs/ and data/ (default: the current folder)")
+    commands = top.add_subparsers(dest="command", metavar="COMMAND", parser_class=Parser)
+
+    def command(name, help_line, description=None, **options):
+        return commands.add_parser(name, help=help_line, description=description or help_line,
+                                   **options)
+
+    # views and layout
+    sub = command("schematic", "xschem cell, symbol and benches from sizes.toml",
+                  "Write the xschem cell, its symbol and its benches from "
+                  "designs/DESIGN/sizes.toml of the project root.")
+    sub.add_argument("design", help="the design's folder name under designs/ (dac6 or gaincell)")
+    sub.add_argument("--out", default="build/xschem",
+                     help="the folder the .sch and .sym files go to (default: build/xschem)")
+    sub.set_defaults(run=cmd_schematic)
+
+    sub = command("layout", "the cell's GDS from sizes.toml",
+                  "Draw the cell's GDS on the kit's PCells from designs/DESIGN/sizes.toml of "
+                  "the project root.")
+    sub.add_argument("design", help="the design's folder name under designs/ (e.g. dac6)")
+    sub.add_argument("--out", default="build/gds",
+                     help="the folder CELL.gds goes to (default: build/gds)")
+    sub.set_defaults(run=cmd_layout)
+
+    # data
+    sub = command("char", "gm/ID and current-factor tables per corner",
+                  "Characterise the kit's lv MOS devices with ngspice and write the tables "
+                  "into --out.")
+    characterise.add_arguments(sub)
+    sub.set_defaults(run=lambda args: characterise.run(args, "weave-ladder char"))
+
+    sub = command("mismatch", "mismatch Monte Carlo of device pairs and its fitted law",
+                  "Fixed-seed Monte Carlo of sg13_lv_nmos and sg13_lv_pmos pairs over a W x L "
+                  "grid with the kit's mismatch section, the sigma of each geometry and the "
+                  "fitted law, written into --out.")
+    mismatch.add_arguments(sub)
+    sub.set_defaults(run=lambda args: mismatch.run(args, "weave-ladder mismatch"))
+
+    sub = command("montecarlo", "fixed-seed Monte Carlo of dac6, the pair and the gain cell",
+                  "Run the Monte Carlo decks of the prediction test (dac6, the pair of ladders "
+                  "in an ideal loop, the whole gain cell at tt) and write their tables into "
+                  "--out, or print the figures of the tables in --out.")
+    montecarlo.add_arguments(sub)
+    sub.set_defaults(run=lambda args: montecarlo.run(args, "weave-ladder montecarlo",
+                                                     args.command_line))
+
+    sub = command("trim", "the gain cell's trim routine over Monte Carlo, or its scan",
+                  "mc (the default): the trim bench's routine over fixed seeds 1..N at tt at "
+                  "d1 = 13, 32 and 50, the drift of the code found at the extreme corners over "
+                  "seeds 1..40 and the exhaustive cross-check at seed 1, with the tables and "
+                  "the histogram. scan: the nominal cell's output at every trim code, every d1 "
+                  "and every corner of the specification. figures: those of the mc tables.")
+    trim_mc.add_arguments(sub, what_default="mc")
+    sub.set_defaults(run=lambda args: trim_mc.run(args, "weave-ladder trim", args.command_line))
+
+    # design
+    sub = command("size", "size a block from its specification (specs/NAME.toml)", SIZE_HELP,
+                  formatter_class=argparse.RawDescriptionHelpFormatter)
+    sub.add_argument("spec", help="the design input: specs/dac6.toml or specs/gaincell.toml")
+    sub.add_argument("--out", default=None, help="default: ROOT/designs/NAME")
+    sub.set_defaults(run=cmd_size)
+
+    sub = command("ota-bench", "the transconductor's dc and loop benches", bench.HELP,
+                  formatter_class=argparse.RawDescriptionHelpFormatter)
+    sub.add_argument("bench", choices=bench.BENCHES + ("all",))
+    sub.add_argument("--corner", default="tt", choices=bench.SPECIFIED,
+                     help="dc, loop: the corner (default tt)")
+    sub.add_argument("--workers", type=positive_int, default=None, help="all: parallel runs")
+    sub.add_argument("--work", default=bench.DEFAULT_WORK,
+                     help=f"the runs' folders (default {bench.DEFAULT_WORK})")
+    sub.add_argument("--sizes", default=None,
+                     help=f"a sizes file other than {bench.SIZES}: its netlists are made in "
+                     f"WORK/views")
+    sub.set_defaults(run=cmd_ota_bench)
+
+    top.set_defaults(commands=tuple(commands.choices))
+    return top
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
+    argv = sys.argv[1:] if argv is None else list(argv)
+    prog, command = "weave-ladder", None
     try:
-        args = parser().parse_args(argv)
-        return args.func(args)
+        top = parser()
+        args = top.parse_args(argv)
+        if args.command is None:
+            top.error(f"a command is needed, one of {', '.join(args.commands)}")
+        command = args.command
+        prog = f"weave-ladder {command}"
+        args.command_line = " ".join([prog] + argv[argv.index(command) + 1:])
+        return args.run(args)
     except UsageError as err:
         print(str(err), file=sys.stderr)
         return 2
-    except (SizesError, KitError) as err:
-        print(f"weave-ladder: {err}", file=sys.stderr)
+    except (SizesError, KitError, OutError) as err:
+        print(f"{prog}: {err}", file=sys.stderr)
         return 2
+    except KeyboardInterrupt:
+        return interrupted(prog, ON_INTERRUPT.get(command, "nothing was written"))
 
 
 if __name__ == "__main__":

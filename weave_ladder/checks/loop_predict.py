@@ -1,22 +1,9 @@
-"""The prediction test, the loop's part: the sizing engine's loop predictions against the loop
-bench (weave-ladder architecture, section 5.2; the engine's part 2).
+"""The prediction test's loop part: the engine's loop figures against the loop bench.
 
-The predictions are the committed designs/gaincell/predictions.csv, which the tests hold equal
-to a fresh run of `weave-ladder size specs/gaincell.toml` (tests/test_gaincell_engine.py);
-the measurements are the loop bench of weave_ladder/otabench.py (the real wl_dac6 and wl_ota
-netlists, T by Middlebrook's double injection) at every corner, every code d1 of the
-predictions. Per code and corner:
-
-    t10k    |T(10 kHz)|            |predicted / measured - 1| <= 20 %
-    fc      crossover frequency    |predicted / measured - 1| <= 20 %
-    pm      phase margin           |predicted - measured| <= 10 deg
-
-A comparison that misses is a failure unless signoff/pending lists it as the row
-weave-ladder:miss:loop_<figure>_<corner>_d<d1> (a listed miss, printed, failing nothing); a
-listed miss that now holds is printed too, for its row to leave the list. Prints one line a miss,
-the worst comparison of each figure, and 'PASS loop_predict: N comparisons' or 'FAIL
-loop_predict: M of N comparisons'; exit 0 or 1. A missing, cut-short or garbled input, a code
-or corner the bench did not give, or a bench that fails, exits 2 with one line.
+Each code and corner of designs/gaincell/predictions.csv is compared with the loop bench of
+wl_ota and two wl_dac6 at the same corner. |T(10 kHz)| and the crossover must hold within 20 %
+and the phase margin within 10 deg. A comparison that misses fails unless signoff/pending
+lists it as weave-ladder:miss:loop_<figure>_<corner>_d<d1>.
 """
 import argparse
 import math
@@ -24,7 +11,8 @@ import re
 import sys
 from pathlib import Path
 
-from weave_ladder import otabench, project, tables
+from weave_ladder.common import project, tables
+from weave_ladder.ota import bench as ota_bench
 
 TOL = {"t10k": 0.20, "fc": 0.20}
 TOL_DEG = 10.0
@@ -140,9 +128,9 @@ def judge(rows, listed):
 
 
 def bench_figures(workers=None, work="build/loop_predict"):
-    """{corner: figures} of the loop bench at every corner (otabench.run_all); a failed run
+    """{corner: figures} of the loop bench at every corner (ota_bench.run_all); a failed run
     raises."""
-    results = otabench.run_all(work=work, workers=workers, benches=("loop",))
+    results = ota_bench.run_all(work=work, workers=workers, benches=("loop",))
     out = {}
     for bench, corner, result, err in results:
         if err:
@@ -185,7 +173,7 @@ def main(argv=None):
         listed = listed_misses(root / PENDING)
         measured = bench_figures(args.workers, args.work)
         rows = comparisons(predicted, measured)
-    except (LoopPredictError, otabench.BenchError, project.ProjectError) as err:
+    except (LoopPredictError, ota_bench.BenchError, project.ProjectError) as err:
         print(f"loop_predict: {err}", file=sys.stderr)
         return 2
     return report(rows, listed)

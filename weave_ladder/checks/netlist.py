@@ -1,26 +1,11 @@
-"""Check an xschem netlist before the build takes it: no missing symbol, no unknown subcircuit.
-
-xschem exits 0 when a symbol can't be found: it writes `xdut - wl_dac6 IS MISSING` in place of
-the instance (for example when the kit's xschemrc stopped part-way and the project's cell path
-was never added). This check fails such a netlist:
-
-    - a line that holds 'IS MISSING' (xschem's mark of a symbol it did not find);
-    - an X instance whose subcircuit is neither defined in the netlist, nor in one of the
-      netlists given with --known, nor a subcircuit of the kit's ngspice models (the `.subckt`
-      names of $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/*.lib);
-    - with --cell NAME, a netlist without `.subckt NAME`;
-    - a missing or empty file, an X line without a subcircuit name.
-
-Run: python3 -m weave_ladder.checks.netlist NETLIST [--cell NAME] [--known OTHER.spice ...].
-Prints one line, PASS or FAIL with the cause, and exits 1 on a fault.
-"""
+"""Check an xschem netlist before the build takes it: no missing symbol, no unknown subcircuit."""
 import argparse
 import re
 import sys
 from functools import lru_cache
 from pathlib import Path
 
-from weave_ladder import kit
+from weave_ladder.common import kit
 
 
 class NetlistError(RuntimeError):
@@ -44,7 +29,8 @@ def logical_lines(text):
 
 def defined_subckts(text):
     """Lower-case names of the subcircuits a netlist text defines."""
-    return {m.group(1).lower() for m in (SUBCKT_RE.match(l) for _, l in logical_lines(text)) if m}
+    matches = (SUBCKT_RE.match(line) for _, line in logical_lines(text))
+    return {match.group(1).lower() for match in matches if match}
 
 
 def instance_subckt(line):
@@ -62,6 +48,7 @@ def kit_subckts():
     libs = sorted(models.glob("*.lib"))
     if not libs:
         raise kit.KitError(f"no ngspice model library in the kit under {models}")
+
     names = set()
     for lib in libs:
         names |= defined_subckts(lib.read_text(errors="replace"))
@@ -71,14 +58,17 @@ def kit_subckts():
 
 
 def faults(text, known=(), cell=None, kit_names=None):
-    """Faults of a netlist text; `known` the subcircuit names defined elsewhere, kit_names the
-    kit's (read from the kit where not given)."""
+    """Faults of a netlist text: a missing symbol, an X instance whose subcircuit is defined
+    neither here, nor in `known`, nor in the kit's models (kit_names, read from the kit where
+    not given), and with `cell` a netlist without `.subckt cell`."""
     if not text.strip():
         return ["the netlist is empty"]
+
     kit_names = kit_subckts() if kit_names is None else kit_names
     have = defined_subckts(text) | {k.lower() for k in known} | set(kit_names)
     out = []
     for n, line in logical_lines(text):
+        # xschem exits 0 on a symbol it can't find and writes this in place of the instance.
         if "IS MISSING" in line:
             out.append(f"line {n}: xschem found no symbol: {line.strip()}")
             continue
@@ -90,6 +80,7 @@ def faults(text, known=(), cell=None, kit_names=None):
         elif name.lower() not in have:
             out.append(f"line {n}: subcircuit {name} of {line.split()[0]} is defined nowhere "
                        f"(not in the netlist, the known cells or the kit's models)")
+
     if cell is not None and cell.lower() not in defined_subckts(text):
         out.append(f"no .subckt {cell} in the netlist")
     return out
@@ -100,6 +91,7 @@ def check_file(path, known_files=(), cell=None):
     path = Path(path)
     if not path.is_file():
         raise NetlistError(f"no netlist {path}")
+
     known = set()
     for other in known_files:
         other = Path(other)
@@ -110,8 +102,11 @@ def check_file(path, known_files=(), cell=None):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="weave_ladder.checks.netlist", description=__doc__,
-                                     formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser = argparse.ArgumentParser(
+        prog="weave_ladder.checks.netlist",
+        description="Fail an xschem netlist that holds a missing symbol ('IS MISSING'), an X "
+                    "instance of a subcircuit defined nowhere, or (with --cell) no .subckt of "
+                    "the cell. Prints one line, PASS or FAIL with the cause.")
     parser.add_argument("netlist")
     parser.add_argument("--cell", help="the subcircuit the netlist must define")
     parser.add_argument("--known", action="append", default=[],

@@ -1,28 +1,7 @@
 """Check that signoff/pending holds no row that an earlier commit removed (design review DR-13).
 
-Usage: python3 -m weave_ladder.checks.pending_history signoff/pending
-
-Signoff's lock accepts any row of the locked list, so a row dropped when it was met could be
-added back when the figure slips, and would read OPEN instead of FAIL. This check reads the file
-in the working tree and every committed version of it reachable from HEAD, and fails (exit 1)
-when a current row whose reason does not start with 'tool:' has a key that a commit removed,
-or is a wildcard ('*') that covers such a key. A current specific key under a removed wildcard
-is a narrowing and passes.
-
-Rows keyed under 'weave-ladder:miss:' are exempt and may leave and come back any number of
-times, because a test case that passes again and then fails after a re-sizing must be listed
-again under its own key (design review DR-21).
-
-A key is removed by a commit when it is in a parent commit's version of the file and not in
-that commit's version (a commit that deletes the file removes all its keys). Each commit is
-compared with its own parents, so rows added on a merged branch are not taken as removed.
-
-It also fails when the history can't be read: no git, not inside a git work tree, a shallow
-clone, or a git command that errors; and when the file is missing, is not UTF-8, or holds a
-garbled row (a key without a reason, a key with characters outside [A-Za-z0-9_:*.-], or a key
-not of the shape NAME:CHECK or NAME:CHECK:ITEM, such as 'gaincell drc ...').
-A file that has no committed version at all (a brand-new file) passes, and says so.
-Committed versions are read leniently: the first word of each row is taken as its key.
+Signoff's lock accepts any row of the locked list, so a row dropped when it was met could come
+back when the figure slips and read OPEN instead of FAIL.
 """
 
 import fnmatch
@@ -32,7 +11,7 @@ import subprocess
 import sys
 
 KEY_RE = re.compile(r"[A-Za-z0-9_:*.-]+")
-SHAPE_RE = re.compile(r"[A-Za-z0-9_*.-]+(:[A-Za-z0-9_*.-]+){1,2}")   # NAME:CHECK[:ITEM]
+SHAPE_RE = re.compile(r"[A-Za-z0-9_*.-]+(:[A-Za-z0-9_*.-]+){1,2}")
 TOOL_PREFIX = "tool:"
 MISS_PREFIX = "weave-ladder:miss:"
 
@@ -42,7 +21,7 @@ class CheckError(Exception):
 
 
 def run_git(args, cwd):
-    """Run git with args in cwd and return its stdout as bytes; raise CheckError on any failure."""
+    """git's stdout as bytes; any failure raises CheckError."""
     env = dict(os.environ, LC_ALL="C", GIT_TERMINAL_PROMPT="0")
     try:
         proc = subprocess.run(["git", "--literal-pathspecs", *args], cwd=cwd, env=env,
@@ -58,12 +37,12 @@ def run_git(args, cwd):
 
 
 def git_text(args, cwd):
-    """Run git and return its stdout as stripped text."""
+    """git's stdout as stripped text."""
     return run_git(args, cwd).decode("utf-8", "replace").strip()
 
 
 def decode_text(data, where):
-    """Decode file content as UTF-8; raise CheckError naming where when it is not."""
+    """File content as UTF-8 text; anything else raises CheckError naming `where`."""
     try:
         return data.decode("utf-8")
     except UnicodeDecodeError as exc:
@@ -71,7 +50,7 @@ def decode_text(data, where):
 
 
 def content_lines(text):
-    """Yield (line_number, stripped_line) for each line that is neither blank nor a comment."""
+    """(line number, stripped line) of each line that is neither blank nor a comment."""
     for number, line in enumerate(text.splitlines(), start=1):
         stripped = line.strip()
         if stripped and not stripped.startswith("#"):
@@ -79,7 +58,9 @@ def content_lines(text):
 
 
 def parse_rows(text, where):
-    """Parse the working-tree file strictly into a list of (line_number, key, reason)."""
+    """[(line number, key, reason)] of the working-tree file, read strictly: a key of other
+    characters than [A-Za-z0-9_:*.-], not of the shape NAME:CHECK[:ITEM], or without a reason
+    raises CheckError."""
     rows = []
     for number, line in content_lines(text):
         parts = line.split(None, 1)
@@ -97,41 +78,40 @@ def parse_rows(text, where):
 
 
 def history_keys(text):
-    """Return the set of keys in a committed version: the first word of each row."""
+    """Keys of a committed version, read leniently: the first word of each row."""
     return {line.split(None, 1)[0] for _, line in content_lines(text)}
 
 
 def is_tool_row(reason):
-    """A 'tool:' row is one whose reason starts with 'tool:'."""
     return reason.startswith(TOOL_PREFIX)
 
 
 def is_miss_key(key):
-    """A miss key starts with exactly 'weave-ladder:miss:'."""
     return key.startswith(MISS_PREFIX)
 
 
 def key_matches_removed(current_key, removed_key):
-    """True when the current key equals the removed key or is a pattern that covers it."""
+    """True where the current key is the removed one or a wildcard that covers it. A specific
+    key under a removed wildcard is a narrowing and does not match."""
     return current_key == removed_key or fnmatch.fnmatchcase(removed_key, current_key)
 
 
 def locate(path):
-    """Return (top_level, path_in_repo) for path; raise CheckError when it isn't in a work tree."""
+    """(top level, path in the repository) of `path`, which must lie in a git work tree."""
     real = os.path.realpath(path)
     folder = os.path.dirname(real)
     inside = git_text(["rev-parse", "--is-inside-work-tree"], folder)
     if inside != "true":
         raise CheckError(f"{path}: not inside a git work tree (git says {inside!r})")
     top = os.path.realpath(git_text(["rev-parse", "--show-toplevel"], folder))
-    rel = os.path.relpath(real, top)
-    if rel == os.pardir or rel.startswith(os.pardir + os.sep):
+    repo_path = os.path.relpath(real, top)
+    if repo_path == os.pardir or repo_path.startswith(os.pardir + os.sep):
         raise CheckError(f"{path}: lies outside the work tree {top}")
-    return top, rel.replace(os.sep, "/")
+    return top, repo_path.replace(os.sep, "/")
 
 
 def check_not_shallow(top):
-    """Raise CheckError when the clone is shallow, since its history is incomplete."""
+    """A shallow clone raises CheckError because its history is incomplete."""
     shallow = git_text(["rev-parse", "--is-shallow-repository"], top)
     if shallow == "true":
         raise CheckError("the clone is shallow, so the file's history is incomplete "
@@ -141,7 +121,7 @@ def check_not_shallow(top):
 
 
 def head_is_unborn(top):
-    """True when HEAD names a branch with no commit yet; raise CheckError when HEAD is unreadable."""
+    """True where HEAD names a branch with no commit yet."""
     env = dict(os.environ, LC_ALL="C")
     try:
         proc = subprocess.run(["git", "rev-parse", "--verify", "--quiet", "HEAD^{commit}"],
@@ -157,10 +137,11 @@ def head_is_unborn(top):
     return True
 
 
-def commits_touching(top, rel):
-    """Return [(commit, [parents])] of commits reachable from HEAD that change rel, oldest first."""
+def commits_touching(top, repo_path):
+    """[(commit, [parents])] of the commits reachable from HEAD that change the file, oldest
+    first."""
     out = git_text(["log", "--full-history", "--topo-order", "--reverse",
-                    "--format=%H %P", "HEAD", "--", rel], top)
+                    "--format=%H %P", "HEAD", "--", repo_path], top)
     commits = []
     for line in out.splitlines():
         hashes = line.split()
@@ -170,91 +151,97 @@ def commits_touching(top, rel):
     return commits
 
 
-def blob_at(top, commit, rel):
-    """Return the blob id of rel in commit, or None when the commit has no such file."""
-    out = run_git(["ls-tree", "-z", commit, "--", rel], top)
+def blob_at(top, commit, repo_path):
+    """The blob id of the file in `commit`, or None where the commit has no such file."""
+    out = run_git(["ls-tree", "-z", commit, "--", repo_path], top)
     entries = [e for e in out.split(b"\0") if e]
     if not entries:
         return None
     if len(entries) != 1:
-        raise CheckError(f"{commit}: more than one tree entry for {rel}")
+        raise CheckError(f"{commit}: more than one tree entry for {repo_path}")
     meta, _, name = entries[0].partition(b"\t")
     fields = meta.split()
-    if name.decode("utf-8", "replace") != rel or len(fields) != 3 or fields[1] != b"blob":
-        raise CheckError(f"{commit}: {rel} is not a file there ({entries[0]!r})")
+    if name.decode("utf-8", "replace") != repo_path or len(fields) != 3 or fields[1] != b"blob":
+        raise CheckError(f"{commit}: {repo_path} is not a file there ({entries[0]!r})")
     return fields[2].decode("ascii")
 
 
-def keys_at(top, commit, rel, cache):
-    """Return the set of keys of rel in commit (empty when absent), caching by blob id."""
-    blob = blob_at(top, commit, rel)
+def keys_at(top, commit, repo_path, cache):
+    """Keys of the file in `commit` (none where it is absent), cached by blob id."""
+    blob = blob_at(top, commit, repo_path)
     if blob is None:
         return set()
     if blob not in cache:
         data = run_git(["cat-file", "blob", blob], top)
-        cache[blob] = history_keys(decode_text(data, f"{rel} in {commit}"))
+        cache[blob] = history_keys(decode_text(data, f"{repo_path} in {commit}"))
     return cache[blob]
 
 
-def removals(top, rel, commits):
-    """Return [(removed_key, commit)] over all commits, each commit against each of its parents."""
+def removals(top, repo_path, commits):
+    """[(removed key, commit)] over all commits. A key is removed by a commit where a parent's
+    version holds it and the commit's does not. Each commit is compared with its own parents,
+    so rows added on a merged branch are not taken as removed."""
     cache = {}
     found = []
     for commit, parents in commits:
-        now = keys_at(top, commit, rel, cache)
+        now = keys_at(top, commit, repo_path, cache)
         before = set()
         for parent in parents:
-            before |= keys_at(top, parent, rel, cache)
+            before |= keys_at(top, parent, repo_path, cache)
         found.extend((key, commit) for key in sorted(before - now))
     return found
 
 
 def returning_rows(rows, removed):
-    """Return [(line_number, key, reason, removed_key, commit)] for returning non-'tool:' rows."""
-    back = []
+    """[(line number, key, reason, removed key, commit)] of the rows that come back; a row
+    whose reason starts with 'tool:' never does."""
+    returning = []
     for number, key, reason in rows:
         if is_tool_row(reason):
             continue
         for removed_key, commit in removed:
             if key_matches_removed(key, removed_key):
-                back.append((number, key, reason, removed_key, commit))
-    return back
+                returning.append((number, key, reason, removed_key, commit))
+    return returning
 
 
-def split_miss_rows(back):
-    """Split returning rows into (offending matches, line numbers of miss rows that came back)."""
-    bad = [match for match in back if not is_miss_key(match[1])]
-    miss_lines = sorted({match[0] for match in back if is_miss_key(match[1])})
+def split_miss_rows(returning):
+    """(offending matches, line numbers of miss rows that came back). A miss row may come back
+    any number of times, because a test case that passes again and then fails after a
+    re-sizing must be listed again under its own key (design review DR-21)."""
+    bad = [match for match in returning if not is_miss_key(match[1])]
+    miss_lines = sorted({match[0] for match in returning if is_miss_key(match[1])})
     return bad, miss_lines
 
 
 def miss_note(miss_lines):
-    """Say how many exempt miss rows came back, for information."""
     return f"{len(miss_lines)} {MISS_PREFIX}* row(s) came back, which is allowed"
 
 
 def read_current(path):
-    """Read and parse the working-tree file; raise CheckError when missing or garbled."""
     if not os.path.isfile(path):
         raise CheckError(f"{path}: file is missing")
+
     with open(path, "rb") as handle:
         data = handle.read()
     return parse_rows(decode_text(data, path), path)
 
 
 def check(path):
-    """Run the check on path; return (exit_code, [message lines])."""
+    """(exit code, [message lines]) of the check. A file with no committed version passes."""
     rows = read_current(path)
-    top, rel = locate(path)
+    top, repo_path = locate(path)
     check_not_shallow(top)
+
     if head_is_unborn(top):
         return 0, [f"PASS {path}: {len(rows)} rows read, 0 committed versions "
                    f"(no commit yet: a brand-new file)"]
-    commits = commits_touching(top, rel)
+    commits = commits_touching(top, repo_path)
     if not commits:
         return 0, [f"PASS {path}: {len(rows)} rows read, 0 committed versions "
                    f"(never committed: a brand-new file)"]
-    bad, miss_lines = split_miss_rows(returning_rows(rows, removals(top, rel, commits)))
+
+    bad, miss_lines = split_miss_rows(returning_rows(rows, removals(top, repo_path, commits)))
     if bad:
         lines = [f"FAIL {path}:{number}: row '{key}  {reason}' comes back: key {removed_key} "
                  f"was removed by commit {commit}"
@@ -267,7 +254,6 @@ def check(path):
 
 
 def main(argv=None):
-    """Command-line entry: one argument, the path of signoff/pending."""
     args = sys.argv[1:] if argv is None else argv
     if len(args) != 1:
         print("usage: python3 -m weave_ladder.checks.pending_history signoff/pending",

@@ -1,36 +1,4 @@
-"""The prediction test: the sizing engine's per-code predictions against the tool's own
-200-sample fixed-seed Monte Carlo (weave-ladder architecture, section 5.2).
-
-The predictions are made afresh from the specification (specs/dac6.toml), the design's sizes
-(designs/dac6/sizes.toml: unit W and L, vref) and the fitted mismatch law (data/char/
-mismatch.json, through mismatch.sigma_of), so a fault in the law reaches them. The Monte Carlo
-is the committed data of `make mc-long` (data/mc/dac6_mc.csv, pair_mc.csv; weave_ladder/
-montecarlo.py), which must belong to the current netlist and sizes. Each comparison holds
-|predicted / measured - 1| <= 20 %:
-
-    dac6   every code 1..63: sigma of F; every step d - 1 -> d: the DNL sigma (LSB)
-    pair   every d1 of the code range: the gain |Iout / Iin| as the linear ratio (the mean over
-           the samples), the step to d1 + 1 (dB, mean), the sigma of gain and of step (dB)
-    law    the fitted law against the measured sigma of the smallest and the largest geometry
-           of the law's range (100 x or more apart in area), V_T and beta, NMOS (design review
-           DR-04: a root inverted in the law can't hide where the unit's area is the grid's mean)
-    cell   every d1 of the code range, the whole gain cell (data/mc/cell_mc.csv: the gain
-           bench's deck at tt, 200 samples) against designs/gaincell/predictions_cell.csv (the
-           engine's part 2, with the loop's finite gain and the output copies' ratio and
-           mismatch; the tests hold the committed file equal to a fresh `weave-ladder size
-           specs/gaincell.toml`): the gain (linear, mean), the step to d1 + 1 (dB, mean), the
-           sigma of gain (ladders and copies) and of step (ladders alone; DR-02) in dB
-
-A cell comparison that misses is a failure unless signoff/pending lists it as the row
-weave-ladder:miss:predict_cell_<figure>_d<d1> (figure gain, step_db, sigma_gain_db or
-sigma_step_db; a listed miss is printed and fails nothing, and one that now holds is printed for
-its row to leave the list).
-
-Code 0 has F = 0 in every sample (all switches to dump), so it has no sigma to compare.
-Prints one line a failed comparison and 'PASS predict: N comparisons' or 'FAIL predict: M of N
-comparisons'; exit 0 or 1. A missing, cut-short or garbled input, or Monte Carlo data of other
-sizes, fails (exit 2) with one line.
-"""
+"""The prediction test: the sizing engine's predictions against the tool's own Monte Carlo."""
 import argparse
 import math
 import re
@@ -40,7 +8,9 @@ from pathlib import Path
 
 import numpy as np
 
-from weave_ladder import engine, mismatch, montecarlo, project, tables
+from weave_ladder.char import mismatch
+from weave_ladder.common import montecarlo, project, tables
+from weave_ladder.divider import engine
 
 TOL = 0.20
 LAW_QUANTITIES = ("vt", "beta")
@@ -71,6 +41,7 @@ def dac6_comparisons(codes, frame):
     f, _ = montecarlo.f_matrix(frame)
     n = f.shape[1]
     out = []
+    # code 0 sends every branch to dump: F is 0 in every sample, with no sigma to compare
     for code in range(1, n):
         out.append((f"dac6 sigma_f code {code}", float(codes.sigma_f[code]),
                     float(np.std(f[:, code], ddof=1))))
@@ -141,7 +112,9 @@ def listed_misses(pending_path):
 
 
 def law_comparisons(record, sigmas, device="nmos"):
-    """[(name, predicted, measured)] of the law at the smallest and largest geometry of its range."""
+    """[(name, predicted, measured)] of the law at the smallest and largest geometry of its
+    range, 100 x or more apart in area, so that a root inverted in the law can't hide where the
+    unit's area is the grid's mean (design review DR-04)."""
     rows = mismatch.fit_rows(sigmas)
     rows = rows[rows.device == device]
     if rows.empty:
@@ -185,21 +158,35 @@ def split_cell_misses(comps, fails, listed):
     return failures, missed, holds
 
 
+def enough_samples(count, least, path, remedy):
+    """Refuse data of fewer samples than the test's rule needs."""
+    if count < least:
+        raise PredictError(f"{path} holds {count} samples, fewer than the {least} the "
+                           f"prediction test needs ({remedy} makes them)")
+
+
+def monte_carlo(mc_dir, kind, netlist, sizes_path):
+    """A committed Monte Carlo table of N_SAMPLES samples or more."""
+    path = Path(mc_dir) / montecarlo.FILES[kind]
+    frame, _ = montecarlo.read_table(path, kind, netlist, sizes_path)
+    enough_samples(frame.seed.nunique(), montecarlo.N_SAMPLES, path, "`make mc-long`")
+    return frame
+
+
 def run(spec_path, sizes_path, mc_dir, netlist, char_dir, cell_predictions=CELL_PREDICTIONS,
         cell_netlist=montecarlo.CELL_NETLIST, pending=PENDING):
     """(comparisons, failure messages, listed misses that missed, listed misses that hold)."""
+    dac6_mc = monte_carlo(mc_dir, "dac6", netlist, sizes_path)
+    pair_mc = monte_carlo(mc_dir, "pair", netlist, sizes_path)
+    cell_mc = monte_carlo(mc_dir, "cell", cell_netlist, sizes_path)
     spec = engine.load_spec(spec_path)
     record = mismatch.read_record(Path(char_dir) / "mismatch.json")
-    sigmas = mismatch.sigma_table(mismatch.read_samples(Path(char_dir) / "mismatch_samples.csv"))
+    samples_path = Path(char_dir) / "mismatch_samples.csv"
+    sigmas = mismatch.sigma_table(mismatch.read_samples(samples_path))
+    enough_samples(int(sigmas.n.min()), mismatch.N_SAMPLES, samples_path, "`make mismatch`")
     design = design_of(sizes_path)
     codes = engine.predict_codes(spec, record, design)
     pair = engine.predict_pair(spec, record, design)
-    dac6_mc, _ = montecarlo.read_table(Path(mc_dir) / montecarlo.FILES["dac6"], "dac6", netlist,
-                                       sizes_path)
-    pair_mc, _ = montecarlo.read_table(Path(mc_dir) / montecarlo.FILES["pair"], "pair", netlist,
-                                       sizes_path)
-    cell_mc, _ = montecarlo.read_table(Path(mc_dir) / montecarlo.FILES["cell"], "cell",
-                                       cell_netlist, sizes_path)
     cell = pair_comparisons(read_cell_predictions(cell_predictions), cell_mc, "cell")
     comps = (dac6_comparisons(codes, dac6_mc) + pair_comparisons(pair, pair_mc)
              + law_comparisons(record, sigmas))
@@ -228,7 +215,7 @@ def main(argv=None):
                                           args.pending)
     except (PredictError, engine.SpecError, mismatch.MismatchError, montecarlo.McError,
             project.ProjectError, LookupError, RuntimeError, ValueError) as err:
-        print(f"FAIL predict: {err}", file=sys.stderr)     # one line, never a pass
+        print(f"FAIL predict: {err}", file=sys.stderr)
         return 2
     for m in missed:
         print(f"listed miss: {m}")

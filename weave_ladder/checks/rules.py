@@ -1,18 +1,4 @@
-"""Layout rules of a ladder DAC, read from its GDS (not from the generator's intent):
-
-    end_dummy   every ladder row ends in a dummy unit at both ends (a dummy: an NMOS whose
-                gate, source and drain are on vss)
-    guard_ring  a closed p+ ring (p+ Activ outside NWell, one polygon with a hole) tied to vss
-                encloses all ladder Activ
-    nwell_ring  a closed n+ ring in NWell, tied to vdd, encloses the Activ of every PMOS; where
-                the design's device list has PMOS and the layout shows none, that is a fault
-
-A ladder unit is an NMOS of the unit's gate length (designs/NAME/sizes.toml); rows are units
-whose gate centres share one y. Run: python3 -m weave_ladder.checks.rules [--design dac6]
-[--gds PATH]. It prints each rule with PASS or FAIL and the place, and exits 1 on any fault or
-on anything it can't read (a missing or garbled GDS, a missing cell, no ladder units).
-"""
-import argparse
+"""Layout rules of a ladder DAC read from its GDS: end dummies, the p+ guard ring, the n+ ring."""
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -20,20 +6,21 @@ from pathlib import Path
 import klayout.db as db
 
 from weave_ladder.checks.extract import CheckError, extract, gate_box, terminal_nets
-from weave_ladder import ladder
-from weave_ladder.args import Parser, UsageError
-from weave_ladder.kit import KitError
-from weave_ladder.sizes import SizesError, load_sizes
+from weave_ladder.common.args import Parser, UsageError
+from weave_ladder.common.kit import KitError
+from weave_ladder.common.sizes import SizesError, load_sizes
+from weave_ladder.divider import ladder
 
-ROW_TOLERANCE_NM = 100   # gate centres of one row lie within this of each other in y
+ROW_TOLERANCE_NM = 100
 
 
 @dataclass(frozen=True)
 class Unit:
-    x: int          # gate centre (nm)
+    """A ladder unit by its gate centre (nm) and its name in the extraction."""
+    x: int
     y: int
     dummy: bool
-    name: str       # the device's name in the extraction, for messages
+    name: str
 
 
 def _um(v_nm):
@@ -53,7 +40,7 @@ def rows_of(units):
 
 
 def end_dummy_faults(rows):
-    """A message for each row end that is not a dummy."""
+    """A message for each row end that is not a dummy unit."""
     faults = []
     for i, row in enumerate(rows):
         for side, unit in (("left", row[0]), ("right", row[-1])):
@@ -64,10 +51,11 @@ def end_dummy_faults(rows):
 
 
 def ring_faults(rule, ring, inner, net_of, want_net):
-    """Faults of a tie ring: `ring` the tie's region, `inner` what it must enclose, net_of a
-    function giving the net name of a ring polygon."""
+    """Faults of a tie ring: `ring` is the tie's region, `inner` what a closed ring (a polygon
+    with a hole) on want_net must enclose, and net_of gives the net of a ring polygon."""
     if inner.is_empty():
         return [f"{rule}: nothing to enclose"]
+
     closed = []
     for poly in ring.merged().each():
         if poly.holes() == 0:
@@ -76,10 +64,12 @@ def ring_faults(rule, ring, inner, net_of, want_net):
             hole = db.Region(db.Polygon(list(poly.each_point_hole(h))))
             if (inner - hole).is_empty():
                 closed.append(poly)
+
     if not closed:
         box = inner.bbox()
         return [f"{rule}: no closed ring encloses the area ({_um(box.left)}, {_um(box.bottom)}) "
                 f"to ({_um(box.right)}, {_um(box.top)}) um"]
+
     faults = []
     for poly in closed:
         net = net_of(poly)
@@ -92,14 +82,15 @@ def ring_faults(rule, ring, inner, net_of, want_net):
 
 
 def ladder_units(extracted, unit_l_um):
+    """Every NMOS of the unit's gate length; a dummy has gate, source and drain on vss."""
     units = []
-    for dev in extracted.circuit.each_device():
-        if dev.device_class().name != "NMOS" or abs(dev.parameter("L") - unit_l_um) > 1e-3:
+    for device in extracted.circuit.each_device():
+        if device.device_class().name != "NMOS" or abs(device.parameter("L") - unit_l_um) > 1e-3:
             continue
-        nets = terminal_nets(dev)
+        nets = terminal_nets(device)
         dummy = nets["G"] == nets["S"] == nets["D"] == "vss"
-        box = gate_box(extracted, dev)
-        units.append(Unit(box.center().x, box.center().y, dummy, dev.expanded_name()))
+        box = gate_box(extracted, device)
+        units.append(Unit(box.center().x, box.center().y, dummy, device.expanded_name()))
     if not units:
         raise CheckError(f"no ladder unit (NMOS of L = {unit_l_um} um) in the layout")
     return units
@@ -107,14 +98,14 @@ def ladder_units(extracted, unit_l_um):
 
 def _activ_of(extracted, kind, keep):
     """Activ (source, drain and gate) of the devices of one kind that `keep` accepts."""
-    sd = extracted.regions["nsd" if kind == "NMOS" else "psd_sd"]
+    source_drain = extracted.regions["nsd" if kind == "NMOS" else "psd_sd"]
     area = db.Region()
-    for dev in extracted.circuit.each_device():
-        if dev.device_class().name == kind and keep(dev):
-            area.insert(gate_box(extracted, dev))
+    for device in extracted.circuit.each_device():
+        if device.device_class().name == kind and keep(device):
+            area.insert(gate_box(extracted, device))
     if area.is_empty():
         return area
-    return (area + sd.interacting(area)).merged()
+    return (area + source_drain.interacting(area)).merged()
 
 
 def _net_of(extracted, layer_name):
@@ -122,8 +113,8 @@ def _net_of(extracted, layer_name):
     dbu = extracted.layout.dbu
 
     def net_of(poly):
-        """The net at a point 2 nm inside the polygon's first edge (for a ring, the centre of
-        its box lies in the hole, where there is no net)."""
+        """The net at a point 2 nm inside the polygon's first edge. A ring's box centre would
+        lie in its hole, where there is no net."""
         edge = next(poly.each_edge())
         mid = db.Point((edge.p1.x + edge.p2.x) // 2, (edge.p1.y + edge.p2.y) // 2)
         inside = [db.Point(mid.x + dx, mid.y + dy)
@@ -137,19 +128,28 @@ def _net_of(extracted, layer_name):
 
 
 def check(gds, cell, unit_l_um, pmos_in_design=0):
-    """All faults of the three rules; raises CheckError where the GDS can't be read.
-    pmos_in_design: the PMOS count of the design's device list; where it is not zero and the
-    layout shows no PMOS, the nwell_ring rule has nothing to judge, and that is a fault."""
-    ext = extract(gds, cell)
-    units = ladder_units(ext, unit_l_um)
+    """(ladder units, faults) of the three rules; raises CheckError where the GDS can't be
+    read. Every ladder row must end in a dummy at both ends, a closed p+ ring on vss must
+    enclose all ladder Activ and a closed n+ ring on vdd that of every PMOS. pmos_in_design
+    is the PMOS count of the design's device list; where it is not zero and the layout shows
+    no PMOS, the nwell_ring rule has nothing to judge, and that is a fault."""
+    extracted = extract(gds, cell)
+    units = ladder_units(extracted, unit_l_um)
+
+    # end dummies
     faults = end_dummy_faults(rows_of(units))
-    ladder_activ = _activ_of(ext, "NMOS", lambda d: abs(d.parameter("L") - unit_l_um) <= 1e-3)
-    faults += ring_faults("guard_ring", ext.regions["ptap"], ladder_activ,
-                          _net_of(ext, "ptap"), "vss")
-    pmos_activ = _activ_of(ext, "PMOS", lambda d: True)
+
+    # p+ guard ring
+    ladder_activ = _activ_of(extracted, "NMOS",
+                             lambda d: abs(d.parameter("L") - unit_l_um) <= 1e-3)
+    faults += ring_faults("guard_ring", extracted.regions["ptap"], ladder_activ,
+                          _net_of(extracted, "ptap"), "vss")
+
+    # n+ ring
+    pmos_activ = _activ_of(extracted, "PMOS", lambda d: True)
     if not pmos_activ.is_empty():
-        faults += ring_faults("nwell_ring", ext.regions["ntap"], pmos_activ,
-                              _net_of(ext, "ntap"), "vdd")
+        faults += ring_faults("nwell_ring", extracted.regions["ntap"], pmos_activ,
+                              _net_of(extracted, "ntap"), "vdd")
     elif pmos_in_design:
         faults.append(f"nwell_ring: the design has {pmos_in_design} PMOS, but the layout shows "
                       f"none (no gate on Activ inside pSD and NWell), so there is nothing to "
@@ -158,8 +158,10 @@ def check(gds, cell, unit_l_um, pmos_in_design=0):
 
 
 def main(argv=None):
-    parser = Parser(prog="weave_ladder.checks.rules", description=__doc__,
-                                     formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser = Parser(prog="weave_ladder.checks.rules",
+                    description="Check the layout rules of a ladder DAC in its GDS (end "
+                                "dummies, the p+ guard ring on vss, the n+ ring on vdd). Prints "
+                                "each rule with PASS or FAIL and the place, exit 1 on a fault.")
     parser.add_argument("--design", default="dac6")
     parser.add_argument("--root", default=".")
     parser.add_argument("--gds", help="default: build/gds/CELL.gds")
@@ -168,6 +170,7 @@ def main(argv=None):
     except UsageError as err:
         print(str(err), file=sys.stderr)
         return 2
+
     try:
         sizes = load_sizes(Path(args.root) / "designs" / args.design / "sizes.toml")
         cell = sizes["cell"]["name"]
@@ -177,13 +180,14 @@ def main(argv=None):
     except (CheckError, SizesError, KitError) as err:
         print(f"FAIL layout rules: {err}")
         return 1
+
     rows = rows_of(units)
     print(f"{cell}: {len(units)} ladder units in {len(rows)} rows, "
           f"{sum(u.dummy for u in units)} of them dummies")
     for rule in ("end_dummy", "guard_ring", "nwell_ring"):
-        mine = [f for f in faults if f.startswith(rule + ":")]
-        print(f"{'FAIL' if mine else 'PASS'} {rule}")
-        for f in mine:
+        rule_faults = [f for f in faults if f.startswith(rule + ":")]
+        print(f"{'FAIL' if rule_faults else 'PASS'} {rule}")
+        for f in rule_faults:
             print(f"  {f}")
     if faults:
         print(f"FAIL layout rules: {len(faults)} faults")

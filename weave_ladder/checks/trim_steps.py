@@ -1,25 +1,5 @@
-"""The own check of the offset trim's 31 steps, and the engine's trim step against them.
-
-Reads the scan of `python3 -m weave_ladder.trim scan` (build/trim/scan.csv: the nominal gain
-cell's output at every trim code t = 0..31, every d1 = 13..50, every corner of the
-specification) and holds, at every corner and d1 (design review DR-16, the second review's
-case 2):
-
-    monotone   every gap i(t + 1) - i(t), t = 0..30, in the trim's own sense (the sign of
-               i(31) - i(0)), none zero
-    even       each gap within GAP_MIN..GAP_MAX of the average step |i(31) - i(0)| / 31, so
-               that a trim with one wide gap fails
-
-and, at tt, the engine's predicted step per d1 (designs/gaincell/predictions.csv, trim_step_na)
-against the measured average step there: |predicted / measured - 1| <= PREDICT_REL, one point
-per code (a factor of 2 fails). A comparison that misses is a failure unless signoff/pending
-lists it as weave-ladder:miss:predict_trim_step_d<d1> (printed, failing nothing; one that now
-holds is printed for its row to leave).
-
-Prints one line a failure and a PASS or FAIL line for each part; exit 0 or 1. A missing,
-cut-short or garbled input, a scan without every t of a d1 and corner, or a prediction without
-a d1 of the scan fails with one line (exit 2).
-"""
+"""The own check of the offset trim's 31 steps and of the engine's trim step (design review
+DR-16)."""
 import argparse
 import re
 import sys
@@ -28,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pandas as pd
 
-from weave_ladder import tables
+from weave_ladder.common import tables
 
 SCAN = "build/trim/scan.csv"
 PREDICTIONS = "designs/gaincell/predictions.csv"
@@ -45,44 +25,48 @@ class StepsError(RuntimeError):
 
 
 def read_scan(path=SCAN):
-    """{(corner, d1): array of i_a at t = 0..31}."""
-    frame, _ = tables.read_csv(path, StepsError, " (make it with `make trim-scan`)")
+    """{(corner, d1): array of i_a at t = 0..31} of the trim scan (weave-ladder trim scan)."""
+    frame, _ = tables.read_csv(path, StepsError, " (make it with `make build/trim/scan.csv`)")
     want = ["corner", "d1", "t", "i_a"]
     if list(frame.columns) != want:
         raise StepsError(f"{path}: columns {list(frame.columns)}, not {want}")
     if frame.empty:
         raise StepsError(f"{path}: no row")
+
     try:
-        nums = frame[["d1", "t", "i_a"]].to_numpy(dtype=float)
+        numbers = frame[["d1", "t", "i_a"]].to_numpy(dtype=float)
     except (TypeError, ValueError):
         raise StepsError(f"{path}: a value is not a number") from None
-    if not np.isfinite(nums).all():
+    if not np.isfinite(numbers).all():
         raise StepsError(f"{path}: a value is missing or not finite")
+
     out = {}
-    for (corner, d1), grp in frame.groupby(["corner", "d1"], sort=True):
-        if sorted(grp.t.astype(int)) != list(T_CODES) or (grp.t != grp.t.round()).any():
+    for (corner, d1), group in frame.groupby(["corner", "d1"], sort=True):
+        if sorted(group.t.astype(int)) != list(T_CODES) or (group.t != group.t.round()).any():
             raise StepsError(f"{path}: {corner} d1 {int(d1)} has not every t = 0..31 once")
-        out[(str(corner), int(d1))] = grp.sort_values("t").i_a.to_numpy(dtype=float)
+        out[(str(corner), int(d1))] = group.sort_values("t").i_a.to_numpy(dtype=float)
     return out
 
 
 def gaps(currents):
     """(gaps i(t + 1) - i(t), average step |i(31) - i(0)| / 31, sense +1 or -1)."""
-    g = np.diff(np.asarray(currents, dtype=float))
+    steps = np.diff(np.asarray(currents, dtype=float))
     span = currents[-1] - currents[0]
     if span == 0:
         raise StepsError("the output does not move from t = 0 to 31")
-    return g, abs(span) / len(g), 1 if span > 0 else -1
+    return steps, abs(span) / len(steps), 1 if span > 0 else -1
 
 
 def step_faults(scan):
-    """([message], least gap ratio, its place, greatest ratio, its place) over every scan; a
-    gap against the sense has ratio <= 0."""
+    """([message], least gap ratio, its place, greatest ratio, its place) over every scan.
+    Every gap must go in the trim's own sense (the sign of i(31) - i(0)), none zero, and lie
+    within GAP_MIN..GAP_MAX of the average step, so that a trim with one wide gap fails. A gap
+    against the sense has ratio <= 0."""
     faults, least, most = [], (np.inf, None), (-np.inf, None)
-    for (corner, d1), cur in sorted(scan.items()):
-        g, avg, sense = gaps(cur)
-        for t, gap in enumerate(g):
-            ratio = gap * sense / avg
+    for (corner, d1), currents in sorted(scan.items()):
+        steps, average, sense = gaps(currents)
+        for t, gap in enumerate(steps):
+            ratio = gap * sense / average
             where = f"{corner} d1 {d1} t {t} -> {t + 1}"
             if ratio < least[0]:
                 least = (ratio, where)
@@ -93,7 +77,8 @@ def step_faults(scan):
                               f"({1e9 * gap:.4g} nA): not monotone")
             elif not GAP_MIN <= ratio <= GAP_MAX:
                 faults.append(f"{where}: gap {1e9 * abs(gap):.4g} nA is {ratio:.3f} of the "
-                              f"average step {1e9 * avg:.4g} nA (allowed {GAP_MIN} to {GAP_MAX})")
+                              f"average step {1e9 * average:.4g} nA (allowed {GAP_MIN} to "
+                              f"{GAP_MAX})")
     return faults, least[0], least[1], most[0], most[1]
 
 
@@ -102,6 +87,7 @@ def read_predictions(path=PREDICTIONS):
     path = Path(path)
     if not path.is_file():
         raise StepsError(f"no {path} (make it with `make size`)")
+
     try:
         frame = pd.read_csv(path, comment="#")
     except (pd.errors.ParserError, pd.errors.EmptyDataError, ValueError) as err:
@@ -109,14 +95,15 @@ def read_predictions(path=PREDICTIONS):
     for col in ("corner", "d1", "trim_step_na"):
         if col not in frame.columns:
             raise StepsError(f"{path} has no column {col}")
-    tt = frame[frame.corner == TYPICAL]
+
+    typical = frame[frame.corner == TYPICAL]
     try:
-        vals = {int(d): float(v) * 1e-9 for d, v in zip(tt.d1, tt.trim_step_na)}
+        steps = {int(d): float(v) * 1e-9 for d, v in zip(typical.d1, typical.trim_step_na)}
     except (TypeError, ValueError):
         raise StepsError(f"{path}: a trim_step_na or d1 is not a number") from None
-    if not all(np.isfinite(v) and v > 0 for v in vals.values()):
+    if not all(np.isfinite(v) and v > 0 for v in steps.values()):
         raise StepsError(f"{path}: a trim_step_na is not a positive number")
-    return vals
+    return steps
 
 
 def listed_misses(path=PENDING):
@@ -128,19 +115,22 @@ def listed_misses(path=PENDING):
 
 
 def predict_faults(scan, predicted, listed=frozenset()):
-    """([failure], [listed miss], [listed but holds], comparisons) at tt, per d1 of the scan."""
+    """([failure], [listed miss], [listed but holds], comparisons) at tt, per d1 of the scan:
+    the predicted step against the measured average step, within PREDICT_REL. A miss listed in
+    signoff/pending as weave-ladder:miss:predict_trim_step_d<d1> fails nothing."""
     fails, misses, holds, n = [], [], [], 0
     d1s = sorted(d for c, d in scan if c == TYPICAL)
     if not d1s:
         raise StepsError(f"the scan has no corner {TYPICAL}")
+
     for d1 in d1s:
         if d1 not in predicted:
             raise StepsError(f"the predictions hold no trim step at {TYPICAL} d1 {d1}")
-        _, avg, _ = gaps(scan[(TYPICAL, d1)])
-        ratio = predicted[d1] / avg
+        _, average, _ = gaps(scan[(TYPICAL, d1)])
+        ratio = predicted[d1] / average
         n += 1
         text = (f"d1 {d1}: predicted step {1e9 * predicted[d1]:.4g} nA against "
-                f"{1e9 * avg:.4g} nA measured (ratio {ratio:.3f}, 1 +- {PREDICT_REL})")
+                f"{1e9 * average:.4g} nA measured (ratio {ratio:.3f}, 1 +- {PREDICT_REL})")
         ok = abs(ratio - 1) <= PREDICT_REL
         if not ok:
             (misses if d1 in listed else fails).append(text)
@@ -150,13 +140,16 @@ def predict_faults(scan, predicted, listed=frozenset()):
 
 
 def main(argv=None):
-    p = argparse.ArgumentParser(prog="python3 -m weave_ladder.checks.trim_steps",
-                                description=__doc__,
-                                formatter_class=argparse.RawDescriptionHelpFormatter)
-    p.add_argument("--scan", default=SCAN)
-    p.add_argument("--predictions", default=PREDICTIONS)
-    p.add_argument("--pending", default=PENDING)
-    args = p.parse_args(argv)
+    parser = argparse.ArgumentParser(
+        prog="python3 -m weave_ladder.checks.trim_steps",
+        description=f"Check the offset trim's 31 steps in the trim scan at every corner and "
+                    f"d1 (monotone, each gap within {GAP_MIN} to {GAP_MAX} of the average step) "
+                    f"and the engine's predicted step at tt (within {PREDICT_REL:.0%}). Exit 1 "
+                    f"on a failure, 2 on an input that can't be judged.")
+    parser.add_argument("--scan", default=SCAN)
+    parser.add_argument("--predictions", default=PREDICTIONS)
+    parser.add_argument("--pending", default=PENDING)
+    args = parser.parse_args(argv)
     try:
         scan = read_scan(args.scan)
         faults, lo, lo_at, hi, hi_at = step_faults(scan)
@@ -165,11 +158,12 @@ def main(argv=None):
     except StepsError as err:
         print(f"FAIL trim_steps: {err}")
         return 2
+
     corners = sorted({c for c, _ in scan})
     for f in faults:
         print(f"FAIL trim_steps: {f}")
-    word = "FAIL" if faults else "PASS"
-    print(f"{word} trim_steps: {len(scan)} scans ({len(corners)} corners, "
+    verdict = "FAIL" if faults else "PASS"
+    print(f"{verdict} trim_steps: {len(scan)} scans ({len(corners)} corners, "
           f"{len({d for _, d in scan})} d1), {len(T_CODES) - 1} gaps each, {len(faults)} "
           f"outside; gaps {lo:.3f} ({lo_at}) to {hi:.3f} ({hi_at}) of the average step")
     for f in fails:

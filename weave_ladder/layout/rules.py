@@ -1,20 +1,17 @@
 """The one table of widths and spacings that the layout generators and the router use.
 
-Drawn rule values are read from the kit, by rule name, out of the technology file that the
-kit's own KLayout PCell code reads (libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json,
-its 'techParams'; a rule such as Cnt.a is stored there as Cnt_a, in um). This module keeps only
-the project's own choices: which rule each name stands for, and the values the project draws
-with, each held to the kit's rules that it must meet. Lengths in nm (the layout's database unit
-is 1 nm). A rule missing from the kit's file, a value that is not a positive number, or a
-choice below a kit rule it must meet stops with KitError naming the rule.
+Drawn rule values are read by name from the technology file that the kit's own KLayout PCell
+code reads (its techParams, in um), and lengths here are in nm. Each of the project's own
+choices is held to the kit's rules it must meet, and a missing rule or a choice below its rule
+stops with KitError.
 """
 import json
 import math
 from functools import lru_cache
 
-from weave_ladder import kit
+from weave_ladder.common import kit
 
-# name: (the kit's rule in its technology file, what it is)
+# name: (key in the technology file, rule)
 KIT_RULES = {
     # contacts and first metal
     "cont": ("Cnt_a", "Cnt.a: Cont width"),
@@ -55,20 +52,22 @@ KIT_RULES = {
     "latchup_tie": ("LU_a", "LU.a, LU.b: any Activ within this of its well or substrate tie"),
 }
 
-# rules whose value the kit's file gives in um2 (the others in um)
+# given in um2
 AREA_RULES = ("mx_min_area",)
 
-# the project's own choices: name: (value in nm, the names of KIT_RULES it must meet or exceed)
+# name: (value in nm, the KIT_RULES it must meet)
+# out and dump are 3 um wide because their IR drop is a ratio error. A Metal1 pad under a Via1
+# is 0.19 um plus 0.06 um on each side.
 CHOICES = {
-    "psd_enc_ptap": (100, ("psd_enc_act", "ptap_cont_psd")),   # pSD over a substrate tie
-    "wire": (300, ("mx_width",)),        # Metal2 stubs and spines, Metal3 tracks of no DC current
-    "wide_wire": (1000, ("mx_width",)),  # tracks and spines of the ladder's inner nodes and input
-    "out_wire": (3000, ("mx_width",)),   # out and dump (their IR drop is a ratio error)
-    "pad_m1": (310, ("m1_width",)),      # Metal1 square under a Via1: 0.19 + 2 x 0.06
-    "pad_m2": (300, ("mx_width",)),      # Metal2 square over a Via1 or under a Via2
+    "psd_enc_ptap": (100, ("psd_enc_act", "ptap_cont_psd")),
+    "wire": (300, ("mx_width",)),
+    "wide_wire": (1000, ("mx_width",)),
+    "out_wire": (3000, ("mx_width",)),
+    "pad_m1": (310, ("m1_width",)),
+    "pad_m2": (300, ("mx_width",)),
 }
 
-GRID_NM = 5          # every drawn coordinate is on the kit's 5 nm grid (rule 3.1, Offgrid)
+GRID_NM = 5
 
 
 def tech_file():
@@ -92,8 +91,8 @@ def tech_params():
 
 
 def kit_value(key, params=None):
-    """The kit's value of rule `key` (a float, in the file's unit); KitError if it is missing
-    or not a positive finite number. Values like '0.15u' are read as um."""
+    """The kit's value of rule `key` in the file's unit, '0.15u' read as um; KitError if it is
+    missing or not a positive finite number."""
     params = tech_params() if params is None else params
     if key not in params:
         raise kit.KitError(f"rule {key} is not in the kit's technology file")
@@ -114,7 +113,7 @@ def kit_value(key, params=None):
 @lru_cache(maxsize=None)
 def _kit_rules_nm():
     out = {}
-    for name, (key, _what) in KIT_RULES.items():
+    for name, (key, _rule) in KIT_RULES.items():
         scale = 1e6 if name in AREA_RULES else 1e3
         out[name] = int(round(kit_value(key) * scale))
     for name, (value, needs) in CHOICES.items():
@@ -128,14 +127,15 @@ def _kit_rules_nm():
 def rule(name):
     """The value of one rule or choice in nm; an unknown name is an error."""
     if name in CHOICES:
-        _kit_rules_nm()          # holds every choice to the kit's rules
+        # checks every choice against the kit's rules
+        _kit_rules_nm()
         return CHOICES[name][0]
     if name not in KIT_RULES:
         raise KeyError(f"no rule '{name}' in the layout rules table")
     return _kit_rules_nm()[name]
 
 
-# what the project draws with (each held to the kit's rules by rule())
+# drawn widths and pads
 WIRE_NM = CHOICES["wire"][0]
 WIDE_WIRE_NM = CHOICES["wide_wire"][0]
 OUT_WIRE_NM = CHOICES["out_wire"][0]

@@ -1,14 +1,9 @@
-"""Net-tagged rectangles of the top cell, and their spacing check.
-
-The router and the top-level generator put every routed shape here with the net it belongs
-to; `check_spacing` then refuses a layout in which two nets come closer on one layer than the
-rules table allows, naming both nets and the place.
-"""
+"""Net-tagged rectangles of the top cell and their spacing check."""
 from dataclasses import dataclass, field
 
 import klayout.db as db
 
-from weave_ladder import kit
+from weave_ladder.common import kit
 from weave_ladder.layout import rules
 
 
@@ -23,8 +18,8 @@ class Canvas:
     def add(self, layer, box, net=None, width_nm=None):
         if box.width() <= 0 or box.height() <= 0:
             raise RouteError(f"empty {layer} box {box} on net {net}")
-        w = width_nm if width_nm is not None else min(box.width(), box.height())
-        self.shapes.append((layer, box, net, w))
+        width = width_nm if width_nm is not None else min(box.width(), box.height())
+        self.shapes.append((layer, box, net, width))
 
     def rect(self, layer, x1, y1, x2, y2, net=None, width_nm=None):
         x1, y1, x2, y2 = (rules.snap(v) for v in (x1, y1, x2, y2))
@@ -49,13 +44,14 @@ def _net_regions(canvas, layer):
             continue
         regions.setdefault(net, db.Region()).insert(box)
         widest[net] = max(widest.get(net, 0), width)
-    for r in regions.values():
-        r.merge()
+    for region in regions.values():
+        region.merge()
     return regions, widest
 
 
 def check_spacing(canvas, layers=("Metal2", "Metal3")):
-    """Refuse any two nets closer than the rules table allows on each routed layer."""
+    """Refuse any two nets closer than the rules table allows on each routed layer, naming both
+    nets and the place."""
     faults = []
     for layer in layers:
         regions, widest = _net_regions(canvas, layer)

@@ -1,30 +1,27 @@
-"""One MOS device on the kit's PCell, with its gate contact and via pads.
-
-The kit's nmos/pmos PCell draws Activ, the gate, the source and drain contacts and their
-Metal1 strips (source strip on the left, drain strip on the right). This module adds a gate
-contact off the Activ (above or below it; left of a gate too short to hold it) and Metal1
-pads with a Via1 where a Metal2 stub will land. The Metal2 pads themselves are drawn by the
-top level, where the router sees them with their nets.
-"""
+"""One MOS device on the kit's PCell, with a gate contact off the Activ and Via1 pads."""
 from dataclasses import dataclass
 
 import klayout.db as db
 
-from weave_ladder import kit
+from weave_ladder.common import kit
 from weave_ladder.layout import rules
 
-GATE_PAD_OFFSET = 270   # gate contact centre from the Activ edge: Cnt.e 0.14 + 0.08 + margin
-SHORT_GATE_X = -350     # gate contact x of a gate too short to hold it (left of the device)
+# The gate contact's centre is 0.27 um from the Activ edge: Cnt.e (0.14 um), half a contact and
+# a margin.
+GATE_PAD_OFFSET = 270
+
+# A gate too short to hold its contact gets it left of the device, at this x.
+SHORT_GATE_X = -350
 
 
 @dataclass
 class DeviceCell:
     cell: db.Cell
-    activ: db.Box           # the device's Activ, in the cell's coordinates
-    gate: db.Box            # gate poly of the PCell
-    strips: tuple           # (source strip, drain strip) Metal1 boxes
-    pins: dict              # "S"/"D"/"G" -> (x, y) of a Via1 (a Metal2 pad lands here)
-    gate_contact: tuple     # (x, y) of the gate contact
+    activ: db.Box
+    gate: db.Box
+    strips: tuple           # Metal1 of source and drain
+    pins: dict              # S, D, G -> (x, y) of its Via1
+    gate_contact: tuple
 
 
 def _layer(layout, name):
@@ -58,36 +55,39 @@ def _square(cx, cy, size):
 
 def device_cell(layout, name, model, w_nm, l_nm, sd_pads="top", drain_only=False,
                 gate_side="bottom", gate_via=True):
-    """A cell of one device with a gate contact and Via1 pads; returns a DeviceCell.
+    """A DeviceCell of one device with a gate contact and Via1 pads.
 
-    sd_pads: 'top' or 'bottom' end of the source and drain strips for their Via1 pads, or
-    None for none; drain_only: a pad on the drain strip alone (the source is strapped).
+    The PCell's Metal1 strips are the source (left) and drain (right). The Metal2 pads over the
+    Via1 pads are drawn by the top cell, where the router sees their nets.
+
+    sd_pads puts the source and drain pads at the 'top' or 'bottom' end of their strips, or none
+    where None, and drain_only leaves the source strip without one for strapping.
     """
     cell = layout.create_cell(name)
-    pc = pcell_variant(layout, model, w_nm, l_nm)
-    cell.insert(db.CellInstArray(pc.cell_index(), db.Trans()))
-    activ = _bbox_on(pc, layout, "Activ.drawing").bbox()
-    gate = _bbox_on(pc, layout, "GatPoly.drawing").bbox()
-    m1 = sorted((p.bbox() for p in _bbox_on(pc, layout, "Metal1.drawing").each()),
-                key=lambda b: b.left)
-    if len(m1) != 2:
-        raise kit.KitError(f"the {model} PCell drew {len(m1)} Metal1 strips, not 2")
-    src, drn = m1
+    pcell = pcell_variant(layout, model, w_nm, l_nm)
+    cell.insert(db.CellInstArray(pcell.cell_index(), db.Trans()))
+    activ = _bbox_on(pcell, layout, "Activ.drawing").bbox()
+    gate = _bbox_on(pcell, layout, "GatPoly.drawing").bbox()
+    strips = sorted((p.bbox() for p in _bbox_on(pcell, layout, "Metal1.drawing").each()),
+                    key=lambda b: b.left)
+    if len(strips) != 2:
+        raise kit.KitError(f"the {model} PCell drew {len(strips)} Metal1 strips, not 2")
+    source, drain = strips
     poly = _layer(layout, "GatPoly.drawing")
     cont = _layer(layout, "Cont.drawing")
     met1 = _layer(layout, "Metal1.drawing")
     via1 = _layer(layout, "Via1.drawing")
 
-    # gate contact: on the gate's centre line, or left of the device if the gate is short
-    need = rules.rule("cont") + 2 * rules.rule("poly_enc_cont")
-    cx = gate.center().x if gate.width() >= need + 2 * 150 else SHORT_GATE_X
+    # gate contact
+    poly_pad = rules.rule("cont") + 2 * rules.rule("poly_enc_cont")
+    cx = gate.center().x if gate.width() >= poly_pad + 2 * 150 else SHORT_GATE_X
     if gate_side == "bottom":
         cy = activ.bottom - GATE_PAD_OFFSET
     else:
         cy = activ.top + GATE_PAD_OFFSET
-    pad = _square(cx, cy, need)                # poly pad: Cnt.d around the contact
+    pad = _square(cx, cy, poly_pad)
     cell.shapes(poly).insert(pad)
-    if not gate.left <= cx <= gate.right:      # a poly run from the pad to the gate's end
+    if not gate.left <= cx <= gate.right:
         run = db.Box(min(pad.left, gate.left), pad.bottom, max(pad.right, gate.right), pad.top)
         cell.shapes(poly).insert(run)
     cell.shapes(cont).insert(_square(cx, cy, rules.rule("cont")))
@@ -97,10 +97,10 @@ def device_cell(layout, name, model, w_nm, l_nm, sd_pads="top", drain_only=False
         cell.shapes(via1).insert(_square(cx, cy, rules.rule("via1")))
         pins["G"] = (cx, cy)
 
-    # Via1 pads at one end of the source and drain strips
+    # source and drain pads
     if sd_pads:
-        strips = {"D": drn} if drain_only else {"S": src, "D": drn}
-        for term, strip in strips.items():
+        padded = {"D": drain} if drain_only else {"S": source, "D": drain}
+        for term, strip in padded.items():
             px = strip.center().x
             if sd_pads == "top":
                 py = strip.top - rules.PAD_M1_NM // 2
@@ -109,4 +109,4 @@ def device_cell(layout, name, model, w_nm, l_nm, sd_pads="top", drain_only=False
             cell.shapes(met1).insert(_square(px, py, rules.PAD_M1_NM))
             cell.shapes(via1).insert(_square(px, py, rules.rule("via1")))
             pins[term] = (px, py)
-    return DeviceCell(cell, activ, gate, (src, drn), pins, (cx, cy))
+    return DeviceCell(cell, activ, gate, (source, drain), pins, (cx, cy))

@@ -1,7 +1,7 @@
 # The placeholder sizes of wl_ota from the first iteration of the gain cell's topology, before
 # the sizing engine sized it (the schema of designs/gaincell/sizes.toml): the tests' and the
 # benches' fixed case; the trim's feed MTF, its return sinks MTS1, MTS2 and its divider [trim] were
-# added with the offset trim, at the engine's sizes of that day (`python3 -m weave_ladder.otabench loop --sizes tests/cases/ota/placeholder_sizes.toml`).
+# added with the offset trim, at the engine's sizes of that day (`python3 -m weave_ladder.ota.bench loop --sizes tests/cases/ota/placeholder_sizes.toml`).
 
 [cell]
 name = "wl_gaincell"

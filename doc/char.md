@@ -401,3 +401,4 @@ sets the suspect mark, and writes the tables.
 | MP | 2026-12-23 | `python3 benches/mismatch_plots.py` (`make mismatch-plots`) | the figures marked run MP and doc/mismatch.png, from run M's tables |
 | MT | 2026-12-23 | `python3 -m pytest tests/test_mismatch.py` | the checks and cross-checks marked run MT in section Mismatch (35 tests, a fresh ngspice run of three seeds) |
 | MB | 2026-12-23 | `python3 benches/mismatch_benchmark.py` (`make mismatch-benchmark`) | the benchmark, the whole Monte Carlo twice into a temporary folder |
+| C3 | 2026-12-24 | `make char` and `make mismatch` (`weave-ladder char --out data/char`, `weave-ladder mismatch --out data/char`), 265 s and 102 s on 8 workers beside other runs | every table of data/char made again by the moved generators: every value the same, the header lines name the generator's new path and cite these notes by title |

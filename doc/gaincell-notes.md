@@ -773,7 +773,9 @@ TM2 is the same command at the operating-range sizes (part 3), 2149 s on 3 worke
 | code found, held over the extreme corners | at most 2.19 steps (ff 125 C) |
 | one t from d1 = 32 over every d1 | at most 1.13 steps, 119 of 200 samples within half a step (TM1: 2.81 steps, 47 of 200) |
 
-The lower offset sigma follows the longer output copies.
+At d1 = 32 the offset sigma and the mean step both grew by about 1.36 x from TM1's, so the
+offset in steps is unchanged. The one-t figure improved, which follows the longer output
+copies, since their mismatch does not scale with the trim.
 
 ## Runs
 
@@ -801,3 +803,4 @@ The lower offset sigma follows the longer output copies.
 | PT5 | 2026-12-24 | `make check-predict` | the prediction test on MC200c and the loop bench |
 | X1 | 2026-12-24 | `make crossings`, the second run of the day | data/crossings, both blocks outside the corners, and the start-up |
 | TM2 | 2026-12-24 | `weave-ladder trim --samples 200` | data/mc/trim_mc.csv, trim_drift.csv and the histogram at E5's sizes |
+| R20 | 2026-12-24 | `make mc-long` (1392 s) and `make trim-mc` (1971 s), 4 workers each beside other runs | data/mc made again by the moved generators (`weave-ladder montecarlo`, `weave-ladder trim`): every value the same as MC200c's and TM2's, the first line names the new command and generator, and doc/trim_mc.png redrawn |

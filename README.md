@@ -31,7 +31,8 @@ unset `PDK_ROOT`, or a `PDK_ROOT` without the kit stops make with one line namin
 `designs/dac6/sizes.toml` and `designs/gaincell/sizes.toml` and netlists them with xschem into
 `build/netlist/`. Each netlist is checked for missing symbols and subcircuits before it replaces
 the old one. `make` then draws `build/gds/wl_dac6.gds` on the kit's PCells.
-`make test` runs pytest, the pending-list history check (`make check-pending`),
+`make test` runs pytest, the pending-list history check (`make check-pending`), the import-circle
+check (`make check-imports`),
 the layout checks that read the GDS (`make check-placement`, `make check-layout-rules`), the
 prediction test (`make check-predict`), the trim's own step check (`make check-trim-steps`),
 `signoff run signoff/dac6.toml` and `signoff run

@@ -44,7 +44,7 @@ PASS is signed off. SIGNOFF OPEN means that every check that failed stands on th
 (signoff/pending, which CI prints). The gain cell reads OPEN until its layout and its Verilog-A
 model exist.
 
-The whole `.ci/run` took 56.6 minutes on two cores in run W7 of the CI budget (2026-12-24),
+The whole `.ci/run` took 54.8 minutes on two cores in run W8 of the CI budget (2026-12-24),
 within its 60 minutes. The CI budget gives each stage of each run. Most of the
 time is signoff. For dac6 its spec stage runs the dc and lin benches at 5 corners and the dc
 bench over 40 mismatch samples on the extracted netlist, and its faults stage builds and judges

@@ -40,6 +40,10 @@ each run, and section Runs at the end gives each run's date, commit and result.
 | signoff dac6 | `signoff run signoff/dac6.toml`: spec 606 s, faults 143 s (six), with the shunt | about 12.5 | 25 | 15 | W7 |
 | signoff gaincell | `signoff run signoff/gaincell.toml` on the schematic: spec 1577 s, faults 170 s | about 29 | 58 | 60 | W7 |
 | total | `.ci/run` | 56.6 | 113 | 120 | W7 |
+| unit tests | `python3 -m pytest -q` (1339 tests: W7's, the import-circle check's, the command line's bad inputs with Ctrl-C, the benches' tt block and one bench in plain ngspice) | 13.4 | 26.7 | 5 + 10 | W8 |
+| signoff dac6 | `signoff run signoff/dac6.toml`: spec 662 s, faults 127 s (six) | about 13.5 | 27 | 15 | W8 |
+| signoff gaincell | `signoff run signoff/gaincell.toml` on the schematic: spec 1294 s, faults 130 s | about 24 | 48 | 60 | W8 |
+| total | `.ci/run` | 54.8 | 110 | 120 | W8 |
 
 Inside signoff dac6 (its report, run W) the stages took drc 8 s, lvs 1 s, pex 5 s, spec 280 s
 (the dc bench at 5 corners and 40 mismatch samples on the netlist with wire R and C) and faults
@@ -99,3 +103,4 @@ so part of the spread between runs is the machine's own.
 | W5 | 2026-12-23 | `.ci/run`, whole | 47.5 minutes wall (2851 s, 82.7 core-minutes of user time) at commit a1d27bd (the gain cell's offset trim whole, with the trim bench's one-t sweep and supply drift, the scan and `make check-trim-steps`, and the trim's Monte Carlo short form), exit 0, `SIGNOFF PASS dac6`, `SIGNOFF OPEN gaincell` (open on its spec rows, for the layout and the Verilog-A model). pytest and signoff's stages are timed by their own output |
 | W6 | 2026-12-24 | `.ci/run`, whole | 63.1 minutes wall (3784 s, 108.5 core-minutes of user time) at commit f92e5a8 (the gain cell's operating ranges, with the engine's 117-case ranges study in its fresh-run test, dac6 at its new unit, the thd bench's second record, the sf and fs tables' short run, and signoff/dac6.toml with itl1 = 1000), exit 0, `SIGNOFF PASS dac6`, `SIGNOFF OPEN gaincell`, over the 60 minutes |
 | W7 | 2026-12-24 | `.ci/run`, whole | 56.6 minutes wall at commit 1b360d9 (W6's with the dc bench's shunt in place of itl1), exit 0, `SIGNOFF PASS dac6`, `SIGNOFF OPEN gaincell` |
+| W8 | 2026-12-24 | `.ci/run`, whole | 54.8 minutes wall (3289 s) at commit 8013ea3 (the package per block, the import-circle check, the tt block in every bench, the command line's repairs), exit 0, `SIGNOFF PASS dac6`, `SIGNOFF OPEN gaincell` |
